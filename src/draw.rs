@@ -1,0 +1,1 @@
+//! draw (to be written)

@@ -1,0 +1,1 @@
+//! kit (to be written)

@@ -1,0 +1,1 @@
+//! The subcircuit. (to be written)
