@@ -1,1 +1,405 @@
-//! draw (to be written)
+//! The tiler's drawing: unit cells, straps, trunks, dummies and the guard ring.
+//!
+//! Geometry in integer nanometres. A slot holds one unit: `stack` gates in series on one diffusion strip,
+//! channel along x, width along y. Each unit's source (left), gate and drain (right) rise on met1 to a
+//! horizontal met2 track of its net in the channel above its row; every row has one track for every port.
+//! Vertical met1 trunks at the array's left side join each net's tracks; the bulk trunk is the outermost and
+//! is strapped to the guard ring's met1. Dummies are units with every terminal on bulk.
+//!
+//! Parts: `unit_cell` (one per device and one for the dummies, named NAME__DEVICE and NAME__dummy), `draw`
+//! (the top cell: instances, tracks, trunks, ring, pins).
+
+use crate::kit::*;
+use crate::place::{Grid, Slot};
+use crate::spec::{Device, Guard, Spec};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+    /// A square of side `w` with its lower-left corner at (x, y).
+    pub fn square(x: i64, y: i64, w: i64) -> Rect {
+        Rect::new(x, y, x + w, y + w)
+    }
+    pub fn grow(&self, d: i64) -> Rect {
+        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+    }
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Cell {
+    pub name: String,
+    pub rects: Vec<(Layer, Rect)>,
+    pub instances: Vec<Instance>,
+    pub labels: Vec<Label>,
+}
+
+impl Cell {
+    fn new(name: &str) -> Cell {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+    fn add(&mut self, layer: Layer, r: Rect) {
+        self.rects.push((layer, r));
+    }
+}
+
+/// The drawn array: unit cells first, the top cell last.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Layout {
+    pub cells: Vec<Cell>,
+    /// slot pitch, nm
+    pub pitch_x: i64,
+    pub pitch_y: i64,
+    /// bounding box of the top cell, nm
+    pub bbox: Rect,
+}
+
+impl Layout {
+    pub fn top(&self) -> &Cell {
+        self.cells.last().expect("a layout has a top cell")
+    }
+}
+
+// Tiler's own spacings, each at or above the rules it serves.
+/// Source/drain length: licon.5c + licon.1 + licon.11 = 0.285 um >= poly.7 0.25 um; 5 nm kept.
+const SD: i64 = 290;
+/// Inner diffusion between the gates of a stack unit (no contact): poly.2 0.21 um and poly.7 0.25 um.
+const STACK_INNER: i64 = 500;
+/// Diffusion gap between neighbouring units, also the gap between their met1 stubs.
+const UNIT_GAP: i64 = DIFF_MV_SPACE;
+/// Diffusion bottom above the slot's lower edge: end cap (poly.8) plus room under the row.
+const DIFF_Y0: i64 = 300;
+/// Gate poly bar above the diffusion: poly.4 clearance of the inner diffusion of a stack.
+const BAR_Y0: i64 = 130;
+/// Poly licon above the diffusion: licon.14 (0.19 um) with room for npc's enclosure below it.
+const PLICON_Y0: i64 = 250;
+/// First met2 track's lower edge above the diffusion: clears the gate contact's met1.
+const TRACK_Y0: i64 = 900;
+/// met2 track width: via.1a + 2 x m2.4.
+const TRACK_W: i64 = VIA_W + 2 * M2_ENC_VIA;
+/// met2 track pitch: width plus 0.24 um (m2.2 asks 0.14 um).
+const TRACK_PITCH: i64 = 500;
+/// Body tap's lower edge above the diffusion: clears the gate bar (poly to tap), the npc over its contact,
+/// and difftap.15b (0.37 um) with hvntm.3 (0.185 um) between the diffusion's implants and the tap's.
+const TAP_Y0: i64 = 800;
+/// Body tap's ends inside the slot: neighbouring pieces 0.3 um apart (difftap.3 asks 0.27 um).
+const TAP_END: i64 = 150;
+/// Gap between the source stub and the body tap's stub (m1.2 asks 0.14 um).
+const BULK_STUB_GAP: i64 = 300;
+/// Least gate span (stack x L plus inner diffusions) that fits the source stub, the body tap's stub and the
+/// gate stub side by side with m1.2 between them: 2 x (STUB_W/2 + M1_SPACE + STUB_W + BULK_STUB_GAP) - 2 x 290 + 10.
+const MIN_GATE_SPAN: i64 = 1760;
+/// Room above the last track in a slot.
+const TRACK_TOP: i64 = 100;
+/// met1 stub and trunk width: mcon plus m1.5 on both sides; also holds a via with 0.07 um (via.4a).
+const STUB_W: i64 = MCON_W + 2 * M1_ENC_MCON_DIR;
+/// Trunks: the nearest trunk's centre left of the slot grid, and the trunk pitch.
+const TRUNK_X0: i64 = 700;
+const TRUNK_PITCH: i64 = 600;
+/// Guard ring: clearance inside it (implant edges at the slot boundary: nsd.1 0.38 um + hvntm 0.185 um)
+/// and its tap width (licon + 2 x licon.7).
+const RING_CLEAR: i64 = 600;
+const RING_W: i64 = LICON_W + 2 * TAP_ENC_LICON_DIR;
+/// Contact pitch along the ring.
+const RING_CONTACT_PITCH: i64 = 510;
+/// hvi beyond the ring's tap.
+const HVI_MARGIN: i64 = 300;
+
+/// Geometry shared by every unit of one array.
+#[derive(Debug, Clone)]
+struct UnitGeom {
+    w: i64,
+    l: i64,
+    stack: i64,
+    /// diffusion length along x
+    dx: i64,
+    pitch_x: i64,
+    pitch_y: i64,
+    /// number of tracks in each row's channel
+    tracks: usize,
+}
+
+fn um_to_nm(v: f64) -> i64 {
+    (v * 1000.0).round() as i64
+}
+
+impl UnitGeom {
+    fn new(spec: &Spec, tracks: usize) -> UnitGeom {
+        let w = um_to_nm(spec.w);
+        let l = um_to_nm(spec.l);
+        let stack = spec.stack as i64;
+        let dx = 2 * SD + stack * l + (stack - 1) * STACK_INNER;
+        let pitch_x = dx + UNIT_GAP;
+        let pitch_y = DIFF_Y0 + w + TRACK_Y0 + tracks as i64 * TRACK_PITCH + TRACK_TOP;
+        UnitGeom { w, l, stack, dx, pitch_x, pitch_y, tracks }
+    }
+    fn diff_x0(&self) -> i64 {
+        UNIT_GAP / 2
+    }
+    fn diff_x1(&self) -> i64 {
+        self.diff_x0() + self.dx
+    }
+    fn diff_y1(&self) -> i64 {
+        DIFF_Y0 + self.w
+    }
+    /// Centre y of track t in the slot's channel.
+    fn track_cy(&self, t: usize) -> i64 {
+        self.diff_y1() + TRACK_Y0 + t as i64 * TRACK_PITCH + TRACK_W / 2
+    }
+    /// x of the lower-left corner of the n contacts (width `cut`, spacing `space`) centred in [a, b].
+    fn column(a: i64, b: i64, cut: i64, space: i64, enc: i64) -> Vec<i64> {
+        let room = b - a - 2 * enc;
+        let n = ((room + space) / (cut + space)).max(1);
+        let span = n * cut + (n - 1) * space;
+        // The slack's lower half, rounded down to the grid, keeps both enclosures at or above `enc`.
+        let start = a + enc + snap_down((room - span) / 2);
+        (0..n).map(|k| start + k * (cut + space)).collect()
+    }
+}
+
+/// One unit cell. `tracks` gives, for source, gate, drain and body tap, the index of its net's track.
+fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Cell {
+    let mut c = Cell::new(name);
+    let (dx0, dx1) = (g.diff_x0(), g.diff_x1());
+    let (dy0, dy1) = (DIFF_Y0, g.diff_y1());
+    c.add(DIFF, Rect::new(dx0, dy0, dx1, dy1));
+
+    // Gates: fingers from the end cap up into a poly bar that joins them above the diffusion.
+    let mut gx = dx0 + SD;
+    let g_first = gx;
+    for _ in 0..g.stack {
+        c.add(POLY, Rect::new(gx, dy0 - POLY_ENDCAP, gx + g.l, dy1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR));
+        gx += g.l + STACK_INNER;
+    }
+    let g_last = gx - STACK_INNER;
+    let bar = Rect::new(g_first, dy1 + BAR_Y0, g_last, dy1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR);
+    c.add(POLY, bar);
+
+    // Gate contact at the bar's centre: licon, npc, li1, mcon, met1 stub.
+    let cx = snap_down((g_first + g_last) / 2 - LICON_W / 2);
+    let pl = Rect::square(cx, dy1 + PLICON_Y0, LICON_W);
+    c.add(LICON, pl);
+    c.add(NPC, pl.grow(NPC_ENC_LICON));
+    c.add(LI, pl.grow(LI_ENC_LICON_DIR));
+    c.add(MCON, pl);
+    let gate_stub_x0 = pl.x0 - M1_ENC_MCON_DIR;
+    stub(&mut c, g, gate_stub_x0, pl.y0 - M1_ENC_MCON_DIR, tracks[1]);
+
+    // Source (left) and drain (right) contact columns.
+    for (side, col_x0) in [(0usize, dx0 + DIFF_ENC_LICON_DIR), (2usize, dx1 - DIFF_ENC_LICON_DIR - LICON_W)] {
+        let ys = UnitGeom::column(dy0, dy1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
+        for &y in &ys {
+            c.add(LICON, Rect::square(col_x0, y, LICON_W));
+        }
+        let li = Rect::new(
+            col_x0,
+            ys[0] - LI_ENC_LICON_DIR,
+            col_x0 + LICON_W,
+            ys[ys.len() - 1] + LICON_W + LI_ENC_LICON_DIR,
+        );
+        c.add(LI, li);
+        let ms = UnitGeom::column(li.y0, li.y1, MCON_W, MCON_SPACE, 0);
+        for &y in &ms {
+            c.add(MCON, Rect::square(col_x0, y, MCON_W));
+        }
+        stub(&mut c, g, col_x0 - M1_ENC_MCON_DIR, ms[0] - M1_ENC_MCON_DIR, tracks[side]);
+    }
+
+    // Body tap: a p-tap piece above the gate contact, under the channel's met2, with its own stub to the
+    // bulk track. It keeps every n-diffusion within about 1 um of a tap (LU.2 asks under 15 um) and stays apart
+    // from the guard ring, whose tap must stay one region with one hole.
+    let tap = Rect::new(TAP_END, dy1 + TAP_Y0, g.pitch_x - TAP_END, dy1 + TAP_Y0 + RING_W);
+    c.add(TAP, tap);
+    c.add(LI, tap);
+    let off = (RING_W - LICON_W) / 2;
+    for x in UnitGeom::column(tap.x0, tap.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off) {
+        c.add(LICON, Rect::square(x, tap.y0 + off, LICON_W));
+    }
+    let bulk_x0 = dx0 + STUB_W + BULK_STUB_GAP;
+    c.add(MCON, Rect::square(bulk_x0 + M1_ENC_MCON_DIR, tap.y0 + off, LICON_W));
+    stub(&mut c, g, bulk_x0, tap.y0 + off - M1_ENC_MCON_DIR, tracks[3]);
+
+    // Implants and markers span the slot's width, so that neighbouring slots merge with no gap. The n+ implant
+    // and hvntm stop hvntm.3 short of the tap; p+ encloses the tap by psd.5a.
+    let slot = Rect::new(0, 0, g.pitch_x, g.pitch_y);
+    c.add(HVI, slot);
+    let n_top = tap.y0 - HVNTM_ENC_DIFF;
+    match device {
+        Device::NfetG5v0d10v5 | Device::Nfet05v0Nvt => {
+            c.add(NSDM, Rect::new(0, 0, g.pitch_x, n_top));
+            c.add(HVNTM, Rect::new(0, 0, g.pitch_x, n_top));
+            c.add(PSDM, Rect::new(0, tap.y0 - SDM_ENC_DIFF, g.pitch_x, tap.y1 + SDM_ENC_DIFF));
+        }
+        Device::PfetG5v0d10v5 => c.add(PSDM, slot),
+    }
+    if device == Device::Nfet05v0Nvt {
+        c.add(LVTN, Rect::new(0, 0, g.pitch_x, n_top));
+    }
+    c
+}
+
+/// A met1 stub from (x0, y0) up to track t, with its via onto the track.
+fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
+    let cy = g.track_cy(t);
+    let via = Rect::square(x0 + (STUB_W - VIA_W) / 2, cy - VIA_W / 2, VIA_W);
+    c.add(MET1, Rect::new(x0, y0, x0 + STUB_W, via.y1 + M1_ENC_VIA_DIR));
+    c.add(VIA1, via);
+}
+
+/// Port order of the top cell's trunks: the bulk net outermost, the others in sorted order inwards.
+fn trunk_order(spec: &Spec) -> Vec<String> {
+    let mut nets: Vec<String> = spec.ports().into_iter().filter(|n| *n != spec.bulk).collect();
+    nets.push(spec.bulk.clone());
+    nets
+}
+
+/// Draw the array of `spec` placed as `grid`.
+pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
+    if spec.device != Device::NfetG5v0d10v5 {
+        return Err(format!("device {} is not drawn yet; nfet_g5v0d10v5 is", spec.device.key()));
+    }
+    if spec.guard != Guard::Ptap {
+        return Err("only guard = \"ptap\" is drawn yet".to_string());
+    }
+    let ports = spec.ports();
+    let g = UnitGeom::new(spec, ports.len());
+    let span = g.stack * g.l + (g.stack - 1) * STACK_INNER;
+    if span < MIN_GATE_SPAN {
+        return Err(format!(
+            "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
+            span as f64 / 1000.0
+        ));
+    }
+    let track_of = |net: &str| -> usize { ports.iter().position(|p| p == net).expect("every terminal net is a port") };
+
+    let mut cells = Vec::new();
+    for dev in &spec.devices {
+        let t = &spec.nets[dev];
+        let tracks = [track_of(&t.s), track_of(&t.g), track_of(&t.d), track_of(&spec.bulk)];
+        cells.push(unit_cell(&format!("{}__{}", spec.name, dev), &g, spec.device, tracks));
+    }
+    let b = track_of(&spec.bulk);
+    cells.push(unit_cell(&format!("{}__dummy", spec.name), &g, spec.device, [b, b, b, b]));
+
+    let mut top = Cell::new(&spec.name);
+    for (r, row) in grid.slots.iter().enumerate() {
+        for (col, slot) in row.iter().enumerate() {
+            let cell = match slot {
+                Slot::Device { name, .. } => format!("{}__{}", spec.name, name),
+                Slot::Dummy => format!("{}__dummy", spec.name),
+            };
+            top.instances.push(Instance { cell, x: col as i64 * g.pitch_x, y: r as i64 * g.pitch_y });
+        }
+    }
+    let gx = grid.cols as i64 * g.pitch_x;
+    let gy = grid.rows as i64 * g.pitch_y;
+
+    // Trunks (met1, vertical) left of the grid; tracks (met2) from each net's trunk to the grid's right end.
+    let order = trunk_order(spec);
+    let mut bulk_trunk = Rect::new(0, 0, 0, 0);
+    for (i, net) in order.iter().enumerate() {
+        let t = track_of(net);
+        let xc = -(TRUNK_X0 + i as i64 * TRUNK_PITCH);
+        let mut ylo = i64::MAX;
+        let mut yhi = i64::MIN;
+        for r in 0..grid.rows {
+            let cy = r as i64 * g.pitch_y + g.track_cy(t);
+            let via = Rect::square(xc - VIA_W / 2, cy - VIA_W / 2, VIA_W);
+            top.add(VIA1, via);
+            top.add(MET2, Rect::new(via.x0 - 2 * M2_ENC_VIA_DIR, cy - TRACK_W / 2, gx - UNIT_GAP / 2 + 100, cy + TRACK_W / 2));
+            ylo = ylo.min(via.y0);
+            yhi = yhi.max(via.y1);
+        }
+        let trunk = Rect::new(xc - STUB_W / 2, ylo - M1_ENC_VIA_DIR, xc + STUB_W / 2, yhi + M1_ENC_VIA_DIR);
+        top.add(MET1, trunk);
+        top.add(MET1_PIN, trunk);
+        top.labels.push(Label { layer: MET1_LABEL, text: net.clone(), x: xc, y: (trunk.y0 + trunk.y1) / 2 });
+        if *net == spec.bulk {
+            bulk_trunk = trunk;
+        }
+    }
+    let _ = g.tracks;
+
+    // Guard ring: p-tap with licon, li1, mcon and met1 all round; strapped to the bulk trunk.
+    let inner = Rect::new(bulk_trunk.x0 - RING_CLEAR, -RING_CLEAR, gx + RING_CLEAR, gy + RING_CLEAR);
+    let outer = inner.grow(RING_W);
+    ring(&mut top, inner, outer);
+    top.add(MET1, Rect::new(inner.x0 - RING_W / 2, bulk_trunk.y0, bulk_trunk.x1, bulk_trunk.y0 + STUB_W));
+    top.labels.push(Label {
+        layer: MET1_LABEL,
+        text: spec.bulk.clone(),
+        x: (inner.x0 + outer.x0) / 2,
+        y: (inner.y0 + inner.y1) / 2,
+    });
+    let hvi = outer.grow(HVI_MARGIN);
+    top.add(HVI, hvi);
+
+    cells.push(top);
+    Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox: hvi })
+}
+
+/// A closed tap ring between `inner` and `outer`, with contacts to met1 along its centre line.
+fn ring(c: &mut Cell, inner: Rect, outer: Rect) {
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1), // top
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), // left
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1), // right
+    ];
+    for s in sides {
+        c.add(TAP, s);
+        c.add(LI, s);
+        c.add(MET1, s);
+    }
+    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, outer.y0 - SDM_ENC_DIFF, outer.x1 + SDM_ENC_DIFF, inner.y0 + SDM_ENC_DIFF));
+    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y1 - SDM_ENC_DIFF, outer.x1 + SDM_ENC_DIFF, outer.y1 + SDM_ENC_DIFF));
+    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y0, inner.x0 + SDM_ENC_DIFF, inner.y1));
+    c.add(PSDM, Rect::new(inner.x1 - SDM_ENC_DIFF, inner.y0, outer.x1 + SDM_ENC_DIFF, inner.y1));
+    // Contacts: horizontal sides run the whole width, vertical sides stop a contact pitch short of the corners.
+    let off = (RING_W - LICON_W) / 2;
+    let horiz = UnitGeom::column(outer.x0, outer.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
+    for &x in &horiz {
+        for y in [outer.y0 + off, inner.y1 + off] {
+            let r = Rect::square(x, y, LICON_W);
+            c.add(LICON, r);
+            c.add(MCON, r);
+        }
+    }
+    let vert = UnitGeom::column(inner.y0 + off, inner.y1 - off, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
+    for &y in &vert {
+        for x in [outer.x0 + off, inner.x1 + off] {
+            let r = Rect::square(x, y, LICON_W);
+            c.add(LICON, r);
+            c.add(MCON, r);
+        }
+    }
+}

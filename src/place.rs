@@ -1,4 +1,18 @@
-//! Placement: units to slots, common centroid, dummy ring. (Interface; body to be written.)
+//! Placement: units to slots, common centroid, dummy ring.
+//!
+//! Input: a validated `Spec`. Output: a `Grid` of `rows` x `cols` slots.
+//! Invariants of `place(spec)`, each held by a test in tests/place.rs:
+//! - every row and every column begins and ends with `spec.dummy.depth()` dummies;
+//! - device `D` fills exactly `count(D)` slots, with unit indices 0..count(D)-1 once each;
+//! - the active block is point-symmetric: a device's units come in pairs of slots mirrored about the array
+//!   centre, except one unit of a device with an odd count, which takes the free slot nearest the centre;
+//! - spare active slots are dummies, in mirrored pairs whenever the counts allow it;
+//! - each device's centroid lies within half a pitch of the array centre in x and in y whenever some block
+//!   shape allows it (more than 4 devices of one unit each, for example, allow none).
+//!
+//! The result depends on the spec alone.
+use std::collections::BTreeMap;
+
 use crate::spec::Spec;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -14,4 +28,254 @@ pub struct Grid {
     pub rows: usize,
     pub cols: usize,
     pub slots: Vec<Vec<Slot>>,
+}
+
+impl Grid {
+    /// The grid as letters, top row first: `A` for the first device, `B` for the second, ..., `.` for a dummy.
+    /// Device 27 and on are `?`.
+    pub fn letters(&self, devices: &[String]) -> String {
+        let mut out = String::new();
+        for row in self.slots.iter().rev() {
+            for s in row {
+                out.push(match s {
+                    Slot::Dummy => '.',
+                    Slot::Device { name, .. } => match devices.iter().position(|d| d == name) {
+                        Some(i) if i < 26 => (b'A' + i as u8) as char,
+                        _ => '?',
+                    },
+                });
+            }
+            out.push('\n');
+        }
+        out
+    }
+
+    /// Dummy slots, ring and spare active slots together.
+    pub fn dummies(&self) -> usize {
+        self.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count()
+    }
+}
+
+// Slot size estimates, um, for choosing the block's shape only; the drawing sets the pitches.
+// Width: stack x (L + 1.0); height: W + 4.5 (strap tracks). A 2.5/20 unit gives 21 x 7 um; the drawn pitch of
+// nmirror1234 is 20.88 x 6.30 um (`spotmatch build arrays/nmirror1234.toml`).
+const SLOT_X_OVER_L_UM: f64 = 1.0;
+const SLOT_Y_OVER_W_UM: f64 = 4.5;
+
+/// Units to slots: common centroid about the array centre, inside a dummy ring of `spec.dummy.depth()`.
+///
+/// Shape: among blocks of R rows x C columns that hold every unit, the first by
+/// (centroids outside half a pitch, unpaired spare dummies, larger side of the estimated outline in um,
+/// estimated area in um², spare slots, fewer columns).
+pub fn place(spec: &Spec) -> Grid {
+    let n: usize = spec.counts.iter().map(|c| *c as usize).sum();
+    let depth = spec.dummy.depth();
+    let slot_x = spec.stack as f64 * (spec.l + SLOT_X_OVER_L_UM);
+    let slot_y = spec.w + SLOT_Y_OVER_W_UM;
+    let mut best: Option<(Key, Vec<Vec<Option<usize>>>)> = None;
+    for cols in 1..=n.max(1) {
+        let r0 = n.div_ceil(cols);
+        for rows in r0..=r0 + 2 {
+            let spare = rows * cols - n;
+            let width = (cols + 2 * depth) as f64 * slot_x;
+            let height = (rows + 2 * depth) as f64 * slot_y;
+            let mut key = Key {
+                failing: 0,
+                unpaired: spare % 2,
+                side_um: width.max(height),
+                area_um2: width * height,
+                spare,
+                cols,
+            };
+            // With no failing centroid this shape is at its best; if that loses, the assignment is not needed.
+            if best.as_ref().is_some_and(|(b, _)| !key.better(b)) {
+                continue;
+            }
+            let block = assign(spec, rows, cols);
+            key.failing = off_centroid(&block, spec.devices.len());
+            if best.as_ref().is_none_or(|(b, _)| key.better(b)) {
+                best = Some((key, block));
+            }
+        }
+    }
+    let (_, block) = best.expect("at least one block shape");
+    ring(spec, &block, depth)
+}
+
+/// Each device's centroid minus the array centre, in pitches (x, y).
+pub fn centroid_offsets(grid: &Grid) -> BTreeMap<String, (f64, f64)> {
+    let cx = (grid.cols as f64 - 1.0) / 2.0;
+    let cy = (grid.rows as f64 - 1.0) / 2.0;
+    let mut sums: BTreeMap<String, (f64, f64, usize)> = BTreeMap::new();
+    for (r, row) in grid.slots.iter().enumerate() {
+        for (c, s) in row.iter().enumerate() {
+            if let Slot::Device { name, .. } = s {
+                let e = sums.entry(name.clone()).or_insert((0.0, 0.0, 0));
+                e.0 += c as f64 - cx;
+                e.1 += r as f64 - cy;
+                e.2 += 1;
+            }
+        }
+    }
+    sums.into_iter().map(|(k, (x, y, m))| (k, (x / m as f64, y / m as f64))).collect()
+}
+
+/// Tolerance of the half-pitch test, um: well under the 0.005 um grid, above f64 rounding of um sums.
+pub const HALF_PITCH_TOL_UM: f64 = 1e-6;
+
+/// |offset| at most half a pitch, both in um: exactly half a pitch passes, one grid step more fails.
+pub fn within_half_pitch(offset_um: f64, pitch_um: f64) -> bool {
+    offset_um.abs() <= pitch_um / 2.0 + HALF_PITCH_TOL_UM
+}
+
+/// Dummy slots of `place(spec)`: ring and spare active slots.
+pub fn dummy_count(spec: &Spec) -> usize {
+    place(spec).dummies()
+}
+
+/// Order of block shapes; the smaller key wins.
+struct Key {
+    failing: usize,
+    unpaired: usize,
+    side_um: f64,
+    area_um2: f64,
+    spare: usize,
+    cols: usize,
+}
+
+impl Key {
+    fn better(&self, o: &Key) -> bool {
+        let a = (self.failing, self.unpaired);
+        let b = (o.failing, o.unpaired);
+        if a != b {
+            return a < b;
+        }
+        // 1e-9 um absorbs rounding: equal outlines fall through to the next criterion.
+        if (self.side_um - o.side_um).abs() > 1e-9 {
+            return self.side_um < o.side_um;
+        }
+        if (self.area_um2 - o.area_um2).abs() > 1e-9 {
+            return self.area_um2 < o.area_um2;
+        }
+        (self.spare, self.cols) < (o.spare, o.cols)
+    }
+}
+
+/// Devices (by index into spec.devices) in a `rows` x `cols` active block; None is a dummy.
+/// block[row][col], row 0 at the bottom.
+fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
+    let mut block = vec![vec![None; cols]; rows];
+    let mirror = |r: usize, c: usize| (rows - 1 - r, cols - 1 - c);
+    // Twice the offset from the centre, in pitches: integers, exact.
+    let off2 = |r: usize, c: usize| (2 * c as i64 - (cols as i64 - 1), 2 * r as i64 - (rows as i64 - 1));
+
+    // Positions: the centre slot (odd rows and odd columns), then each mirrored pair once, nearest the centre
+    // first. Nearest is by the larger of |x| and |y| first, the test being per axis; then by distance; then
+    // row-major order.
+    let mut pos: Vec<(usize, usize)> = Vec::new();
+    for r in 0..rows {
+        for c in 0..cols {
+            if (r, c) <= mirror(r, c) {
+                pos.push((r, c));
+            }
+        }
+    }
+    pos.sort_by_key(|&(r, c)| {
+        let (x, y) = off2(r, c);
+        (x.abs().max(y.abs()), x * x + y * y, r, c)
+    });
+
+    // Single units: one from each device with an odd count, fewest units first, as those have the least
+    // room: a device of m units stays within half a pitch with its single unit up to m/2 pitches out.
+    let mut singles: Vec<usize> = (0..spec.devices.len()).filter(|&i| spec.counts[i] % 2 == 1).collect();
+    singles.sort_by_key(|&i| (spec.counts[i], i));
+    let mut singles = singles.into_iter().peekable();
+    let mut next_pos = pos.into_iter().peekable();
+    while singles.peek().is_some() {
+        let Some((r, c)) = next_pos.next() else { break };
+        block[r][c] = singles.next();
+        let (mr, mc) = mirror(r, c);
+        if (mr, mc) != (r, c) {
+            block[mr][mc] = singles.next();
+        }
+    }
+    // The centre slot left over when no device has an odd count stays a dummy.
+    let mut rest: Vec<(usize, usize)> = next_pos.filter(|&(r, c)| mirror(r, c) != (r, c)).collect();
+
+    // Spare pairs (dummies) take the positions farthest from the centre.
+    let pairs: Vec<u64> = spec.counts.iter().map(|c| (c / 2) as u64).collect();
+    let total: u64 = pairs.iter().sum();
+    rest.truncate(total as usize);
+    // Device pairs: positions row by row from the centre outward, left to right in a row. At each, the device
+    // with the fewest units beside either slot of the pair (4 neighbours) first, then the most credit of a
+    // smooth weighted round robin, then the first in the spec. The round robin gives each device its share of
+    // every distance from the centre; the neighbour rule interleaves devices across rows and columns.
+    rest.sort_by_key(|&(r, c)| ((2 * r as i64 - (rows as i64 - 1)).abs(), c));
+    let mut credit: Vec<i64> = vec![0; pairs.len()];
+    let mut left: Vec<u64> = pairs.clone();
+    for (r, c) in rest {
+        for (i, p) in pairs.iter().enumerate() {
+            credit[i] += *p as i64;
+        }
+        let (mr, mc) = mirror(r, c);
+        let touching = |i: usize| -> usize {
+            let mut n = 0;
+            for (sr, sc) in [(r, c), (mr, mc)] {
+                for (dr, dc) in [(-1i64, 0i64), (1, 0), (0, -1), (0, 1)] {
+                    let (nr, nc) = (sr as i64 + dr, sc as i64 + dc);
+                    if nr >= 0 && nc >= 0 && (nr as usize) < rows && (nc as usize) < cols
+                        && block[nr as usize][nc as usize] == Some(i)
+                    {
+                        n += 1;
+                    }
+                }
+            }
+            n
+        };
+        let pick = (0..pairs.len())
+            .filter(|&i| left[i] > 0)
+            .min_by_key(|&i| (touching(i), std::cmp::Reverse(credit[i]), i))
+            .expect("a device with pairs left");
+        credit[pick] -= total as i64;
+        left[pick] -= 1;
+        block[r][c] = Some(pick);
+        block[mr][mc] = Some(pick);
+    }
+    block
+}
+
+/// Devices whose centroid in `block` lies more than half a pitch from the centre in x or in y.
+fn off_centroid(block: &[Vec<Option<usize>>], devices: usize) -> usize {
+    let rows = block.len() as i64;
+    let cols = block.first().map_or(0, |r| r.len()) as i64;
+    // Sums of twice the offsets, exact in integers.
+    let mut sum = vec![(0i64, 0i64, 0i64); devices];
+    for (r, row) in block.iter().enumerate() {
+        for (c, s) in row.iter().enumerate() {
+            if let Some(i) = s {
+                sum[*i].0 += 2 * c as i64 - (cols - 1);
+                sum[*i].1 += 2 * r as i64 - (rows - 1);
+                sum[*i].2 += 1;
+            }
+        }
+    }
+    // |sum of 2 x offset| / m <= 1, i.e. |offset| <= 1/2 pitch.
+    sum.iter().filter(|(x, y, m)| x.abs() > *m || y.abs() > *m).count()
+}
+
+/// The block inside its dummy ring, with unit indices in row-major order from the bottom left.
+fn ring(spec: &Spec, block: &[Vec<Option<usize>>], depth: usize) -> Grid {
+    let rows = block.len() + 2 * depth;
+    let cols = block.first().map_or(0, |r| r.len()) + 2 * depth;
+    let mut slots = vec![vec![Slot::Dummy; cols]; rows];
+    let mut next = vec![0u32; spec.devices.len()];
+    for (r, row) in block.iter().enumerate() {
+        for (c, s) in row.iter().enumerate() {
+            if let Some(i) = s {
+                slots[r + depth][c + depth] = Slot::Device { name: spec.devices[*i].clone(), index: next[*i] };
+                next[*i] += 1;
+            }
+        }
+    }
+    Grid { rows, cols, slots }
 }

@@ -1,7 +1,54 @@
-//! The array spec: reading and validation. (Interface; body to be written.)
-use std::collections::BTreeMap;
+//! The array spec: reading and validation.
+//!
+//! Input: one TOML file, `arrays/NAME.toml` (architecture section 5).
+//! Output: a `Spec`, or a `SpecError` that names the file, the 1-based line and the reason.
+//! Invariants of every `Spec` that `parse` returns:
+//! - `devices` is not empty, its names are distinct (also ignoring case) and none is `dummy`;
+//! - `counts` has one entry a device, each at least 1; `stack` is at least 1;
+//! - `nets` has exactly one entry a device;
+//! - every name is `[A-Za-z_][A-Za-z0-9_]*`; no two nets differ only in case; no net is a stack's inner net;
+//! - unit W and L lie inside the device's model range and on the 0.005 um grid;
+//! - `outer` is given if and only if `guard` is `double` (design review R3).
+//!
+//! Reading never writes a file.
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
+use std::ops::Range;
 use std::path::Path;
+
+use serde::de::{self, Deserialize, Deserializer, MapAccess, SeqAccess, Visitor};
+use toml::Spanned;
+
+// Model ranges, um, from the `.model` lines (lmin, lmax, wmin, wmax) inside each device's `.subckt` in
+// sky130A/libs.tech/combined/continuous/models_fet.spice (path relative to $PDK_ROOT), the file that
+// combined/sky130.lib.spice includes. Each device's bins tile its range without a gap:
+// nfet_g5v0d10v5 7 L x 8 W bins (56), pfet_g5v0d10v5 7 x 7 (49), nfet_05v0_nvt 5 x 3 (15).
+// ngspice 45 takes both ends of a bin: the four corners of each range below (native: L up to 24.95 um) run an
+// operating point at tt, ss and ff; nfet_g5v0d10v5 at L = 20.205 um or 0.495 um stops at tt with
+// "could not find a valid modelname".
+pub const NFET_G5V0D10V5_LMIN_UM: f64 = 0.5;
+pub const NFET_G5V0D10V5_LMAX_UM: f64 = 20.2;
+pub const NFET_G5V0D10V5_WMIN_UM: f64 = 0.42;
+pub const NFET_G5V0D10V5_WMAX_UM: f64 = 1010.0;
+pub const PFET_G5V0D10V5_LMIN_UM: f64 = 0.5;
+pub const PFET_G5V0D10V5_LMAX_UM: f64 = 20.2;
+pub const PFET_G5V0D10V5_WMIN_UM: f64 = 0.42;
+pub const PFET_G5V0D10V5_WMAX_UM: f64 = 1010.0;
+/// Native nfet bins start at L = 0.9 um, not 0.5 um.
+pub const NFET_05V0_NVT_LMIN_UM: f64 = 0.9;
+/// lmax of the native nfet's last L bin (nhvnative_model.1, .6, .11).
+pub const NFET_05V0_NVT_LMAX_BIN_UM: f64 = 25.25;
+/// The native nfet's longest accepted L, below its bins' end: in those bins
+/// pdits = -2.630332e-3 + 6.539373e-8 / Leff (binunit 2, Leff in m) is negative for Leff above 24.8614 um,
+/// and BSIM4 stops on a negative pdits. Leff = L - 2 lint, lint = 69.3 nm - sw_polycd, so the last L that runs
+/// is 24.989 um at ss (sw_polycd +5.5 nm), 25.000 um at tt, 25.011 um at ff; ngspice 45 at ss: 24.98 runs,
+/// 24.99 stops. 24.95 um leaves 39 nm of L at ss: 19.5 nm of lint, 13 sigma of the Monte Carlo sw_polycd (1.5 nm).
+pub const NFET_05V0_NVT_LMAX_UM: f64 = 24.95;
+pub const NFET_05V0_NVT_WMIN_UM: f64 = 0.42;
+pub const NFET_05V0_NVT_WMAX_UM: f64 = 101.0;
+
+/// The manufacturing grid, um: the tiler draws W and L on it, so the netlist's W and L must lie on it too.
+pub const GRID_UM: f64 = 0.005;
 
 /// The three devices of the specification.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -10,6 +57,9 @@ pub enum Device {
     PfetG5v0d10v5,
     Nfet05v0Nvt,
 }
+
+/// Every device, in the order of error messages.
+pub const DEVICES: [Device; 3] = [Device::NfetG5v0d10v5, Device::PfetG5v0d10v5, Device::Nfet05v0Nvt];
 
 impl Device {
     /// The spec's name, e.g. "nfet_g5v0d10v5".
@@ -23,6 +73,26 @@ impl Device {
     /// The kit's subcircuit name, e.g. "sky130_fd_pr__nfet_g5v0d10v5".
     pub fn model(&self) -> String {
         format!("sky130_fd_pr__{}", self.key())
+    }
+    /// The device whose spec name is `key`.
+    pub fn from_key(key: &str) -> Option<Device> {
+        DEVICES.iter().copied().find(|d| d.key() == key)
+    }
+    /// Accepted unit W, um, both ends included.
+    pub fn w_range_um(&self) -> (f64, f64) {
+        match self {
+            Device::NfetG5v0d10v5 => (NFET_G5V0D10V5_WMIN_UM, NFET_G5V0D10V5_WMAX_UM),
+            Device::PfetG5v0d10v5 => (PFET_G5V0D10V5_WMIN_UM, PFET_G5V0D10V5_WMAX_UM),
+            Device::Nfet05v0Nvt => (NFET_05V0_NVT_WMIN_UM, NFET_05V0_NVT_WMAX_UM),
+        }
+    }
+    /// Accepted unit L (one gate), um, both ends included.
+    pub fn l_range_um(&self) -> (f64, f64) {
+        match self {
+            Device::NfetG5v0d10v5 => (NFET_G5V0D10V5_LMIN_UM, NFET_G5V0D10V5_LMAX_UM),
+            Device::PfetG5v0d10v5 => (PFET_G5V0D10V5_LMIN_UM, PFET_G5V0D10V5_LMAX_UM),
+            Device::Nfet05v0Nvt => (NFET_05V0_NVT_LMIN_UM, NFET_05V0_NVT_LMAX_UM),
+        }
     }
 }
 
@@ -77,6 +147,31 @@ pub struct Spec {
     pub nets: BTreeMap<String, Terminals>,
 }
 
+impl Spec {
+    /// The subcircuit's ports, in port order: the sorted, de-duplicated nets of every device terminal,
+    /// `bulk` and `outer`. A stack's inner nets are not ports.
+    pub fn ports(&self) -> Vec<String> {
+        let mut set: BTreeSet<&str> = BTreeSet::new();
+        for t in self.nets.values() {
+            set.insert(&t.d);
+            set.insert(&t.g);
+            set.insert(&t.s);
+        }
+        set.insert(&self.bulk);
+        if let Some(o) = &self.outer {
+            set.insert(o);
+        }
+        set.into_iter().map(String::from).collect()
+    }
+
+}
+
+/// The inner net between gate `k - 1` and gate `k` (k = 1..stack-1) of unit `unit` of `device`:
+/// `DEVICE_UNIT_K` (design review R1).
+pub fn inner_net(device: &str, unit: u32, k: u32) -> String {
+    format!("{device}_{unit}_{k}")
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct SpecError {
     pub file: String,
@@ -91,3 +186,383 @@ impl fmt::Display for SpecError {
 }
 
 impl std::error::Error for SpecError {}
+
+/// Reads and validates the spec at `path`. An unreadable file is an error at line 0.
+pub fn load(path: &Path) -> Result<Spec, SpecError> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| SpecError {
+        file: file.clone(),
+        line: 0,
+        reason: format!("cannot read: {e}"),
+    })?;
+    parse(&text, &file)
+}
+
+/// Validates the spec `text`; `file` names it in errors.
+pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
+    let cx = Cx { text, file };
+    let root: Node = toml::from_str(text).map_err(|e| {
+        let line = e.span().map_or(1, |s| cx.line(s.start));
+        if e.message().contains("$__toml_private_datetime") {
+            // TOML, but a date-time, which the spec has no field for; serde names it by this private key.
+            return cx.at(line, "a date-time value; no field of the spec takes one");
+        }
+        let msg: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+        cx.at(line, format!("not TOML: {}", msg.join("; ")))
+    })?;
+    let entries = match &root {
+        Node::Table(t) => t,
+        _ => return Err(cx.at(1, "not TOML: the document is not a table")),
+    };
+    let top = Tab { entries, line: 1, label: String::new() };
+    top.only(&cx, &TOP_KEYS)?;
+    for key in TOP_KEYS.iter().filter(|k| **k != "outer") {
+        top.need(&cx, key)?;
+    }
+
+    let name_v = top.need(&cx, "name")?;
+    let name = cx.string(name_v, "name")?;
+    cx.ident(name_v, "cell name", &name)?;
+
+    let device_v = top.need(&cx, "device")?;
+    let device_key = cx.string(device_v, "device")?;
+    let device = Device::from_key(&device_key).ok_or_else(|| {
+        let all: Vec<&str> = DEVICES.iter().map(|d| d.key()).collect();
+        cx.err(device_v, format!("unknown device '{device_key}'; one of {}", all.join(", ")))
+    })?;
+
+    let unit_v = top.need(&cx, "unit")?;
+    let unit = cx.table(unit_v, "unit", "unit")?;
+    unit.only(&cx, &["w", "l"])?;
+    let w_v = unit.need(&cx, "w")?;
+    let l_v = unit.need(&cx, "l")?;
+    let w = cx.number(w_v, "unit w")?;
+    let l = cx.number(l_v, "unit l")?;
+    cx.in_range(w_v, device, "w", w, device.w_range_um())?;
+    cx.in_range(l_v, device, "l", l, device.l_range_um())?;
+
+    let devices_v = top.need(&cx, "devices")?;
+    let devices_items = match &devices_v.get_ref() {
+        Node::Array(a) => a,
+        _ => return Err(cx.err(devices_v, "devices is not an array of names")),
+    };
+    if devices_items.is_empty() {
+        return Err(cx.err(devices_v, "devices is empty"));
+    }
+    let mut devices: Vec<String> = Vec::new();
+    for item in devices_items {
+        let d = cx.string(item, "a value in devices")?;
+        cx.ident(item, "device name", &d)?;
+        if d.eq_ignore_ascii_case("dummy") {
+            return Err(cx.err(item, format!("device name '{d}' is reserved for the dummy units")));
+        }
+        if let Some(prev) = devices.iter().find(|p| p.eq_ignore_ascii_case(&d)) {
+            let reason = if *prev == d {
+                format!("duplicate device '{d}'")
+            } else {
+                format!("device '{d}' and device '{prev}' differ only in case; SPICE reads them as one name")
+            };
+            return Err(cx.err(item, reason));
+        }
+        devices.push(d);
+    }
+
+    let counts_v = top.need(&cx, "counts")?;
+    let counts_s = cx.string(counts_v, "counts")?;
+    let fields: Vec<&str> = counts_s.split(':').collect();
+    if fields.len() != devices.len() {
+        return Err(cx.err(
+            counts_v,
+            format!("counts '{counts_s}' has {} fields; devices has {}", fields.len(), devices.len()),
+        ));
+    }
+    let mut counts = Vec::new();
+    for f in &fields {
+        let n = if !f.is_empty() && f.bytes().all(|b| b.is_ascii_digit()) { f.parse::<u32>().ok() } else { None };
+        match n {
+            Some(n) if n >= 1 => counts.push(n),
+            _ => {
+                return Err(cx.err(counts_v, format!("count '{f}' in counts '{counts_s}' is not a positive integer")))
+            }
+        }
+    }
+
+    let stack_v = top.need(&cx, "stack")?;
+    let stack = match stack_v.get_ref() {
+        Node::Int(n) => *n,
+        _ => return Err(cx.err(stack_v, "stack is not an integer")),
+    };
+    if stack < 1 {
+        return Err(cx.err(stack_v, format!("stack = {stack}; at least 1")));
+    }
+    let stack = u32::try_from(stack).map_err(|_| cx.err(stack_v, format!("stack = {stack}; at most {}", u32::MAX)))?;
+
+    let dummy_v = top.need(&cx, "dummy")?;
+    let dummy = match cx.string(dummy_v, "dummy")?.as_str() {
+        "ring" => Dummy::Ring,
+        "ring2" => Dummy::Ring2,
+        other => return Err(cx.err(dummy_v, format!("unknown dummy '{other}'; one of ring, ring2"))),
+    };
+
+    let guard_v = top.need(&cx, "guard")?;
+    let guard_s = cx.string(guard_v, "guard")?;
+    let guard = match guard_s.as_str() {
+        "ptap" => Guard::Ptap,
+        "ntap" => Guard::Ntap,
+        "double" => Guard::Double,
+        other => return Err(cx.err(guard_v, format!("unknown guard '{other}'; one of ptap, ntap, double"))),
+    };
+
+    let bulk_v = top.need(&cx, "bulk")?;
+    let bulk = cx.string(bulk_v, "bulk")?;
+    cx.net(bulk_v, "bulk", &bulk)?;
+
+    // Design review R3: a double ring has two nets; a single ring has one.
+    let outer = match (top.get("outer"), guard) {
+        (None, Guard::Double) => {
+            return Err(cx.err(guard_v, "guard 'double' requires outer, the outer ring's net"));
+        }
+        (Some((k, _)), g) if g != Guard::Double => {
+            return Err(cx.err(k, format!("outer is refused with guard '{guard_s}'; only guard 'double' has an outer ring")));
+        }
+        (Some((_, v)), _) => {
+            let o = cx.string(v, "outer")?;
+            cx.net(v, "outer", &o)?;
+            Some(o)
+        }
+        (None, _) => None,
+    };
+
+    let nets_v = top.need(&cx, "nets")?;
+    let nets_t = cx.table(nets_v, "nets", "[nets]")?;
+    let mut nets = BTreeMap::new();
+    // Every net with the span where it is named, in document order, for the case and inner-net checks.
+    let mut named: Vec<(String, &Spanned<Node>)> = vec![(bulk.clone(), bulk_v)];
+    if let (Some(o), Some((_, v))) = (&outer, top.get("outer")) {
+        named.push((o.clone(), v));
+    }
+    for (k, v) in nets_t.entries {
+        let dev = k.get_ref();
+        if !devices.contains(dev) {
+            return Err(cx.err(k, format!("[nets] entry '{dev}' is not a declared device")));
+        }
+        let label = format!("[nets] {dev}");
+        let t = cx.table(v, &label, &label)?;
+        t.only(&cx, &["d", "g", "s"])?;
+        let mut term = |key: &str| -> Result<String, SpecError> {
+            let tv = t.need(&cx, key)?;
+            let what = format!("{dev}.{key}");
+            let n = cx.string(tv, &what)?;
+            cx.net(tv, &what, &n)?;
+            named.push((n.clone(), tv));
+            Ok(n)
+        };
+        let (d, g, s) = (term("d")?, term("g")?, term("s")?);
+        nets.insert(dev.clone(), Terminals { d, g, s });
+    }
+    for dev in &devices {
+        if !nets.contains_key(dev) {
+            return Err(cx.at(cx.line_of(nets_v), format!("device '{dev}' has no [nets] entry")));
+        }
+    }
+
+    let mut seen: BTreeMap<String, &str> = BTreeMap::new();
+    for (n, v) in &named {
+        let lower = n.to_ascii_lowercase();
+        match seen.get(&lower) {
+            Some(prev) if *prev != n.as_str() => {
+                return Err(cx.err(
+                    v,
+                    format!("net '{n}' and net '{prev}' differ only in case; SPICE reads them as one net"),
+                ));
+            }
+            _ => {
+                seen.insert(lower, n.as_str());
+            }
+        }
+    }
+    if stack > 1 {
+        for (i, dev) in devices.iter().enumerate() {
+            for u in 0..counts[i] {
+                for k in 1..stack {
+                    let inner = inner_net(dev, u, k);
+                    if let Some((n, v)) = named.iter().find(|(n, _)| n.eq_ignore_ascii_case(&inner)) {
+                        return Err(cx.err(v, format!("net '{n}' is the name of a stack's inner net")));
+                    }
+                }
+            }
+        }
+    }
+
+    Ok(Spec { name, device, w, l, devices, counts, stack, dummy, guard, bulk, outer, nets })
+}
+
+const TOP_KEYS: [&str; 11] =
+    ["name", "device", "unit", "devices", "counts", "stack", "dummy", "guard", "bulk", "outer", "nets"];
+
+/// A TOML value with the byte span of every key and value in it.
+enum Node {
+    Str(String),
+    Int(i64),
+    Float(f64),
+    Bool,
+    Array(Vec<Spanned<Node>>),
+    Table(Vec<(Spanned<String>, Spanned<Node>)>),
+}
+
+impl<'de> Deserialize<'de> for Node {
+    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<Node, D::Error> {
+        d.deserialize_any(NodeVisitor)
+    }
+}
+
+struct NodeVisitor;
+
+impl<'de> Visitor<'de> for NodeVisitor {
+    type Value = Node;
+    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str("a TOML value")
+    }
+    fn visit_bool<E: de::Error>(self, _: bool) -> Result<Node, E> {
+        Ok(Node::Bool)
+    }
+    fn visit_i64<E: de::Error>(self, v: i64) -> Result<Node, E> {
+        Ok(Node::Int(v))
+    }
+    fn visit_u64<E: de::Error>(self, v: u64) -> Result<Node, E> {
+        i64::try_from(v).map(Node::Int).map_err(|_| E::custom("integer out of range"))
+    }
+    fn visit_f64<E: de::Error>(self, v: f64) -> Result<Node, E> {
+        Ok(Node::Float(v))
+    }
+    fn visit_str<E: de::Error>(self, v: &str) -> Result<Node, E> {
+        Ok(Node::Str(v.to_string()))
+    }
+    fn visit_string<E: de::Error>(self, v: String) -> Result<Node, E> {
+        Ok(Node::Str(v))
+    }
+    fn visit_seq<A: SeqAccess<'de>>(self, mut seq: A) -> Result<Node, A::Error> {
+        let mut items = Vec::new();
+        while let Some(item) = seq.next_element::<Spanned<Node>>()? {
+            items.push(item);
+        }
+        Ok(Node::Array(items))
+    }
+    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<Node, A::Error> {
+        let mut entries = Vec::new();
+        while let Some(k) = map.next_key::<Spanned<String>>()? {
+            let v = map.next_value::<Spanned<Node>>()?;
+            entries.push((k, v));
+        }
+        Ok(Node::Table(entries))
+    }
+}
+
+/// The text being read and its file name, for line numbers.
+struct Cx<'a> {
+    text: &'a str,
+    file: &'a str,
+}
+
+impl Cx<'_> {
+    fn line(&self, byte: usize) -> usize {
+        let end = byte.min(self.text.len());
+        self.text.as_bytes()[..end].iter().filter(|b| **b == b'\n').count() + 1
+    }
+    fn span_line(&self, span: Range<usize>) -> usize {
+        self.line(span.start)
+    }
+    fn line_of<T>(&self, v: &Spanned<T>) -> usize {
+        self.span_line(v.span())
+    }
+    fn at(&self, line: usize, reason: impl Into<String>) -> SpecError {
+        SpecError { file: self.file.to_string(), line, reason: reason.into() }
+    }
+    fn err<T>(&self, v: &Spanned<T>, reason: impl Into<String>) -> SpecError {
+        self.at(self.line_of(v), reason)
+    }
+    fn string(&self, v: &Spanned<Node>, what: &str) -> Result<String, SpecError> {
+        match v.get_ref() {
+            Node::Str(s) => Ok(s.clone()),
+            _ => Err(self.err(v, format!("{what} is not a string"))),
+        }
+    }
+    fn number(&self, v: &Spanned<Node>, what: &str) -> Result<f64, SpecError> {
+        match v.get_ref() {
+            Node::Int(n) => Ok(*n as f64),
+            Node::Float(x) => Ok(*x),
+            _ => Err(self.err(v, format!("{what} is not a number"))),
+        }
+    }
+    fn table<'n>(&self, v: &'n Spanned<Node>, what: &str, label: &str) -> Result<Tab<'n>, SpecError> {
+        match v.get_ref() {
+            Node::Table(entries) => Ok(Tab { entries, line: self.line_of(v), label: label.to_string() }),
+            _ => Err(self.err(v, format!("{what} is not a table"))),
+        }
+    }
+    fn ident(&self, v: &Spanned<Node>, what: &str, s: &str) -> Result<(), SpecError> {
+        if s.is_empty() {
+            return Err(self.err(v, format!("{what} is empty")));
+        }
+        if !is_ident(s) {
+            return Err(self.err(v, format!("{what} '{s}' is not [A-Za-z_][A-Za-z0-9_]*")));
+        }
+        Ok(())
+    }
+    fn net(&self, v: &Spanned<Node>, what: &str, s: &str) -> Result<(), SpecError> {
+        if s.is_empty() {
+            return Err(self.err(v, format!("net name of {what} is empty")));
+        }
+        self.ident(v, &format!("net name of {what}"), s)
+    }
+    fn in_range(&self, v: &Spanned<Node>, dev: Device, what: &str, x: f64, (lo, hi): (f64, f64)) -> Result<(), SpecError> {
+        if !(x >= lo && x <= hi) {
+            return Err(self.err(
+                v,
+                format!("unit {what} = {x} um is outside {}'s model range {lo}..{hi} um", dev.key()),
+            ));
+        }
+        let steps = x / GRID_UM;
+        if (steps - steps.round()).abs() > 1e-6 {
+            return Err(self.err(v, format!("unit {what} = {x} um is off the {GRID_UM} um grid")));
+        }
+        Ok(())
+    }
+}
+
+/// One table of the spec: its entries, its line and its label in messages ("" for the top level).
+struct Tab<'n> {
+    entries: &'n [(Spanned<String>, Spanned<Node>)],
+    line: usize,
+    label: String,
+}
+
+impl<'n> Tab<'n> {
+    fn get(&self, key: &str) -> Option<(&'n Spanned<String>, &'n Spanned<Node>)> {
+        self.entries.iter().find(|(k, _)| k.get_ref() == key).map(|(k, v)| (k, v))
+    }
+    fn need(&self, cx: &Cx, key: &str) -> Result<&'n Spanned<Node>, SpecError> {
+        match self.get(key) {
+            Some((_, v)) => Ok(v),
+            None if self.label.is_empty() => Err(cx.at(self.line, format!("missing field '{key}'"))),
+            None => Err(cx.at(self.line, format!("missing field '{key}' in {}", self.label))),
+        }
+    }
+    fn only(&self, cx: &Cx, allowed: &[&str]) -> Result<(), SpecError> {
+        for (k, _) in self.entries {
+            if !allowed.contains(&k.get_ref().as_str()) {
+                let place = if self.label.is_empty() { String::new() } else { format!(" in {}", self.label) };
+                return Err(cx.err(k, format!("unknown key '{}'{place}; one of {}", k.get_ref(), allowed.join(", "))));
+            }
+        }
+        Ok(())
+    }
+}
+
+fn is_ident(s: &str) -> bool {
+    let mut b = s.bytes();
+    match b.next() {
+        Some(c) if c.is_ascii_alphabetic() || c == b'_' => b.all(|c| c.is_ascii_alphanumeric() || c == b'_'),
+        _ => false,
+    }
+}

@@ -1,0 +1,99 @@
+//! The subcircuit: one line a unit, stack chains, ports, number format.
+use spotmatch::netlist::netlist;
+use spotmatch::place::dummy_count;
+use spotmatch::spec::{self, Spec};
+use std::path::Path;
+
+fn nmirror() -> Spec {
+    spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays/nmirror1234.toml"))).unwrap()
+}
+
+/// A stack = 2, counts 1:2 spec.
+fn stack2() -> Spec {
+    let t = r#"name = "st2"
+device = "nfet_g5v0d10v5"
+unit = { w = 2.5, l = 10.0 }
+devices = ["MA", "MB"]
+counts = "1:2"
+stack = 2
+dummy = "ring"
+guard = "ptap"
+bulk = "vss"
+[nets]
+MA = { d = "g", g = "g", s = "vss" }
+MB = { d = "out", g = "g", s = "vss" }
+"#;
+    spec::parse(t, "st2.toml").unwrap()
+}
+
+fn lines_of<'a>(text: &'a str, prefix: &str) -> Vec<&'a str> {
+    text.lines().filter(|l| l.starts_with(prefix)).collect()
+}
+
+#[test]
+fn a_4_unit_device_gives_4_lines_of_m_1() {
+    let n = netlist(&nmirror());
+    let md = lines_of(&n, "XMD_");
+    assert_eq!(md.len(), 4);
+    assert!(md.iter().all(|l| l.ends_with(" mult=1 m=1")));
+}
+
+#[test]
+fn unit_lines_are_d_g_s_b_model_w_l() {
+    let n = netlist(&nmirror());
+    assert!(n.lines().any(|l| l == "XMA_0 g g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 mult=1 m=1"));
+    assert!(n.lines().any(|l| l == "XMB_1 o2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 mult=1 m=1"));
+}
+
+#[test]
+fn subckt_line_lists_ports_sorted() {
+    let n = netlist(&nmirror());
+    let mut it = n.lines();
+    assert_eq!(it.next(), Some("* nmirror1234: subcircuit written by spotmatch from its array spec; do not edit"));
+    assert_eq!(it.next(), Some(".subckt nmirror1234 g o2 o3 o4 vss"));
+    assert_eq!(n.lines().last(), Some(".ends"));
+}
+
+#[test]
+fn stack_units_are_chains_with_inner_nets() {
+    let n = netlist(&stack2());
+    let m = "sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=10 mult=1 m=1";
+    let want = [
+        format!("XMA_0_0 g g MA_0_1 vss {m}"),
+        format!("XMA_0_1 MA_0_1 g vss vss {m}"),
+        format!("XMB_0_0 out g MB_0_1 vss {m}"),
+        format!("XMB_0_1 MB_0_1 g vss vss {m}"),
+        format!("XMB_1_0 out g MB_1_1 vss {m}"),
+        format!("XMB_1_1 MB_1_1 g vss vss {m}"),
+    ];
+    let got: Vec<&str> = n.lines().filter(|l| l.starts_with("XM")).collect();
+    assert_eq!(got, want);
+}
+
+#[test]
+fn stack_inner_nets_are_not_ports() {
+    let s = stack2();
+    assert_eq!(s.ports(), ["g", "out", "vss"]);
+    assert!(netlist(&s).lines().any(|l| l == ".subckt st2 g out vss"));
+}
+
+#[test]
+fn dummies_have_every_terminal_on_bulk() {
+    for s in [nmirror(), stack2()] {
+        let n = netlist(&s);
+        let d = lines_of(&n, "Xdummy_");
+        assert_eq!(d.len(), dummy_count(&s) * s.stack as usize);
+        for l in d {
+            let f: Vec<&str> = l.split(' ').collect();
+            assert_eq!(&f[1..5], ["vss"; 4], "{l}");
+        }
+    }
+}
+
+#[test]
+fn numbers_are_shortest_decimals() {
+    let mut s = nmirror();
+    s.w = 0.5;
+    s.l = 20.0;
+    assert!(netlist(&s).contains(" w=0.5 l=20 "));
+}

@@ -1,0 +1,285 @@
+//! Spec reading: every refusal names the file and the line; the limits of the model ranges.
+use spotmatch::spec::{self, Device, Guard, SpecError};
+use std::path::Path;
+
+const FILE: &str = "arrays/x.toml";
+
+// Line numbers: 1 name, 2 device, 3 unit, 4 devices, 5 counts, 6 stack, 7 dummy, 8 guard, 9 bulk,
+// 10 [nets], 11 MA, 12 MB, 13 MC, 14 MD.
+const BASE: &str = r#"name = "m1234"
+device = "nfet_g5v0d10v5"
+unit = { w = 2.5, l = 20.0 }
+devices = ["MA", "MB", "MC", "MD"]
+counts = "1:2:3:4"
+stack = 1
+dummy = "ring"
+guard = "ptap"
+bulk = "vss"
+[nets]
+MA = { d = "g", g = "g", s = "vss" }
+MB = { d = "o2", g = "g", s = "vss" }
+MC = { d = "o3", g = "g", s = "vss" }
+MD = { d = "o4", g = "g", s = "vss" }
+"#;
+
+/// BASE with line `n` (1-based) replaced by `text`; an empty `text` removes the line.
+fn with(n: usize, text: &str) -> String {
+    let mut lines: Vec<&str> = BASE.lines().collect();
+    if text.is_empty() {
+        lines.remove(n - 1);
+    } else {
+        lines[n - 1] = text;
+    }
+    lines.join("\n") + "\n"
+}
+
+/// BASE with `text` inserted as line `n`.
+fn inserted(n: usize, text: &str) -> String {
+    let mut lines: Vec<&str> = BASE.lines().collect();
+    lines.insert(n - 1, text);
+    lines.join("\n") + "\n"
+}
+
+/// The refusal of `text`, checked to name FILE, `line` and a reason containing `part`.
+fn refused(text: &str, line: usize, part: &str) -> SpecError {
+    let e = spec::parse(text, FILE).expect_err("refused");
+    assert_eq!(e.file, FILE);
+    assert_eq!(e.line, line, "{e}");
+    assert!(e.reason.contains(part), "{e}");
+    assert!(e.to_string().starts_with(&format!("{FILE}:{line}: ")), "{e}");
+    e
+}
+
+#[test]
+fn base_parses() {
+    let s = spec::parse(BASE, FILE).unwrap();
+    assert_eq!(s.counts, vec![1, 2, 3, 4]);
+    assert_eq!((s.w, s.l, s.stack), (2.5, 20.0, 1));
+}
+
+#[test]
+fn garbled_toml_refused_at_its_line() {
+    refused(&with(5, r#"counts = "1:2:3:4"#), 5, "not TOML");
+}
+
+#[test]
+fn missing_top_field_refused_at_line_1() {
+    refused(&with(6, ""), 1, "missing field 'stack'");
+}
+
+#[test]
+fn missing_unit_field_refused_at_unit_line() {
+    refused(&with(3, "unit = { w = 2.5 }"), 3, "missing field 'l' in unit");
+}
+
+#[test]
+fn missing_nets_field_refused_at_entry_line() {
+    refused(&with(12, r#"MB = { d = "o2", g = "g" }"#), 12, "missing field 's' in [nets] MB");
+}
+
+#[test]
+fn unknown_device_refused() {
+    let e = refused(&with(2, r#"device = "nokit_nfet""#), 2, "");
+    assert_eq!(e.reason, "unknown device 'nokit_nfet'; one of nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_05v0_nvt");
+}
+
+#[test]
+fn counts_with_fewer_fields_than_devices_refused() {
+    refused(&with(5, r#"counts = "1:2:3""#), 5, "has 3 fields; devices has 4");
+}
+
+#[test]
+fn counts_with_more_fields_than_devices_refused() {
+    refused(&with(5, r#"counts = "1:2:3:4:5""#), 5, "has 5 fields; devices has 4");
+}
+
+#[test]
+fn zero_negative_and_fractional_counts_refused() {
+    for c in ["1:0:3:4", "1:-2:3:4", "1:2.5:3:4", "1::3:4", "1: 2:3:4"] {
+        refused(&with(5, &format!(r#"counts = "{c}""#)), 5, "is not a positive integer");
+    }
+}
+
+#[test]
+fn unknown_top_key_refused_at_its_line() {
+    refused(&inserted(7, r#"colour = "red""#), 7, "unknown key 'colour'");
+}
+
+#[test]
+fn unknown_unit_key_refused() {
+    refused(&with(3, "unit = { w = 2.5, l = 20.0, nf = 2 }"), 3, "unknown key 'nf' in unit");
+}
+
+#[test]
+fn unknown_nets_key_refused() {
+    refused(&with(11, r#"MA = { d = "g", g = "g", s = "vss", b = "vss" }"#), 11, "unknown key 'b' in [nets] MA");
+}
+
+#[test]
+fn duplicate_device_refused() {
+    refused(&with(4, r#"devices = ["MA", "MB", "MC", "MA"]"#), 4, "duplicate device 'MA'");
+}
+
+#[test]
+fn nets_entry_for_undeclared_device_refused() {
+    refused(&inserted(15, r#"ME = { d = "o5", g = "g", s = "vss" }"#), 15, "'ME' is not a declared device");
+}
+
+#[test]
+fn declared_device_without_nets_entry_refused() {
+    refused(&with(14, ""), 10, "device 'MD' has no [nets] entry");
+}
+
+#[test]
+fn stack_zero_refused() {
+    refused(&with(6, "stack = 0"), 6, "at least 1");
+}
+
+#[test]
+fn unknown_dummy_refused() {
+    refused(&with(7, r#"dummy = "ring3""#), 7, "unknown dummy 'ring3'");
+}
+
+#[test]
+fn unknown_guard_refused() {
+    refused(&with(8, r#"guard = "nwell""#), 8, "unknown guard 'nwell'");
+}
+
+#[test]
+fn double_guard_without_outer_refused() {
+    refused(&with(8, r#"guard = "double""#), 8, "requires outer");
+}
+
+#[test]
+fn outer_without_double_guard_refused() {
+    refused(&inserted(10, r#"outer = "vdd""#), 10, "outer is refused with guard 'ptap'");
+}
+
+#[test]
+fn double_guard_with_outer_accepted_and_outer_is_a_port() {
+    let text = with(8, r#"guard = "double""#);
+    let text = text.replace("[nets]", "outer = \"vdd\"\n[nets]");
+    let s = spec::parse(&text, FILE).unwrap();
+    assert_eq!(s.guard, Guard::Double);
+    assert_eq!(s.outer.as_deref(), Some("vdd"));
+    assert_eq!(s.ports(), ["g", "o2", "o3", "o4", "vdd", "vss"]);
+}
+
+#[test]
+fn empty_net_name_refused() {
+    refused(&with(12, r#"MB = { d = "", g = "g", s = "vss" }"#), 12, "empty");
+}
+
+#[test]
+fn net_name_outside_identifier_pattern_refused() {
+    refused(&with(12, r#"MB = { d = "o-2", g = "g", s = "vss" }"#), 12, "is not [A-Za-z_][A-Za-z0-9_]*");
+}
+
+#[test]
+fn cell_name_outside_identifier_pattern_refused() {
+    refused(&with(1, r#"name = "1x""#), 1, "cell name '1x'");
+}
+
+#[test]
+fn nets_differing_only_in_case_refused() {
+    refused(&with(13, r#"MC = { d = "o3", g = "g", s = "VSS" }"#), 13, "differ only in case");
+}
+
+#[test]
+fn device_named_dummy_refused() {
+    refused(&with(4, r#"devices = ["MA", "MB", "MC", "dummy"]"#), 4, "reserved");
+}
+
+#[test]
+fn net_named_like_a_stack_inner_net_refused() {
+    let text = with(6, "stack = 2");
+    refused(&text.replace(r#"d = "o2""#, r#"d = "MA_0_1""#), 12, "inner net");
+}
+
+#[test]
+fn off_grid_unit_w_refused() {
+    refused(&with(3, "unit = { w = 2.5025, l = 20.0 }"), 3, "off the 0.005 um grid");
+}
+
+/// BASE with `device` and unit `w`, `l`.
+fn sized(device: &str, w: f64, l: f64) -> String {
+    let t = with(2, &format!(r#"device = "{device}""#));
+    t.replace("unit = { w = 2.5, l = 20.0 }", &format!("unit = {{ w = {w:?}, l = {l:?} }}"))
+}
+
+#[test]
+fn w_and_l_at_each_model_limit_accepted() {
+    for d in spec::DEVICES {
+        let (wlo, whi) = d.w_range_um();
+        let (llo, lhi) = d.l_range_um();
+        for (w, l) in [(wlo, 20.0), (whi, 20.0), (2.5, llo), (2.5, lhi)] {
+            let s = spec::parse(&sized(d.key(), w, l), FILE).unwrap_or_else(|e| panic!("{} {w} {l}: {e}", d.key()));
+            assert_eq!((s.device, s.w, s.l), (d, w, l));
+        }
+    }
+}
+
+#[test]
+fn w_and_l_one_grid_step_past_each_model_limit_refused() {
+    for d in spec::DEVICES {
+        let (wlo, whi) = d.w_range_um();
+        let (llo, lhi) = d.l_range_um();
+        for (w, l) in [(wlo - 0.005, 20.0), (whi + 0.005, 20.0), (2.5, llo - 0.005), (2.5, lhi + 0.005)] {
+            let w = (w * 1000.0_f64).round() / 1000.0;
+            let l = (l * 1000.0_f64).round() / 1000.0;
+            refused(&sized(d.key(), w, l), 3, "model range");
+        }
+    }
+}
+
+#[test]
+fn model_ranges_are_the_bins_read_from_the_kit() {
+    assert_eq!(Device::NfetG5v0d10v5.l_range_um(), (0.5, 20.2));
+    assert_eq!(Device::NfetG5v0d10v5.w_range_um(), (0.42, 1010.0));
+    assert_eq!(Device::PfetG5v0d10v5.l_range_um(), (0.5, 20.2));
+    assert_eq!(Device::PfetG5v0d10v5.w_range_um(), (0.42, 1010.0));
+    assert_eq!(Device::Nfet05v0Nvt.l_range_um(), (0.9, 24.95));
+    assert_eq!(Device::Nfet05v0Nvt.w_range_um(), (0.42, 101.0));
+}
+
+#[test]
+fn native_nfet_refuses_the_5v_minimum_l() {
+    refused(&sized("nfet_05v0_nvt", 2.5, 0.5), 3, "nfet_05v0_nvt's model range 0.9..24.95 um");
+}
+
+#[test]
+fn nmirror1234_parses() {
+    let s = spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays/nmirror1234.toml"))).unwrap();
+    assert_eq!(s.name, "nmirror1234");
+    assert_eq!(s.devices, ["MA", "MB", "MC", "MD"]);
+    assert_eq!(s.counts, [1, 2, 3, 4]);
+    assert_eq!(s.ports(), ["g", "o2", "o3", "o4", "vss"]);
+    assert_eq!(s.outer, None);
+}
+
+#[test]
+fn missing_file_refused_at_line_0() {
+    let e = spec::load(Path::new("arrays/no_such_array.toml")).unwrap_err();
+    assert_eq!((e.file.as_str(), e.line), ("arrays/no_such_array.toml", 0));
+}
+
+#[test]
+fn load_writes_nothing() {
+    let dir = std::env::temp_dir().join(format!("spotmatch_spec_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let good = dir.join("good.toml");
+    let bad = dir.join("bad.toml");
+    std::fs::write(&good, BASE).unwrap();
+    std::fs::write(&bad, with(2, r#"device = "nokit_nfet""#)).unwrap();
+    let list = || {
+        let mut v: Vec<_> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name()).collect();
+        v.sort();
+        v
+    };
+    let before = list();
+    spec::load(&good).unwrap();
+    spec::load(&bad).unwrap_err();
+    assert_eq!(list(), before);
+    assert_eq!(std::fs::read_to_string(&good).unwrap(), BASE);
+    std::fs::remove_dir_all(&dir).unwrap();
+}

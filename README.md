@@ -1,0 +1,52 @@
+# spotmatch
+
+An array compiler for the matched structures of nanowatt analog design on SKY130: ratioed mirrors, long-channel
+stacks, common-centroid pairs with dummies, guard rings. From one array spec (TOML) it writes a SPICE subcircuit
+and a GDS layout. Its first proof is a MOSFET-only subthreshold voltage reference with start-up, ported from the
+first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V devices; that reference is
+not built yet (signoff/pending lists what is open).
+
+## Set-up and use
+
+Two commands, from the repository's root, on a machine with the tools below:
+
+    make         # every view (build/arrays/*.spice, *.gds), then `signoff run signoff/arrays.toml`
+    make test    # Rust tests, Python tests, every view, the sign-off, and the open list (signoff/pending)
+
+`.ci/run` installs what is missing (a Python venv from `requirements.txt` under build/, a CARGO_HOME of its own,
+Debian packages for make, rsync, patch) and calls `make test`. It passes with an empty HOME.
+
+One array: `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. A spec that is refused names its
+file, line and reason, and nothing is written.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| `signoff` (on the machine; `signoff help`) | the project's sign-off: DRC (KLayout and Magic decks), LVS (Magic and Netgen), extraction, every specification row after extraction, planted faults |
+| Rust 1.95.0 (`rust-toolchain.toml`), crates gds21, toml, serde | the array compiler |
+| ngspice 45, Magic, Netgen, KLayout | run by signoff; ngspice also by the bench tests |
+| SKY130 in `$PDK_ROOT/sky130A` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
+| Python 3.11, pytest (`requirements.txt`) | the bench tests |
+
+Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is
+on `signoff/pending`: the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `src/` | spotmatch: `spec.rs` (reads and refuses specs), `place.rs` (common centroid, dummy ring), `kit.rs` (layers and rules, each named), `draw.rs` (units, straps, trunks, ring), `netlist.rs` (one line a unit), `gds.rs`, `main.rs` |
+| `arrays/` | array specs |
+| `benches/` | ngspice decks; `benches/README.md` gives each bench's parts, figures and runs |
+| `signoff/` | `arrays.toml`; `vref.limits.toml` (locked copy of the reference's specification); `pending` (what is open) |
+| `tests/` | Rust and Python tests |
+| `docs/review.md` | the design review's findings R1..R13 and the test or run that holds each |
+
+## Arrays
+
+| array | device | unit W/L (um) | devices and units | dummies | guard |
+|---|---|---|---|---|---|
+| nmirror1234 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1 (diode, g), MB 2 (o2), MC 3 (o3), MD 4 (o4) | ring, depth 1 | p-tap ring on vss |
+
+Figures of `signoff run signoff/arrays.toml` are in "Sign-off figures" below, with the run that made them.
