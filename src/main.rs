@@ -10,6 +10,16 @@ fn build(spec_path: &Path, out: &Path) -> Result<(), String> {
     let spec = spec::load(spec_path).map_err(|e| e.to_string())?;
     let grid = place::place(&spec);
     let layout = draw::draw(&spec, &grid).map_err(|e| format!("{}: {e}", spec_path.display()))?;
+    // A placement that leaves a centroid beyond half a pitch is no common-centroid array: refused, not drawn.
+    let (px, py) = (layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0);
+    for (dev, (ox, oy)) in place::centroid_offsets(&grid) {
+        if !place::within_half_pitch(ox * px, px) || !place::within_half_pitch(oy * py, py) {
+            return Err(format!(
+                "{}: no placement holds {dev}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
+                spec_path.display(), ox * px, oy * py
+            ));
+        }
+    }
     let lib = gds::library(&layout)?;
     let sub = netlist::netlist(&spec);
     std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;

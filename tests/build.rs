@@ -1,0 +1,217 @@
+//! The `spotmatch build` command and its GDS, read back with gds21.
+use gds21::{GdsElement, GdsLibrary};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const GOOD: &str = r#"name = "t1234"
+device = "nfet_g5v0d10v5"
+unit = { w = 2.5, l = 20.0 }
+devices = ["MA", "MB", "MC", "MD"]
+counts = "1:2:3:4"
+stack = 1
+dummy = "ring"
+guard = "ptap"
+bulk = "vss"
+[nets]
+MA = { d = "g", g = "g", s = "vss" }
+MB = { d = "o2", g = "g", s = "vss" }
+MC = { d = "o3", g = "g", s = "vss" }
+MD = { d = "o4", g = "g", s = "vss" }
+"#;
+
+fn tmp(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("spotmatch-test-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// Runs `spotmatch build SPEC -o DIR/out`; returns (success, stderr, out dir).
+fn build(tag: &str, text: &str) -> (bool, String, PathBuf) {
+    let d = tmp(tag);
+    let spec = d.join("spec.toml");
+    std::fs::write(&spec, text).unwrap();
+    let out = d.join("out");
+    let o = Command::new(env!("CARGO_BIN_EXE_spotmatch"))
+        .arg("build")
+        .arg(&spec)
+        .arg("-o")
+        .arg(&out)
+        .output()
+        .unwrap();
+    (o.status.success(), String::from_utf8_lossy(&o.stderr).into_owned(), out)
+}
+
+fn nothing_written(out: &Path) -> bool {
+    !out.exists() || std::fs::read_dir(out).unwrap().next().is_none()
+}
+
+#[test]
+fn refused_specs_name_file_and_line_and_write_nothing() {
+    let cases = [
+        ("garbled", GOOD.replace("stack = 1", "stack = = 1"), ":6:"),
+        ("missing", GOOD.replace("guard = \"ptap\"\n", ""), ":1:"),
+        ("device", GOOD.replace("nfet_g5v0d10v5", "nokit_nfet"), ":2:"),
+        ("counts", GOOD.replace("1:2:3:4", "1:2:3"), ":5:"),
+    ];
+    for (tag, text, line) in cases {
+        let (ok, err, out) = build(tag, &text);
+        assert!(!ok, "{tag}: accepted");
+        assert!(err.contains("spec.toml") && err.contains(line), "{tag}: {err}");
+        assert!(nothing_written(&out), "{tag}: wrote files");
+    }
+}
+
+#[test]
+fn a_spec_the_tiler_cannot_draw_writes_nothing() {
+    let pfet = GOOD.replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"");
+    let (ok, err, out) = build("pfet", &pfet);
+    assert!(!ok && err.contains("not drawn yet"), "{err}");
+    assert!(nothing_written(&out));
+    let short = GOOD.replace("l = 20.0", "l = 1.75");
+    let (ok, err, out) = build("short", &short);
+    assert!(!ok && err.contains("1.760 um or more"), "{err}");
+    assert!(nothing_written(&out));
+    let (ok, _, out) = build("justlong", &GOOD.replace("l = 20.0", "l = 1.76"));
+    assert!(ok && !nothing_written(&out));
+}
+
+#[test]
+fn a_placement_off_centroid_is_refused() {
+    // Five single units: no block shape centres them all (the placer's own finding).
+    let five = r#"name = "t5"
+device = "nfet_g5v0d10v5"
+unit = { w = 2.5, l = 20.0 }
+devices = ["MA", "MB", "MC", "MD", "ME"]
+counts = "1:1:1:1:1"
+stack = 1
+dummy = "ring"
+guard = "ptap"
+bulk = "vss"
+[nets]
+MA = { d = "a", g = "g", s = "vss" }
+MB = { d = "b", g = "g", s = "vss" }
+MC = { d = "c", g = "g", s = "vss" }
+MD = { d = "d", g = "g", s = "vss" }
+ME = { d = "e", g = "g", s = "vss" }
+"#;
+    let (ok, err, out) = build("five", five);
+    assert!(!ok && err.contains("half a pitch"), "{err}");
+    assert!(nothing_written(&out));
+}
+
+struct Read {
+    lib: GdsLibrary,
+}
+
+impl Read {
+    fn cell(&self, name: &str) -> &gds21::GdsStruct {
+        self.lib.structs.iter().find(|s| s.name == name).unwrap_or_else(|| panic!("no cell {name}"))
+    }
+    /// (layer, datatype, x0, y0, x1, y1) of every boundary of a cell.
+    fn rects(&self, name: &str) -> Vec<(i16, i16, i32, i32, i32, i32)> {
+        self.cell(name)
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) => {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    Some((
+                        b.layer,
+                        b.datatype,
+                        *xs.iter().min().unwrap(),
+                        *ys.iter().min().unwrap(),
+                        *xs.iter().max().unwrap(),
+                        *ys.iter().max().unwrap(),
+                    ))
+                }
+                _ => None,
+            })
+            .collect()
+    }
+}
+
+fn built(tag: &str, text: &str) -> (Read, PathBuf) {
+    let (ok, err, out) = build(tag, text);
+    assert!(ok, "{err}");
+    let name = text.lines().next().unwrap().split('"').nth(1).unwrap().to_string();
+    let lib = GdsLibrary::open(out.join(format!("{name}.gds"))).unwrap();
+    (Read { lib }, out)
+}
+
+#[test]
+fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
+    let (r, out) = built("good", GOOD);
+    assert!(out.join("t1234.spice").exists());
+    let names: Vec<&str> = r.lib.structs.iter().map(|s| s.name.as_str()).collect();
+    for n in ["t1234", "t1234__MA", "t1234__MB", "t1234__MC", "t1234__MD", "t1234__dummy"] {
+        assert!(names.contains(&n), "no cell {n} in {names:?}");
+    }
+    let top = r.cell("t1234");
+    let count = |c: &str| {
+        top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(s) if s.name == c)).count()
+    };
+    assert_eq!([count("t1234__MA"), count("t1234__MB"), count("t1234__MC"), count("t1234__MD")], [1, 2, 3, 4]);
+    // 10 units in a 5 x 2 block with a ring of depth 1: 7 x 4 slots.
+    assert_eq!(count("t1234__dummy"), 28 - 10);
+    let labels: Vec<(String, i16, i16)> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsTextElem(t) => Some((t.string.clone(), t.layer, t.texttype)),
+            _ => None,
+        })
+        .collect();
+    for p in ["g", "o2", "o3", "o4", "vss"] {
+        assert!(labels.contains(&(p.to_string(), 68, 5)), "port {p} has no met1 label: {labels:?}");
+    }
+}
+
+#[test]
+fn every_vertex_is_on_the_5_nm_grid() {
+    let (r, _) = built("grid", GOOD);
+    for s in &r.lib.structs {
+        for (l, d, x0, y0, x1, y1) in r.rects(&s.name) {
+            for v in [x0, y0, x1, y1] {
+                assert_eq!(v % 5, 0, "{}: {l}/{d} vertex {v} nm off the grid", s.name);
+            }
+        }
+    }
+}
+
+/// Gate area of a unit cell: the overlap of poly (66/20) with diffusion (65/20), nm².
+fn gate_area(r: &Read, cell: &str) -> i64 {
+    let rects = r.rects(cell);
+    let diffs: Vec<_> = rects.iter().filter(|x| (x.0, x.1) == (65, 20)).collect();
+    let polys: Vec<_> = rects.iter().filter(|x| (x.0, x.1) == (66, 20)).collect();
+    let mut a = 0i64;
+    for d in &diffs {
+        for p in &polys {
+            let w = (d.4.min(p.4) - d.2.max(p.2)).max(0) as i64;
+            let h = (d.5.min(p.5) - d.3.max(p.3)).max(0) as i64;
+            a += w * h;
+        }
+    }
+    a
+}
+
+#[test]
+fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
+    let (r, _) = built("unit", GOOD);
+    assert_eq!(gate_area(&r, "t1234__MA"), 2500 * 20000);
+    let diffs = r.rects("t1234__MA").into_iter().filter(|x| (x.0, x.1) == (65, 20)).count();
+    assert_eq!(diffs, 1);
+    let stack = GOOD.replace("t1234", "s2").replace("stack = 1", "stack = 2").replace("l = 20.0", "l = 10.0");
+    let (r, _) = built("stack", &stack);
+    assert_eq!(gate_area(&r, "s2__MD"), 2 * 2500 * 10000);
+}
+
+#[test]
+fn two_builds_of_one_spec_give_equal_files() {
+    let (_, _, a) = build("eq_a", GOOD);
+    let (_, _, b) = build("eq_b", GOOD);
+    for f in ["t1234.gds", "t1234.spice"] {
+        assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f} differs");
+    }
+}

@@ -50,3 +50,34 @@ on `signoff/pending`: the work is not signed off. `make` and `make test` fail on
 | nmirror1234 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1 (diode, g), MB 2 (o2), MC 3 (o3), MD 4 (o4) | ring, depth 1 | p-tap ring on vss |
 
 Figures of `signoff run signoff/arrays.toml` are in "Sign-off figures" below, with the run that made them.
+
+## Sign-off figures
+
+Run: `make views && signoff run signoff/arrays.toml -v`, signoff 1.6c, on 2026-12-24, from the commit that adds
+this section. Verdict: `SIGNOFF PASS arrays`. Every spec row is judged on the extracted netlist (Magic, capacitance
+only).
+
+| item | figure | limit | conditions |
+|---|---|---|---|
+| nmirror1234 drc | 0 violations | 0 | KLayout deck and Magic's full rules |
+| nmirror1234 lvs | 28 devices, 5 ports match | match | sizes compared; 18 dummies on vss |
+| nmirror1234 area | 4176.1 um² | none | layout bounding box (signoff's figure) |
+| nmirror1234 wiring | 364.6 fF | none | extracted capacitance of the wiring |
+| ratio_err | 5.65e-06 % worst (ss, 27 °C) | at most 0.5 % | 1 nA into MA, outputs at v(g); tt, ss, ff; -20, 27, 80 °C; 9 values 1.77e-06..5.65e-06 % |
+| ratio_d_mismatch | 0.0213 | at most 0.0288 (1.25 x Pelgrom's 0.02307) | sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples, tt, 27 °C |
+
+The ratio error of identical units at equal VDS is ngspice's numeric residue: the models carry no layout-dependent
+term that the extracted netlist feeds. The row stands for an array whose units differ.
+
+Placement of nmirror1234 (top row first; `.` a dummy): 7 rows x 4 columns of 20.880 x 6.300 um slots.
+
+    ....
+    .DC.
+    .BD.
+    .AC.
+    .DB.
+    .CD.
+    ....
+
+Centroid offsets in pitches (x, y): MA (-0.5, 0), MB (0, 0), MC (0.167, 0), MD (0, 0). MA, one unit beside the
+centre of an even block, sits exactly half a pitch off: the limit, which passes.
