@@ -3,21 +3,8 @@ use gds21::{GdsElement, GdsLibrary};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-const GOOD: &str = r#"name = "t1234"
-device = "nfet_g5v0d10v5"
-unit = { w = 2.5, l = 20.0 }
-devices = ["MA", "MB", "MC", "MD"]
-counts = "1:2:3:4"
-stack = 1
-dummy = "ring"
-guard = "ptap"
-bulk = "vss"
-[nets]
-MA = { d = "g", g = "g", s = "vss" }
-MB = { d = "o2", g = "g", s = "vss" }
-MC = { d = "o3", g = "g", s = "vss" }
-MD = { d = "o4", g = "g", s = "vss" }
-"#;
+mod common;
+use common::BASE as GOOD;
 
 fn tmp(tag: &str) -> PathBuf {
     let d = std::env::temp_dir().join(format!("spotmatch-test-{}-{tag}", std::process::id()));
@@ -143,18 +130,18 @@ fn built(tag: &str, text: &str) -> (Read, PathBuf) {
 #[test]
 fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
     let (r, out) = built("good", GOOD);
-    assert!(out.join("t1234.spice").exists());
+    assert!(out.join("m1234.spice").exists());
     let names: Vec<&str> = r.lib.structs.iter().map(|s| s.name.as_str()).collect();
-    for n in ["t1234", "t1234__MA", "t1234__MB", "t1234__MC", "t1234__MD", "t1234__dummy"] {
+    for n in ["m1234", "m1234__MA", "m1234__MB", "m1234__MC", "m1234__MD", "m1234__dummy"] {
         assert!(names.contains(&n), "no cell {n} in {names:?}");
     }
-    let top = r.cell("t1234");
+    let top = r.cell("m1234");
     let count = |c: &str| {
         top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(s) if s.name == c)).count()
     };
-    assert_eq!([count("t1234__MA"), count("t1234__MB"), count("t1234__MC"), count("t1234__MD")], [1, 2, 3, 4]);
+    assert_eq!([count("m1234__MA"), count("m1234__MB"), count("m1234__MC"), count("m1234__MD")], [1, 2, 3, 4]);
     // 10 units in a 5 x 2 block with a ring of depth 1: 7 x 4 slots.
-    assert_eq!(count("t1234__dummy"), 28 - 10);
+    assert_eq!(count("m1234__dummy"), 28 - 10);
     let labels: Vec<(String, i16, i16)> = top
         .elems
         .iter()
@@ -199,10 +186,10 @@ fn gate_area(r: &Read, cell: &str) -> i64 {
 #[test]
 fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
     let (r, _) = built("unit", GOOD);
-    assert_eq!(gate_area(&r, "t1234__MA"), 2500 * 20000);
-    let diffs = r.rects("t1234__MA").into_iter().filter(|x| (x.0, x.1) == (65, 20)).count();
+    assert_eq!(gate_area(&r, "m1234__MA"), 2500 * 20000);
+    let diffs = r.rects("m1234__MA").into_iter().filter(|x| (x.0, x.1) == (65, 20)).count();
     assert_eq!(diffs, 1);
-    let stack = GOOD.replace("t1234", "s2").replace("stack = 1", "stack = 2").replace("l = 20.0", "l = 10.0");
+    let stack = GOOD.replace("m1234", "s2").replace("stack = 1", "stack = 2").replace("l = 20.0", "l = 10.0");
     let (r, _) = built("stack", &stack);
     assert_eq!(gate_area(&r, "s2__MD"), 2 * 2500 * 10000);
 }
@@ -211,7 +198,7 @@ fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
 fn two_builds_of_one_spec_give_equal_files() {
     let (_, _, a) = build("eq_a", GOOD);
     let (_, _, b) = build("eq_b", GOOD);
-    for f in ["t1234.gds", "t1234.spice"] {
+    for f in ["m1234.gds", "m1234.spice"] {
         assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f} differs");
     }
 }
