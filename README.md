@@ -14,7 +14,7 @@ Two commands, from the repository's root, on a machine with the tools below:
     make test    # Rust tests, Python tests, every view, the sign-off, and the open list (signoff/pending)
 
 `.ci/run` installs what is missing (a Python venv from `requirements.txt` under build/, a CARGO_HOME of its own,
-Debian packages for make, rsync, patch) and calls `make test`. It passes with an empty HOME.
+Debian packages for make and patch) and calls `make test`. It passes with an empty HOME.
 
 One array: `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. A spec that is refused names its
 file, line and reason, and nothing is written.
