@@ -50,6 +50,12 @@ pub const NFET_05V0_NVT_WMAX_UM: f64 = 101.0;
 /// The manufacturing grid, um: the tiler draws W and L on it, so the netlist's W and L must lie on it too.
 pub const GRID_UM: f64 = 0.005;
 
+/// Most units in one array: the placer tries every block shape, and the tiler draws each unit; 4096 units of
+/// 2.5/20 are about 0.5 mm² of slots, ten times the whole reference's area budget.
+pub const MAX_UNITS: u32 = 4096;
+/// Most gates in series in one unit: 64 gates of 20 um make a 1.3 mm unit.
+pub const MAX_STACK: u32 = 64;
+
 /// The three devices of the specification.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Device {
@@ -287,6 +293,11 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         }
     }
 
+    let units: u64 = counts.iter().map(|c| *c as u64).sum();
+    if units > MAX_UNITS as u64 {
+        return Err(cx.err(counts_v, format!("counts '{counts_s}' make {units} units; at most {MAX_UNITS}")));
+    }
+
     let stack_v = top.need(&cx, "stack")?;
     let stack = match stack_v.get_ref() {
         Node::Int(n) => *n,
@@ -295,7 +306,10 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     if stack < 1 {
         return Err(cx.err(stack_v, format!("stack = {stack}; at least 1")));
     }
-    let stack = u32::try_from(stack).map_err(|_| cx.err(stack_v, format!("stack = {stack}; at most {}", u32::MAX)))?;
+    if stack > MAX_STACK as i64 {
+        return Err(cx.err(stack_v, format!("stack = {stack}; at most {MAX_STACK}")));
+    }
+    let stack = stack as u32;
 
     let dummy_v = top.need(&cx, "dummy")?;
     let dummy = match cx.string(dummy_v, "dummy")?.as_str() {

@@ -121,6 +121,19 @@ fn stack_zero_refused() {
 }
 
 #[test]
+fn stack_past_its_most_refused_and_at_it_accepted() {
+    refused(&with(6, "stack = 65"), 6, "at most 64");
+    assert!(spec::parse(&with(6, "stack = 64"), FILE).is_ok());
+}
+
+#[test]
+fn units_past_their_most_refused_and_at_it_accepted() {
+    refused(&with(5, r#"counts = "1:2:3:4091""#), 5, "at most 4096");
+    assert!(spec::parse(&with(5, r#"counts = "1:2:3:4090""#), FILE).is_ok());
+    refused(&with(5, r#"counts = "1:2:3:4000000000""#), 5, "at most 4096");
+}
+
+#[test]
 fn unknown_dummy_refused() {
     refused(&with(7, r#"dummy = "ring3""#), 7, "unknown dummy 'ring3'");
 }
