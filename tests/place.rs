@@ -164,9 +164,10 @@ fn no_device_fills_one_half_of_the_block_alone() {
     }
 }
 
+// It checks nothing, so it is no test of the default run: `cargo test --test place -- --ignored --nocapture`.
 #[test]
+#[ignore = "prints the grids; checks nothing"]
 fn print_grids() {
-    // Shown with `cargo test --test place print_grids -- --nocapture`.
     for s in all() {
         let g = place::place(&s);
         println!("{:?} {:?}: {} x {}\n{}{:?}\n", s.counts, s.dummy, g.rows, g.cols, g.letters(&s.devices), centroid_offsets(&g));
