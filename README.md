@@ -66,6 +66,12 @@ only).
 | ratio_err | 5.65e-06 % worst (ss, 27 °C) | at most 0.5 % | 1 nA into MA, outputs at v(g); tt, ss, ff; -20, 27, 80 °C; 9 values 1.77e-06..5.65e-06 % |
 | ratio_d_mismatch | 0.0213 | at most 0.0288 (1.25 x Pelgrom's 0.02307) | sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples, tt, 27 °C |
 
+Not run in that sign-off, each with its reason:
+- antenna rules: signoff runs none ("note: antenna rules are not run");
+- density rules: signoff runs them only on a cell marked as a finished tile (`density = true`); an array is none;
+- lef: spotmatch writes no LEF yet (`spotmatch:arrays:lef` on signoff/pending);
+- faults: none is planted yet (`spotmatch:faults:*` on signoff/pending).
+
 The ratio error of identical units at equal VDS is ngspice's numeric residue: the models carry no layout-dependent
 term that the extracted netlist feeds. The row stands for an array whose units differ.
 
