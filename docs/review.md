@@ -54,6 +54,6 @@ Cases written as tests that fail, kept as listed misses (they do not fail CI; ea
 Each run named here is from the repository's root.
 
 1. `.ci/run` on a clean clone, `HOME` an empty folder, `RUSTUP_HOME` the machine's rustup folder, under `taskset -c 0,1`:
-   green on 2026-12-24 (commit "Spec refuses more than 4096 units or a stack of more than 64 gates"), with a copy of
-   the shared folder beside the clone: 61 Rust tests passed, 20 Python tests passed and 1 strict xfail (the listed
-   miss), `SIGNOFF PASS arrays` with lock passed; 1 min 59 s in all.
+   green on 2026-12-24 (commit "README names the checks the arrays sign-off did not run"), with a copy of
+   the shared folder beside the clone: 60 Rust tests passed (1 ignored: the grid printer), 20 Python tests passed
+   and 1 strict xfail (the listed miss), `SIGNOFF PASS arrays` with lock passed; 1 min 51 s in all.
