@@ -1,17 +1,12 @@
-//! The tiler's drawing: unit cells, straps, trunks, dummies and the guard ring.
-//!
-//! Geometry in integer nanometres. A slot holds one unit: `stack` gates in series on one diffusion strip,
-//! channel along x, width along y. Each unit's source (left), gate and drain (right) rise on met1 to a
-//! horizontal met2 track of its net in the channel above its row; every row has one track for every port.
-//! Vertical met1 trunks at the array's left side join each net's tracks; the bulk trunk is the outermost and
-//! is strapped to the guard ring's met1. Dummies are units with every terminal on bulk.
-//!
-//! Parts: `unit_cell` (one per device and one for the dummies, named NAME__DEVICE and NAME__dummy), `draw`
-//! (the top cell: instances, tracks, trunks, ring, pins).
+// -------------------------------------------------------------------------------------------------
+// draw.rs: unit cells, straps, trunks and guard ring
+// -------------------------------------------------------------------------------------------------
 
 use crate::kit::*;
 use crate::place::{Grid, Slot};
 use crate::spec::{Device, Guard, Spec};
+
+// -- Shapes and cells -----------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -25,7 +20,7 @@ impl Rect {
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
-    /// A square of side `w` with its lower-left corner at (x, y).
+    /// Square of side `w`, lower-left corner at (x, y)
     pub fn square(x: i64, y: i64, w: i64) -> Rect {
         Rect::new(x, y, x + w, y + w)
     }
@@ -72,7 +67,7 @@ impl Cell {
     }
 }
 
-/// The drawn array: unit cells first, the top cell last.
+/// Drawn array: unit cells first, the top cell last
 #[derive(Debug, Clone, PartialEq)]
 pub struct Layout {
     pub cells: Vec<Cell>,
@@ -89,52 +84,41 @@ impl Layout {
     }
 }
 
-// Tiler's own spacings, each at or above the rules it serves.
-/// Source/drain length: licon.5c + licon.1 + licon.11 = 0.285 um >= poly.7 0.25 um; 5 nm kept.
-const SD: i64 = 290;
-/// Inner diffusion between the gates of a stack unit (no contact): poly.2 0.21 um and poly.7 0.25 um.
-const STACK_INNER: i64 = 500;
-/// Diffusion gap between neighbouring units, also the gap between their met1 stubs.
-const UNIT_GAP: i64 = DIFF_MV_SPACE;
-/// Diffusion bottom above the slot's lower edge: end cap (poly.8) plus room under the row.
-const DIFF_Y0: i64 = 300;
-/// Gate poly bar above the diffusion: poly.4 clearance of the inner diffusion of a stack.
-const BAR_Y0: i64 = 130;
-/// Poly licon above the diffusion: licon.14 (0.19 um) with room for npc's enclosure below it.
-const PLICON_Y0: i64 = 250;
-/// First met2 track's lower edge above the diffusion: clears the gate contact's met1.
-const TRACK_Y0: i64 = 900;
-/// met2 track width: via.1a + 2 x m2.4.
-const TRACK_W: i64 = VIA_W + 2 * M2_ENC_VIA;
-/// met2 track pitch: width plus 0.24 um (m2.2 asks 0.14 um).
-const TRACK_PITCH: i64 = 500;
-/// Body tap's lower edge above the diffusion: clears the gate bar (poly to tap), the npc over its contact,
-/// and difftap.15b (0.37 um) with hvntm.3 (0.185 um) between the diffusion's implants and the tap's.
-const TAP_Y0: i64 = 800;
-/// Body tap's ends inside the slot: neighbouring pieces 0.3 um apart (difftap.3 asks 0.27 um).
-const TAP_END: i64 = 150;
-/// Gap between the source stub and the body tap's stub (m1.2 asks 0.14 um).
-const BULK_STUB_GAP: i64 = 300;
-/// Least gate span (stack x L plus inner diffusions) that fits the source stub, the body tap's stub and the
-/// gate stub side by side with m1.2 between them: 2 x (STUB_W/2 + M1_SPACE + STUB_W + BULK_STUB_GAP) - 2 x 290 + 10.
-const MIN_GATE_SPAN: i64 = 1760;
-/// Room above the last track in a slot.
-const TRACK_TOP: i64 = 100;
-/// met1 stub and trunk width: mcon plus m1.5 on both sides; also holds a via with 0.07 um (via.4a).
-const STUB_W: i64 = MCON_W + 2 * M1_ENC_MCON_DIR;
-/// Trunks: the nearest trunk's centre left of the slot grid, and the trunk pitch.
-const TRUNK_X0: i64 = 700;
-const TRUNK_PITCH: i64 = 600;
-/// Guard ring: clearance inside it (implant edges at the slot boundary: nsd.1 0.38 um + hvntm 0.185 um)
-/// and its tap width (licon + 2 x licon.7).
-const RING_CLEAR: i64 = 600;
-const RING_W: i64 = LICON_W + 2 * TAP_ENC_LICON_DIR;
-/// Contact pitch along the ring.
-const RING_CONTACT_PITCH: i64 = 510;
-/// hvi beyond the ring's tap.
-const HVI_MARGIN: i64 = 300;
+// -- Tiler spacings -------------------------------------------------------------------------------
 
-/// Geometry shared by every unit of one array.
+// Each at or above the rules it serves
+const SD:                 i64 = 290;                             // source/drain, licon.5c + licon.1 + licon.11 and 5 nm
+const STACK_INNER:        i64 = 500;                             // diffusion between stacked gates, poly.2 and poly.7
+const UNIT_GAP:           i64 = DIFF_MV_SPACE;                   // between units' diffusions and their met1 stubs
+const DIFF_Y0:            i64 = 300;                             // diffusion above the slot edge, end cap and room
+const BAR_Y0:             i64 = 130;                             // gate bar above the diffusion, poly.4
+const PLICON_Y0:          i64 = 250;                             // poly licon above the diffusion, licon.14 and npc
+const TRACK_Y0:           i64 = 900;                             // first met2 track above the diffusion
+const TRACK_W:            i64 = VIA_W + 2 * M2_ENC_VIA;          // met2 track, via.1a and m2.4
+const TRACK_PITCH:        i64 = 500;                             // track width and 0.24 um, m2.2 asks 0.14 um
+const TAP_END:            i64 = 150;                             // body tap pieces 0.3 um apart, difftap.3 asks 0.27 um
+const BULK_STUB_GAP:      i64 = 300;                             // source stub to body stub, m1.2 asks 0.14 um
+const TRACK_TOP:          i64 = 100;                             // room above the last track
+const STUB_W:             i64 = MCON_W + 2 * M1_ENC_MCON_DIR;    // met1 stub and trunk, ct.1 and m1.5
+const TRUNK_X0:           i64 = 700;                             // nearest trunk centre, left of the slots
+const TRUNK_PITCH:        i64 = 600;                             // trunk pitch
+const RING_CLEAR:         i64 = 600;                             // inside the ring, nsd.1 0.38 um and hvntm 0.185 um
+const RING_W:             i64 = LICON_W + 2 * TAP_ENC_LICON_DIR; // ring tap, licon.1 and licon.7
+const RING_CONTACT_PITCH: i64 = 510;                             // contacts along the ring
+const HVI_MARGIN:         i64 = 300;                             // hvi beyond the ring tap
+
+// Body tap above the diffusion: clears the gate bar, the npc over the gate contact, and difftap.15b (0.37 um)
+// plus hvntm.3 (0.185 um) between the diffusion's implants and the tap's
+const TAP_Y0: i64 = 800;
+
+// Least gate span, stack x L plus inner diffusions, that fits the source, body and gate stubs side by side
+// with m1.2 between them: 2 x (STUB_W + BULK_STUB_GAP + STUB_W + M1_SPACE + STUB_W/2) - 2 x SD, plus 10 nm
+// in hand, is 1.760 um. Shorter units are refused, not drawn.
+const MIN_GATE_SPAN: i64 = 1760;
+
+// -- Unit geometry --------------------------------------------------------------------------------
+
+/// Geometry shared by every unit of one array
 #[derive(Debug, Clone)]
 struct UnitGeom {
     w: i64,
@@ -144,8 +128,6 @@ struct UnitGeom {
     dx: i64,
     pitch_x: i64,
     pitch_y: i64,
-    /// number of tracks in each row's channel
-    tracks: usize,
 }
 
 fn um_to_nm(v: f64) -> i64 {
@@ -160,7 +142,7 @@ impl UnitGeom {
         let dx = 2 * SD + stack * l + (stack - 1) * STACK_INNER;
         let pitch_x = dx + UNIT_GAP;
         let pitch_y = DIFF_Y0 + w + TRACK_Y0 + tracks as i64 * TRACK_PITCH + TRACK_TOP;
-        UnitGeom { w, l, stack, dx, pitch_x, pitch_y, tracks }
+        UnitGeom { w, l, stack, dx, pitch_x, pitch_y }
     }
     fn diff_x0(&self) -> i64 {
         UNIT_GAP / 2
@@ -171,29 +153,33 @@ impl UnitGeom {
     fn diff_y1(&self) -> i64 {
         DIFF_Y0 + self.w
     }
-    /// Centre y of track t in the slot's channel.
+    /// Centre y of track t
     fn track_cy(&self, t: usize) -> i64 {
         self.diff_y1() + TRACK_Y0 + t as i64 * TRACK_PITCH + TRACK_W / 2
     }
-    /// x of the lower-left corner of the n contacts (width `cut`, spacing `space`) centred in [a, b].
+    /// Lower-left x of a row of contacts (width `cut`, spacing `space`) centred in [a, b]
     fn column(a: i64, b: i64, cut: i64, space: i64, enc: i64) -> Vec<i64> {
         let room = b - a - 2 * enc;
         let n = ((room + space) / (cut + space)).max(1);
         let span = n * cut + (n - 1) * space;
-        // The slack's lower half, rounded down to the grid, keeps both enclosures at or above `enc`.
+        // Lower half of the slack, rounded down to the grid, keeps both enclosures at or above `enc`
         let start = a + enc + snap_down((room - span) / 2);
         (0..n).map(|k| start + k * (cut + space)).collect()
     }
 }
 
-/// One unit cell. `tracks` gives, for source, gate, drain and body tap, the index of its net's track.
+// -- Unit cell ------------------------------------------------------------------------------------
+
+/// One unit cell; `tracks` holds the track of the source, gate, drain and body tap nets
 fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Cell {
     let mut c = Cell::new(name);
     let (dx0, dx1) = (g.diff_x0(), g.diff_x1());
     let (dy0, dy1) = (DIFF_Y0, g.diff_y1());
+
+    // Diffusion
     c.add(DIFF, Rect::new(dx0, dy0, dx1, dy1));
 
-    // Gates: fingers from the end cap up into a poly bar that joins them above the diffusion.
+    // Gate fingers and the poly bar joining them
     let mut gx = dx0 + SD;
     let g_first = gx;
     for _ in 0..g.stack {
@@ -204,7 +190,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     let bar = Rect::new(g_first, dy1 + BAR_Y0, g_last, dy1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR);
     c.add(POLY, bar);
 
-    // Gate contact at the bar's centre: licon, npc, li1, mcon, met1 stub.
+    // Gate contact at the bar's centre
     let cx = snap_down((g_first + g_last) / 2 - LICON_W / 2);
     let pl = Rect::square(cx, dy1 + PLICON_Y0, LICON_W);
     c.add(LICON, pl);
@@ -214,7 +200,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     let gate_stub_x0 = pl.x0 - M1_ENC_MCON_DIR;
     stub(&mut c, g, gate_stub_x0, pl.y0 - M1_ENC_MCON_DIR, tracks[1]);
 
-    // Source (left) and drain (right) contact columns.
+    // Source and drain contacts
     for (side, col_x0) in [(0usize, dx0 + DIFF_ENC_LICON_DIR), (2usize, dx1 - DIFF_ENC_LICON_DIR - LICON_W)] {
         let ys = UnitGeom::column(dy0, dy1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
         for &y in &ys {
@@ -234,9 +220,8 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
         stub(&mut c, g, col_x0 - M1_ENC_MCON_DIR, ms[0] - M1_ENC_MCON_DIR, tracks[side]);
     }
 
-    // Body tap: a p-tap piece above the gate contact, under the channel's met2, with its own stub to the
-    // bulk track. It keeps every n-diffusion within about 1 um of a tap (LU.2 asks under 15 um) and stays apart
-    // from the guard ring, whose tap must stay one region with one hole.
+    // Body tap: a p-tap piece in each slot keeps every n-diffusion within about 1 um of a tap (LU.2 asks
+    // under 15 um). It stays apart from the guard ring, whose tap must stay one region with one hole.
     let tap = Rect::new(TAP_END, dy1 + TAP_Y0, g.pitch_x - TAP_END, dy1 + TAP_Y0 + RING_W);
     c.add(TAP, tap);
     c.add(LI, tap);
@@ -248,8 +233,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     c.add(MCON, Rect::square(bulk_x0 + M1_ENC_MCON_DIR, tap.y0 + off, LICON_W));
     stub(&mut c, g, bulk_x0, tap.y0 + off - M1_ENC_MCON_DIR, tracks[3]);
 
-    // Implants and markers span the slot's width, so that neighbouring slots merge with no gap. The n+ implant
-    // and hvntm stop hvntm.3 short of the tap; p+ encloses the tap by psd.5a.
+    // Implants and markers span the slot's width, so that neighbouring slots merge with no gap
     let slot = Rect::new(0, 0, g.pitch_x, g.pitch_y);
     c.add(HVI, slot);
     let n_top = tap.y0 - HVNTM_ENC_DIFF;
@@ -267,7 +251,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     c
 }
 
-/// A met1 stub from (x0, y0) up to track t, with its via onto the track.
+/// met1 stub from (x0, y0) up to track t, with its via
 fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
     let cy = g.track_cy(t);
     let via = Rect::square(x0 + (STUB_W - VIA_W) / 2, cy - VIA_W / 2, VIA_W);
@@ -275,21 +259,26 @@ fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
     c.add(VIA1, via);
 }
 
-/// Port order of the top cell's trunks: the bulk net outermost, the others in sorted order inwards.
+// -- Top cell -------------------------------------------------------------------------------------
+
+/// Trunk order: sorted ports inwards, the bulk net outermost
 fn trunk_order(spec: &Spec) -> Vec<String> {
     let mut nets: Vec<String> = spec.ports().into_iter().filter(|n| *n != spec.bulk).collect();
     nets.push(spec.bulk.clone());
     nets
 }
 
-/// Draw the array of `spec` placed as `grid`.
+/// Draws the array of `spec` placed as `grid`
 pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
+    // Drawn so far: nfet_g5v0d10v5 in a p-tap ring
     if spec.device != Device::NfetG5v0d10v5 {
         return Err(format!("device {} is not drawn yet; nfet_g5v0d10v5 is", spec.device.key()));
     }
     if spec.guard != Guard::Ptap {
         return Err("only guard = \"ptap\" is drawn yet".to_string());
     }
+
+    // Unit geometry
     let ports = spec.ports();
     let g = UnitGeom::new(spec, ports.len());
     let span = g.stack * g.l + (g.stack - 1) * STACK_INNER;
@@ -301,6 +290,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     }
     let track_of = |net: &str| -> usize { ports.iter().position(|p| p == net).expect("every terminal net is a port") };
 
+    // Unit cells, one a device and one for the dummies
     let mut cells = Vec::new();
     for dev in &spec.devices {
         let t = &spec.nets[dev];
@@ -310,6 +300,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     let b = track_of(&spec.bulk);
     cells.push(unit_cell(&format!("{}__dummy", spec.name), &g, spec.device, [b, b, b, b]));
 
+    // Instances
     let mut top = Cell::new(&spec.name);
     for (r, row) in grid.slots.iter().enumerate() {
         for (col, slot) in row.iter().enumerate() {
@@ -323,7 +314,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     let gx = grid.cols as i64 * g.pitch_x;
     let gy = grid.rows as i64 * g.pitch_y;
 
-    // Trunks (met1, vertical) left of the grid; tracks (met2) from each net's trunk to the grid's right end.
+    // met1 trunks left of the grid, met2 tracks from each trunk to the grid's right end
     let order = trunk_order(spec);
     let mut bulk_trunk = Rect::new(0, 0, 0, 0);
     for (i, net) in order.iter().enumerate() {
@@ -347,9 +338,8 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
             bulk_trunk = trunk;
         }
     }
-    let _ = g.tracks;
 
-    // Guard ring: p-tap with licon, li1, mcon and met1 all round; strapped to the bulk trunk.
+    // Guard ring strapped to the bulk trunk
     let inner = Rect::new(bulk_trunk.x0 - RING_CLEAR, -RING_CLEAR, gx + RING_CLEAR, gy + RING_CLEAR);
     let outer = inner.grow(RING_W);
     ring(&mut top, inner, outer);
@@ -360,6 +350,8 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         x: (inner.x0 + outer.x0) / 2,
         y: (inner.y0 + inner.y1) / 2,
     });
+
+    // Thick-oxide marker
     let hvi = outer.grow(HVI_MARGIN);
     top.add(HVI, hvi);
 
@@ -367,7 +359,9 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox: hvi })
 }
 
-/// A closed tap ring between `inner` and `outer`, with contacts to met1 along its centre line.
+// -- Guard ring -----------------------------------------------------------------------------------
+
+/// Closed tap ring between `inner` and `outer`, contacted to met1 along its centre line
 fn ring(c: &mut Cell, inner: Rect, outer: Rect) {
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
@@ -384,7 +378,7 @@ fn ring(c: &mut Cell, inner: Rect, outer: Rect) {
     c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y1 - SDM_ENC_DIFF, outer.x1 + SDM_ENC_DIFF, outer.y1 + SDM_ENC_DIFF));
     c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y0, inner.x0 + SDM_ENC_DIFF, inner.y1));
     c.add(PSDM, Rect::new(inner.x1 - SDM_ENC_DIFF, inner.y0, outer.x1 + SDM_ENC_DIFF, inner.y1));
-    // Contacts: horizontal sides run the whole width, vertical sides stop a contact pitch short of the corners.
+    // Horizontal sides contacted end to end; vertical sides stop a contact pitch short of the corners
     let off = (RING_W - LICON_W) / 2;
     let horiz = UnitGeom::column(outer.x0, outer.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
     for &x in &horiz {

@@ -1,10 +1,12 @@
-//! GDS writing through gds21: one structure per unit cell, the top structure last.
-//!
-//! Units: 1 nm database unit, 1 um user unit. Dates are fixed, so that two builds of one spec give equal files.
+// -------------------------------------------------------------------------------------------------
+// gds.rs: GDS library of a drawn array, via gds21
+// -------------------------------------------------------------------------------------------------
+
 use crate::draw::Layout;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::path::Path;
 
+// Fixed dates, so that two builds of one spec give equal files
 fn fixed_dates() -> GdsDateTimes {
     let t = GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
     GdsDateTimes { modified: t.clone(), accessed: t }
@@ -14,7 +16,7 @@ fn coord(v: i64) -> Result<i32, String> {
     i32::try_from(v).map_err(|_| format!("coordinate {v} nm is outside the GDS range"))
 }
 
-/// The library of one array.
+/// Library of one array: one structure a cell, the top last; 1 nm database unit, 1 um user unit
 pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
     let mut lib = GdsLibrary::new(layout.top().name.clone());
     lib.units = GdsUnits::new(1e-3, 1e-9);
@@ -50,6 +52,13 @@ pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
         lib.structs.push(s);
     }
     Ok(lib)
+}
+
+/// The library's GDS stream, in memory
+pub fn bytes(layout: &Layout) -> Result<Vec<u8>, String> {
+    let mut out = Vec::new();
+    library(layout)?.write(&mut out).map_err(|e| format!("GDS stream: {e:?}"))?;
+    Ok(out)
 }
 
 pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {

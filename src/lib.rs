@@ -1,8 +1,6 @@
-//! spotmatch: array compiler for matched structures of nanowatt analog design on SKY130.
-//!
-//! One array spec (TOML) gives a SPICE subcircuit, a GDS layout and a placement report.
-//! The tiler (`place`, `draw`, `gds`) and the netlister (`netlist`) both work from the spec;
-//! neither reads the other's output.
+// -------------------------------------------------------------------------------------------------
+// lib.rs: spotmatch, matched transistor arrays on SKY130
+// -------------------------------------------------------------------------------------------------
 
 pub mod spec;
 pub mod place;

@@ -1,77 +1,153 @@
-//! `spotmatch build arrays/NAME.toml -o build/arrays`: the subcircuit and the layout of one array.
-use spotmatch::{draw, gds, netlist, place, spec};
+// -------------------------------------------------------------------------------------------------
+// main.rs: the spotmatch command line
+// -------------------------------------------------------------------------------------------------
+
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: spotmatch build SPEC.toml [-o DIR]   (DIR defaults to build/arrays)";
+use clap::{Parser, Subcommand};
+use spotmatch::spec::Spec;
+use spotmatch::{draw, gds, netlist, place, spec};
 
-fn build(spec_path: &Path, out: &Path) -> Result<(), String> {
-    // Everything is made in memory first: a refused spec or a failed drawing writes nothing.
-    let spec = spec::load(spec_path).map_err(|e| e.to_string())?;
+#[derive(Parser)]
+#[command(name = "spotmatch", version, about)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write NAME.spice and NAME.gds of each spec, or nothing if one fails
+    Build {
+        /// Array specs
+        #[arg(value_name = "SPEC.toml", required = true)]
+        specs: Vec<PathBuf>,
+
+        /// Output folder
+        #[arg(short = 'o', long = "out", value_name = "DIR", default_value = "build/arrays")]
+        out: PathBuf,
+    },
+}
+
+/// One array, made in memory and not yet written
+struct Array {
+    file: PathBuf,
+    spec: Spec,
+    spice: String,
+    gds: Vec<u8>,
+    summary: String,
+    /// top cell first, then the unit cells
+    cells: Vec<String>,
+}
+
+// -- Making ---------------------------------------------------------------------------------------
+
+/// Reads, places and draws one spec; the error names the file and, where known, the line
+fn make(path: &Path) -> Result<Array, String> {
+    let file = path.display();
+
+    // Spec
+    let spec = spec::load(path).map_err(|e| match e.line {
+        0 => format!("{}: {}", e.file, e.reason),
+        _ => e.to_string(),
+    })?;
+
+    // Placement and drawing
     let grid = place::place(&spec);
-    let layout = draw::draw(&spec, &grid).map_err(|e| format!("{}: {e}", spec_path.display()))?;
-    // A placement that leaves a centroid beyond half a pitch is no common-centroid array: refused, not drawn.
-    let (px, py) = (layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0);
-    for (dev, (ox, oy)) in place::centroid_offsets(&grid) {
-        if !place::within_half_pitch(ox * px, px) || !place::within_half_pitch(oy * py, py) {
+    let layout = draw::draw(&spec, &grid).map_err(|e| format!("{file}: {e}"))?;
+
+    // A placement that leaves a centroid beyond half a pitch is no common-centroid array: refused, not drawn
+    let (pitch_x, pitch_y) = (layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0);
+    for (device, (x, y)) in place::centroid_offsets(&grid) {
+        if !place::within_half_pitch(x * pitch_x, pitch_x) || !place::within_half_pitch(y * pitch_y, pitch_y) {
             return Err(format!(
-                "{}: no placement holds {dev}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
-                spec_path.display(), ox * px, oy * py
+                "{file}: no placement holds {device}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
+                x * pitch_x,
+                y * pitch_y
             ));
         }
     }
-    let lib = gds::library(&layout)?;
-    let sub = netlist::netlist(&spec);
-    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
-    let spice = out.join(format!("{}.spice", spec.name));
-    std::fs::write(&spice, sub).map_err(|e| format!("{}: {e}", spice.display()))?;
-    let gds_path = out.join(format!("{}.gds", spec.name));
-    lib.save(&gds_path).map_err(|e| format!("{}: {e:?}", gds_path.display()))?;
-    println!("{}: {} x {} slots, pitch {:.3} x {:.3} um -> {}, {}",
-        spec.name, grid.rows, grid.cols, layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0,
-        spice.display(), gds_path.display());
+
+    // Views
+    let gds = gds::bytes(&layout).map_err(|e| format!("{file}: {e}"))?;
+    let spice = netlist::netlist(&spec);
+    let summary = format!("{} x {} slots, pitch {pitch_x:.3} x {pitch_y:.3} um", grid.rows, grid.cols);
+    let mut cells = vec![layout.top().name.clone()];
+    cells.extend(layout.cells.iter().rev().skip(1).map(|c| c.name.clone()));
+    Ok(Array { file: path.to_path_buf(), spec, spice, gds, summary, cells })
+}
+
+/// Refusals of cell names, top or unit, equal or equal but for ASCII case to a cell of an earlier spec.
+/// Unit cells count too: a spec `a` with device `_MA` and a spec `a_` with device `MA` both make `a___MA`,
+/// and the two would merge in any layout that places both arrays.
+fn name_clashes(arrays: &[Array]) -> Vec<String> {
+    let mut clashes = Vec::new();
+    for (k, later) in arrays.iter().enumerate() {
+        let found = arrays[..k].iter().find_map(|first| {
+            later.cells.iter().find_map(|name| {
+                first.cells.iter().find(|other| other.eq_ignore_ascii_case(name)).map(|other| (first, other, name))
+            })
+        });
+        let Some((first, other, name)) = found else { continue };
+        let how = if other == name { "equals" } else { "differs only in case from" };
+        clashes.push(format!(
+            "{}: cell name '{name}' {how} cell name '{other}' of {}; SPICE and GDS read them as one cell",
+            later.file.display(),
+            first.file.display()
+        ));
+    }
+    clashes
+}
+
+// -- Writing --------------------------------------------------------------------------------------
+
+fn write(array: &Array, out: &Path) -> Result<(), String> {
+    let spice = out.join(format!("{}.spice", array.spec.name));
+    std::fs::write(&spice, &array.spice).map_err(|e| format!("{}: {e}", spice.display()))?;
+    let gds = out.join(format!("{}.gds", array.spec.name));
+    std::fs::write(&gds, &array.gds).map_err(|e| format!("{}: {e}", gds.display()))?;
+    println!("{}: {} -> {}, {}", array.spec.name, array.summary, spice.display(), gds.display());
     Ok(())
 }
 
-fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let (cmd, rest) = match args.split_first() {
-        Some((c, r)) => (c.as_str(), r),
-        None => {
-            eprintln!("{USAGE}");
-            return ExitCode::from(2);
-        }
-    };
-    if cmd != "build" {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
-    }
-    let mut specs = Vec::new();
-    let mut out = PathBuf::from("build/arrays");
-    let mut it = rest.iter();
-    while let Some(a) = it.next() {
-        if a == "-o" {
-            match it.next() {
-                Some(d) => out = PathBuf::from(d),
-                None => {
-                    eprintln!("{USAGE}");
-                    return ExitCode::from(2);
-                }
-            }
-        } else {
-            specs.push(PathBuf::from(a));
+fn build(specs: &[PathBuf], out: &Path) -> ExitCode {
+    // Every spec in memory first
+    let mut arrays = Vec::new();
+    let mut failures = Vec::new();
+    for path in specs {
+        match make(path) {
+            Ok(array) => arrays.push(array),
+            Err(e) => failures.push(e),
         }
     }
-    if specs.is_empty() {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
-    }
-    let mut failed = false;
-    for s in &specs {
-        if let Err(e) = build(s, &out) {
+    failures.extend(name_clashes(&arrays));
+
+    // Any failure writes nothing
+    if !failures.is_empty() {
+        for e in &failures {
             eprintln!("spotmatch: {e}");
-            failed = true;
+        }
+        eprintln!("spotmatch: nothing written");
+        return ExitCode::FAILURE;
+    }
+
+    // Then every view
+    if let Err(e) = std::fs::create_dir_all(out) {
+        eprintln!("spotmatch: {}: {e}", out.display());
+        return ExitCode::FAILURE;
+    }
+    for array in &arrays {
+        if let Err(e) = write(array, out) {
+            eprintln!("spotmatch: {e}");
+            return ExitCode::FAILURE;
         }
     }
-    if failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }
+    ExitCode::SUCCESS
+}
+
+fn main() -> ExitCode {
+    match Cli::parse().command {
+        Command::Build { specs, out } => build(&specs, &out),
+    }
 }

@@ -1,41 +1,44 @@
-//! The subcircuit of one array, from its spec alone (the tiler's output is not read).
-//!
-//! Output, in this order:
-//! - a title comment and `.subckt NAME PORTS`, ports as `Spec::ports` (sorted net names);
-//! - each device in the order of `devices`, each unit 0..count-1: one line, `XDEV_U d g s b MODEL w= l= mult=1 m=1`;
-//! - `place::dummy_count(spec)` dummies, `Xdummy_U`, every terminal on `bulk`;
-//! - `.ends`.
-//!
-//! One line a unit with m = 1, because the kit scales mismatch by 1/sqrt(W L mult) and ngspice's `m` alone does
-//! not average it (design review R13). A unit of a stack (stack = K > 1) is a chain of K lines `XDEV_U_0` ..
-//! `XDEV_U_{K-1}` whose inner nets `DEV_U_1` .. `DEV_U_{K-1}` are not ports (design review R1).
+// -------------------------------------------------------------------------------------------------
+// netlist.rs: the array's SPICE subcircuit, from the spec
+// -------------------------------------------------------------------------------------------------
+
 use std::fmt::Write;
 
 use crate::place::dummy_count;
 use crate::spec::{inner_net, Spec};
 
-/// The subcircuit text, ending in a newline.
+/// Subcircuit text, ending in a newline
 pub fn netlist(spec: &Spec) -> String {
     let mut out = String::new();
     let model = spec.device.model();
+
+    // One line a unit with m = 1: the kit scales mismatch by 1/sqrt(W L mult), and ngspice's m alone
+    // does not average it
     let size = format!("w={} l={} mult=1 m=1", num(spec.w), num(spec.l));
+
+    // Title and ports
     writeln!(out, "* {}: subcircuit written by spotmatch from its array spec; do not edit", spec.name).unwrap();
     writeln!(out, ".subckt {} {}", spec.name, spec.ports().join(" ")).unwrap();
+
+    // Device units in spec order
     for (dev, count) in spec.devices.iter().zip(&spec.counts) {
         let t = &spec.nets[dev];
         for u in 0..*count {
             chain(&mut out, dev, u, spec.stack, [&t.d, &t.g, &t.s, &spec.bulk], &model, &size, |k| inner_net(dev, u, k));
         }
     }
+
+    // Dummies, every terminal on bulk
     let b = &spec.bulk;
     for u in 0..dummy_count(spec) as u32 {
         chain(&mut out, "dummy", u, spec.stack, [b, b, b, b], &model, &size, |_| b.clone());
     }
+
     out.push_str(".ends\n");
     out
 }
 
-/// One unit: a single line when `stack` is 1, else a chain of `stack` lines joined by `inner(k)`, k = 1..stack-1.
+/// One unit: one line, or a chain of `stack` lines joined by the inner nets `inner(k)`, k = 1..stack-1
 #[allow(clippy::too_many_arguments)]
 fn chain(
     out: &mut String,
@@ -58,7 +61,7 @@ fn chain(
     }
 }
 
-/// The shortest decimal that reads back as `x`: 2.5, 20, 0.5.
+/// Shortest decimal that reads back as `x`: 2.5, 20, 0.5
 pub fn num(x: f64) -> String {
     format!("{x}")
 }

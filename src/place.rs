@@ -1,19 +1,12 @@
-//! Placement: units to slots, common centroid, dummy ring.
-//!
-//! Input: a validated `Spec`. Output: a `Grid` of `rows` x `cols` slots.
-//! Invariants of `place(spec)`, each held by a test in tests/place.rs:
-//! - every row and every column begins and ends with `spec.dummy.depth()` dummies;
-//! - device `D` fills exactly `count(D)` slots, with unit indices 0..count(D)-1 once each;
-//! - the active block is point-symmetric: a device's units come in pairs of slots mirrored about the array
-//!   centre, except one unit of a device with an odd count, which takes the free slot nearest the centre;
-//! - spare active slots are dummies, in mirrored pairs whenever the counts allow it;
-//! - each device's centroid lies within half a pitch of the array centre in x and in y whenever some block
-//!   shape allows it (more than 4 devices of one unit each, for example, allow none).
-//!
-//! The result depends on the spec alone.
+// -------------------------------------------------------------------------------------------------
+// place.rs: common-centroid placement inside a dummy ring
+// -------------------------------------------------------------------------------------------------
+
 use std::collections::BTreeMap;
 
 use crate::spec::Spec;
+
+// -- Grid -----------------------------------------------------------------------------------------
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Slot {
@@ -22,7 +15,7 @@ pub enum Slot {
     Dummy,
 }
 
-/// slots[row][col]; row 0 is the bottom row, col 0 the left column.
+/// slots[row][col]; row 0 at the bottom, col 0 at the left
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Grid {
     pub rows: usize,
@@ -31,8 +24,7 @@ pub struct Grid {
 }
 
 impl Grid {
-    /// The grid as letters, top row first: `A` for the first device, `B` for the second, ..., `.` for a dummy.
-    /// Device 27 and on are `?`.
+    /// Letters, top row first: `A` for the first device, `.` for a dummy, `?` past the 26th device
     pub fn letters(&self, devices: &[String]) -> String {
         let mut out = String::new();
         for row in self.slots.iter().rev() {
@@ -50,28 +42,27 @@ impl Grid {
         out
     }
 
-    /// Dummy slots, ring and spare active slots together.
+    /// Dummy slots, ring and spares together
     pub fn dummies(&self) -> usize {
         self.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count()
     }
 }
 
-// Slot size estimates, um, for choosing the block's shape only; the drawing sets the pitches.
-// Width: stack x (L + 1.0); height: W + 4.5 (strap tracks). A 2.5/20 unit gives 21 x 7 um; the drawn pitch of
-// nmirror1234 is 20.88 x 6.30 um (`spotmatch build arrays/nmirror1234.toml`).
-const SLOT_X_OVER_L_UM: f64 = 1.0;
-const SLOT_Y_OVER_W_UM: f64 = 4.5;
+// -- Placement ------------------------------------------------------------------------------------
 
-/// Units to slots: common centroid about the array centre, inside a dummy ring of `spec.dummy.depth()`.
-///
-/// Shape: among blocks of R rows x C columns that hold every unit, the first by
-/// (centroids outside half a pitch, unpaired spare dummies, larger side of the estimated outline in um,
-/// estimated area in um², spare slots, fewer columns).
+// Slot size estimates, um, that choose the block's shape only; the drawing sets the pitches. A 2.5/20 unit
+// gives 21 x 7 um, against the drawn 20.88 x 6.30 um of nmirror1234.
+const SLOT_X_OVER_L_UM: f64 = 1.0; // width: stack x (L + 1.0)
+const SLOT_Y_OVER_W_UM: f64 = 4.5; // height: W + 4.5, room for the tracks
+
+/// Units to slots: common centroid about the array centre, inside a dummy ring of `spec.dummy.depth()`
 pub fn place(spec: &Spec) -> Grid {
     let n: usize = spec.counts.iter().map(|c| *c as usize).sum();
     let depth = spec.dummy.depth();
     let slot_x = spec.stack as f64 * (spec.l + SLOT_X_OVER_L_UM);
     let slot_y = spec.w + SLOT_Y_OVER_W_UM;
+
+    // Block shapes, best key first
     let mut best: Option<(Key, Vec<Vec<Option<usize>>>)> = None;
     for cols in 1..=n.max(1) {
         let r0 = n.div_ceil(cols);
@@ -87,7 +78,7 @@ pub fn place(spec: &Spec) -> Grid {
                 spare,
                 cols,
             };
-            // With no failing centroid this shape is at its best; if that loses, the assignment is not needed.
+            // Skip the assignment when even a shape with no failing centroid would lose
             if best.as_ref().is_some_and(|(b, _)| !key.better(b)) {
                 continue;
             }
@@ -102,7 +93,9 @@ pub fn place(spec: &Spec) -> Grid {
     ring(spec, &block, depth)
 }
 
-/// Each device's centroid minus the array centre, in pitches (x, y).
+// -- Centroids ------------------------------------------------------------------------------------
+
+/// Each device's centroid minus the array centre, in pitches (x, y)
 pub fn centroid_offsets(grid: &Grid) -> BTreeMap<String, (f64, f64)> {
     let cx = (grid.cols as f64 - 1.0) / 2.0;
     let cy = (grid.rows as f64 - 1.0) / 2.0;
@@ -120,27 +113,29 @@ pub fn centroid_offsets(grid: &Grid) -> BTreeMap<String, (f64, f64)> {
     sums.into_iter().map(|(k, (x, y, m))| (k, (x / m as f64, y / m as f64))).collect()
 }
 
-/// Tolerance of the half-pitch test, um: well under the 0.005 um grid, above f64 rounding of um sums.
+/// Half-pitch test tolerance, um: well under the 0.005 um grid, above f64 rounding of um sums
 pub const HALF_PITCH_TOL_UM: f64 = 1e-6;
 
-/// |offset| at most half a pitch, both in um: exactly half a pitch passes, one grid step more fails.
+/// |offset| at most half a pitch, both in um; exactly half a pitch passes
 pub fn within_half_pitch(offset_um: f64, pitch_um: f64) -> bool {
     offset_um.abs() <= pitch_um / 2.0 + HALF_PITCH_TOL_UM
 }
 
-/// Dummy slots of `place(spec)`: ring and spare active slots.
+/// Dummy slots of `place(spec)`
 pub fn dummy_count(spec: &Spec) -> usize {
     place(spec).dummies()
 }
 
-/// Order of block shapes; the smaller key wins.
+// -- Block shapes ---------------------------------------------------------------------------------
+
+/// Ranks a block shape; the smaller key wins, field by field in this order
 struct Key {
-    failing: usize,
-    unpaired: usize,
-    side_um: f64,
-    area_um2: f64,
-    spare: usize,
-    cols: usize,
+    failing: usize,  // centroids past half a pitch
+    unpaired: usize, // spare dummies without a mirror
+    side_um: f64,    // larger side of the estimated outline
+    area_um2: f64,   // estimated outline area
+    spare: usize,    // spare slots
+    cols: usize,     // fewer columns
 }
 
 impl Key {
@@ -150,7 +145,7 @@ impl Key {
         if a != b {
             return a < b;
         }
-        // 1e-9 um absorbs rounding: equal outlines fall through to the next criterion.
+        // 1e-9 um absorbs rounding, so equal outlines fall through to the next field
         if (self.side_um - o.side_um).abs() > 1e-9 {
             return self.side_um < o.side_um;
         }
@@ -161,17 +156,17 @@ impl Key {
     }
 }
 
-/// Devices (by index into spec.devices) in a `rows` x `cols` active block; None is a dummy.
-/// block[row][col], row 0 at the bottom.
+// -- Assignment -----------------------------------------------------------------------------------
+
+/// Device indices in a `rows` x `cols` active block, block[row][col], row 0 at the bottom; None is a dummy
 fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
     let mut block = vec![vec![None; cols]; rows];
     let mirror = |r: usize, c: usize| (rows - 1 - r, cols - 1 - c);
-    // Twice the offset from the centre, in pitches: integers, exact.
+    // Twice the offset from the centre, in pitches, exact in integers
     let off2 = |r: usize, c: usize| (2 * c as i64 - (cols as i64 - 1), 2 * r as i64 - (rows as i64 - 1));
 
-    // Positions: the centre slot (odd rows and odd columns), then each mirrored pair once, nearest the centre
-    // first. Nearest is by the larger of |x| and |y| first, the test being per axis; then by distance; then
-    // row-major order.
+    // Positions: the centre slot, if any, then each mirrored pair once, nearest the centre first. Nearest goes
+    // by the larger of |x| and |y| first, as the centroid test is per axis; then distance; then row-major order.
     let mut pos: Vec<(usize, usize)> = Vec::new();
     for r in 0..rows {
         for c in 0..cols {
@@ -185,8 +180,8 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
         (x.abs().max(y.abs()), x * x + y * y, r, c)
     });
 
-    // Single units: one from each device with an odd count, fewest units first, as those have the least
-    // room: a device of m units stays within half a pitch with its single unit up to m/2 pitches out.
+    // Single units of the odd counts, fewest units first: a device of m units stays within half a pitch
+    // with its single unit at most m/2 pitches out, so the small ones need the centre most.
     let mut singles: Vec<usize> = (0..spec.devices.len()).filter(|&i| spec.counts[i] % 2 == 1).collect();
     singles.sort_by_key(|&i| (spec.counts[i], i));
     let mut singles = singles.into_iter().peekable();
@@ -199,17 +194,17 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
             block[mr][mc] = singles.next();
         }
     }
-    // The centre slot left over when no device has an odd count stays a dummy.
+    // Centre slot left over stays a dummy
     let mut rest: Vec<(usize, usize)> = next_pos.filter(|&(r, c)| mirror(r, c) != (r, c)).collect();
 
-    // Spare pairs (dummies) take the positions farthest from the centre.
+    // Spare pairs take the outermost positions
     let pairs: Vec<u64> = spec.counts.iter().map(|c| (c / 2) as u64).collect();
     let total: u64 = pairs.iter().sum();
     rest.truncate(total as usize);
-    // Device pairs: positions row by row from the centre outward, left to right in a row. At each, the device
-    // with the fewest units beside either slot of the pair (4 neighbours) first, then the most credit of a
-    // smooth weighted round robin, then the first in the spec. The round robin gives each device its share of
-    // every distance from the centre; the neighbour rule interleaves devices across rows and columns.
+
+    // Device pairs, row by row from the centre outward, left to right. At each pair: fewest own units beside
+    // either slot, then most credit of a smooth weighted round robin, then spec order. The round robin gives
+    // each device its share of every distance from the centre; the neighbour rule interleaves the devices.
     rest.sort_by_key(|&(r, c)| ((2 * r as i64 - (rows as i64 - 1)).abs(), c));
     let mut credit: Vec<i64> = vec![0; pairs.len()];
     let mut left: Vec<u64> = pairs.clone();
@@ -244,11 +239,11 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
     block
 }
 
-/// Devices whose centroid in `block` lies more than half a pitch from the centre in x or in y.
+/// Devices whose centroid in `block` lies more than half a pitch off centre in x or y
 fn off_centroid(block: &[Vec<Option<usize>>], devices: usize) -> usize {
     let rows = block.len() as i64;
     let cols = block.first().map_or(0, |r| r.len()) as i64;
-    // Sums of twice the offsets, exact in integers.
+    // Sums of twice the offsets
     let mut sum = vec![(0i64, 0i64, 0i64); devices];
     for (r, row) in block.iter().enumerate() {
         for (c, s) in row.iter().enumerate() {
@@ -259,11 +254,13 @@ fn off_centroid(block: &[Vec<Option<usize>>], devices: usize) -> usize {
             }
         }
     }
-    // |sum of 2 x offset| / m <= 1, i.e. |offset| <= 1/2 pitch.
+    // |sum of 2 x offset| / m <= 1 is |offset| <= 1/2 pitch
     sum.iter().filter(|(x, y, m)| x.abs() > *m || y.abs() > *m).count()
 }
 
-/// The block inside its dummy ring, with unit indices in row-major order from the bottom left.
+// -- Dummy ring -----------------------------------------------------------------------------------
+
+/// The block inside its dummy ring; unit indices run row-major from the bottom left
 fn ring(spec: &Spec, block: &[Vec<Option<usize>>], depth: usize) -> Grid {
     let rows = block.len() + 2 * depth;
     let cols = block.first().map_or(0, |r| r.len()) + 2 * depth;

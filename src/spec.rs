@@ -1,16 +1,7 @@
-//! The array spec: reading and validation.
-//!
-//! Input: one TOML file, `arrays/NAME.toml` (architecture section 5).
-//! Output: a `Spec`, or a `SpecError` that names the file, the 1-based line and the reason.
-//! Invariants of every `Spec` that `parse` returns:
-//! - `devices` is not empty, its names are distinct (also ignoring case) and none is `dummy`;
-//! - `counts` has one entry a device, each at least 1; `stack` is at least 1;
-//! - `nets` has exactly one entry a device;
-//! - every name is `[A-Za-z_][A-Za-z0-9_]*`; no two nets differ only in case; no net is a stack's inner net;
-//! - unit W and L lie inside the device's model range and on the 0.005 um grid;
-//! - `outer` is given if and only if `guard` is `double` (design review R3).
-//!
-//! Reading never writes a file.
+// -------------------------------------------------------------------------------------------------
+// spec.rs: array specs, read and refused
+// -------------------------------------------------------------------------------------------------
+
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::ops::Range;
@@ -19,44 +10,47 @@ use std::path::Path;
 use serde::de::{self, Deserialize, Deserializer, MapAccess, SeqAccess, Visitor};
 use toml::Spanned;
 
-// Model ranges, um, from the `.model` lines (lmin, lmax, wmin, wmax) inside each device's `.subckt` in
-// sky130A/libs.tech/combined/continuous/models_fet.spice (path relative to $PDK_ROOT), the file that
-// combined/sky130.lib.spice includes. Each device's bins tile its range without a gap:
-// nfet_g5v0d10v5 7 L x 8 W bins (56), pfet_g5v0d10v5 7 x 7 (49), nfet_05v0_nvt 5 x 3 (15).
-// ngspice 45 takes both ends of a bin: the four corners of each range below (native: L up to 24.95 um) run an
-// operating point at tt, ss and ff; nfet_g5v0d10v5 at L = 20.205 um or 0.495 um stops at tt with
-// "could not find a valid modelname".
+// -- Model ranges ---------------------------------------------------------------------------------
+
+// Bin limits, um, of each device's `.model` lines in sky130A/libs.tech/combined/continuous/models_fet.spice
+// (under $PDK_ROOT). The bins tile each range without a gap and ngspice 45 runs both ends; one grid step
+// out, e.g. nfet_g5v0d10v5 at L = 20.205 or 0.495 um, stops with "could not find a valid modelname".
 pub const NFET_G5V0D10V5_LMIN_UM: f64 = 0.5;
 pub const NFET_G5V0D10V5_LMAX_UM: f64 = 20.2;
 pub const NFET_G5V0D10V5_WMIN_UM: f64 = 0.42;
 pub const NFET_G5V0D10V5_WMAX_UM: f64 = 1010.0;
+
 pub const PFET_G5V0D10V5_LMIN_UM: f64 = 0.5;
 pub const PFET_G5V0D10V5_LMAX_UM: f64 = 20.2;
 pub const PFET_G5V0D10V5_WMIN_UM: f64 = 0.42;
 pub const PFET_G5V0D10V5_WMAX_UM: f64 = 1010.0;
-/// Native nfet bins start at L = 0.9 um, not 0.5 um.
+
+// Native nfet bins start at L = 0.9 um, not 0.5 um
 pub const NFET_05V0_NVT_LMIN_UM: f64 = 0.9;
-/// lmax of the native nfet's last L bin (nhvnative_model.1, .6, .11).
+/// End of the native nfet's last L bin (nhvnative_model.1, .6, .11)
 pub const NFET_05V0_NVT_LMAX_BIN_UM: f64 = 25.25;
-/// The native nfet's longest accepted L, below its bins' end: in those bins
-/// pdits = -2.630332e-3 + 6.539373e-8 / Leff (binunit 2, Leff in m) is negative for Leff above 24.8614 um,
-/// and BSIM4 stops on a negative pdits. Leff = L - 2 lint, lint = 69.3 nm - sw_polycd, so the last L that runs
-/// is 24.989 um at ss (sw_polycd +5.5 nm), 25.000 um at tt, 25.011 um at ff; ngspice 45 at ss: 24.98 runs,
-/// 24.99 stops. 24.95 um leaves 39 nm of L at ss: 19.5 nm of lint, 13 sigma of the Monte Carlo sw_polycd (1.5 nm).
+// Native L stops at 24.95 um, short of its bins: BSIM4 halts on a negative pdits, and these bins give
+// pdits = -2.630332e-3 + 6.539373e-8 / Leff (binunit 2, Leff in m) < 0 for Leff above 24.8614 um.
+// With Leff = L - 2 lint and lint = 69.3 nm - sw_polycd, the last L that runs is 24.989 um at ss, 25.000 at tt
+// and 25.011 at ff (ngspice 45 at ss: 24.98 runs, 24.99 stops). 24.95 um keeps 39 nm in hand at ss,
+// 13 sigma of the Monte Carlo sw_polycd (1.5 nm).
 pub const NFET_05V0_NVT_LMAX_UM: f64 = 24.95;
 pub const NFET_05V0_NVT_WMIN_UM: f64 = 0.42;
 pub const NFET_05V0_NVT_WMAX_UM: f64 = 101.0;
 
-/// The manufacturing grid, um: the tiler draws W and L on it, so the netlist's W and L must lie on it too.
+// -- Limits ---------------------------------------------------------------------------------------
+
+/// Manufacturing grid, um; the netlist's W and L must lie on it, as the drawing's do
 pub const GRID_UM: f64 = 0.005;
 
-/// Most units in one array: the placer tries every block shape, and the tiler draws each unit; 4096 units of
-/// 2.5/20 are about 0.5 mm² of slots, ten times the whole reference's area budget.
+// 4096 units of 2.5/20 take about 0.5 mm² of slots, ten times the reference's whole area budget
 pub const MAX_UNITS: u32 = 4096;
-/// Most gates in series in one unit: 64 gates of 20 um make a 1.3 mm unit.
+// 64 gates of 20 um make a 1.3 mm unit
 pub const MAX_STACK: u32 = 64;
 
-/// The three devices of the specification.
+// -- Devices, dummies, guards ---------------------------------------------------------------------
+
+/// Transistors the array draws
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Device {
     NfetG5v0d10v5,
@@ -64,11 +58,11 @@ pub enum Device {
     Nfet05v0Nvt,
 }
 
-/// Every device, in the order of error messages.
+/// Every device, in the order of messages
 pub const DEVICES: [Device; 3] = [Device::NfetG5v0d10v5, Device::PfetG5v0d10v5, Device::Nfet05v0Nvt];
 
 impl Device {
-    /// The spec's name, e.g. "nfet_g5v0d10v5".
+    /// Spec name, e.g. "nfet_g5v0d10v5"
     pub fn key(&self) -> &'static str {
         match self {
             Device::NfetG5v0d10v5 => "nfet_g5v0d10v5",
@@ -76,15 +70,14 @@ impl Device {
             Device::Nfet05v0Nvt => "nfet_05v0_nvt",
         }
     }
-    /// The kit's subcircuit name, e.g. "sky130_fd_pr__nfet_g5v0d10v5".
+    /// Kit subcircuit, e.g. "sky130_fd_pr__nfet_g5v0d10v5"
     pub fn model(&self) -> String {
         format!("sky130_fd_pr__{}", self.key())
     }
-    /// The device whose spec name is `key`.
     pub fn from_key(key: &str) -> Option<Device> {
         DEVICES.iter().copied().find(|d| d.key() == key)
     }
-    /// Accepted unit W, um, both ends included.
+    /// Unit W, um, both ends accepted
     pub fn w_range_um(&self) -> (f64, f64) {
         match self {
             Device::NfetG5v0d10v5 => (NFET_G5V0D10V5_WMIN_UM, NFET_G5V0D10V5_WMAX_UM),
@@ -92,12 +85,19 @@ impl Device {
             Device::Nfet05v0Nvt => (NFET_05V0_NVT_WMIN_UM, NFET_05V0_NVT_WMAX_UM),
         }
     }
-    /// Accepted unit L (one gate), um, both ends included.
+    /// Unit L of one gate, um, both ends accepted
     pub fn l_range_um(&self) -> (f64, f64) {
         match self {
             Device::NfetG5v0d10v5 => (NFET_G5V0D10V5_LMIN_UM, NFET_G5V0D10V5_LMAX_UM),
             Device::PfetG5v0d10v5 => (PFET_G5V0D10V5_LMIN_UM, PFET_G5V0D10V5_LMAX_UM),
             Device::Nfet05v0Nvt => (NFET_05V0_NVT_LMIN_UM, NFET_05V0_NVT_LMAX_UM),
+        }
+    }
+    /// Guard rings that suit the body: a p-tap for the nfets, the n-well's n-tap for the pfet
+    pub fn guards(&self) -> &'static [Guard] {
+        match self {
+            Device::NfetG5v0d10v5 | Device::Nfet05v0Nvt => &[Guard::Ptap, Guard::Double],
+            Device::PfetG5v0d10v5 => &[Guard::Ntap],
         }
     }
 }
@@ -123,8 +123,22 @@ impl Dummy {
 pub enum Guard {
     Ptap,
     Ntap,
+    /// p-tap inside an n-tap ring
     Double,
 }
+
+impl Guard {
+    /// Spec name, e.g. "ptap"
+    pub fn key(&self) -> &'static str {
+        match self {
+            Guard::Ptap => "ptap",
+            Guard::Ntap => "ntap",
+            Guard::Double => "double",
+        }
+    }
+}
+
+// -- Spec -----------------------------------------------------------------------------------------
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Terminals {
@@ -154,8 +168,7 @@ pub struct Spec {
 }
 
 impl Spec {
-    /// The subcircuit's ports, in port order: the sorted, de-duplicated nets of every device terminal,
-    /// `bulk` and `outer`. A stack's inner nets are not ports.
+    /// Subcircuit ports: every terminal net, `bulk` and `outer`, sorted, once each
     pub fn ports(&self) -> Vec<String> {
         let mut set: BTreeSet<&str> = BTreeSet::new();
         for t in self.nets.values() {
@@ -169,11 +182,9 @@ impl Spec {
         }
         set.into_iter().map(String::from).collect()
     }
-
 }
 
-/// The inner net between gate `k - 1` and gate `k` (k = 1..stack-1) of unit `unit` of `device`:
-/// `DEVICE_UNIT_K` (design review R1).
+/// Net between gates `k - 1` and `k` of a stack unit, `DEVICE_UNIT_K`; never a port
 pub fn inner_net(device: &str, unit: u32, k: u32) -> String {
     format!("{device}_{unit}_{k}")
 }
@@ -193,7 +204,9 @@ impl fmt::Display for SpecError {
 
 impl std::error::Error for SpecError {}
 
-/// Reads and validates the spec at `path`. An unreadable file is an error at line 0.
+// -- Reading --------------------------------------------------------------------------------------
+
+/// Reads and checks the spec at `path`; an unreadable file is refused at line 0
 pub fn load(path: &Path) -> Result<Spec, SpecError> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|e| SpecError {
@@ -204,13 +217,13 @@ pub fn load(path: &Path) -> Result<Spec, SpecError> {
     parse(&text, &file)
 }
 
-/// Validates the spec `text`; `file` names it in errors.
+/// Checks the spec `text`; `file` names it in refusals
 pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     let cx = Cx { text, file };
     let root: Node = toml::from_str(text).map_err(|e| {
         let line = e.span().map_or(1, |s| cx.line(s.start));
         if e.message().contains("$__toml_private_datetime") {
-            // TOML, but a date-time, which the spec has no field for; serde names it by this private key.
+            // serde names a TOML date-time by this private key
             return cx.at(line, "a date-time value; no field of the spec takes one");
         }
         let msg: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
@@ -220,12 +233,15 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         Node::Table(t) => t,
         _ => return Err(cx.at(1, "not TOML: the document is not a table")),
     };
+
+    // Top-level keys
     let top = Tab { entries, line: 1, label: String::new() };
     top.only(&cx, &TOP_KEYS)?;
     for key in TOP_KEYS.iter().filter(|k| **k != "outer") {
         top.need(&cx, key)?;
     }
 
+    // Cell name and device
     let name_v = top.need(&cx, "name")?;
     let name = cx.string(name_v, "name")?;
     cx.ident(name_v, "cell name", &name)?;
@@ -237,6 +253,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         cx.err(device_v, format!("unknown device '{device_key}'; one of {}", all.join(", ")))
     })?;
 
+    // Unit size
     let unit_v = top.need(&cx, "unit")?;
     let unit = cx.table(unit_v, "unit", "unit")?;
     unit.only(&cx, &["w", "l"])?;
@@ -247,6 +264,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     cx.in_range(w_v, device, "w", w, device.w_range_um())?;
     cx.in_range(l_v, device, "l", l, device.l_range_um())?;
 
+    // Device names
     let devices_v = top.need(&cx, "devices")?;
     let devices_items = match &devices_v.get_ref() {
         Node::Array(a) => a,
@@ -273,6 +291,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         devices.push(d);
     }
 
+    // Unit counts
     let counts_v = top.need(&cx, "counts")?;
     let counts_s = cx.string(counts_v, "counts")?;
     let fields: Vec<&str> = counts_s.split(':').collect();
@@ -298,6 +317,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         return Err(cx.err(counts_v, format!("counts '{counts_s}' make {units} units; at most {MAX_UNITS}")));
     }
 
+    // Stack depth
     let stack_v = top.need(&cx, "stack")?;
     let stack = match stack_v.get_ref() {
         Node::Int(n) => *n,
@@ -311,6 +331,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     }
     let stack = stack as u32;
 
+    // Dummy ring
     let dummy_v = top.need(&cx, "dummy")?;
     let dummy = match cx.string(dummy_v, "dummy")?.as_str() {
         "ring" => Dummy::Ring,
@@ -318,6 +339,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         other => return Err(cx.err(dummy_v, format!("unknown dummy '{other}'; one of ring, ring2"))),
     };
 
+    // Guard ring
     let guard_v = top.need(&cx, "guard")?;
     let guard_s = cx.string(guard_v, "guard")?;
     let guard = match guard_s.as_str() {
@@ -326,12 +348,20 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         "double" => Guard::Double,
         other => return Err(cx.err(guard_v, format!("unknown guard '{other}'; one of ptap, ntap, double"))),
     };
+    if !device.guards().contains(&guard) {
+        let takes: Vec<&str> = device.guards().iter().map(|g| g.key()).collect();
+        return Err(cx.err(
+            guard_v,
+            format!("guard '{guard_s}' does not suit {}; it takes {}", device.key(), takes.join(" or ")),
+        ));
+    }
 
+    // Ring nets
     let bulk_v = top.need(&cx, "bulk")?;
     let bulk = cx.string(bulk_v, "bulk")?;
     cx.net(bulk_v, "bulk", &bulk)?;
 
-    // Design review R3: a double ring has two nets; a single ring has one.
+    // Outer net with the double ring only
     let outer = match (top.get("outer"), guard) {
         (None, Guard::Double) => {
             return Err(cx.err(guard_v, "guard 'double' requires outer, the outer ring's net"));
@@ -347,10 +377,11 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         (None, _) => None,
     };
 
+    // Terminal nets
     let nets_v = top.need(&cx, "nets")?;
     let nets_t = cx.table(nets_v, "nets", "[nets]")?;
     let mut nets = BTreeMap::new();
-    // Every net with the span where it is named, in document order, for the case and inner-net checks.
+    // Named nets with their spans, in document order
     let mut named: Vec<(String, &Spanned<Node>)> = vec![(bulk.clone(), bulk_v)];
     if let (Some(o), Some((_, v))) = (&outer, top.get("outer")) {
         named.push((o.clone(), v));
@@ -380,6 +411,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         }
     }
 
+    // Nets equal but for case
     let mut seen: BTreeMap<String, &str> = BTreeMap::new();
     for (n, v) in &named {
         let lower = n.to_ascii_lowercase();
@@ -395,6 +427,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
             }
         }
     }
+    // Nets named like a stack's inner net
     if stack > 1 {
         for (i, dev) in devices.iter().enumerate() {
             for u in 0..counts[i] {
@@ -414,7 +447,9 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
 const TOP_KEYS: [&str; 11] =
     ["name", "device", "unit", "devices", "counts", "stack", "dummy", "guard", "bulk", "outer", "nets"];
 
-/// A TOML value with the byte span of every key and value in it.
+// -- TOML tree with spans -------------------------------------------------------------------------
+
+/// TOML value with the byte span of every key and value in it
 enum Node {
     Str(String),
     Int(i64),
@@ -472,7 +507,9 @@ impl<'de> Visitor<'de> for NodeVisitor {
     }
 }
 
-/// The text being read and its file name, for line numbers.
+// -- Checks with line numbers ---------------------------------------------------------------------
+
+/// Text being read and its file name
 struct Cx<'a> {
     text: &'a str,
     file: &'a str,
@@ -544,7 +581,7 @@ impl Cx<'_> {
     }
 }
 
-/// One table of the spec: its entries, its line and its label in messages ("" for the top level).
+/// One table of the spec; `label` is "" at the top level
 struct Tab<'n> {
     entries: &'n [(Spanned<String>, Spanned<Node>)],
     line: usize,

@@ -1,10 +1,13 @@
-//! The `spotmatch build` command and its GDS, read back with gds21.
+// -------------------------------------------------------------------------------------------------
+// build.rs: spotmatch build, all or nothing, and its GDS
+// -------------------------------------------------------------------------------------------------
+
 use gds21::{GdsElement, GdsLibrary};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 mod common;
-use common::BASE as GOOD;
+use common::{base, case_path};
 
 fn tmp(tag: &str) -> PathBuf {
     let d = std::env::temp_dir().join(format!("spotmatch-test-{}-{tag}", std::process::id()));
@@ -13,33 +16,35 @@ fn tmp(tag: &str) -> PathBuf {
     d
 }
 
-/// Runs `spotmatch build SPEC -o DIR/out`; returns (success, stderr, out dir).
+/// Runs `spotmatch build SPEC... -o DIR/out`; returns (exit code, stderr, out dir)
+fn build_files(tag: &str, specs: &[&Path]) -> (Option<i32>, String, PathBuf) {
+    let out = tmp(tag).join("out");
+    let o = Command::new(env!("CARGO_BIN_EXE_spotmatch")).arg("build").args(specs).arg("-o").arg(&out).output().unwrap();
+    (o.status.code(), String::from_utf8_lossy(&o.stderr).into_owned(), out)
+}
+
+/// Runs `spotmatch build` on `text` written to DIR/spec.toml; returns (success, stderr, out dir)
 fn build(tag: &str, text: &str) -> (bool, String, PathBuf) {
-    let d = tmp(tag);
-    let spec = d.join("spec.toml");
+    let spec = tmp(&format!("{tag}-spec")).join("spec.toml");
     std::fs::write(&spec, text).unwrap();
-    let out = d.join("out");
-    let o = Command::new(env!("CARGO_BIN_EXE_spotmatch"))
-        .arg("build")
-        .arg(&spec)
-        .arg("-o")
-        .arg(&out)
-        .output()
-        .unwrap();
-    (o.status.success(), String::from_utf8_lossy(&o.stderr).into_owned(), out)
+    let (code, err, out) = build_files(tag, &[&spec]);
+    (code == Some(0), err, out)
 }
 
 fn nothing_written(out: &Path) -> bool {
     !out.exists() || std::fs::read_dir(out).unwrap().next().is_none()
 }
 
+// -- Refusals -------------------------------------------------------------------------------------
+
 #[test]
 fn refused_specs_name_file_and_line_and_write_nothing() {
+    let good = base();
     let cases = [
-        ("garbled", GOOD.replace("stack = 1", "stack = = 1"), ":6:"),
-        ("missing", GOOD.replace("guard = \"ptap\"\n", ""), ":1:"),
-        ("device", GOOD.replace("nfet_g5v0d10v5", "nokit_nfet"), ":2:"),
-        ("counts", GOOD.replace("1:2:3:4", "1:2:3"), ":5:"),
+        ("garbled", good.replace("stack = 1", "stack = = 1"), ":10:"),
+        ("missing", good.replace("guard = \"ptap\"\n", ""), ":1:"),
+        ("device", good.replace("nfet_g5v0d10v5", "nokit_nfet"), ":6:"),
+        ("counts", good.replace("1:2:3:4", "1:2:3"), ":9:"),
     ];
     for (tag, text, line) in cases {
         let (ok, err, out) = build(tag, &text);
@@ -51,41 +56,93 @@ fn refused_specs_name_file_and_line_and_write_nothing() {
 
 #[test]
 fn a_spec_the_tiler_cannot_draw_writes_nothing() {
-    let pfet = GOOD.replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"");
+    let good = base();
+    let pfet = good.replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"");
     let (ok, err, out) = build("pfet", &pfet);
     assert!(!ok && err.contains("not drawn yet"), "{err}");
     assert!(nothing_written(&out));
-    let short = GOOD.replace("l = 20.0", "l = 1.75");
+    let short = good.replace("l = 20.0", "l = 1.75");
     let (ok, err, out) = build("short", &short);
     assert!(!ok && err.contains("1.760 um or more"), "{err}");
     assert!(nothing_written(&out));
-    let (ok, _, out) = build("justlong", &GOOD.replace("l = 20.0", "l = 1.76"));
+    let (ok, _, out) = build("justlong", &good.replace("l = 20.0", "l = 1.76"));
     assert!(ok && !nothing_written(&out));
 }
 
 #[test]
 fn a_placement_off_centroid_is_refused() {
-    // Five single units: no block shape centres them all (the placer's own finding).
-    let five = r#"name = "t5"
-device = "nfet_g5v0d10v5"
-unit = { w = 2.5, l = 20.0 }
-devices = ["MA", "MB", "MC", "MD", "ME"]
-counts = "1:1:1:1:1"
-stack = 1
-dummy = "ring"
-guard = "ptap"
-bulk = "vss"
-[nets]
-MA = { d = "a", g = "g", s = "vss" }
-MB = { d = "b", g = "g", s = "vss" }
-MC = { d = "c", g = "g", s = "vss" }
-MD = { d = "d", g = "g", s = "vss" }
-ME = { d = "e", g = "g", s = "vss" }
-"#;
-    let (ok, err, out) = build("five", five);
-    assert!(!ok && err.contains("half a pitch"), "{err}");
+    let (code, err, out) = build_files("five", &[&case_path("specs/t5.toml")]);
+    assert!(code != Some(0) && err.contains("half a pitch"), "{err}");
     assert!(nothing_written(&out));
 }
+
+// -- All or nothing -------------------------------------------------------------------------------
+
+#[test]
+fn every_failure_is_printed_and_nothing_written() {
+    let dir = tmp("failures-specs");
+    let good = case_path("specs/m1234.toml");
+    let unknown = dir.join("unknown_device.toml");
+    std::fs::write(&unknown, base().replace("nfet_g5v0d10v5", "nokit_nfet")).unwrap();
+    let undrawn = dir.join("undrawn.toml");
+    std::fs::write(&undrawn, base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"")).unwrap();
+    let absent = dir.join("absent.toml");
+    let (code, err, out) = build_files("failures", &[&good, &unknown, &undrawn, &absent]);
+    assert_eq!(code, Some(1), "{err}");
+    assert!(err.contains(&format!("{}:6: unknown device", unknown.display())), "{err}");
+    assert!(err.contains(&format!("{}: device pfet_g5v0d10v5 is not drawn yet", undrawn.display())), "{err}");
+    assert!(err.contains(&format!("{}: cannot read", absent.display())), "{err}");
+    assert!(!err.contains(&good.display().to_string()), "{err}");
+    assert!(nothing_written(&out), "wrote files");
+}
+
+#[test]
+fn good_specs_are_all_written() {
+    let (code, err, out) = build_files("all", &[&case_path("specs/m1234.toml"), &case_path("specs/st2.toml")]);
+    assert_eq!(code, Some(0), "{err}");
+    for f in ["m1234.spice", "m1234.gds", "st2.spice", "st2.gds"] {
+        assert!(out.join(f).is_file(), "no {f}");
+    }
+}
+
+// -- Cell names -----------------------------------------------------------------------------------
+
+/// Checks that `a` and `b` each build alone, and that together, in both orders, they are refused
+/// naming both files and both cell names, with nothing written
+fn clash(tag: &str, a: &str, b: &str, names: [&str; 2], how: &str) {
+    let (a, b) = (case_path(a), case_path(b));
+    for (k, file) in [&a, &b].into_iter().enumerate() {
+        let (code, err, _) = build_files(&format!("{tag}-alone-{k}"), &[file]);
+        assert_eq!(code, Some(0), "{err}");
+    }
+    for (k, (first, later)) in [(&a, &b), (&b, &a)].into_iter().enumerate() {
+        let (code, err, out) = build_files(&format!("{tag}-{k}"), &[first, later]);
+        assert!(code.is_some_and(|c| c != 0), "accepted: {err}");
+        assert!(err.contains(&first.display().to_string()) && err.contains(&later.display().to_string()), "{err}");
+        assert!(err.contains(how), "{err}");
+        for n in names {
+            assert!(err.contains(&format!("'{n}'")), "{err}");
+        }
+        assert!(nothing_written(&out), "wrote files");
+    }
+}
+
+#[test]
+fn equal_cell_names_refused_in_either_order() {
+    clash("same-name", "specs/m1234.toml", "specs/m1234_twin.toml", ["m1234", "m1234"], "equals");
+}
+
+#[test]
+fn cell_names_differing_only_in_case_refused_in_either_order() {
+    clash("case-name", "specs/m1234.toml", "specs/m1234_caps.toml", ["m1234", "M1234"], "differs only in case");
+}
+
+#[test]
+fn unit_cell_names_clashing_across_specs_refused_in_either_order() {
+    clash("unit-name", "specs/unit_clash_a.toml", "specs/unit_clash_b.toml", ["uc___MA", "uc___MA"], "equals");
+}
+
+// -- GDS read back --------------------------------------------------------------------------------
 
 struct Read {
     lib: GdsLibrary,
@@ -95,7 +152,7 @@ impl Read {
     fn cell(&self, name: &str) -> &gds21::GdsStruct {
         self.lib.structs.iter().find(|s| s.name == name).unwrap_or_else(|| panic!("no cell {name}"))
     }
-    /// (layer, datatype, x0, y0, x1, y1) of every boundary of a cell.
+    /// (layer, datatype, x0, y0, x1, y1) of every boundary of a cell
     fn rects(&self, name: &str) -> Vec<(i16, i16, i32, i32, i32, i32)> {
         self.cell(name)
             .elems
@@ -122,14 +179,14 @@ impl Read {
 fn built(tag: &str, text: &str) -> (Read, PathBuf) {
     let (ok, err, out) = build(tag, text);
     assert!(ok, "{err}");
-    let name = text.lines().next().unwrap().split('"').nth(1).unwrap().to_string();
+    let name = spotmatch::spec::parse(text, "spec.toml").unwrap().name;
     let lib = GdsLibrary::open(out.join(format!("{name}.gds"))).unwrap();
     (Read { lib }, out)
 }
 
 #[test]
 fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
-    let (r, out) = built("good", GOOD);
+    let (r, out) = built("good", &base());
     assert!(out.join("m1234.spice").exists());
     let names: Vec<&str> = r.lib.structs.iter().map(|s| s.name.as_str()).collect();
     for n in ["m1234", "m1234__MA", "m1234__MB", "m1234__MC", "m1234__MD", "m1234__dummy"] {
@@ -140,7 +197,7 @@ fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
         top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(s) if s.name == c)).count()
     };
     assert_eq!([count("m1234__MA"), count("m1234__MB"), count("m1234__MC"), count("m1234__MD")], [1, 2, 3, 4]);
-    // 10 units in a 5 x 2 block with a ring of depth 1: 7 x 4 slots.
+    // 10 units in a 5 x 2 block, ring of depth 1: 7 x 4 slots
     assert_eq!(count("m1234__dummy"), 28 - 10);
     let labels: Vec<(String, i16, i16)> = top
         .elems
@@ -157,7 +214,7 @@ fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
 
 #[test]
 fn every_vertex_is_on_the_5_nm_grid() {
-    let (r, _) = built("grid", GOOD);
+    let (r, _) = built("grid", &base());
     for s in &r.lib.structs {
         for (l, d, x0, y0, x1, y1) in r.rects(&s.name) {
             for v in [x0, y0, x1, y1] {
@@ -167,7 +224,7 @@ fn every_vertex_is_on_the_5_nm_grid() {
     }
 }
 
-/// Gate area of a unit cell: the overlap of poly (66/20) with diffusion (65/20), nm².
+/// Gate area of a unit cell, poly (66/20) over diffusion (65/20), nm²
 fn gate_area(r: &Read, cell: &str) -> i64 {
     let rects = r.rects(cell);
     let diffs: Vec<_> = rects.iter().filter(|x| (x.0, x.1) == (65, 20)).collect();
@@ -185,19 +242,19 @@ fn gate_area(r: &Read, cell: &str) -> i64 {
 
 #[test]
 fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
-    let (r, _) = built("unit", GOOD);
+    let (r, _) = built("unit", &base());
     assert_eq!(gate_area(&r, "m1234__MA"), 2500 * 20000);
     let diffs = r.rects("m1234__MA").into_iter().filter(|x| (x.0, x.1) == (65, 20)).count();
     assert_eq!(diffs, 1);
-    let stack = GOOD.replace("m1234", "s2").replace("stack = 1", "stack = 2").replace("l = 20.0", "l = 10.0");
+    let stack = base().replace("m1234", "s2").replace("stack = 1", "stack = 2").replace("l = 20.0", "l = 10.0");
     let (r, _) = built("stack", &stack);
     assert_eq!(gate_area(&r, "s2__MD"), 2 * 2500 * 10000);
 }
 
 #[test]
 fn two_builds_of_one_spec_give_equal_files() {
-    let (_, _, a) = build("eq_a", GOOD);
-    let (_, _, b) = build("eq_b", GOOD);
+    let (_, _, a) = build("eq_a", &base());
+    let (_, _, b) = build("eq_b", &base());
     for f in ["m1234.gds", "m1234.spice"] {
         assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f} differs");
     }

@@ -1,29 +1,22 @@
-//! The subcircuit: one line a unit, stack chains, ports, number format.
+// -------------------------------------------------------------------------------------------------
+// netlist.rs: unit lines, stack chains, ports and numbers
+// -------------------------------------------------------------------------------------------------
+
 use spotmatch::netlist::netlist;
 use spotmatch::place::dummy_count;
 use spotmatch::spec::{self, Spec};
 use std::path::Path;
 
+mod common;
+use common::case_path;
+
 fn nmirror() -> Spec {
     spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays/nmirror1234.toml"))).unwrap()
 }
 
-/// A stack = 2, counts 1:2 spec.
+/// Two-gate stacks, counts 1:2
 fn stack2() -> Spec {
-    let t = r#"name = "st2"
-device = "nfet_g5v0d10v5"
-unit = { w = 2.5, l = 10.0 }
-devices = ["MA", "MB"]
-counts = "1:2"
-stack = 2
-dummy = "ring"
-guard = "ptap"
-bulk = "vss"
-[nets]
-MA = { d = "g", g = "g", s = "vss" }
-MB = { d = "out", g = "g", s = "vss" }
-"#;
-    spec::parse(t, "st2.toml").unwrap()
+    spec::load(&case_path("specs/st2.toml")).unwrap()
 }
 
 fn lines_of<'a>(text: &'a str, prefix: &str) -> Vec<&'a str> {

@@ -1,10 +1,15 @@
-//! Placement: centroids within half a pitch, dummy ends, unit counts, point symmetry.
+// -------------------------------------------------------------------------------------------------
+// place.rs: centroids, dummy ends, unit counts and symmetry
+// -------------------------------------------------------------------------------------------------
+
 use spotmatch::place::{self, centroid_offsets, within_half_pitch, Grid, Slot};
 use spotmatch::spec::{self, Spec};
 
+// -- Cases ----------------------------------------------------------------------------------------
+
 const CASES: [&str; 6] = ["1:2:3:4", "1:1", "1:3", "2:2:2", "1:2", "5:1"];
 
-/// A spec of devices MA, MB, ... with `counts`, dummy ring `dummy` (ring or ring2).
+/// Spec of devices MA, MB, ... with `counts` and dummy ring `dummy`
 fn spec(counts: &str, dummy: &str) -> Spec {
     let n = counts.split(':').count();
     let names: Vec<String> = (0..n).map(|i| format!("M{}", (b'A' + i as u8) as char)).collect();
@@ -20,15 +25,17 @@ fn spec(counts: &str, dummy: &str) -> Spec {
     spec::parse(&t, "test.toml").unwrap()
 }
 
-/// Cases the counts of which need a 2-D block for the centroid test, or a checkerboard.
+// Counts that need a 2-D block or a checkerboard
 const MORE: [&str; 4] = ["1:1:1", "1:1:1:1", "3:5:7", "8:8"];
 
-/// Every case with a dummy ring of depth 1, and 1:2:3:4 with depth 2.
+/// Every case in a ring of depth 1, and 1:2:3:4 in depth 2
 fn all() -> Vec<Spec> {
     let mut v: Vec<Spec> = CASES.iter().chain(&MORE).map(|c| spec(c, "ring")).collect();
     v.push(spec("1:2:3:4", "ring2"));
     v
 }
+
+// -- Placement ------------------------------------------------------------------------------------
 
 #[test]
 fn every_centroid_within_half_a_pitch_in_x_and_y() {
@@ -96,7 +103,7 @@ fn unit_counts_equal_the_spec_and_each_index_appears_once() {
     }
 }
 
-/// The device name in slot (r, c), or None for a dummy.
+/// Device in slot (r, c); None for a dummy
 fn name(g: &Grid, r: usize, c: usize) -> Option<&str> {
     match &g.slots[r][c] {
         Slot::Device { name, .. } => Some(name),
@@ -117,7 +124,7 @@ fn units_are_point_symmetric_except_one_unit_of_each_odd_device() {
                 }
             }
         }
-        // Slots that differ from their mirror: the odd units and the slots mirroring them.
+        // Odd units and the slots mirroring them
         assert!(unmatched <= 2 * odd, "{:?}\n{}", s.counts, g.letters(&s.devices));
     }
 }
@@ -141,8 +148,7 @@ fn placement_is_deterministic() {
 
 #[test]
 fn no_device_fills_one_half_of_the_block_alone() {
-    // Interleaving: in a block of more than one column or row, no device with 4 units or more sits
-    // entirely in one half (left, right, bottom or top).
+    // No device of 4 units or more sits wholly in the left, right, bottom or top half
     for s in all() {
         let g = place::place(&s);
         for (d, n) in s.devices.iter().zip(&s.counts) {
@@ -164,7 +170,7 @@ fn no_device_fills_one_half_of_the_block_alone() {
     }
 }
 
-// It checks nothing, so it is no test of the default run: `cargo test --test place -- --ignored --nocapture`.
+// Checks nothing, so it stays out of the default run: `cargo test --test place -- --ignored --nocapture`
 #[test]
 #[ignore = "prints the grids; checks nothing"]
 fn print_grids() {

@@ -1,15 +1,22 @@
-//! Spec reading: every refusal names the file and the line; the limits of the model ranges.
+// -------------------------------------------------------------------------------------------------
+// spec.rs: spec refusals with file and line, model ranges
+// -------------------------------------------------------------------------------------------------
+
 use spotmatch::spec::{self, Device, Guard, SpecError};
 use std::path::Path;
 
+mod common;
+use common::base;
+
 const FILE: &str = "arrays/x.toml";
 
-mod common;
-use common::BASE;
+// Lines of specs/m1234.toml: 1-3 banner, 4 blank, 5 name, 6 device, 7 unit, 8 devices, 9 counts,
+// 10 stack, 11 dummy, 12 guard, 13 bulk, 14 [nets], 15 MA, 16 MB, 17 MC, 18 MD
 
-/// BASE with line `n` (1-based) replaced by `text`; an empty `text` removes the line.
+/// Base spec with line `n` (1-based) replaced by `text`; an empty `text` removes the line
 fn with(n: usize, text: &str) -> String {
-    let mut lines: Vec<&str> = BASE.lines().collect();
+    let base = base();
+    let mut lines: Vec<&str> = base.lines().collect();
     if text.is_empty() {
         lines.remove(n - 1);
     } else {
@@ -18,14 +25,15 @@ fn with(n: usize, text: &str) -> String {
     lines.join("\n") + "\n"
 }
 
-/// BASE with `text` inserted as line `n`.
+/// Base spec with `text` inserted as line `n`
 fn inserted(n: usize, text: &str) -> String {
-    let mut lines: Vec<&str> = BASE.lines().collect();
+    let base = base();
+    let mut lines: Vec<&str> = base.lines().collect();
     lines.insert(n - 1, text);
     lines.join("\n") + "\n"
 }
 
-/// The refusal of `text`, checked to name FILE, `line` and a reason containing `part`.
+/// Refusal of `text`, checked to name FILE, `line` and a reason containing `part`
 fn refused(text: &str, line: usize, part: &str) -> SpecError {
     let e = spec::parse(text, FILE).expect_err("refused");
     assert_eq!(e.file, FILE);
@@ -35,129 +43,137 @@ fn refused(text: &str, line: usize, part: &str) -> SpecError {
     e
 }
 
+// -- Case files -----------------------------------------------------------------------------------
+
+#[test]
+#[should_panic(expected = "tests/cases/specs/no_such_case.toml: No such file or directory")]
+fn missing_case_file_panics_naming_path_and_os_error() {
+    common::case("specs/no_such_case.toml");
+}
+
+// -- Refusals -------------------------------------------------------------------------------------
+
 #[test]
 fn base_parses() {
-    let s = spec::parse(BASE, FILE).unwrap();
+    let s = spec::parse(&base(), FILE).unwrap();
     assert_eq!(s.counts, vec![1, 2, 3, 4]);
     assert_eq!((s.w, s.l, s.stack), (2.5, 20.0, 1));
 }
 
 #[test]
 fn garbled_toml_refused_at_its_line() {
-    refused(&with(5, r#"counts = "1:2:3:4"#), 5, "not TOML");
+    refused(&with(9, r#"counts = "1:2:3:4"#), 9, "not TOML");
 }
 
 #[test]
 fn missing_top_field_refused_at_line_1() {
-    refused(&with(6, ""), 1, "missing field 'stack'");
+    refused(&with(10, ""), 1, "missing field 'stack'");
 }
 
 #[test]
 fn missing_unit_field_refused_at_unit_line() {
-    refused(&with(3, "unit = { w = 2.5 }"), 3, "missing field 'l' in unit");
+    refused(&with(7, "unit = { w = 2.5 }"), 7, "missing field 'l' in unit");
 }
 
 #[test]
 fn missing_nets_field_refused_at_entry_line() {
-    refused(&with(12, r#"MB = { d = "o2", g = "g" }"#), 12, "missing field 's' in [nets] MB");
+    refused(&with(16, r#"MB = { d = "o2", g = "g" }"#), 16, "missing field 's' in [nets] MB");
 }
 
 #[test]
 fn unknown_device_refused() {
-    let e = refused(&with(2, r#"device = "nokit_nfet""#), 2, "");
+    let e = refused(&with(6, r#"device = "nokit_nfet""#), 6, "");
     assert_eq!(e.reason, "unknown device 'nokit_nfet'; one of nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_05v0_nvt");
 }
 
 #[test]
 fn counts_with_fewer_fields_than_devices_refused() {
-    refused(&with(5, r#"counts = "1:2:3""#), 5, "has 3 fields; devices has 4");
+    refused(&with(9, r#"counts = "1:2:3""#), 9, "has 3 fields; devices has 4");
 }
 
 #[test]
 fn counts_with_more_fields_than_devices_refused() {
-    refused(&with(5, r#"counts = "1:2:3:4:5""#), 5, "has 5 fields; devices has 4");
+    refused(&with(9, r#"counts = "1:2:3:4:5""#), 9, "has 5 fields; devices has 4");
 }
 
 #[test]
 fn zero_negative_and_fractional_counts_refused() {
     for c in ["1:0:3:4", "1:-2:3:4", "1:2.5:3:4", "1::3:4", "1: 2:3:4"] {
-        refused(&with(5, &format!(r#"counts = "{c}""#)), 5, "is not a positive integer");
+        refused(&with(9, &format!(r#"counts = "{c}""#)), 9, "is not a positive integer");
     }
 }
 
 #[test]
 fn unknown_top_key_refused_at_its_line() {
-    refused(&inserted(7, r#"colour = "red""#), 7, "unknown key 'colour'");
+    refused(&inserted(11, r#"colour = "red""#), 11, "unknown key 'colour'");
 }
 
 #[test]
 fn unknown_unit_key_refused() {
-    refused(&with(3, "unit = { w = 2.5, l = 20.0, nf = 2 }"), 3, "unknown key 'nf' in unit");
+    refused(&with(7, "unit = { w = 2.5, l = 20.0, nf = 2 }"), 7, "unknown key 'nf' in unit");
 }
 
 #[test]
 fn unknown_nets_key_refused() {
-    refused(&with(11, r#"MA = { d = "g", g = "g", s = "vss", b = "vss" }"#), 11, "unknown key 'b' in [nets] MA");
+    refused(&with(15, r#"MA = { d = "g", g = "g", s = "vss", b = "vss" }"#), 15, "unknown key 'b' in [nets] MA");
 }
 
 #[test]
 fn duplicate_device_refused() {
-    refused(&with(4, r#"devices = ["MA", "MB", "MC", "MA"]"#), 4, "duplicate device 'MA'");
+    refused(&with(8, r#"devices = ["MA", "MB", "MC", "MA"]"#), 8, "duplicate device 'MA'");
 }
 
 #[test]
 fn nets_entry_for_undeclared_device_refused() {
-    refused(&inserted(15, r#"ME = { d = "o5", g = "g", s = "vss" }"#), 15, "'ME' is not a declared device");
+    refused(&inserted(19, r#"ME = { d = "o5", g = "g", s = "vss" }"#), 19, "'ME' is not a declared device");
 }
 
 #[test]
 fn declared_device_without_nets_entry_refused() {
-    refused(&with(14, ""), 10, "device 'MD' has no [nets] entry");
+    refused(&with(18, ""), 14, "device 'MD' has no [nets] entry");
 }
 
 #[test]
 fn stack_zero_refused() {
-    refused(&with(6, "stack = 0"), 6, "at least 1");
+    refused(&with(10, "stack = 0"), 10, "at least 1");
 }
 
 #[test]
 fn stack_past_its_most_refused_and_at_it_accepted() {
-    refused(&with(6, "stack = 65"), 6, "at most 64");
-    assert!(spec::parse(&with(6, "stack = 64"), FILE).is_ok());
+    refused(&with(10, "stack = 65"), 10, "at most 64");
+    assert!(spec::parse(&with(10, "stack = 64"), FILE).is_ok());
 }
 
 #[test]
 fn units_past_their_most_refused_and_at_it_accepted() {
-    refused(&with(5, r#"counts = "1:2:3:4091""#), 5, "at most 4096");
-    assert!(spec::parse(&with(5, r#"counts = "1:2:3:4090""#), FILE).is_ok());
-    refused(&with(5, r#"counts = "1:2:3:4000000000""#), 5, "at most 4096");
+    refused(&with(9, r#"counts = "1:2:3:4091""#), 9, "at most 4096");
+    assert!(spec::parse(&with(9, r#"counts = "1:2:3:4090""#), FILE).is_ok());
+    refused(&with(9, r#"counts = "1:2:3:4000000000""#), 9, "at most 4096");
 }
 
 #[test]
 fn unknown_dummy_refused() {
-    refused(&with(7, r#"dummy = "ring3""#), 7, "unknown dummy 'ring3'");
+    refused(&with(11, r#"dummy = "ring3""#), 11, "unknown dummy 'ring3'");
 }
 
 #[test]
 fn unknown_guard_refused() {
-    refused(&with(8, r#"guard = "nwell""#), 8, "unknown guard 'nwell'");
+    refused(&with(12, r#"guard = "nwell""#), 12, "unknown guard 'nwell'");
 }
 
 #[test]
 fn double_guard_without_outer_refused() {
-    refused(&with(8, r#"guard = "double""#), 8, "requires outer");
+    refused(&with(12, r#"guard = "double""#), 12, "requires outer");
 }
 
 #[test]
 fn outer_without_double_guard_refused() {
-    refused(&inserted(10, r#"outer = "vdd""#), 10, "outer is refused with guard 'ptap'");
+    refused(&inserted(14, r#"outer = "vdd""#), 14, "outer is refused with guard 'ptap'");
 }
 
 #[test]
 fn double_guard_with_outer_accepted_and_outer_is_a_port() {
-    let text = with(8, r#"guard = "double""#);
-    let text = text.replace("[nets]", "outer = \"vdd\"\n[nets]");
-    let s = spec::parse(&text, FILE).unwrap();
+    let s = spec::parse(&guarded("nfet_g5v0d10v5", "double", Some("vdd")), FILE).unwrap();
     assert_eq!(s.guard, Guard::Double);
     assert_eq!(s.outer.as_deref(), Some("vdd"));
     assert_eq!(s.ports(), ["g", "o2", "o3", "o4", "vdd", "vss"]);
@@ -165,43 +181,46 @@ fn double_guard_with_outer_accepted_and_outer_is_a_port() {
 
 #[test]
 fn empty_net_name_refused() {
-    refused(&with(12, r#"MB = { d = "", g = "g", s = "vss" }"#), 12, "empty");
+    refused(&with(16, r#"MB = { d = "", g = "g", s = "vss" }"#), 16, "empty");
 }
 
 #[test]
 fn net_name_outside_identifier_pattern_refused() {
-    refused(&with(12, r#"MB = { d = "o-2", g = "g", s = "vss" }"#), 12, "is not [A-Za-z_][A-Za-z0-9_]*");
+    refused(&with(16, r#"MB = { d = "o-2", g = "g", s = "vss" }"#), 16, "is not [A-Za-z_][A-Za-z0-9_]*");
 }
 
 #[test]
 fn cell_name_outside_identifier_pattern_refused() {
-    refused(&with(1, r#"name = "1x""#), 1, "cell name '1x'");
+    refused(&with(5, r#"name = "1x""#), 5, "cell name '1x'");
 }
 
 #[test]
 fn nets_differing_only_in_case_refused() {
-    refused(&with(13, r#"MC = { d = "o3", g = "g", s = "VSS" }"#), 13, "differ only in case");
+    refused(&with(17, r#"MC = { d = "o3", g = "g", s = "VSS" }"#), 17, "differ only in case");
 }
 
 #[test]
 fn device_named_dummy_refused() {
-    refused(&with(4, r#"devices = ["MA", "MB", "MC", "dummy"]"#), 4, "reserved");
+    refused(&with(8, r#"devices = ["MA", "MB", "MC", "dummy"]"#), 8, "reserved");
 }
 
 #[test]
 fn net_named_like_a_stack_inner_net_refused() {
-    let text = with(6, "stack = 2");
-    refused(&text.replace(r#"d = "o2""#, r#"d = "MA_0_1""#), 12, "inner net");
+    let text = with(10, "stack = 2");
+    refused(&text.replace(r#"d = "o2""#, r#"d = "MA_0_1""#), 16, "inner net");
 }
 
 #[test]
 fn off_grid_unit_w_refused() {
-    refused(&with(3, "unit = { w = 2.5025, l = 20.0 }"), 3, "off the 0.005 um grid");
+    refused(&with(7, "unit = { w = 2.5025, l = 20.0 }"), 7, "off the 0.005 um grid");
 }
 
-/// BASE with `device` and unit `w`, `l`.
+// -- Model ranges ---------------------------------------------------------------------------------
+
+/// Base spec with `device`, a guard that suits it, and unit `w`, `l`
 fn sized(device: &str, w: f64, l: f64) -> String {
-    let t = with(2, &format!(r#"device = "{device}""#));
+    let guard = if device == "pfet_g5v0d10v5" { "ntap" } else { "ptap" };
+    let t = guarded(device, guard, None);
     t.replace("unit = { w = 2.5, l = 20.0 }", &format!("unit = {{ w = {w:?}, l = {l:?} }}"))
 }
 
@@ -225,7 +244,7 @@ fn w_and_l_one_grid_step_past_each_model_limit_refused() {
         for (w, l) in [(wlo - 0.005, 20.0), (whi + 0.005, 20.0), (2.5, llo - 0.005), (2.5, lhi + 0.005)] {
             let w = (w * 1000.0_f64).round() / 1000.0;
             let l = (l * 1000.0_f64).round() / 1000.0;
-            refused(&sized(d.key(), w, l), 3, "model range");
+            refused(&sized(d.key(), w, l), 7, "model range");
         }
     }
 }
@@ -242,8 +261,68 @@ fn model_ranges_are_the_bins_read_from_the_kit() {
 
 #[test]
 fn native_nfet_refuses_the_5v_minimum_l() {
-    refused(&sized("nfet_05v0_nvt", 2.5, 0.5), 3, "nfet_05v0_nvt's model range 0.9..24.95 um");
+    refused(&sized("nfet_05v0_nvt", 2.5, 0.5), 7, "nfet_05v0_nvt's model range 0.9..24.95 um");
 }
+
+// -- Device and guard -----------------------------------------------------------------------------
+
+/// Base spec with `device` and `guard`, and an `outer` line before [nets] when given
+fn guarded(device: &str, guard: &str, outer: Option<&str>) -> String {
+    let t = with(6, &format!(r#"device = "{device}""#));
+    let t = t.replace(r#"guard = "ptap""#, &format!(r#"guard = "{guard}""#));
+    match outer {
+        Some(o) => t.replace("[nets]", &format!("outer = \"{o}\"\n[nets]")),
+        None => t,
+    }
+}
+
+#[test]
+fn pfet_with_ptap_refused_at_guard_line() {
+    let e = refused(&guarded("pfet_g5v0d10v5", "ptap", None), 12, "");
+    assert_eq!(e.reason, "guard 'ptap' does not suit pfet_g5v0d10v5; it takes ntap");
+}
+
+#[test]
+fn pfet_with_double_refused() {
+    let e = refused(&guarded("pfet_g5v0d10v5", "double", Some("vdd")), 12, "");
+    assert_eq!(e.reason, "guard 'double' does not suit pfet_g5v0d10v5; it takes ntap");
+}
+
+#[test]
+fn nfet_with_ntap_refused() {
+    let e = refused(&guarded("nfet_g5v0d10v5", "ntap", None), 12, "");
+    assert_eq!(e.reason, "guard 'ntap' does not suit nfet_g5v0d10v5; it takes ptap or double");
+}
+
+#[test]
+fn native_nfet_with_ntap_refused() {
+    let e = refused(&guarded("nfet_05v0_nvt", "ntap", None), 12, "");
+    assert_eq!(e.reason, "guard 'ntap' does not suit nfet_05v0_nvt; it takes ptap or double");
+}
+
+#[test]
+fn pfet_with_ntap_accepted() {
+    let s = spec::parse(&guarded("pfet_g5v0d10v5", "ntap", None), FILE).unwrap();
+    assert_eq!((s.device, s.guard, s.outer), (Device::PfetG5v0d10v5, Guard::Ntap, None));
+}
+
+#[test]
+fn nfet_with_double_and_outer_accepted() {
+    for device in ["nfet_g5v0d10v5", "nfet_05v0_nvt"] {
+        let s = spec::parse(&guarded(device, "double", Some("vdd")), FILE).unwrap_or_else(|e| panic!("{e}"));
+        assert_eq!((s.device.key(), s.guard, s.outer.as_deref()), (device, Guard::Double, Some("vdd")));
+    }
+}
+
+#[test]
+fn nfets_with_ptap_accepted() {
+    for device in ["nfet_g5v0d10v5", "nfet_05v0_nvt"] {
+        let s = spec::parse(&guarded(device, "ptap", None), FILE).unwrap_or_else(|e| panic!("{e}"));
+        assert_eq!(s.guard, Guard::Ptap);
+    }
+}
+
+// -- Files ----------------------------------------------------------------------------------------
 
 #[test]
 fn nmirror1234_parses() {
@@ -267,8 +346,8 @@ fn load_writes_nothing() {
     std::fs::create_dir_all(&dir).unwrap();
     let good = dir.join("good.toml");
     let bad = dir.join("bad.toml");
-    std::fs::write(&good, BASE).unwrap();
-    std::fs::write(&bad, with(2, r#"device = "nokit_nfet""#)).unwrap();
+    std::fs::write(&good, base()).unwrap();
+    std::fs::write(&bad, with(6, r#"device = "nokit_nfet""#)).unwrap();
     let list = || {
         let mut v: Vec<_> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name()).collect();
         v.sort();
@@ -278,6 +357,6 @@ fn load_writes_nothing() {
     spec::load(&good).unwrap();
     spec::load(&bad).unwrap_err();
     assert_eq!(list(), before);
-    assert_eq!(std::fs::read_to_string(&good).unwrap(), BASE);
+    assert_eq!(std::fs::read_to_string(&good).unwrap(), base());
     std::fs::remove_dir_all(&dir).unwrap();
 }

@@ -1,19 +1,25 @@
-//! The spec fixture that the spec and build tests share: nmirror1234 of the architecture, named m1234.
+// -------------------------------------------------------------------------------------------------
+// common/mod.rs: case files shared by the test binaries
+// -------------------------------------------------------------------------------------------------
 
-// Line numbers: 1 name, 2 device, 3 unit, 4 devices, 5 counts, 6 stack, 7 dummy, 8 guard, 9 bulk,
-// 10 [nets], 11 MA, 12 MB, 13 MC, 14 MD.
-pub const BASE: &str = r#"name = "m1234"
-device = "nfet_g5v0d10v5"
-unit = { w = 2.5, l = 20.0 }
-devices = ["MA", "MB", "MC", "MD"]
-counts = "1:2:3:4"
-stack = 1
-dummy = "ring"
-guard = "ptap"
-bulk = "vss"
-[nets]
-MA = { d = "g", g = "g", s = "vss" }
-MB = { d = "o2", g = "g", s = "vss" }
-MC = { d = "o3", g = "g", s = "vss" }
-MD = { d = "o4", g = "g", s = "vss" }
-"#;
+use std::path::PathBuf;
+
+pub const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/");
+
+/// Full path of case `name`, e.g. "specs/m1234.toml"
+pub fn case_path(name: &str) -> PathBuf {
+    PathBuf::from(CASES).join(name)
+}
+
+/// Text of case `name`; panics naming the full path and the OS error
+#[allow(dead_code)]
+pub fn case(name: &str) -> String {
+    let path = case_path(name);
+    std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read test case {}: {e}", path.display()))
+}
+
+/// The shared base spec, m1234
+#[allow(dead_code)]
+pub fn base() -> String {
+    case("specs/m1234.toml")
+}
