@@ -1,36 +1,56 @@
-mirror1234: current ratios of the 1:2:3:4 nfet mirror nmirror1234, 1 nA into its diode MA, outputs at matched VDS
+* mirror1234.sp: current ratios of nmirror1234 at matched VDS
+*---------------------------------------------------------------------------------------------------
 
+*---------------------------------------------------------------------------------------------------
+* Device under test
+*---------------------------------------------------------------------------------------------------
 Xdut g o2 o3 o4 vss nmirror1234
 
-* The input is fed from {vdd} as every bench's supply is; an ideal source keeps 1 nA whatever the supply.
-Vsup vdd 0 {vdd}
-Iin vdd g 1n
+*---------------------------------------------------------------------------------------------------
+* Supply and input
+*---------------------------------------------------------------------------------------------------
+Vsup  vdd  0                {vdd}
+Iin   vdd  g                1n
 
-* Each output drain follows v(g), so every unit sees the diode's VDS and the ratio carries no channel-length
-* modulation or DIBL.
-Eo2 o2f 0 g 0 1
-Vo2 o2f o2 0
-Eo3 o3f 0 g 0 1
-Vo3 o3f o3 0
-Eo4 o4f 0 g 0 1
-Vo4 o4f o4 0
+*---------------------------------------------------------------------------------------------------
+* Outputs at matched VDS
+*---------------------------------------------------------------------------------------------------
+* Each output drain follows v(g), so every unit sees the diode's VDS and the ratios carry no
+* channel-length modulation or DIBL.
+Eo2   o2f  0    g    0      1
+Vo2   o2f  o2               0
+Eo3   o3f  0    g    0      1
+Vo3   o3f  o3               0
+Eo4   o4f  0    g    0      1
+Vo4   o4f  o4               0
 
-* I_MA is read as what returns through vss less the outputs, not taken as Iin's setting: an operating point
-* whose currents do not balance then fails the 1 % test below.
-Vss vss 0 0
+*---------------------------------------------------------------------------------------------------
+* Return
+*---------------------------------------------------------------------------------------------------
+* I_MA is read as what returns through vss less the outputs, not as Iin's setting. An operating
+* point whose currents do not balance then fails the guard's 1 % test.
+Vss   vss  0                0
 
+*---------------------------------------------------------------------------------------------------
+* Control
+*---------------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 op
+
+* Currents
 let i2 = i(Vo2)
 let i3 = i(Vo3)
 let i4 = i(Vo4)
 let ima = i(Vss) - i2 - i3 - i4
 let vg = v(g)
-* A dead or shorted mirror gives ratios that are no measurement, so it prints no figure. Live, v(g) is 0.51..0.74 V
-* over tt, ss, ff and -20..80 C (Benches, mirror1234, run 3); g shorted to vss sits near 0 V; with MA open g has no
-* DC path.
+
+* Alive guard
+* A dead or shorted mirror prints no figure. Live, v(g) is 0.51 to 0.74 V over tt, ss, ff and
+* -20 to 80 C, and g shorted to vss sits near 0 V.
 if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
+
+  * Worst ratio error
   let err2 = abs(i2 / (2 * ima) - 1)
   let err3 = abs(i3 / (3 * ima) - 1)
   let err4 = abs(i4 / (4 * ima) - 1)
@@ -41,6 +61,8 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   if err4 > errmax
     let errmax = err4
   end
+
+  * Figures
   let ratio_err_pct = errmax * 100
   let ratio_b = i2 / (2 * ima)
   let ratio_c = i3 / (3 * ima)
@@ -51,20 +73,27 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   print ratio_c
   print ratio_d
   print vg_v
-  * The Pelgrom prediction divides sigma(VTH) by m VT = ID / gm at fixed VDS. The diode gives ID / (gm + gds)
-  * (its VDS moves with VGS), so gds / ID is read apart, from MD's drain moved up by 5 %. Steps of 5 %, not 1 %:
-  * the ops converge to about 1 uV, 0.1 % of a 1 % step. Each corner, temperature and extraction gives its own.
+
+  * m VT = ID / gm at fixed VDS
+  * The diode alone gives ID / (gm + gds), as its VDS moves with VGS, so gds / ID is read apart
+  * from MD with its drain raised 5 %. Steps are 5 %, not 1 %, because the ops converge to about
+  * 1 uV, 0.1 % of a 1 % step.
   set vg_0 = "$&vg"
   set i4_0 = "$&i4"
+
+  * MD's drain up 5 %
   alter Eo4 gain = 1.05
   op
   set i4_hi = "$&i(Vo4)"
   alter Eo4 gain = 1
+
+  * Iin at 1.05 and 0.95 nA
   alter Iin dc = 1.05n
   op
   set vg_hi = "$&v(g)"
   alter Iin dc = 0.95n
   op
+
   let gmgds_per_id = ln(1.05 / 0.95) / ($vg_hi - v(g))
   let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vg_0)
   let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)

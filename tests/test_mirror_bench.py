@@ -1,21 +1,6 @@
-"""Tests of benches/mirror1234.sp: the deck's arithmetic and its alive guard, on a stand-in cell.
-
-Parts:
-- The deck, read from benches/mirror1234.sp and used line for line.
-- A stand-in `nmirror1234 g o2 o3 o4 vss` of ideal elements, so every figure is known in closed form:
-  - MA: a resistor Ra from g to vss; v(g) = Ra x I(Ra).
-  - MB, MC, MD: G sources from o_k to vss, gain k (1 + e_k) / Ra on v(g), so I_k = k (1 + e_k) I(Ra).
-  - Optional: a current source from g to node 0 (global inside a subcircuit), the one path that makes the
-    deck's I_MA differ from Iin's 1 nA (see test_alive_guard_ima).
-- ngspice 45, `ngspice -b`, one thread, in a temporary folder.
-
-How the deck is completed: signoff supplies `{vdd}` and the cell's netlist; the deck has neither, and no
-.include. The test writes the deck's text with `.param vdd=3.3` (README: 3.3 V) and the stand-in inserted
-before its final `.end` line.
-
-Outputs read: "name = number" lines of ngspice's stdout. A figure that is absent is a failure (MissingFigure),
-never 0.
-"""
+# --------------------------------------------------------------------------------------------------
+# test_mirror_bench.py: the mirror deck's arithmetic on a stand-in
+# --------------------------------------------------------------------------------------------------
 
 import os
 import re
@@ -30,7 +15,10 @@ NOT_ALIVE = "mirror1234: no figure, the mirror is not alive"
 IIN = 1e-9  # A, the deck's Iin
 PORTS = "g o2 o3 o4 vss"
 
-# Anchored at both ends: ngspice's own "Doing analysis at TEMP = 27.000000 and TNOM = ..." is no figure.
+
+# -- Reading figures -------------------------------------------------------------------------------
+
+# Anchored at both ends, so ngspice's "Doing analysis at TEMP = 27.000000 ..." is no figure
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -46,6 +34,7 @@ def figures(stdout):
     return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, stdout.splitlines()) if m}
 
 
+# Absent is a failure, never 0
 def figure(run, name):
     found = figures(run.stdout)
     if name not in found:
@@ -56,21 +45,33 @@ def figure(run, name):
     return found[name]
 
 
+# -- Stand-in cell ---------------------------------------------------------------------------------
+
+# vg in V, e = (e_B, e_C, e_D) as fractions, leak in A from g to node 0 (negative into g)
 def stand_in(vg=0.63, e=(0.0, 0.0, 0.0), leak=0.0, ports=PORTS, ma=True, extra=""):
-    """vg: v(g) in V. e: (e_B, e_C, e_D), fractions. leak: A from g to node 0 (negative: from node 0 into g)."""
-    ra = vg / (IIN - leak)  # ohm; Ra carries Iin less the leak
+    ra = vg / (IIN - leak)  # ohm, Ra carries Iin less the leak
     lines = [".param vdd=3.3", f".subckt nmirror1234 {ports}"]
+
+    # MA, v(g) = Ra x I(Ra)
     if ma:
         lines.append(f"Ra g vss {ra:.12e}")
+
+    # Leak to node 0, global inside a subcircuit
     if leak:
         lines.append(f"Ileak g 0 {leak:.12e}")
+
+    # MB, MC, MD, I_k = k (1 + e_k) I(Ra)
     for k, name, ek in zip((2, 3, 4), ("o2", "o3", "o4"), e):
         if name in ports.split():
             lines.append(f"G{name} {name} vss g vss {k * (1 + ek) / ra:.12e}")
+
     lines += [extra, ".ends"]
     return "\n".join(lines) + "\n"
 
 
+# -- Deck runs -------------------------------------------------------------------------------------
+
+# Cell and vdd inserted before the deck's last .end
 def deck_with(cell):
     lines = DECK.read_text().splitlines(keepends=True)
     ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
@@ -81,18 +82,20 @@ def deck_with(cell):
 
 def run_deck(tmp_path, cell):
     (tmp_path / "bench.sp").write_text(deck_with(cell))
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))  # HOME: no user .spiceinit
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))  # no user .spiceinit
     return subprocess.run(
         ["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120
     )
 
 
 def assert_not_alive(run):
-    # rc 0 and the guard's line: the guard withheld the figures, not an ngspice error.
+    # Guard's line at rc 0, not an ngspice error
     assert run.returncode == 0, run.stderr
     assert NOT_ALIVE in run.stdout, run.stdout
     assert figures(run.stdout) == {}, figures(run.stdout)
 
+
+# -- Tool and deck ---------------------------------------------------------------------------------
 
 def test_ngspice_45():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
@@ -101,11 +104,13 @@ def test_ngspice_45():
 
 
 def test_deck_expects_the_cell():
-    # The premise of deck_with: the cell and vdd come from outside, so appending them changes no line of the deck.
+    # The cell and vdd come from outside, so adding them changes no line of the deck.
     text = DECK.read_text().lower()
     assert not re.search(r"^\s*\.(include|inc|lib|subckt)\b", text, re.M)
     assert re.search(r"^xdut g o2 o3 o4 vss nmirror1234\s*$", text, re.M)
 
+
+# -- Ratio figures ---------------------------------------------------------------------------------
 
 def test_known_error_mb(tmp_path):
     run = run_deck(tmp_path, stand_in(e=(0.003, 0.0, 0.0)))
@@ -136,6 +141,8 @@ def test_ratio_d(tmp_path):
     assert figure(run, "ratio_err_pct") == pytest.approx(1.0, abs=1e-3)
 
 
+# -- Alive guard -----------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("vg, alive", [(0.19, False), (0.21, True), (2.49, True), (2.51, False)])
 def test_alive_guard_vg(tmp_path, vg, alive):
     run = run_deck(tmp_path, stand_in(vg=vg))
@@ -146,9 +153,9 @@ def test_alive_guard_vg(tmp_path, vg, alive):
         assert_not_alive(run)
 
 
-# Iin forces 1 nA into g, and the deck reads I_MA as i(Vss) less the outputs: by KCL that is the cell's current
-# from g, 1 nA, whatever MA does, unless current leaves the cell by node 0. So the 1 % test is reached by a
-# source from g to node 0 (out of g: I_MA low) or from node 0 into g (I_MA high).
+# Iin forces 1 nA into g, and the deck reads I_MA as i(Vss) less the outputs. By KCL that is the
+# cell's current from g, 1 nA whatever MA does, unless current leaves the cell by node 0. So only a
+# source between g and node 0 moves I_MA, low when it draws from g and high when it feeds g.
 @pytest.mark.parametrize(
     "leak, alive",
     [(0.011e-9, False), (0.009e-9, True), (-0.011e-9, False), (-0.009e-9, True)],
@@ -157,7 +164,7 @@ def test_alive_guard_vg(tmp_path, vg, alive):
 def test_alive_guard_ima(tmp_path, leak, alive):
     run = run_deck(tmp_path, stand_in(leak=leak))
     if alive:
-        # The outputs follow Ra's current, which is the I_MA the deck reads, not Iin: the ratios stay 1.
+        # Outputs follow Ra's current, not Iin, so the ratios stay 1
         assert figure(run, "ratio_err_pct") == pytest.approx(0.0, abs=1e-3)
         for name in ("ratio_b", "ratio_c", "ratio_d"):
             assert figure(run, name) == pytest.approx(1.0, abs=1e-6)
@@ -165,6 +172,8 @@ def test_alive_guard_ima(tmp_path, leak, alive):
     else:
         assert_not_alive(run)
 
+
+# -- Garbled input ---------------------------------------------------------------------------------
 
 @pytest.mark.parametrize(
     "cell",
@@ -190,9 +199,11 @@ def test_parser_missing_is_not_zero():
     assert figures("ratio_err_pct = 3.000000e-01\n") == {"ratio_err_pct": 0.3}
 
 
-# Found in the deck: Eo2..Eo4 hold each output at v(g), so a conductance between g and an output carries 0 A
-# and changes no figure. A 1 Mohm g-o2 leak (0.63 uA at v(o2) = 0 V, 630 x Iin) prints ratio_err_pct of
-# about 1e-12 %, and the ratio_err row passes. Nothing in this deck sees it.
+# -- Listed miss -----------------------------------------------------------------------------------
+
+# Eo2 to Eo4 hold each output at v(g), so a conductance between g and an output carries 0 A and
+# changes no figure. A 1 Mohm leak from g to o2 (0.63 uA at v(o2) = 0 V, 630 x Iin) prints
+# ratio_err_pct of about 1e-12 %, and the ratio_err row passes.
 @pytest.mark.xfail(
     strict=True,
     raises=DeckMisses,
