@@ -1,0 +1,314 @@
+..
+   ------------------------------------------------------------------------------------------------
+   design_review.rst: review findings and the tests that hold them
+   ------------------------------------------------------------------------------------------------
+
+======================
+spotmatch review table
+======================
+
+1. Scope
+========
+
+Each finding of a design review has one row here: the case that failed, its severity, the fix or the reason
+for none, and the test or run that holds it. A finding with nothing to hold it yet has a row on
+``signoff/pending``, named in its last column.
+
+Rust tests run under ``cargo test``, Python tests under ``pytest tests``, and sign-off runs under
+``signoff run signoff/arrays.toml``. ``make test`` runs all three. Severity is *serious* where the failing case
+stops a block, a check or CI, and *minor* where it narrows a margin or a convenience.
+
+2. Review of the plan
+=====================
+
+Three reviewers read the specification and the plan, one hunting faults of ordinary operation, one of limits and
+mode changes, one of budgets. Their findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - An array with ``stack = 2`` and ``counts = "1:2"``. The netlister wrote two series lines with ``m = 2``
+       and one shared inner node, while the tiler drew a chain per unit. Netgen merges parallel devices only, so
+       LVS failed every stack and the count check still passed.
+     - serious
+     - Each unit of a stack is written as its own chain of ``stack`` lines, ``m = 1``, with inner nets
+       ``DEVICE_UNIT_K`` that are not ports. The tiler draws the unit's gates on one diffusion strip.
+     - ``tests/netlist.rs``: ``stack_units_are_chains_with_inner_nets``, ``stack_inner_nets_are_not_ports``.
+       ``tests/build.rs``: ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. LVS of a stack array is
+       not run yet (``spotmatch:arrays:stack12``).
+   * - R2
+     - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
+       ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
+     - serious
+     - Closed is judged on the tap layer alone (one region, one hole, every unit inside). Tied is judged by
+       connectivity from the tap through licon, li1, mcon and met1 to a label of the ring's net.
+     - None yet. The ring check is not written (``spotmatch:checks:ring``).
+   * - R3
+     - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
+       one-hole check failed every correct double ring.
+     - serious
+     - ``outer`` is required with a double guard and refused without one. The ring check runs once per ring,
+       with the inner ring in the outer ring's hole.
+     - ``tests/spec.rs``: ``double_guard_without_outer_refused``, ``outer_without_double_guard_refused``,
+       ``double_guard_with_outer_accepted_and_outer_is_a_port``. The per-ring check and a signed-off double
+       ring are not built yet (``spotmatch:arrays:double_ring``).
+   * - R4
+     - All four planted faults sat in the reference's configuration, where no check can fail for the two
+       compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
+       time-out.
+     - serious
+     - The compiler faults are listed in ``signoff/arrays.toml``. Every fault builds with ``make views``, which
+       signs nothing off.
+     - ``make views`` runs no sign-off (Makefile). No fault is written yet (``spotmatch:faults:*``).
+   * - R5
+     - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
+       M9 that no longer places is an error, not a catch.
+     - serious
+     - Each fault has ``build = "make views"``, and the views depend on ``src/`` and ``arrays/``.
+     - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
+       rebuilds every spec. ``signoff run signoff/arrays.toml --only faults`` has nothing to run until the faults
+       exist (``spotmatch:faults:*``).
+   * - R6
+     - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
+       display and writes into its own netlist folder.
+     - serious
+     - The netlist is written with ``-q -x -n -s``, the project's rc file, an output folder, and
+       ``top_is_subckt`` set. The cell's ports are ``vdd vss vref``.
+     - None yet. The schematic is not drawn (``spotmatch:vref:schematic``).
+   * - R7
+     - The top level placed every GDS in ``build/arrays``. In the startup_removed copy the stale start-up array
+       was still placed, so LVS failed and the crash counted as no catch.
+     - serious
+     - The top level places exactly the arrays of ``layout/vref_map.toml``. ``make views`` empties
+       ``build/arrays`` before spotmatch runs.
+     - Makefile target ``arrays`` removes ``build/arrays`` first. The map and the fault are not built yet
+       (``spotmatch:vref:layout``, ``spotmatch:vref:faults:startup_removed``).
+   * - R8
+     - ``.ci/run`` with an empty HOME. ``cargo`` is rustup's proxy and found no toolchain, so CI failed at its
+       first step.
+     - serious
+     - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
+       ``rust-toolchain.toml`` pins 1.95.0.
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 7).
+   * - R9
+     - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
+       where it draws about 39 pA, so every row there has no value.
+     - serious
+     - The bound lies between the dead and the lowest live supply current, which the analysis computes per
+       corner.
+     - None for the reference yet (``spotmatch:analysis``, ``spotmatch:vref:spec:*``). The mirror bench's own
+       guard is tested on both sides of each bound: ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``,
+       ``test_alive_guard_ima``.
+   * - R10
+     - Start-up at ss, -20 °C. A 10-unit mirror gate of 1.5 pF charged by 10.8 pA has tau = 6.3 ms and needs
+       28 ms to come within 1 % of a 0.5 V step, and only 19 ms remain after the ramp.
+     - serious
+     - Every high-impedance node has tau at most 3.8 ms at ss, -20 °C, or the start-up brings it within 10 %
+       before it lets go. Units of about 20 um² of gate where a node carries many.
+     - None yet. The analysis's tau table and the startup row are not built (``spotmatch:analysis``,
+       ``spotmatch:vref:spec:startup``).
+   * - R11
+     - An nfet M1 at a native-set bias current, sized for zero TC at tt alone, leaves at least 15.6 mV of box at
+       ss, about 250 ppm/°C at 0.63 V.
+     - serious
+     - The sizing minimises the worst of tt, ss and ff and picks the devices of M1, M9 and the pairs from the
+       fits. A 5 V pfet diode as M1 is the next candidate.
+     - None yet (``spotmatch:analysis``, ``spotmatch:vref:spec:tc``).
+   * - R12
+     - At 2.5 V a self-biased pfet cascode adds its own VSG and 0.20 to 0.24 V of body effect. The diode branch
+       needs 2.48 V at 10.8 pA, under 0.1 V of margin.
+     - serious
+     - Cascodes are biased from low-voltage bias branches, counted in Iq.
+     - None yet. The headroom table and the line row are not built (``spotmatch:analysis``,
+       ``spotmatch:vref:spec:line``).
+   * - R13
+     - The netlister wrote ``m`` equal to the count. The kit scales mismatch by 1/sqrt(W L mult) and ``m``
+       does not enter it. A 4-unit 2.5/20 device gave a sigma/mean of 2.38 % written as ``m=4``, 1.24 % as
+       ``mult=4 m=4`` and 1.03 % as four lines.
+     - serious
+     - One line a unit with ``m = 1``. The kit's xschem symbols write ``mult`` and ``m`` together.
+     - ``tests/netlist.rs``: ``a_4_unit_device_gives_4_lines_of_m_1``. Run: row ``ratio_d_mismatch`` of
+       ``signoff/arrays.toml`` after extraction, held to 1.25 times Pelgrom's prediction (``benches/README.md``
+       gives the arithmetic).
+
+3. Output load
+==============
+
+One case was filed after the first array landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - No output load was stated or simulated. At ss, -20 °C the block draws about 0.13 nA, and a 10 pF load
+       charged to 0.63 V by all of it takes 48 ms, past the 20 ms of the startup row. A DC load of a few pA
+       moves VREF on a branch of about 10 pA.
+     - serious
+     - The output drives gates only, at most 100 fF and no DC current. The startup row is held unloaded and at
+       100 fF. Every reference deck carries ``.param cload=0`` and ``Cload vref 0 {cload}``, and the datasheet
+       states the load.
+     - The locked limits copy holds the startup row at ``cload`` 0 and 1e-13 F (``signoff lock`` passes). No
+       reference bench exists yet (``spotmatch:vref:load``).
+
+4. Review of the plan's changes
+===============================
+
+One reviewer read the specification, the changed plan and its diff, with small ngspice checks. T6 was found
+while the schematic's work was written up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - The settling rule counted tau alone, while a subthreshold node first slews at I / C. At ss, -20 °C,
+       5 pA into a 2.5/20 diode of 0.42 pF stood at 0.20 V of 0.51 V after 20 ms.
+     - serious
+     - For every high-impedance node at ss, -20 °C, t_lock + C dV / I + 4.6 tau is at most 19 ms with the
+       100 fF load counted, or the start-up precharges the node.
+     - None yet. The analysis's slew and tau table and the startup row are not built (``spotmatch:analysis``,
+       ``spotmatch:vref:spec:startup``).
+   * - T2
+     - A native M9 near 1/20 passes 5.8 nA at ff, 80 °C at 50 mV of VGS, about 70 nA over 12 branch units
+       against the 20 nA of the iq row.
+     - serious
+     - M9 is sized from the Iq budget, about five times weaker, as narrow units in series, each size with a
+       model bin. ibias_widened makes it four times wider.
+     - None yet (``spotmatch:vref:spec:iq``, ``spotmatch:vref:faults:ibias_widened``).
+   * - T3
+     - A stacked device drawn in xschem with ``mult = 2`` is two devices and one inner net, while its layout is
+       two chains. LVS fails every stacked device.
+     - serious
+     - Each unit is its own chain with ``mult = 1``, typed out by a committed script. A test holds the
+       netlist's device and inner-net counts to units times stack.
+     - None yet (``spotmatch:vref:schematic``).
+   * - T4
+     - The plan gave CI 120 minutes where the specification allows 60. One ngspice run that loads the combined
+       library takes 4 to 7 s.
+     - serious
+     - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
+       models, and ``.ci/run`` is timed on 2 cores at every step.
+     - Run: ``.ci/run`` on 2 cores (section 7). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+       without the kit's models.
+   * - T5
+     - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
+       over 15 branches, and the VREF window cannot tell a floating dead stack from a live one.
+     - minor
+     - The analysis computes dead and live supply currents per corner at the highest supply, and the bound lies
+       between them with margin on both sides.
+     - None yet (``spotmatch:analysis``).
+   * - T6
+     - A start-up that kicks only on a supply edge leaves the zero-current state a DC solution, and ``.nodeset``
+       would hide which state a bench found. An independent port's operating point landed live at 45 of 45
+       crossings with the start-up removed.
+     - serious
+     - The start-up senses the loop and injects while its current is absent. No bench sets ``.ic`` or
+       ``.nodeset``. The startup transient from 0 V is the proof, and startup_removed is judged there.
+     - None yet (``spotmatch:vref:spec:startup``, ``spotmatch:vref:faults:startup_removed``).
+
+5. Findings on the first array
+==============================
+
+The first array was tried with bad specs and bad command lines, as a new user would. U1 to U4 came from
+those tries, and U5 was found while U1 was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - U1
+     - Two specs with the same cell name in one ``spotmatch build`` call were both accepted, and the second
+       overwrote the first's views.
+     - serious
+     - Equal cell names are refused, naming both files, and nothing is written.
+     - ``tests/build.rs``: ``equal_cell_names_refused_in_either_order``,
+       ``every_failure_is_printed_and_nothing_written``, ``good_specs_are_all_written``.
+   * - U2
+     - Cell names that differ only in case (``nmirror1234``, ``NMIRROR1234``) were both written, though SPICE
+       reads them as one cell.
+     - serious
+     - Names equal but for case are refused in the same way.
+     - ``tests/build.rs``: ``cell_names_differing_only_in_case_refused_in_either_order``.
+   * - U3
+     - ``spotmatch --help`` printed nothing useful, since the command line was read by a loop of its own.
+     - minor
+     - The command line is read by clap: ``--help``, ``build --help`` and ``--version`` work, and an unknown
+       flag is refused with a usage line and a non-zero exit.
+     - ``tests/cli.rs``: ``unknown_flag_refused_with_usage``, ``unknown_subcommand_refused_with_usage``,
+       ``no_subcommand_refused_with_usage``, ``build_without_a_spec_refused_with_usage``,
+       ``out_flag_without_a_folder_refused``, ``help_prints_usage_and_exits_0``,
+       ``build_help_prints_usage_and_exits_0``, ``version_prints_name_and_cargo_version``.
+   * - U4
+     - A pfet spec with ``guard = "ptap"`` was accepted. The tiler refused it only because pfets are not drawn
+       yet.
+     - minor
+     - The spec reader refuses a guard that does not suit the device. The nfets take ``ptap`` or ``double``,
+       the pfet takes ``ntap``.
+     - ``tests/spec.rs``: ``pfet_with_ptap_refused_at_guard_line``, ``pfet_with_double_refused``,
+       ``nfet_with_ntap_refused``, ``native_nfet_with_ntap_refused``, ``pfet_with_ntap_accepted``,
+       ``nfet_with_double_and_outer_accepted``, ``nfets_with_ptap_accepted``.
+   * - U5
+     - Unit cells are named ``NAME__DEVICE``. A spec ``uc`` with device ``_MA`` and a spec ``uc_`` with device
+       ``MA`` both make ``uc___MA``, and a layout that places both arrays would merge the two cells.
+     - minor
+     - Every cell name of a spec, top and unit cells, is compared with every cell name of the others in one
+       build call, ignoring case.
+     - ``tests/build.rs``: ``unit_cell_names_clashing_across_specs_refused_in_either_order``.
+
+6. Listed misses
+================
+
+A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - M1
+     - The mirror bench holds each output at v(g). A 1 MOhm leak from g to o2 carries no current there and
+       gives a ratio error of about 1e-12 %, so the ratio_err row passes.
+     - minor
+     - None yet. Matched VDS is what keeps channel-length modulation out of the ratio. A second operating
+       point with the outputs away from v(g) would see the leak.
+     - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
+       ``spotmatch:benches:mirror1234:g_to_output_leak``.
+
+7. Runs
+=======
+
+``.ci/run`` ran on a clean clone of the commit "Open list: load reworded, next release and the crossings added",
+on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, a copy of the shared folder
+beside the clone, and ``taskset -c 0,1``. It was green in 2 min 9 s. Its results were as follows:
+
+- 82 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
+- 20 Python tests passed and 1 failed as a strict xfail (M1);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, its lock check included.

@@ -100,9 +100,11 @@ The bar of `ratio_d_mismatch` comes from Pelgrom's prediction at tt, 27 C and 1 
 
 ### 1.6 Runs
 
-Every run below used the schematic netlist `build/arrays/nmirror1234.spice` (`--schematic`). At the time of these
-runs that file was a stand-in of 10 units and 18 dummies in the form that the array compiler writes. The runs used
-ngspice 45 with one thread a simulation and `-j 3`, from the project's root.
+Every run below used the schematic netlist `build/arrays/nmirror1234.spice` (`--schematic`). At the time of runs 1,
+2 and 4 that file was a stand-in of 10 units and 18 dummies in the form that the array compiler writes. Run 3 was
+repeated on 2026-12-24 on the netlist that spotmatch writes, from the commit that added this sentence, and gave the
+same nine rows to the digits in its table. The runs used ngspice 45 with one thread a simulation and `-j 3`, from
+the project's root.
 
 1. `signoff sim signoff/arrays.toml mirror1234 --schematic -j 3` met both rows on the schematic. `ratio_err` gave
    9 values of 1.45e-07 to 3.29e-06 %. `ratio_d_mismatch` was 0.02584 (40 samples, tt, 27 C).
