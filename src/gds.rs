@@ -4,7 +4,6 @@
 
 use crate::draw::Layout;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
-use std::path::Path;
 
 // Fixed dates, so that two builds of one spec give equal files
 fn fixed_dates() -> GdsDateTimes {
@@ -59,8 +58,4 @@ pub fn bytes(layout: &Layout) -> Result<Vec<u8>, String> {
     let mut out = Vec::new();
     library(layout)?.write(&mut out).map_err(|e| format!("GDS stream: {e:?}"))?;
     Ok(out)
-}
-
-pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
-    library(layout)?.save(path).map_err(|e| format!("{}: {e:?}", path.display()))
 }
