@@ -27,6 +27,9 @@ impl Rect {
     pub fn grow(&self, d: i64) -> Rect {
         Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
     }
+    pub fn shifted(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
@@ -64,6 +67,19 @@ impl Cell {
     }
     fn add(&mut self, layer: Layer, r: Rect) {
         self.rects.push((layer, r));
+    }
+    fn shift(&mut self, dx: i64, dy: i64) {
+        for (_, r) in &mut self.rects {
+            *r = r.shifted(dx, dy);
+        }
+        for i in &mut self.instances {
+            i.x += dx;
+            i.y += dy;
+        }
+        for l in &mut self.labels {
+            l.x += dx;
+            l.y += dy;
+        }
     }
 }
 
@@ -355,8 +371,12 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     let hvi = outer.grow(HVI_MARGIN);
     top.add(HVI, hvi);
 
+    // Outline's lower-left corner to the origin, so that the LEF needs no ORIGIN offset
+    top.shift(-hvi.x0, -hvi.y0);
+    let bbox = Rect::new(0, 0, hvi.width(), hvi.height());
+
     cells.push(top);
-    Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox: hvi })
+    Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox })
 }
 
 // -- Guard ring -----------------------------------------------------------------------------------

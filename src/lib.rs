@@ -8,3 +8,5 @@ pub mod netlist;
 pub mod kit;
 pub mod draw;
 pub mod gds;
+pub mod lef;
+pub mod report;

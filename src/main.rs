@@ -7,7 +7,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 use spotmatch::spec::Spec;
-use spotmatch::{draw, gds, netlist, place, spec};
+use spotmatch::{draw, gds, lef, netlist, place, report, spec};
 
 #[derive(Parser)]
 #[command(name = "spotmatch", version, about)]
@@ -18,7 +18,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write NAME.spice and NAME.gds of each spec, or nothing if one fails
+    /// Write NAME.spice, NAME.gds, NAME.lef and NAME.report.md of each spec, or nothing if one fails
     Build {
         /// Array specs
         #[arg(value_name = "SPEC.toml", required = true)]
@@ -36,6 +36,8 @@ struct Array {
     spec: Spec,
     spice: String,
     gds: Vec<u8>,
+    lef: String,
+    report: String,
     summary: String,
     /// top cell first, then the unit cells
     cells: Vec<String>,
@@ -71,11 +73,13 @@ fn make(path: &Path) -> Result<Array, String> {
 
     // Views
     let gds = gds::bytes(&layout).map_err(|e| format!("{file}: {e}"))?;
+    let lef = lef::lef(&layout, &spec).map_err(|e| format!("{file}: {e}"))?;
+    let report = report::report(&spec, &grid, &layout, &file.to_string());
     let spice = netlist::netlist(&spec);
     let summary = format!("{} x {} slots, pitch {pitch_x:.3} x {pitch_y:.3} um", grid.rows, grid.cols);
     let mut cells = vec![layout.top().name.clone()];
     cells.extend(layout.cells.iter().rev().skip(1).map(|c| c.name.clone()));
-    Ok(Array { file: path.to_path_buf(), spec, spice, gds, summary, cells })
+    Ok(Array { file: path.to_path_buf(), spec, spice, gds, lef, report, summary, cells })
 }
 
 /// Refusals of cell names, top or unit, equal or equal but for ASCII case to a cell of an earlier spec.
@@ -103,11 +107,19 @@ fn name_clashes(arrays: &[Array]) -> Vec<String> {
 // -- Writing --------------------------------------------------------------------------------------
 
 fn write(array: &Array, out: &Path) -> Result<(), String> {
-    let spice = out.join(format!("{}.spice", array.spec.name));
-    std::fs::write(&spice, &array.spice).map_err(|e| format!("{}: {e}", spice.display()))?;
-    let gds = out.join(format!("{}.gds", array.spec.name));
-    std::fs::write(&gds, &array.gds).map_err(|e| format!("{}: {e}", gds.display()))?;
-    println!("{}: {} -> {}, {}", array.spec.name, array.summary, spice.display(), gds.display());
+    let name = &array.spec.name;
+    let views: [(String, &[u8]); 4] = [
+        (format!("{name}.spice"), array.spice.as_bytes()),
+        (format!("{name}.gds"), &array.gds),
+        (format!("{name}.lef"), array.lef.as_bytes()),
+        (format!("{name}.report.md"), array.report.as_bytes()),
+    ];
+    for (file, bytes) in &views {
+        let path = out.join(file);
+        std::fs::write(&path, bytes).map_err(|e| format!("{}: {e}", path.display()))?;
+    }
+    let files: Vec<&str> = views.iter().map(|(f, _)| f.as_str()).collect();
+    println!("{name}: {} -> {}: {}", array.summary, out.display(), files.join(", "));
     Ok(())
 }
 

@@ -187,7 +187,9 @@ fn built(tag: &str, text: &str) -> (Read, PathBuf) {
 #[test]
 fn one_instance_per_slot_of_a_cell_per_device_and_ports_labelled_on_met1() {
     let (r, out) = built("good", &base());
-    assert!(out.join("m1234.spice").exists());
+    for view in ["m1234.spice", "m1234.lef", "m1234.report.md"] {
+        assert!(out.join(view).exists(), "no {view}");
+    }
     let names: Vec<&str> = r.lib.structs.iter().map(|s| s.name.as_str()).collect();
     for n in ["m1234", "m1234__MA", "m1234__MB", "m1234__MC", "m1234__MD", "m1234__dummy"] {
         assert!(names.contains(&n), "no cell {n} in {names:?}");
@@ -255,7 +257,14 @@ fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
 fn two_builds_of_one_spec_give_equal_files() {
     let (_, _, a) = build("eq_a", &base());
     let (_, _, b) = build("eq_b", &base());
-    for f in ["m1234.gds", "m1234.spice"] {
+    for f in ["m1234.gds", "m1234.spice", "m1234.lef"] {
         assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f} differs");
     }
+
+    // The reports name their spec files, which lie in two folders here
+    let report = |dir: &Path| {
+        let text = std::fs::read_to_string(dir.join("m1234.report.md")).unwrap();
+        text.lines().filter(|l| !l.starts_with("Written by spotmatch from ")).collect::<Vec<_>>().join("\n")
+    };
+    assert_eq!(report(&a), report(&b));
 }

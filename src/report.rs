@@ -1,0 +1,83 @@
+// -------------------------------------------------------------------------------------------------
+// report.rs: placement report of one array, in Markdown
+// -------------------------------------------------------------------------------------------------
+
+use std::fmt::Write;
+
+use crate::draw::Layout;
+use crate::place::{centroid_offsets, Grid, Slot};
+use crate::spec::Spec;
+
+/// Letter of device `i` in the slot grid, as `Grid::letters` draws it
+fn letter(i: usize) -> char {
+    if i < 26 {
+        (b'A' + i as u8) as char
+    } else {
+        '?'
+    }
+}
+
+/// The report of `spec`, placed as `grid` and drawn as `layout`; `source` names the spec file
+pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String {
+    let mut out = String::new();
+    let pitch_x = layout.pitch_x as f64 / 1000.0;
+    let pitch_y = layout.pitch_y as f64 / 1000.0;
+    let width = layout.bbox.width() as f64 / 1000.0;
+    let height = layout.bbox.height() as f64 / 1000.0;
+
+    // Title
+    writeln!(out, "# {}: placement report\n", spec.name).unwrap();
+    writeln!(out, "Written by spotmatch from {source}; do not edit.\n").unwrap();
+
+    // Slot grid
+    writeln!(out, "## 1. Slot grid\n").unwrap();
+    let legend: Vec<String> = spec.devices.iter().enumerate().map(|(i, d)| format!("{} is {d}", letter(i))).collect();
+    writeln!(
+        out,
+        "The grid shows the top row first. {}, and a dot is a dummy. The slot pitch is {pitch_x:.3} um in x and \
+         {pitch_y:.3} um in y.\n",
+        legend.join(", ")
+    )
+    .unwrap();
+    writeln!(out, "```\n{}```\n", grid.letters(&spec.devices)).unwrap();
+
+    // Centroids
+    writeln!(out, "## 2. Centroids\n").unwrap();
+    writeln!(out, "Each device's centroid lies this far from the centre of the slot grid. Right and up are positive.\n").unwrap();
+    writeln!(out, "| device | letter | units | x (um) | y (um) | x (pitches) | y (pitches) |").unwrap();
+    writeln!(out, "|---|---|---:|---:|---:|---:|---:|").unwrap();
+    let offsets = centroid_offsets(grid);
+    for (i, (dev, count)) in spec.devices.iter().zip(&spec.counts).enumerate() {
+        let (x, y) = offsets[dev];
+        writeln!(
+            out,
+            "| {dev} | {} | {count} | {:.3} | {:.3} | {:.4} | {:.4} |",
+            letter(i),
+            x * pitch_x + 0.0,
+            y * pitch_y + 0.0,
+            x + 0.0,
+            y + 0.0
+        )
+        .unwrap();
+    }
+    writeln!(out).unwrap();
+
+    // Counts and outline
+    let units: u32 = spec.counts.iter().sum();
+    let dummies = grid.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count();
+    let ring = match &spec.outer {
+        Some(outer) => format!("{}, inner net {}, outer net {outer}", spec.guard.key(), spec.bulk),
+        None => format!("{}, net {}", spec.guard.key(), spec.bulk),
+    };
+    writeln!(out, "## 3. Counts and outline\n").unwrap();
+    writeln!(out, "The outline is the thick-oxide marker around the guard ring.\n").unwrap();
+    writeln!(out, "| item | value |").unwrap();
+    writeln!(out, "|---|---|").unwrap();
+    writeln!(out, "| slots | {} rows x {} columns |", grid.rows, grid.cols).unwrap();
+    writeln!(out, "| units | {units} of {} um / {} um, {} gate(s) each |", spec.w, spec.l, spec.stack).unwrap();
+    writeln!(out, "| dummies | {dummies} |").unwrap();
+    writeln!(out, "| guard ring | {ring} |").unwrap();
+    writeln!(out, "| outline | {width:.3} um x {height:.3} um |").unwrap();
+    writeln!(out, "| area | {:.1} um² |", width * height).unwrap();
+    out
+}

@@ -1,0 +1,154 @@
+// -------------------------------------------------------------------------------------------------
+// views.rs: the LEF abstract and the placement report
+// -------------------------------------------------------------------------------------------------
+
+use lef21::{LefDecimal, LefGeometry, LefLibrary, LefMacro, LefPinUse, LefShape};
+use spotmatch::draw::{self, Layout, Rect};
+use spotmatch::kit::{MET1_LABEL, MET1_PIN};
+use spotmatch::place::{self, Grid};
+use spotmatch::spec::{self, Spec};
+use spotmatch::{lef, report};
+
+mod common;
+use common::base;
+
+fn drawn(text: &str) -> (Spec, Grid, Layout) {
+    let spec = spec::parse(text, "spec.toml").unwrap();
+    let grid = place::place(&spec);
+    let layout = draw::draw(&spec, &grid).unwrap();
+    (spec, grid, layout)
+}
+
+/// The one macro of a LEF text, read back through a file, as lef21 reads only files
+fn macro_of(tag: &str, text: &str) -> LefMacro {
+    let path = std::env::temp_dir().join(format!("spotmatch-test-{}-{tag}.lef", std::process::id()));
+    std::fs::write(&path, text).unwrap();
+    let lib = LefLibrary::open(&path).unwrap_or_else(|e| panic!("LEF does not read back: {e:?}\n{text}"));
+    let _ = std::fs::remove_file(&path);
+    assert_eq!(lib.macros.len(), 1);
+    lib.macros[0].clone()
+}
+
+fn nm(v: LefDecimal) -> i64 {
+    i64::try_from(v * LefDecimal::from(1000)).unwrap()
+}
+
+/// Rectangles in nm of one layer's geometries
+fn rects(geometries: &[LefGeometry]) -> Vec<Rect> {
+    geometries
+        .iter()
+        .map(|g| match g {
+            LefGeometry::Shape(LefShape::Rect(a, b)) => Rect::new(nm(a.x), nm(a.y), nm(b.x), nm(b.y)),
+            other => panic!("not a rectangle: {other:?}"),
+        })
+        .collect()
+}
+
+// -- LEF ------------------------------------------------------------------------------------------
+
+#[test]
+fn the_lef_gives_the_outline_and_one_met1_pin_per_port_on_its_trunk() {
+    let (spec, _, layout) = drawn(&base());
+    let m = macro_of("pins", &lef::lef(&layout, &spec).unwrap());
+    assert_eq!(m.name, "m1234");
+    let (width, height) = m.size.unwrap();
+    assert_eq!((nm(width), nm(height)), (layout.bbox.width(), layout.bbox.height()));
+    let origin = m.origin.unwrap();
+    assert_eq!((nm(origin.x), nm(origin.y)), (0, 0));
+
+    // Each pin on the met1 pin rectangle that carries its label
+    let names: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(names, ["g", "o2", "o3", "o4", "vss"]);
+    let top = layout.top();
+    for pin in &m.pins {
+        assert_eq!(pin.ports.len(), 1);
+        let layers = &pin.ports[0].layers;
+        assert_eq!(layers.len(), 1);
+        assert_eq!(layers[0].layer_name, "met1");
+        let label = top.labels.iter().find(|l| l.layer == MET1_LABEL && l.text == pin.name).unwrap();
+        for r in rects(&layers[0].geometries) {
+            assert!(top.rects.contains(&(MET1_PIN, r)), "{}: {r:?} is no drawn pin", pin.name);
+            assert!(r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1, "{}: label off its pin", pin.name);
+        }
+        let expected = if pin.name == "vss" { LefPinUse::Ground } else { LefPinUse::Signal };
+        assert_eq!(pin.use_, Some(expected), "{}", pin.name);
+    }
+}
+
+#[test]
+fn the_lef_covers_every_other_piece_of_metal_with_obs() {
+    let (spec, _, layout) = drawn(&base());
+    let m = macro_of("obs", &lef::lef(&layout, &spec).unwrap());
+    let layers: Vec<&str> = m.obs.iter().map(|o| o.layer_name.as_str()).collect();
+    assert_eq!(layers, ["li1", "met1", "met2"]);
+
+    // met2: the top cell's tracks, nothing else
+    let tracks = layout.top().rects.iter().filter(|(l, _)| l.name == "met2").count();
+    let obs_met2 = rects(&m.obs[2].geometries);
+    assert_eq!(obs_met2.len(), tracks);
+
+    // met1: no pin rectangle twice, and a unit's stubs where its instance lies
+    let pins: Vec<Rect> = m.pins.iter().flat_map(|p| rects(&p.ports[0].layers[0].geometries)).collect();
+    let obs_met1 = rects(&m.obs[1].geometries);
+    assert!(obs_met1.iter().all(|r| !pins.contains(r)));
+    let inst = &layout.top().instances[0];
+    let cell = layout.cells.iter().find(|c| c.name == inst.cell).unwrap();
+    let (_, stub) = cell.rects.iter().find(|(l, _)| l.name == "met1").unwrap();
+    assert!(obs_met1.contains(&stub.shifted(inst.x, inst.y)));
+}
+
+#[test]
+fn a_port_without_a_labelled_pin_is_refused() {
+    let (spec, _, mut layout) = drawn(&base());
+    let top = layout.cells.last_mut().unwrap();
+    top.labels.retain(|l| l.text != "o3");
+    let e = lef::lef(&layout, &spec).unwrap_err();
+    assert!(e.contains("carries no label"), "{e}");
+}
+
+#[test]
+fn a_pin_carrying_two_labels_is_refused() {
+    let (spec, _, mut layout) = drawn(&base());
+    let top = layout.cells.last_mut().unwrap();
+    let mut twin = top.labels.iter().find(|l| l.text == "o3").unwrap().clone();
+    twin.text = "o4".to_string();
+    top.labels.push(twin);
+    let e = lef::lef(&layout, &spec).unwrap_err();
+    assert!(e.contains("carries labels"), "{e}");
+}
+
+#[test]
+fn an_outline_off_the_origin_is_refused() {
+    let (spec, _, mut layout) = drawn(&base());
+    layout.bbox = layout.bbox.shifted(5, 0);
+    let e = lef::lef(&layout, &spec).unwrap_err();
+    assert!(e.contains("not at the origin"), "{e}");
+}
+
+// -- Placement report -----------------------------------------------------------------------------
+
+#[test]
+fn the_report_holds_the_grid_offsets_counts_and_area() {
+    let (spec, grid, layout) = drawn(&base());
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    assert!(text.starts_with("# m1234: placement report\n"));
+    assert!(text.contains(&format!("```\n{}```", grid.letters(&spec.devices))), "{text}");
+
+    // 7 x 4 slots, pitch 20.880 um: MA half a pitch left, MC a sixth of a pitch right
+    assert!(text.contains("| MA | A | 1 | -10.440 | 0.000 | -0.5000 | 0.0000 |"), "{text}");
+    assert!(text.contains("| MC | C | 3 | 3.480 | 0.000 | 0.1667 | 0.0000 |"), "{text}");
+    assert!(text.contains("| MD | D | 4 | 0.000 | 0.000 | 0.0000 | 0.0000 |"), "{text}");
+    assert!(text.contains("| slots | 7 rows x 4 columns |"));
+    assert!(text.contains("| dummies | 18 |"));
+    assert!(text.contains("| guard ring | ptap, net vss |"));
+    let area = layout.bbox.width() as f64 * layout.bbox.height() as f64 / 1e6;
+    assert!(text.contains(&format!("| area | {area:.1} um² |")), "{text}");
+}
+
+#[test]
+fn the_layout_starts_at_the_origin() {
+    let (_, _, layout) = drawn(&base());
+    assert_eq!((layout.bbox.x0, layout.bbox.y0), (0, 0));
+    let hvi = layout.top().rects.iter().find(|(l, _)| l.name == "hvi").unwrap().1;
+    assert_eq!(hvi, layout.bbox);
+}
