@@ -9,7 +9,7 @@ PYTHON      ?= python3
 SPOTMATCH   := target/release/spotmatch
 ARRAYS      := $(wildcard arrays/*.toml)
 
-.PHONY: all views arrays signoff-arrays test test-rust test-python pending clean
+.PHONY: all views arrays check-layout signoff-arrays test test-rust test-python pending clean
 
 all: views signoff-arrays
 
@@ -26,6 +26,12 @@ views: arrays
 arrays: $(SPOTMATCH)
 	rm -rf build/arrays
 	$(SPOTMATCH) build $(ARRAYS) -o build/arrays
+
+# -- Layout checks ---------------------------------------------------------------------------------
+
+# reads build/arrays as it stands, so that a fault's copy is judged on what its own build made
+check-layout:
+	$(PYTHON) -m checks.layout build/arrays
 
 # -- Sign-off --------------------------------------------------------------------------------------
 
@@ -46,7 +52,7 @@ pending:
 	@echo "== signoff/pending: what is open =="
 	@cat signoff/pending
 
-test: test-rust test-python signoff-arrays pending
+test: views check-layout test-rust test-python signoff-arrays pending
 
 clean:
 	rm -rf build target

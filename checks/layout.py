@@ -1,0 +1,411 @@
+# --------------------------------------------------------------------------------------------------
+# layout.py: centroid, ends, ring and counts on built arrays
+# --------------------------------------------------------------------------------------------------
+
+import re
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+# -- Layers ----------------------------------------------------------------------------------------
+
+DIFF       = (65, 20)
+TAP        = (65, 44)
+POLY       = (66, 20)
+LICON      = (66, 44)
+LI1        = (67, 20)
+LI1_LABEL  = (67, 5)
+MCON       = (67, 44)
+MET1       = (68, 20)
+MET1_LABEL = (68, 5)
+NSDM       = (93, 44)
+PSDM       = (94, 20)
+
+CHECKS = ("centroid", "ends", "ring", "counts")
+
+
+class LayoutError(Exception):
+    pass
+
+
+# -- Reading the GDS -------------------------------------------------------------------------------
+
+class Unit:
+    def __init__(self, device, box, gates):
+        self.device = device
+        self.box    = box
+        self.gates  = gates
+
+
+class Array:
+    def __init__(self, name, gds):
+        self.name   = name
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(gds))
+        except RuntimeError as error:
+            raise LayoutError(f"unreadable GDS {gds}: {error}") from None
+
+        tops = self.layout.top_cells()
+        if len(tops) != 1 or tops[0].name != name:
+            raise LayoutError(f"{gds}: top cell {[c.name for c in tops]}, expected only {name}")
+        self.top = tops[0]
+
+        self.units = []
+        for inst in self.top.each_inst():
+            cell = inst.cell
+            prefix = f"{name}__"
+            if not cell.name.startswith(prefix) or len(cell.name) == len(prefix):
+                raise LayoutError(f"unknown cell {cell.name} in {name}")
+            if inst.is_regular_array() or inst.is_complex():
+                raise LayoutError(f"instance of {cell.name} is arrayed or not on the grid")
+            trans = inst.trans
+            body = (self.region_of(cell, DIFF) + self.region_of(cell, POLY)
+                    + self.region_of(cell, TAP)).transformed(trans)
+            gates = (self.region_of(cell, POLY) & self.region_of(cell, DIFF)).transformed(trans)
+            if gates.is_empty():
+                raise LayoutError(f"cell {cell.name} draws no gate")
+            self.units.append(Unit(cell.name[len(prefix):], inst.bbox(), gates))
+        if not self.units:
+            raise LayoutError(f"{name} places no units")
+        if all(u.device == "dummy" for u in self.units):
+            raise LayoutError(f"{name} places dummies only")
+
+        self.body = db.Region()
+        for unit in self.units:
+            self.body.insert(unit.box)
+
+    def layer(self, pair):
+        return self.layout.find_layer(*pair)
+
+    def region_of(self, cell, pair):
+        index = self.layer(pair)
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+
+    def flat(self, pair):
+        return self.region_of(self.top, pair)
+
+    def labels(self, pair):
+        index = self.layer(pair)
+        if index is None:
+            return []
+        found = []
+        for shape in self.top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text_string, shape.text_pos))
+        return found
+
+    def um(self, value):
+        return Fraction(value) * Fraction(str(self.layout.dbu))
+
+
+# -- Reading the SPICE -----------------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^X(?P<device>\S+?)_(?P<unit>\d+)(?:_(?P<gate>\d+))?$", re.IGNORECASE)
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+
+
+class Subcircuit:
+    def __init__(self, name, spice):
+        try:
+            text = Path(spice).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise LayoutError(f"unreadable SPICE {spice}: {error}") from None
+
+        self.devices = {}
+        self.bulks   = set()
+        self.models  = set()
+        inside = False
+        ended  = False
+        for number, line in enumerate(text.splitlines(), 1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if inside or ended or len(words) < 2 or words[1] != name:
+                    raise LayoutError(f"{spice}:{number}: expected one .subckt {name}")
+                inside = True
+            elif keyword == ".ends":
+                if not inside:
+                    raise LayoutError(f"{spice}:{number}: .ends without .subckt")
+                inside, ended = False, True
+            elif inside and keyword.startswith("x"):
+                self.instance(spice, number, words)
+            else:
+                raise LayoutError(f"{spice}:{number}: unparsed line: {line.strip()}")
+        if not ended:
+            raise LayoutError(f"{spice}: no complete .subckt {name}")
+        if not self.devices:
+            raise LayoutError(f"{spice}: .subckt {name} holds no devices")
+
+    def instance(self, spice, number, words):
+        match = INSTANCE.match(words[0])
+        if not match or len(words) < 6:
+            raise LayoutError(f"{spice}:{number}: unparsed instance: {' '.join(words)}")
+        nodes, model, factor = words[1:5], None, 1
+        for word in words[5:]:
+            parameter = PARAMETER.match(word)
+            if parameter is None:
+                if model is not None:
+                    raise LayoutError(f"{spice}:{number}: unparsed word {word}")
+                model = word
+            elif parameter.group(1).lower() in ("m", "mult"):
+                try:
+                    factor *= int(parameter.group(2))
+                except ValueError:
+                    raise LayoutError(f"{spice}:{number}: {word} is no whole count") from None
+        if model is None:
+            raise LayoutError(f"{spice}:{number}: no model")
+        device = match.group("device")
+        self.devices[device] = self.devices.get(device, 0) + factor
+        self.bulks.add(nodes[3])
+        self.models.add(model)
+
+
+# -- Slot grid -------------------------------------------------------------------------------------
+
+def pitch(starts, axis):
+    steps = {b - a for a, b in zip(starts, starts[1:])}
+    if len(steps) != 1:
+        raise LayoutError(f"units in {axis} are not on one pitch: steps {sorted(steps)}")
+    return steps.pop()
+
+
+def grid(array):
+    xs = sorted({u.box.left for u in array.units})
+    ys = sorted({u.box.bottom for u in array.units})
+    if len(xs) < 2 or len(ys) < 2:
+        raise LayoutError(f"{len(ys)} row(s) x {len(xs)} column(s): no pitch in both axes")
+    slots = {}
+    for unit in array.units:
+        key = (ys.index(unit.box.bottom), xs.index(unit.box.left))
+        if key in slots:
+            raise LayoutError(f"two units in row {key[0]}, column {key[1]}")
+        slots[key] = unit
+    return xs, ys, slots
+
+
+# -- Centroid --------------------------------------------------------------------------------------
+
+def moments(points):
+    area, mx, my = Fraction(0), Fraction(0), Fraction(0)
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = Fraction(x0 * y1 - x1 * y0)
+        area += cross / 2
+        mx   += (x0 + x1) * cross / 6
+        my   += (y0 + y1) * cross / 6
+    sign = 1 if area >= 0 else -1
+    return sign * area, sign * mx, sign * my
+
+
+def gate_moments(region):
+    area, mx, my = Fraction(0), Fraction(0), Fraction(0)
+    for polygon in region.each():
+        hull = [(p.x, p.y) for p in polygon.each_point_hull()]
+        a, x, y = moments(hull)
+        area, mx, my = area + a, mx + x, my + y
+        for hole in range(polygon.holes()):
+            a, x, y = moments([(p.x, p.y) for p in polygon.each_point_hole(hole)])
+            area, mx, my = area - a, mx - x, my - y
+    return area, mx, my
+
+
+def centroid_offsets(array):
+    every = db.Region()
+    for unit in array.units:
+        every += unit.gates
+    box = every.bbox()
+    centre_x = Fraction(box.left + box.right, 2)
+    centre_y = Fraction(box.bottom + box.top, 2)
+
+    sums = {}
+    for unit in array.units:
+        if unit.device == "dummy":
+            continue
+        a, x, y = gate_moments(unit.gates)
+        total = sums.setdefault(unit.device, [Fraction(0)] * 3)
+        total[0], total[1], total[2] = total[0] + a, total[1] + x, total[2] + y
+    return {device: (mx / area - centre_x, my / area - centre_y) for device, (area, mx, my) in sums.items()}
+
+
+def check_centroid(array):
+    xs, ys, _ = grid(array)
+    pitch_x, pitch_y = pitch(xs, "x"), pitch(ys, "y")
+
+    # Worst first, by the larger of its two offsets in pitches
+    offsets = []
+    for device, (dx, dy) in centroid_offsets(array).items():
+        worst = max(abs(dx) / pitch_x, abs(dy) / pitch_y)
+        offsets.append((worst, device, dx, dy))
+    offsets.sort(key=lambda item: (-item[0], item[1]))
+
+    def said(device, dx, dy):
+        return (f"{device} x {float(array.um(dx)):+.3f} um ({float(dx / pitch_x):+.4f} pitch), "
+                f"y {float(array.um(dy)):+.3f} um ({float(dy / pitch_y):+.4f} pitch)")
+
+    off = [said(d, dx, dy) for w, d, dx, dy in offsets if w > Fraction(1, 2)]
+    if off:
+        return False, "off centroid: " + "; ".join(off)
+    _, device, dx, dy = offsets[0]
+    return True, "worst " + said(device, dx, dy)
+
+
+# -- Dummy ends ------------------------------------------------------------------------------------
+
+def check_ends(array):
+    xs, ys, slots = grid(array)
+    rows, columns = len(ys), len(xs)
+    empty = [(r, c) for r in range(rows) for c in range(columns) if (r, c) not in slots]
+    if empty:
+        return False, f"empty slot(s) in the grid at (row, column) {empty}"
+
+    active = []
+    for r in range(rows):
+        for c in (0, columns - 1):
+            if slots[(r, c)].device != "dummy":
+                active.append(f"row {r} ends in {slots[(r, c)].device}")
+    for c in range(columns):
+        for r in (0, rows - 1):
+            if slots[(r, c)].device != "dummy":
+                active.append(f"column {c} ends in {slots[(r, c)].device}")
+    if active:
+        return False, "; ".join(sorted(set(active)))
+    return True, f"{rows} rows x {columns} columns, every end a dummy"
+
+
+# -- Guard ring ------------------------------------------------------------------------------------
+
+def reached(array, start):
+    tap, licon, li1 = array.flat(TAP), array.flat(LICON), array.flat(LI1)
+    mcon, met1 = array.flat(MCON), array.flat(MET1)
+    seen = {"tap": start, "licon": db.Region(), "li1": db.Region(), "mcon": db.Region(), "met1": db.Region()}
+    while True:
+        grown = {
+            "tap":   seen["tap"] + tap.interacting(seen["licon"]),
+            "licon": licon.overlapping(seen["tap"] + seen["li1"]),
+            "li1":   li1.overlapping(seen["licon"] + seen["mcon"]),
+            "mcon":  mcon.overlapping(seen["li1"] + seen["met1"]),
+            "met1":  met1.overlapping(seen["mcon"]),
+        }
+        grown = {key: region.merged() for key, region in grown.items()}
+        if all(grown[key].count() == seen[key].count() for key in seen):
+            return grown
+        seen = grown
+
+
+def check_ring(array, subcircuit):
+    if len(subcircuit.bulks) != 1:
+        return False, f"bulk nets {sorted(subcircuit.bulks)}: expected one"
+    net = next(iter(subcircuit.bulks))
+    if all("nfet" in m for m in subcircuit.models):
+        kind, implant = "ptap", array.flat(PSDM)
+    elif all("pfet" in m for m in subcircuit.models):
+        kind, implant = "ntap", array.flat(NSDM)
+    else:
+        return False, f"models {sorted(subcircuit.models)}: no one ring type"
+
+    # Closed
+    rings = [p for p in array.flat(TAP).each() if p.holes() > 0]
+    if len(rings) != 1:
+        return False, f"{len(rings)} tap regions with a hole: expected one closed ring"
+    ring = rings[0]
+    if ring.holes() != 1:
+        return False, f"the tap ring has {ring.holes()} holes: expected one"
+    hole = db.Region(db.Polygon([p for p in ring.each_point_hole(0)]))
+    outside = [u.device for u in array.units if not (db.Region(u.box) - hole).is_empty()]
+    if outside:
+        return False, f"{len(outside)} unit(s) not in the ring's hole ({', '.join(sorted(set(outside)))})"
+    ring_region = db.Region(ring)
+    if not (ring_region - implant).is_empty():
+        return False, f"the ring is not wholly {kind} (tap outside its implant)"
+
+    # Tied
+    net_of = reached(array, ring_region)
+    found = set()
+    for layer, key in ((LI1_LABEL, "li1"), (MET1_LABEL, "met1")):
+        for text, position in array.labels(layer):
+            spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+            if not spot.interacting(net_of[key]).is_empty():
+                found.add(text)
+    if found - {net}:
+        return False, f"the ring reaches labels {sorted(found - {net})} of other nets"
+    if net not in found:
+        return False, f"no label {net} on metal that the ring reaches"
+    return True, f"closed {kind} ring, one hole holding {len(array.units)} units, tied to {net}"
+
+
+# -- Unit counts -----------------------------------------------------------------------------------
+
+def check_counts(array, subcircuit):
+    drawn = {}
+    for unit in array.units:
+        drawn[unit.device] = drawn.get(unit.device, 0) + unit.gates.count()
+    if drawn == subcircuit.devices:
+        said = ", ".join(f"{d} {n}" for d, n in sorted(drawn.items()))
+        return True, f"gates equal subcircuit lines: {said}"
+    wrong = []
+    for device in sorted(set(drawn) | set(subcircuit.devices)):
+        gds, spice = drawn.get(device, 0), subcircuit.devices.get(device, 0)
+        if gds != spice:
+            wrong.append(f"{device} {gds} in GDS, {spice} in SPICE")
+    return False, "; ".join(wrong)
+
+
+# -- Runner ----------------------------------------------------------------------------------------
+
+def judge(folder, name):
+    try:
+        array = Array(name, folder / f"{name}.gds")
+        subcircuit = Subcircuit(name, folder / f"{name}.spice")
+    except LayoutError as error:
+        return [(name, check, False, str(error)) for check in CHECKS]
+
+    results = []
+    for check, run in (("centroid", lambda: check_centroid(array)),
+                       ("ends",     lambda: check_ends(array)),
+                       ("ring",     lambda: check_ring(array, subcircuit)),
+                       ("counts",   lambda: check_counts(array, subcircuit))):
+        try:
+            passed, detail = run()
+        except LayoutError as error:
+            passed, detail = False, str(error)
+        results.append((name, check, passed, detail))
+    return results
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python -m checks.layout FOLDER", file=sys.stderr)
+        return 2
+    folder = Path(arguments[0])
+    if not folder.is_dir():
+        print(f"check-layout: FAIL, no folder {folder}")
+        return 1
+
+    names = sorted({p.stem for p in folder.glob("*.gds")} | {p.stem for p in folder.glob("*.spice")})
+    if not names:
+        print(f"check-layout: FAIL, no arrays in {folder}")
+        return 1
+
+    results = []
+    for name in names:
+        results.extend(judge(folder, name))
+    width = max(len(name) for name in names)
+    for name, check, passed, detail in results:
+        print(f"{name:<{width}}  {check:<8}  {'PASS' if passed else 'FAIL'}  {detail}")
+
+    failed = sum(1 for r in results if not r[2])
+    if failed:
+        print(f"check-layout: FAIL, {failed} of {len(results)} checks")
+        return 1
+    print(f"check-layout: PASS, {len(names)} array{'' if len(names) == 1 else 's'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

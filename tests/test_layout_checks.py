@@ -1,0 +1,387 @@
+# --------------------------------------------------------------------------------------------------
+# test_layout_checks.py: the layout checks on small drawn arrays
+# --------------------------------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from checks import layout as checks  # noqa: E402
+
+NAME  = "tarr"
+PITCH = (1000, 600)  # dbu of 1 nm: 1.000 x 0.600 um
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+# 4 x 4 slots, bottom row first: A and B sit exactly half a pitch off centre in x and y, C on it
+GRID = ["....",
+        ".AC.",
+        ".CB.",
+        "...."]
+
+
+# -- Drawing ---------------------------------------------------------------------------------------
+
+def unit_cell(layout, device, shift=(0, 0)):
+    cell = layout.create_cell(f"{NAME}__{device}")
+    dx, dy = shift
+
+    # The outline marker keeps every unit's box equal when a gate is moved
+    cell.shapes(layout.layer(75, 20)).insert(db.Box(0, 0, *PITCH))
+    cell.shapes(layout.layer(*checks.DIFF)).insert(db.Box(200 + dx, 150 + dy, 800 + dx, 450 + dy))
+    cell.shapes(layout.layer(*checks.POLY)).insert(db.Box(400 + dx, 100 + dy, 600 + dx, 500 + dy))
+    return cell
+
+
+def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM):
+    shapes = lambda pair: top.shapes(layout.layer(*pair))  # noqa: E731
+    width, height = 4 * PITCH[0], 4 * PITCH[1]
+    outer = db.Box(-600, -600, width + 600, height + 600)
+    inner = db.Box(-300, -300, width + 300, height + 300)
+    tap = db.Region(outer) - db.Region(inner)
+    if gap:
+        tap -= db.Region(db.Box(-600, 1000, -300, 1000 + gap))
+    shapes(checks.TAP).insert(tap)
+    shapes(implant).insert(db.Region(db.Box(-700, -700, width + 700, height + 700)) - db.Region(db.Box(-200, -200, width + 200, height + 200)))
+
+    # Unbroken straps over the whole ring
+    strap = db.Region(outer) - db.Region(inner)
+    shapes(checks.LI1).insert(strap)
+    shapes(checks.MET1).insert(strap)
+    if licon:
+        shapes(checks.LICON).insert(db.Box(-500, 200, -400, 300))
+    shapes(checks.MCON).insert(db.Box(-500, 500, -400, 600))
+    if label:
+        x, y = label_spot or (-450, 2000)
+        shapes(checks.MET1_LABEL).insert(db.Text(label, db.Trans(db.Vector(x, y))))
+
+
+def draw(folder, grid=GRID, shifts=None, extra=None, ring_options=None, name=NAME):
+    shifts = shifts or {}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    cells = {}
+    for r, row in enumerate(grid):
+        for c, letter in enumerate(row):
+            if letter == " ":
+                continue
+            device = "dummy" if letter == "." else letter
+            if device not in cells:
+                cells[device] = unit_cell(layout, device, shifts.get(device, (0, 0)))
+            top.insert(db.CellInstArray(cells[device].cell_index(), db.Trans(db.Vector(c * PITCH[0], r * PITCH[1]))))
+    if ring_options is not False:
+        ring(layout, top, **(ring_options or {}))
+    if extra:
+        extra(layout, top, cells)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def spice(folder, counts=None, name=NAME, bulk="vss", model=MODEL, lines=None):
+    counts = counts or {"A": 1, "B": 1, "C": 2, "dummy": 12}
+    text = [f"* {name}: drawn by the test", f".subckt {name} g oa ob oc {bulk}"]
+    for device, count in counts.items():
+        for u in range(count):
+            text.append(f"X{device}_{u} d g {bulk} {bulk} {model} w=0.6 l=0.2 mult=1 m=1")
+    text.extend(lines or [])
+    text.append(".ends")
+    (folder / f"{name}.spice").write_text("\n".join(text) + "\n")
+
+
+def results(folder):
+    return {check: (passed, detail) for _, check, passed, detail in checks.judge(folder, NAME)}
+
+
+@pytest.fixture
+def folder(tmp_path):
+    spice(tmp_path)
+    return tmp_path
+
+
+# -- Centroid --------------------------------------------------------------------------------------
+
+def test_half_a_pitch_off_passes(folder):
+    draw(folder)
+    passed, detail = results(folder)["centroid"]
+    assert passed, detail
+    assert "A x -0.500 um (-0.5000 pitch), y -0.300 um (-0.5000 pitch)" in detail
+
+
+def test_one_grid_step_past_half_a_pitch_in_x_fails(folder):
+    draw(folder, shifts={"A": (-5, 0)})
+    passed, detail = results(folder)["centroid"]
+    assert not passed
+    assert detail == "off centroid: A x -0.505 um (-0.5050 pitch), y -0.300 um (-0.5000 pitch)"
+
+
+def test_one_grid_step_past_half_a_pitch_in_y_fails(folder):
+    draw(folder, shifts={"B": (0, 5)})
+    passed, detail = results(folder)["centroid"]
+    assert not passed
+    assert detail == "off centroid: B x +0.500 um (+0.5000 pitch), y +0.305 um (+0.5083 pitch)"
+
+
+def test_a_step_towards_the_centre_passes(folder):
+    draw(folder, shifts={"A": (5, 5)})
+    assert results(folder)["centroid"][0]
+
+
+@pytest.mark.parametrize("shifts, first", [({"A": (-5, 0), "B": (15, 0)}, "B"),
+                                           ({"A": (-15, 0), "B": (5, 0)}, "A")])
+def test_the_worst_device_is_named_first(folder, shifts, first):
+    draw(folder, shifts=shifts)
+    passed, detail = results(folder)["centroid"]
+    assert not passed
+    named = re.findall(r"(?:^off centroid: |; )([A-Z]) x", detail)
+    assert named[0] == first and len(named) == 2
+
+
+@pytest.mark.parametrize("shifts, worst", [({"A": (5, 5), "B": (-15, -15)}, "A"),
+                                           ({"A": (15, 15), "B": (-5, -5)}, "B")])
+def test_the_worst_device_is_reported_when_all_pass(folder, shifts, worst):
+    draw(folder, shifts=shifts)
+    passed, detail = results(folder)["centroid"]
+    assert passed
+    assert detail.startswith(f"worst {worst} x")
+
+
+def test_an_uneven_pitch_fails(folder):
+    def shifted(layout, top, cells):
+        for inst in list(top.each_inst()):
+            if inst.trans.disp.x == 3 * PITCH[0]:
+                inst.transform(db.Trans(db.Vector(5, 0)))
+    draw(folder, extra=shifted)
+    passed, detail = results(folder)["centroid"]
+    assert not passed and "not on one pitch" in detail
+
+
+# -- Dummy ends ------------------------------------------------------------------------------------
+
+def test_every_end_a_dummy_passes(folder):
+    draw(folder)
+    assert results(folder)["ends"] == (True, "4 rows x 4 columns, every end a dummy")
+
+
+def test_a_row_that_ends_in_an_active_unit_fails(folder):
+    draw(folder, grid=["....", "AAC.", ".CB.", "...."])
+    spice(folder, counts={"A": 2, "B": 1, "C": 2, "dummy": 11})
+    passed, detail = results(folder)["ends"]
+    assert not passed and detail == "row 1 ends in A"
+
+
+def test_a_column_that_ends_in_an_active_unit_fails(folder):
+    draw(folder, grid=["....", ".AC.", ".CB.", "..B."])
+    passed, detail = results(folder)["ends"]
+    assert not passed and detail == "column 2 ends in B"
+
+
+def test_an_empty_slot_fails(folder):
+    draw(folder, grid=["... ", ".AC.", ".CB.", "...."])
+    passed, detail = results(folder)["ends"]
+    assert not passed and "empty slot" in detail
+
+
+# -- Guard ring ------------------------------------------------------------------------------------
+
+def test_a_closed_and_tied_ring_passes(folder):
+    draw(folder)
+    assert results(folder)["ring"] == (True, "closed ptap ring, one hole holding 16 units, tied to vss")
+
+
+def test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails(folder):
+    draw(folder, ring_options={"gap": 5})
+    passed, detail = results(folder)["ring"]
+    assert not passed and "expected one closed ring" in detail
+
+
+def test_metal_over_the_tap_without_contacts_proves_nothing(folder):
+    draw(folder, ring_options={"licon": False})
+    passed, detail = results(folder)["ring"]
+    assert not passed and detail == "no label vss on metal that the ring reaches"
+
+
+def test_a_ring_whose_metal_reaches_no_label_of_its_net_fails(folder):
+    def island(layout, top, cells):
+        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2000, 0, -1500, 500))
+    draw(folder, ring_options={"label_spot": (-1750, 250)}, extra=island)
+    passed, detail = results(folder)["ring"]
+    assert not passed and detail == "no label vss on metal that the ring reaches"
+
+
+def test_a_label_of_another_net_on_the_ring_fails(folder):
+    draw(folder, ring_options={"label": "vdd"})
+    passed, detail = results(folder)["ring"]
+    assert not passed and "labels ['vdd'] of other nets" in detail
+
+
+def test_a_unit_outside_the_hole_fails(folder):
+    def outside(layout, top, cells):
+        top.insert(db.CellInstArray(cells["dummy"].cell_index(), db.Trans(db.Vector(0, -2 * PITCH[1]))))
+    draw(folder, extra=outside)
+    passed, detail = results(folder)["ring"]
+    assert not passed and "not in the ring's hole" in detail
+
+
+def test_a_ring_in_the_wrong_implant_fails(folder):
+    draw(folder, ring_options={"implant": checks.NSDM})
+    passed, detail = results(folder)["ring"]
+    assert not passed and "not wholly ptap" in detail
+
+
+# -- Unit counts -----------------------------------------------------------------------------------
+
+def test_equal_counts_pass(folder):
+    draw(folder)
+    assert results(folder)["counts"] == (True, "gates equal subcircuit lines: A 1, B 1, C 2, dummy 12")
+
+
+def test_one_unit_too_many_in_the_gds_fails(folder):
+    draw(folder, grid=["....", ".AC.", ".CB.", "...."])
+    spice(folder, counts={"A": 1, "B": 1, "C": 1, "dummy": 12})
+    passed, detail = results(folder)["counts"]
+    assert not passed and detail == "C 2 in GDS, 1 in SPICE"
+
+
+def test_one_line_too_many_in_the_subcircuit_fails(folder):
+    draw(folder)
+    spice(folder, counts={"A": 1, "B": 2, "C": 2, "dummy": 12})
+    passed, detail = results(folder)["counts"]
+    assert not passed and detail == "B 1 in GDS, 2 in SPICE"
+
+
+def test_m_counts_as_units(folder):
+    draw(folder)
+    spice(folder, counts={"A": 1, "B": 1, "C": 1, "dummy": 12})
+    text = (folder / f"{NAME}.spice").read_text().replace("XC_0 d g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=1",
+                                                          "XC_0 d g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=2")
+    (folder / f"{NAME}.spice").write_text(text)
+    assert results(folder)["counts"][0]
+
+
+# -- Missing and garbled inputs --------------------------------------------------------------------
+
+def all_fail(folder, words):
+    found = results(folder)
+    assert set(found) == set(checks.CHECKS)
+    for passed, detail in found.values():
+        assert not passed and words in detail
+
+
+def test_a_missing_gds_fails(folder):
+    all_fail(folder, "unreadable GDS")
+
+
+def test_a_garbled_gds_fails(folder):
+    (folder / f"{NAME}.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 8)
+    all_fail(folder, "unreadable GDS")
+
+
+def test_a_missing_spice_fails(folder):
+    draw(folder)
+    (folder / f"{NAME}.spice").unlink()
+    all_fail(folder, "unreadable SPICE")
+
+
+def test_an_unparsed_spice_line_fails(folder):
+    draw(folder)
+    spice(folder, lines=["R1 a b 1k"])
+    all_fail(folder, "unparsed line")
+
+
+def test_a_subcircuit_without_its_end_fails(folder):
+    draw(folder)
+    path = folder / f"{NAME}.spice"
+    path.write_text(path.read_text().replace(".ends\n", ""))
+    all_fail(folder, "no complete .subckt")
+
+
+def test_an_empty_array_fails(folder):
+    draw(folder, grid=[])
+    all_fail(folder, "places no units")
+
+
+def test_an_unknown_cell_name_fails(folder):
+    def stranger(layout, top, cells):
+        cell = layout.create_cell("other")
+        cell.shapes(layout.layer(*checks.POLY)).insert(db.Box(0, 0, 10, 10))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    draw(folder, extra=stranger)
+    all_fail(folder, "unknown cell other")
+
+
+def test_a_wrong_top_cell_fails(folder):
+    draw(folder, name="other")
+    (folder / "other.gds").rename(folder / f"{NAME}.gds")
+    all_fail(folder, "expected only tarr")
+
+
+def test_an_arrayed_instance_fails(folder):
+    def arrayed(layout, top, cells):
+        top.insert(db.CellInstArray(cells["dummy"].cell_index(), db.Trans(db.Vector(0, 10 * PITCH[1])),
+                                    db.Vector(PITCH[0], 0), db.Vector(0, PITCH[1]), 2, 1))
+    draw(folder, extra=arrayed)
+    all_fail(folder, "arrayed")
+
+
+# -- Command line ----------------------------------------------------------------------------------
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "checks.layout", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_a_good_folder_exits_0(folder):
+    draw(folder)
+    done = run(folder)
+    assert done.returncode == 0, done.stdout
+    assert done.stdout.splitlines()[-1] == "check-layout: PASS, 1 array"
+
+
+def test_a_failing_check_exits_1(folder):
+    draw(folder, shifts={"A": (-5, 0)})
+    done = run(folder)
+    assert done.returncode == 1
+    assert "off centroid: A x -0.505 um" in done.stdout
+    assert done.stdout.splitlines()[-1] == "check-layout: FAIL, 1 of 4 checks"
+
+
+def test_a_missing_folder_exits_1(tmp_path):
+    done = run(tmp_path / "none")
+    assert done.returncode == 1 and "FAIL, no folder" in done.stdout
+
+
+def test_an_empty_folder_exits_1(tmp_path):
+    done = run(tmp_path)
+    assert done.returncode == 1 and "FAIL, no arrays" in done.stdout
+
+
+# -- Hand calculation on nmirror1234 ---------------------------------------------------------------
+
+# Worked from the report's slot grid, top row first, 4 columns and 7 rows, pitch 20.880 x 6.300 um.
+# Centre at column 1.5, row 3. MA sits in column 1: (1 - 1.5) x 20.880 = -10.440 um. MC sits in
+# columns 2, 2, 1: (5/3 - 1.5) x 20.880 = +3.480 um. MB and MD pair off about the centre. Every
+# device's rows average 3, so every y offset is 0.
+HAND = {"MA": (-10.440, 0.0), "MB": (0.0, 0.0), "MC": (3.480, 0.0), "MD": (0.0, 0.0)}
+HAND_GRID = ["....", ".DC.", ".BD.", ".AC.", ".DB.", ".CD.", "...."]
+BUILT = ROOT / "build" / "arrays"
+
+
+def test_the_centroid_of_nmirror1234_matches_the_hand_calculation():
+    report = (BUILT / "nmirror1234.report.md").read_text()
+    grid = re.search(r"```\n(.*?)```", report, re.S).group(1).split()
+    assert grid == HAND_GRID
+    assert "The slot pitch is 20.880 um in x and 6.300 um in y." in report
+
+    array = checks.Array("nmirror1234", BUILT / "nmirror1234.gds")
+    found = checks.centroid_offsets(array)
+    assert set(found) == set(HAND)
+    for device, (x, y) in HAND.items():
+        dx, dy = (float(array.um(v)) for v in found[device])
+        assert abs(dx - x) < 0.0005 and abs(dy - y) < 0.0005, (device, dx, dy)
