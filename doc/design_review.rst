@@ -49,7 +49,13 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - Closed is judged on the tap layer alone (one region, one hole, every unit inside). Tied is judged by
        connectivity from the tap through licon, li1, mcon and met1 to a label of the ring's net.
-     - None yet. The ring check is not written (``spotmatch:checks:ring``).
+     - ``tests/test_layout_checks.py``: ``test_a_closed_and_tied_ring_passes``,
+       ``test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails``,
+       ``test_metal_over_the_tap_without_contacts_proves_nothing``,
+       ``test_a_ring_whose_metal_reaches_no_label_of_its_net_fails``,
+       ``test_a_label_of_another_net_on_the_ring_fails``, ``test_a_unit_outside_the_hole_fails``,
+       ``test_a_ring_in_the_wrong_implant_fails``. Run: ``make check-layout`` passes the ring of nmirror1234
+       (section 8).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -66,15 +72,18 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - The compiler faults are listed in ``signoff/arrays.toml``. Every fault builds with ``make views``, which
        signs nothing off.
-     - ``make views`` runs no sign-off (Makefile). No fault is written yet (``spotmatch:faults:*``).
+     - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
+       caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
+       through ``lvs`` (section 8).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
      - serious
      - Each fault has ``build = "make views"``, and the views depend on ``src/`` and ``arrays/``.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
-       rebuilds every spec. ``signoff run signoff/arrays.toml --only faults`` has nothing to run until the faults
-       exist (``spotmatch:faults:*``).
+       rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
+       rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
+       not a catch (V1, section 8).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -96,7 +105,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 7).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 8).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -206,7 +215,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 7). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 8). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -278,7 +287,50 @@ those tries, and U5 was found while U1 was mended.
        build call, ignoring case.
      - ``tests/build.rs``: ``unit_cell_names_clashing_across_specs_refused_in_either_order``.
 
-6. Listed misses
+6. Findings on the layout checks and views
+==========================================
+
+These came up while the layout checks, the LEF, the report and the compiler faults were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - V1
+     - The first tiler_off_centroid patch borrowed the slot grid mutably and immutably in one statement. Its
+       copy did not compile, and signoff reported the fault as a failed build, not a catch.
+     - serious
+     - The moving slot is cloned before the swap.
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 8).
+   * - V2
+     - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
+     - serious
+     - ``lef.rs`` mends that one line and fails when it does not find it, so a changed writer is seen.
+     - ``tests/views.rs``: ``the_lef_gives_the_outline_and_one_met1_pin_per_port_on_its_trunk``,
+       ``the_lef_covers_every_other_piece_of_metal_with_obs``, both of which read the LEF back with lef21.
+       Run: signoff's ``lef`` check.
+   * - V3
+     - The outline's lower-left corner lay below and left of the origin, so a LEF would need an ORIGIN and a
+       top level placing from LEF sizes would be off by the ring's width.
+     - minor
+     - The top cell is moved so that the outline starts at the origin. The LEF writer refuses an outline
+       elsewhere.
+     - ``tests/views.rs``: ``the_layout_starts_at_the_origin``, ``an_outline_off_the_origin_is_refused``.
+   * - V4
+     - The placement report is written from the placer's grid, not read back from the GDS. In the
+       tiler_off_centroid copy the report showed the intended grid while the drawn units sat off centroid.
+     - minor
+     - None. The report describes the placement the compiler meant, and the layout checks judge what was
+       drawn. At one point the report's offsets, counts and area are held to the GDS and a hand calculation.
+     - ``tests/test_layout_checks.py``: ``test_the_report_table_matches_the_hand_calculation``,
+       ``test_the_report_counts_match_the_gds``, ``test_the_report_outline_and_area_match_the_gds``.
+
+7. Listed misses
 ================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -302,7 +354,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:mirror1234:g_to_output_leak``.
 
-7. Runs
+8. Runs
 =======
 
 ``.ci/run`` ran on a clean clone of the commit "Open list: load reworded, next release and the crossings added",

@@ -385,3 +385,35 @@ def test_the_centroid_of_nmirror1234_matches_the_hand_calculation():
     for device, (x, y) in HAND.items():
         dx, dy = (float(array.um(v)) for v in found[device])
         assert abs(dx - x) < 0.0005 and abs(dy - y) < 0.0005, (device, dx, dy)
+
+
+def test_the_report_table_matches_the_hand_calculation():
+    report = (BUILT / "nmirror1234.report.md").read_text()
+    rows = re.findall(r"^\| (M\w+) \| \w \| \d+ \| (\S+) \| (\S+) \| (\S+) \| (\S+) \|$", report, re.M)
+    assert {device for device, *_ in rows} == set(HAND)
+    for device, x, y, x_pitch, y_pitch in rows:
+        assert abs(float(x) - HAND[device][0]) < 0.0005 and abs(float(y) - HAND[device][1]) < 0.0005
+        assert abs(float(x_pitch) * 20.880 - HAND[device][0]) < 0.005
+        assert abs(float(y_pitch) * 6.300 - HAND[device][1]) < 0.005
+
+
+# The outline's second source is klayout's box of the top cell: 89.385 x 46.720 um
+def test_the_report_outline_and_area_match_the_gds():
+    report = (BUILT / "nmirror1234.report.md").read_text()
+    array = checks.Array("nmirror1234", BUILT / "nmirror1234.gds")
+    box = array.top.bbox()
+    width, height = float(array.um(box.width())), float(array.um(box.height()))
+    assert (box.left, box.bottom) == (0, 0)
+    assert f"| outline | {width:.3f} um x {height:.3f} um |" in report
+    assert f"| area | {width * height:.1f} um² |" in report
+    assert "| area | 4176.1 um² |" in report
+
+
+# By hand: 1 + 2 + 3 + 4 = 10 units in 7 x 4 = 28 slots leaves 18 dummies
+def test_the_report_counts_match_the_gds():
+    report = (BUILT / "nmirror1234.report.md").read_text()
+    assert "| units | 10 of 2.5 um / 20 um, 1 gate(s) each |" in report
+    assert "| dummies | 18 |" in report
+    array = checks.Array("nmirror1234", BUILT / "nmirror1234.gds")
+    devices = [unit.device for unit in array.units]
+    assert len(devices) - devices.count("dummy") == 10 and devices.count("dummy") == 18

@@ -4,7 +4,7 @@
 
 spotmatch is an array compiler for the matched structures of nanowatt analog design on SKY130: ratioed
 mirrors, long-channel stacks, common-centroid pairs with dummies and guard rings. From one array spec in TOML it
-writes a SPICE subcircuit and a GDS layout. Its first proof is a MOSFET-only subthreshold voltage reference with
+writes a SPICE subcircuit, a GDS layout, a LEF abstract and a placement report. Its first proof is a MOSFET-only subthreshold voltage reference with
 start-up, ported from the first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V
 devices. The reference is not built yet, and `signoff/pending` lists what is open.
 
@@ -47,24 +47,56 @@ MD, and a dot is a dummy.
 
 The centroid offsets in pitches (x, y) are MA (-0.5, 0), MB (0, 0), MC (0.167, 0) and MD (0, 0). MA is one unit
 beside the centre of an even block, so it sits exactly half a pitch off. That is the limit, and it passes.
+`build/arrays/nmirror1234.report.md` holds the same grid and offsets, in um too, with the counts and the area.
+
+### 2.3 Layout checks
+
+`make check-layout` reads every array in `build/arrays` from its GDS and, for the counts, its SPICE. It never
+reads the compiler's own data. The checks are these:
+
+| check | passes when |
+|---|---|
+| centroid | each device's centroid, from its units' gate areas (poly AND diffusion), lies within half a pitch of the centre of all gates, in x and in y |
+| ends | the units fill a full grid, and every row and column begins and ends with a dummy |
+| ring | the tap layer alone holds one ring with one hole around every unit, in the implant of the ring's type, and the ring reaches a label of the body net through licon, li1, mcon and met1 and no label of another net |
+| counts | each device's gates in the GDS equal its lines times `m` in the subcircuit |
+
+A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
+every check of that array. The run below is `make views && make check-layout` on the commit "tiler_off_centroid
+builds: the mirrored slot is cloned before the swap; ruled sections in arrays.toml".
+
+| check | nmirror1234 |
+|---|---|
+| centroid | PASS, worst MA at -10.440 um (-0.5000 pitch) in x and 0 in y |
+| ends | PASS, 7 rows by 4 columns |
+| ring | PASS, closed ptap ring around 28 units, tied to vss |
+| counts | PASS, MA 1, MB 2, MC 3, MD 4, dummy 18 |
+
+The offsets agree with a hand calculation from the slot grid. MA sits in column 1 of columns 0 to 3, so it lies
+(1 - 1.5) x 20.880 = -10.440 um off, and MC in columns 2, 2 and 1 lies (5/3 - 1.5) x 20.880 = +3.480 um off.
+`tests/test_layout_checks.py` holds the check's figures and the report's to these values within 0.5 nm.
 
 ## 3. Sign-off figures
 
 The figures below come from `make views && signoff run signoff/arrays.toml -v` with signoff 1.6c on 2026-12-24,
-on the commit "Open list: load reworded, next release and the crossings added". Its verdict was
-`SIGNOFF PASS arrays`, and it gave the same figures as the run on the commit that added the first array. Every
-specification row was judged on the netlist extracted by Magic, capacitance only.
+on the commit "tiler_off_centroid builds: the mirrored slot is cloned before the swap; ruled sections in
+arrays.toml". Its verdict was `SIGNOFF PASS arrays`. Every specification row was judged on the netlist extracted
+by Magic, capacitance only.
 
 | item | limit | figure | conditions |
 |---|---|---|---|
 | drc | 0 | 0 violations | KLayout deck and Magic's full rules |
 | lvs | match | 28 devices and 5 ports match | sizes compared, 18 dummies on vss |
+| lef | every metal under PIN or OBS | 5 pins, 89.385 x 46.72 um, no metal uncovered | LEF against the layout |
 | area | none | 4176.1 um² | layout bounding box, signoff's figure |
 | wiring | none | 364.6 fF | extracted capacitance of the wiring |
-| ratio_err | at most 0.5 % | 5.65e-06 % worst (ss, 27 °C) | 1 nA into MA, outputs at v(g), tt, ss and ff at -20, 27 and 80 °C, nine values from 1.77e-06 to 5.65e-06 % |
-| ratio_d_mismatch | at most 0.0288 | 0.0213 | sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples at tt, 27 °C |
+| ratio_err | at most 0.5 % | 5.75e-06 % worst (ss, 27 °C) | 1 nA into MA, outputs at v(g), tt, ss and ff at -20, 27 and 80 °C, nine values from 3.95e-07 to 5.75e-06 % |
+| ratio_d_mismatch | at most 0.0288 | 0.0262 | sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples at tt, 27 °C |
+| faults | each caught | 2 of 2 caught | tiler_off_centroid by `make check-layout` ("off centroid"), netlister_three_units by lvs |
 
-The mismatch limit is 1.25 times Pelgrom's prediction of 0.02307, which `benches/README.md` derives.
+The mismatch limit is 1.25 times Pelgrom's prediction of 0.02307, which `benches/README.md` derives. The figure
+was 0.0213 before the layout was moved to the origin, with the same seeds. Forty samples give the sigma to about
+11 % (one standard error), and both figures lie within two standard errors of the prediction.
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
@@ -72,16 +104,16 @@ layout-dependent term that the extracted netlist could feed, so the row stands f
 Some checks were not run in that sign-off, each for its reason:
 - antenna rules, since signoff runs none ("note: antenna rules are not run");
 - density rules, which signoff runs only on a cell marked as a finished tile (`density = true`), and an array is
-  none;
-- lef, since spotmatch writes no LEF yet (`spotmatch:arrays:lef`);
-- faults, since none is planted yet (`spotmatch:faults:*`).
+  none.
 
 ## 4. Use
 
 Two commands are run from the repository's root:
 
-    make         # every view (build/arrays/*.spice, *.gds), then signoff run signoff/arrays.toml
-    make test    # Rust tests, Python tests, every view, the sign-off, and the open list
+    make               # every view (build/arrays/*.spice, *.gds, *.lef, *.report.md), then the sign-off
+    make test          # every view, the layout checks, Rust and Python tests, the sign-off, the open list
+    make views         # every view, no sign-off (the faults' build)
+    make check-layout  # the layout checks on build/arrays as it stands
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
@@ -98,10 +130,10 @@ The project runs on the tools below.
 | tool | for |
 |---|---|
 | `signoff`, on the machine (`signoff help`) | the project's sign-off: DRC with the KLayout and Magic decks, LVS with Magic and Netgen, extraction, every specification row after extraction, planted faults |
-| Rust 1.95.0 (`rust-toolchain.toml`) with the crates gds21, toml, serde and clap | the array compiler |
+| Rust 1.95.0 (`rust-toolchain.toml`) with the crates gds21, lef21, toml, serde and clap | the array compiler |
 | ngspice 45, Magic, Netgen, KLayout | run by signoff, and ngspice by the bench tests too |
 | SKY130 in `$PDK_ROOT/sky130A` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
-| Python 3.11 with pytest (`requirements.txt`) | the bench tests |
+| Python 3.11 with pytest and klayout (`requirements.txt`) | the layout checks, their tests and the bench tests |
 
 Every package named here is served by its registry, so nothing stands in for one.
 
@@ -111,9 +143,10 @@ The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks and the ring, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `main.rs` the command line |
+| `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks and the ring, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
+| `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
 | `arrays/` | array specs |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
 | `signoff/` | `arrays.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |
-| `tests/` | Rust and Python tests, with their inputs in `tests/cases/` |
+| `tests/` | Rust and Python tests, with their inputs in `tests/cases/` and the fault patches in `tests/cases/faults/` |
 | `doc/design_review.rst` | each review finding and the test or run that holds it |
