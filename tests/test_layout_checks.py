@@ -3,9 +3,9 @@
 # --------------------------------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 import sys
-from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -41,7 +41,9 @@ def unit_cell(layout, device, shift=(0, 0)):
 
 
 def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM):
-    shapes = lambda pair: top.shapes(layout.layer(*pair))  # noqa: E731
+    def shapes(pair):
+        return top.shapes(layout.layer(*pair))
+
     width, height = 4 * PITCH[0], 4 * PITCH[1]
     outer = db.Box(-600, -600, width + 600, height + 600)
     inner = db.Box(-300, -300, width + 300, height + 300)
@@ -49,7 +51,8 @@ def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=c
     if gap:
         tap -= db.Region(db.Box(-600, 1000, -300, 1000 + gap))
     shapes(checks.TAP).insert(tap)
-    shapes(implant).insert(db.Region(db.Box(-700, -700, width + 700, height + 700)) - db.Region(db.Box(-200, -200, width + 200, height + 200)))
+    around = db.Region(db.Box(-700, -700, width + 700, height + 700))
+    shapes(implant).insert(around - db.Region(db.Box(-200, -200, width + 200, height + 200)))
 
     # Unbroken straps over the whole ring
     strap = db.Region(outer) - db.Region(inner)
@@ -417,3 +420,50 @@ def test_the_report_counts_match_the_gds():
     array = checks.Array("nmirror1234", BUILT / "nmirror1234.gds")
     devices = [unit.device for unit in array.units]
     assert len(devices) - devices.count("dummy") == 10 and devices.count("dummy") == 18
+
+
+# -- Edits of the built nmirror1234 ----------------------------------------------------------------
+
+def ring_gap(layout, top):
+    tap = layout.layer(*checks.TAP)
+    ring = next(p for p in db.Region(top.shapes(tap)).merged().each() if p.holes())
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    left = db.Box(ring.bbox().left, hole.center().y, hole.left, hole.center().y + 5)
+    kept = db.Region(top.shapes(tap)) - db.Region(left)
+    top.shapes(tap).clear()
+    top.shapes(tap).insert(kept)
+
+
+def no_top_licon(layout, top):
+    top.shapes(layout.layer(*checks.LICON)).clear()
+
+
+def no_vss_label(layout, top):
+    shapes = top.shapes(layout.layer(*checks.MET1_LABEL))
+    kept = [s.text for s in shapes.each() if s.text_string != "vss"]
+    shapes.clear()
+    for text in kept:
+        shapes.insert(text)
+
+
+def one_md_fewer(layout, top):
+    next(i for i in top.each_inst() if i.cell.name == "nmirror1234__MD").delete()
+
+
+@pytest.mark.parametrize("edit, failing", [(ring_gap,     {"ring": "expected one closed ring"}),
+                                           (no_top_licon, {"ring": "no label vss"}),
+                                           (no_vss_label, {"ring": "no label vss"}),
+                                           (one_md_fewer, {"centroid": "off centroid: MD",
+                                                           "ends": "empty slot",
+                                                           "counts": "MD 3 in GDS, 4 in SPICE"})])
+def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
+    shutil.copy(BUILT / "nmirror1234.spice", tmp_path)
+    drawn = db.Layout()
+    drawn.read(str(BUILT / "nmirror1234.gds"))
+    edit(drawn, drawn.top_cell())
+    drawn.write(str(tmp_path / "nmirror1234.gds"))
+    for _, check, passed, detail in checks.judge(tmp_path, "nmirror1234"):
+        if check in failing:
+            assert not passed and failing[check] in detail, (check, detail)
+        else:
+            assert passed, (check, detail)
