@@ -55,7 +55,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_whose_metal_reaches_no_label_of_its_net_fails``,
        ``test_a_label_of_another_net_on_the_ring_fails``, ``test_a_unit_outside_the_hole_fails``,
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
-       in the ring's tap, its own contacts removed or its vss label removed,
+       in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
        nmirror1234 (section 8).
    * - R3
