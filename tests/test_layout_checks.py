@@ -102,6 +102,12 @@ def results(folder):
     return {check: (passed, detail) for _, check, passed, detail in checks.judge(folder, NAME)}
 
 
+def failure(folder, check):
+    passed, detail = results(folder)[check]
+    assert not passed, detail
+    return detail
+
+
 @pytest.fixture
 def folder(tmp_path):
     spice(tmp_path)
@@ -119,15 +125,13 @@ def test_half_a_pitch_off_passes(folder):
 
 def test_one_grid_step_past_half_a_pitch_in_x_fails(folder):
     draw(folder, shifts={"A": (-5, 0)})
-    passed, detail = results(folder)["centroid"]
-    assert not passed
+    detail = failure(folder, "centroid")
     assert detail == "off centroid: A x -0.505 um (-0.5050 pitch), y -0.300 um (-0.5000 pitch)"
 
 
 def test_one_grid_step_past_half_a_pitch_in_y_fails(folder):
     draw(folder, shifts={"B": (0, 5)})
-    passed, detail = results(folder)["centroid"]
-    assert not passed
+    detail = failure(folder, "centroid")
     assert detail == "off centroid: B x +0.500 um (+0.5000 pitch), y +0.305 um (+0.5083 pitch)"
 
 
@@ -140,8 +144,7 @@ def test_a_step_towards_the_centre_passes(folder):
                                            ({"A": (-15, 0), "B": (5, 0)}, "A")])
 def test_the_worst_device_is_named_first(folder, shifts, first):
     draw(folder, shifts=shifts)
-    passed, detail = results(folder)["centroid"]
-    assert not passed
+    detail = failure(folder, "centroid")
     named = re.findall(r"(?:^off centroid: |; )([A-Z]) x", detail)
     assert named[0] == first and len(named) == 2
 
@@ -161,8 +164,8 @@ def test_an_uneven_pitch_fails(folder):
             if inst.trans.disp.x == 3 * PITCH[0]:
                 inst.transform(db.Trans(db.Vector(5, 0)))
     draw(folder, extra=shifted)
-    passed, detail = results(folder)["centroid"]
-    assert not passed and "not on one pitch" in detail
+    detail = failure(folder, "centroid")
+    assert "not on one pitch" in detail
 
 
 # -- Dummy ends ------------------------------------------------------------------------------------
@@ -175,20 +178,20 @@ def test_every_end_a_dummy_passes(folder):
 def test_a_row_that_ends_in_an_active_unit_fails(folder):
     draw(folder, grid=["....", "AAC.", ".CB.", "...."])
     spice(folder, counts={"A": 2, "B": 1, "C": 2, "dummy": 11})
-    passed, detail = results(folder)["ends"]
-    assert not passed and detail == "row 1 ends in A"
+    detail = failure(folder, "ends")
+    assert detail == "row 1 ends in A"
 
 
 def test_a_column_that_ends_in_an_active_unit_fails(folder):
     draw(folder, grid=["....", ".AC.", ".CB.", "..B."])
-    passed, detail = results(folder)["ends"]
-    assert not passed and detail == "column 2 ends in B"
+    detail = failure(folder, "ends")
+    assert detail == "column 2 ends in B"
 
 
 def test_an_empty_slot_fails(folder):
     draw(folder, grid=["... ", ".AC.", ".CB.", "...."])
-    passed, detail = results(folder)["ends"]
-    assert not passed and "empty slot" in detail
+    detail = failure(folder, "ends")
+    assert "empty slot" in detail
 
 
 # -- Guard ring ------------------------------------------------------------------------------------
@@ -200,42 +203,42 @@ def test_a_closed_and_tied_ring_passes(folder):
 
 def test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails(folder):
     draw(folder, ring_options={"gap": 5})
-    passed, detail = results(folder)["ring"]
-    assert not passed and "expected one closed ring" in detail
+    detail = failure(folder, "ring")
+    assert "expected one closed ring" in detail
 
 
 def test_metal_over_the_tap_without_contacts_proves_nothing(folder):
     draw(folder, ring_options={"licon": False})
-    passed, detail = results(folder)["ring"]
-    assert not passed and detail == "no label vss on metal that the ring reaches"
+    detail = failure(folder, "ring")
+    assert detail == "no label vss on metal that the ring reaches"
 
 
 def test_a_ring_whose_metal_reaches_no_label_of_its_net_fails(folder):
     def island(layout, top, cells):
         top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2000, 0, -1500, 500))
     draw(folder, ring_options={"label_spot": (-1750, 250)}, extra=island)
-    passed, detail = results(folder)["ring"]
-    assert not passed and detail == "no label vss on metal that the ring reaches"
+    detail = failure(folder, "ring")
+    assert detail == "no label vss on metal that the ring reaches"
 
 
 def test_a_label_of_another_net_on_the_ring_fails(folder):
     draw(folder, ring_options={"label": "vdd"})
-    passed, detail = results(folder)["ring"]
-    assert not passed and "labels ['vdd'] of other nets" in detail
+    detail = failure(folder, "ring")
+    assert "labels ['vdd'] of other nets" in detail
 
 
 def test_a_unit_outside_the_hole_fails(folder):
     def outside(layout, top, cells):
         top.insert(db.CellInstArray(cells["dummy"].cell_index(), db.Trans(db.Vector(0, -2 * PITCH[1]))))
     draw(folder, extra=outside)
-    passed, detail = results(folder)["ring"]
-    assert not passed and "not in the ring's hole" in detail
+    detail = failure(folder, "ring")
+    assert "not in the ring's hole" in detail
 
 
 def test_a_ring_in_the_wrong_implant_fails(folder):
     draw(folder, ring_options={"implant": checks.NSDM})
-    passed, detail = results(folder)["ring"]
-    assert not passed and "not wholly ptap" in detail
+    detail = failure(folder, "ring")
+    assert "not wholly ptap" in detail
 
 
 # -- Unit counts -----------------------------------------------------------------------------------
@@ -248,15 +251,15 @@ def test_equal_counts_pass(folder):
 def test_one_unit_too_many_in_the_gds_fails(folder):
     draw(folder, grid=["....", ".AC.", ".CB.", "...."])
     spice(folder, counts={"A": 1, "B": 1, "C": 1, "dummy": 12})
-    passed, detail = results(folder)["counts"]
-    assert not passed and detail == "C 2 in GDS, 1 in SPICE"
+    detail = failure(folder, "counts")
+    assert detail == "C 2 in GDS, 1 in SPICE"
 
 
 def test_one_line_too_many_in_the_subcircuit_fails(folder):
     draw(folder)
     spice(folder, counts={"A": 1, "B": 2, "C": 2, "dummy": 12})
-    passed, detail = results(folder)["counts"]
-    assert not passed and detail == "B 1 in GDS, 2 in SPICE"
+    detail = failure(folder, "counts")
+    assert detail == "B 1 in GDS, 2 in SPICE"
 
 
 def test_m_counts_as_units(folder):
