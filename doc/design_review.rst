@@ -359,10 +359,16 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 8. Runs
 =======
 
-``.ci/run`` ran on a clean clone of the commit "Open list: load reworded, next release and the crossings added",
-on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, a copy of the shared folder
-beside the clone, and ``taskset -c 0,1``. It was green in 2 min 9 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Layout check tests: one helper for a failing check", on
+2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, a copy of the shared folder
+beside the clone, and ``taskset -c 0,1``. It was green in 2 min 29 s. Its results were as follows:
 
-- 82 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
-- 20 Python tests passed and 1 failed as a strict xfail (M1);
-- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, its lock check included.
+- ``make check-layout`` passed all four checks of nmirror1234;
+- 89 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
+- 65 Python tests passed and 1 failed as a strict xfail (M1);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, its lock, lef and faults checks included.
+
+``signoff run signoff/arrays.toml --only faults`` ran on the commit "tiler_off_centroid builds: the mirrored slot
+is cloned before the swap; ruled sections in arrays.toml", after ``make views``. Both faults were caught:
+tiler_off_centroid when ``make check-layout`` printed "off centroid" with MD 1.5 pitches off in y, and
+netlister_three_units when ``lvs`` found MB's width 7.5 um in the schematic against 5 um in the layout.

@@ -96,7 +96,8 @@ by Magic, capacitance only.
 
 The mismatch limit is 1.25 times Pelgrom's prediction of 0.02307, which `benches/README.md` derives. The figure
 was 0.0213 before the layout was moved to the origin, with the same seeds. Forty samples give the sigma to about
-11 % (one standard error), and both figures lie within two standard errors of the prediction.
+11 % (one standard error), and both figures lie within two standard errors of the prediction. On the schematic,
+40 samples gave 0.0258 and 300 samples gave 0.0232 (runs 2 and 4 in `benches/README.md`).
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
