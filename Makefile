@@ -45,7 +45,7 @@ signoff-arrays: views
 test-rust:
 	$(CARGO) test --locked
 
-test-python:
+test-python: views
 	$(PYTHON) -m pytest -q tests
 
 pending:

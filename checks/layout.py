@@ -54,6 +54,7 @@ class Array:
         self.top = tops[0]
 
         self.units = []
+        gates_of = {}
         for inst in self.top.each_inst():
             cell = inst.cell
             prefix = f"{name}__"
@@ -61,21 +62,16 @@ class Array:
                 raise LayoutError(f"unknown cell {cell.name} in {name}")
             if inst.is_regular_array() or inst.is_complex():
                 raise LayoutError(f"instance of {cell.name} is arrayed or not on the grid")
-            trans = inst.trans
-            body = (self.region_of(cell, DIFF) + self.region_of(cell, POLY)
-                    + self.region_of(cell, TAP)).transformed(trans)
-            gates = (self.region_of(cell, POLY) & self.region_of(cell, DIFF)).transformed(trans)
-            if gates.is_empty():
+            if cell.name not in gates_of:
+                gates_of[cell.name] = self.region_of(cell, POLY) & self.region_of(cell, DIFF)
+            if gates_of[cell.name].is_empty():
                 raise LayoutError(f"cell {cell.name} draws no gate")
+            gates = gates_of[cell.name].transformed(inst.trans)
             self.units.append(Unit(cell.name[len(prefix):], inst.bbox(), gates))
         if not self.units:
             raise LayoutError(f"{name} places no units")
         if all(u.device == "dummy" for u in self.units):
             raise LayoutError(f"{name} places dummies only")
-
-        self.body = db.Region()
-        for unit in self.units:
-            self.body.insert(unit.box)
 
     def layer(self, pair):
         return self.layout.find_layer(*pair)

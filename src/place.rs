@@ -15,6 +15,15 @@ pub enum Slot {
     Dummy,
 }
 
+/// Letter of device `i` in a printed grid: A to Z, then '?'
+pub fn letter(i: usize) -> char {
+    if i < 26 {
+        (b'A' + i as u8) as char
+    } else {
+        '?'
+    }
+}
+
 /// slots[row][col]; row 0 at the bottom, col 0 at the left
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Grid {
@@ -31,10 +40,7 @@ impl Grid {
             for s in row {
                 out.push(match s {
                     Slot::Dummy => '.',
-                    Slot::Device { name, .. } => match devices.iter().position(|d| d == name) {
-                        Some(i) if i < 26 => (b'A' + i as u8) as char,
-                        _ => '?',
-                    },
+                    Slot::Device { name, .. } => devices.iter().position(|d| d == name).map_or('?', letter),
                 });
             }
             out.push('\n');

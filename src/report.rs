@@ -5,17 +5,8 @@
 use std::fmt::Write;
 
 use crate::draw::Layout;
-use crate::place::{centroid_offsets, Grid, Slot};
+use crate::place::{centroid_offsets, letter, Grid, Slot};
 use crate::spec::Spec;
-
-/// Letter of device `i` in the slot grid, as `Grid::letters` draws it
-fn letter(i: usize) -> char {
-    if i < 26 {
-        (b'A' + i as u8) as char
-    } else {
-        '?'
-    }
-}
 
 /// The report of `spec`, placed as `grid` and drawn as `layout`; `source` names the spec file
 pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String {
@@ -46,6 +37,7 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
     writeln!(out, "Each device's centroid lies this far from the centre of the slot grid. Right and up are positive.\n").unwrap();
     writeln!(out, "| device | letter | units | x (um) | y (um) | x (pitches) | y (pitches) |").unwrap();
     writeln!(out, "|---|---|---:|---:|---:|---:|---:|").unwrap();
+    // Adding 0.0 turns -0.0 into 0.0, so that a centred device prints no minus sign
     let offsets = centroid_offsets(grid);
     for (i, (dev, count)) in spec.devices.iter().zip(&spec.counts).enumerate() {
         let (x, y) = offsets[dev];

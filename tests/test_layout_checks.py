@@ -313,6 +313,11 @@ def test_an_empty_array_fails(folder):
     all_fail(folder, "places no units")
 
 
+def test_an_array_of_dummies_only_fails(folder):
+    draw(folder, grid=["....", "....", "....", "...."])
+    all_fail(folder, "places dummies only")
+
+
 def test_an_unknown_cell_name_fails(folder):
     def stranger(layout, top, cells):
         cell = layout.create_cell("other")
@@ -415,7 +420,7 @@ def test_the_report_outline_and_area_match_the_gds():
     assert "| area | 4176.1 um² |" in report
 
 
-# By hand: 1 + 2 + 3 + 4 = 10 units in 7 x 4 = 28 slots leaves 18 dummies
+# 1 + 2 + 3 + 4 = 10 units in 7 x 4 = 28 slots leaves 18 dummies
 def test_the_report_counts_match_the_gds():
     report = (BUILT / "nmirror1234.report.md").read_text()
     assert "| units | 10 of 2.5 um / 20 um, 1 gate(s) each |" in report
