@@ -359,14 +359,19 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 8. Runs
 =======
 
-``.ci/run`` ran on a clean clone of the commit "Layout check tests: one helper for a failing check", on
-2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, a copy of the shared folder
-beside the clone, and ``taskset -c 0,1``. It was green in 2 min 29 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "One letter function for the grid and the report; layout check
+drops its unused regions and reads each cell's gates once; test-python builds the views it reads", on 2026-12-24,
+with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, and ``taskset -c 0,1``. It was green in
+2 min 50 s. Its results were as follows:
 
 - ``make check-layout`` passed all four checks of nmirror1234;
 - 89 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
-- 65 Python tests passed and 1 failed as a strict xfail (M1);
-- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, its lock, lef and faults checks included.
+- 66 Python tests passed and 1 failed as a strict xfail (M1);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its lef and faults checks. Its lock
+  check was not applicable, since no shared folder stood beside the clone.
+
+The run before it, on the commit "Layout check tests: one helper for a failing check", had a copy of the shared
+folder beside the clone. It was green in 2 min 29 s with the lock check passed, 89 Rust tests and 65 Python tests.
 
 ``signoff run signoff/arrays.toml --only faults`` ran on the commit "tiler_off_centroid builds: the mirrored slot
 is cloned before the swap; ruled sections in arrays.toml", after ``make views``. Both faults were caught:
