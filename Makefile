@@ -8,8 +8,10 @@ CARGO       ?= cargo
 PYTHON      ?= python3
 SPOTMATCH   := target/release/spotmatch
 ARRAYS      := $(wildcard arrays/*.toml)
+ANALYSIS    ?= analysis
+VENV        := build/venv
 
-.PHONY: all views arrays check-layout signoff-arrays test test-rust test-python pending clean
+.PHONY: all views arrays check-layout analysis analysis-check signoff-arrays test test-rust test-python pending clean
 
 all: views signoff-arrays
 
@@ -33,6 +35,23 @@ arrays: $(SPOTMATCH)
 check-layout:
 	$(PYTHON) -m checks.layout build/arrays
 
+# -- Hand analysis ---------------------------------------------------------------------------------
+
+# numpy, sympy and spicelib live in a venv of the project's own
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# sweeps, fits, sizing and budgets; writes sizing.toml and report.md into $(ANALYSIS)
+analysis: $(VENV)/bin/python
+	$(VENV)/bin/python -m analysis build/analysis $(ANALYSIS)
+
+# the same run into build, for the test that holds the committed sizing to it
+analysis-check: $(VENV)/bin/python
+	mkdir -p build/analysis/out
+	$(VENV)/bin/python -m analysis build/analysis build/analysis/out
+
 # -- Sign-off --------------------------------------------------------------------------------------
 
 # SIGNOFF OPEN passes only while every failing item is on signoff/pending
@@ -45,7 +64,7 @@ signoff-arrays: views
 test-rust:
 	$(CARGO) test --locked
 
-test-python: views
+test-python: views analysis-check
 	$(PYTHON) -m pytest -q tests
 
 pending:

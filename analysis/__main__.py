@@ -158,6 +158,7 @@ def main(argv):
     build = Path(argv[0] if argv else "build/analysis")
     out = Path(argv[1] if len(argv) > 1 else "analysis")
     build.mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
 
     # sweeps and fits
     paths = sweep.run(build / "sweeps")
@@ -189,7 +190,7 @@ def main(argv):
     bench_tc = {}
     for number, by_corner in benches.items():
         bench_tc[number] = {corner: float(box_tc(result["temp"], result["vref"])) for corner, result in by_corner.items()}
-    chosen = min(bench_tc, key=lambda number: (max(bench_tc[number].values()), number))
+    chosen = min(bench_tc, key=lambda number: (bench_tc[number][sizing.worst(bench_tc[number])], number))
     (loop_choice, candidate), extra = leaders[chosen]
     design = extra["design"]
     mirror_unit, cascode_unit = extra["mirror_unit"], extra["cascode_unit"]

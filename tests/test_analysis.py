@@ -1,0 +1,290 @@
+# --------------------------------------------------------------------------------------------------
+# test_analysis.py: fits, relations, choices and the sizing file
+# --------------------------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from analysis import benches, budgets, fit, model, relations, sizing, sweep
+
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases" / "analysis"
+SIZING   = ROOT / "analysis" / "sizing.toml"
+REBUILT  = ROOT / "build" / "analysis" / "out" / "sizing.toml"
+
+
+def curve_rows(vgs, ids, vth=0.8):
+    return np.column_stack([vgs, ids, np.full(len(vgs), vth)])
+
+
+def write_sweep(path, lines):
+    path.write_text("\n".join(["# sweep test"] + lines) + "\n")
+    return path
+
+
+def exponential(temp=27.0, m=1.5, vth=0.5, i0=1e-7, k=0.125, step=0.005, start=0.0, stop=1.0):
+    vgs = np.arange(start, stop, step)
+    ids = k * i0 * np.exp((vgs - vth) / (m * fit.thermal_voltage(temp)))
+    return vgs, ids
+
+
+# -- Fit of equation (2) ---------------------------------------------------------------------------
+
+def test_fit_returns_the_curve_it_was_made_from():
+    vgs, ids = exponential(m=1.5, vth=0.5, i0=1e-7)
+    curve = fit.fit_curve(curve_rows(vgs, ids, 0.5), 0.125, 27.0)
+    for window in curve.windows:
+        assert window.m == pytest.approx(1.5, rel=1e-6)
+        assert window.i0 == pytest.approx(1e-7, rel=1e-6)
+    assert curve.residual < 1e-6
+
+
+def thinned(keep):
+    """a dense curve whose decade from 1 pA to 10 pA holds only `keep` points"""
+    vgs, ids = exponential(step=0.002, start=-0.3, stop=1.2)
+    decade = np.flatnonzero((ids >= 1e-12) & (ids <= 1e-11))
+    drop = np.setdiff1d(decade, decade[np.linspace(0, len(decade) - 1, keep).round().astype(int)])
+    keep_mask = np.ones(len(vgs), bool)
+    keep_mask[drop] = False
+    return curve_rows(vgs[keep_mask], ids[keep_mask])
+
+
+def test_fit_takes_the_minimum_points_a_window_and_refuses_one_fewer():
+    fit.fit_curve(thinned(fit.MIN_POINTS), 0.125, 27.0)
+    with pytest.raises(fit.FitError, match="points in the decade around 3.16e-12"):
+        fit.fit_curve(thinned(fit.MIN_POINTS - 1), 0.125, 27.0)
+
+
+def test_fit_refuses_a_sweep_that_never_reaches_the_range():
+    vgs = np.arange(0, 0.2, 0.005)
+    ids = np.full(len(vgs), 1e-14) + vgs * 1e-14
+    with pytest.raises(fit.FitError, match="between 1 pA and 10 nA"):
+        fit.fit_curve(curve_rows(vgs, ids), 0.125, 27.0)
+
+
+def test_fit_refuses_a_missing_file(tmp_path):
+    with pytest.raises(fit.FitError, match="no such sweep"):
+        fit.read(tmp_path / "tt.csv")
+
+
+def test_fit_refuses_an_unparsed_line(tmp_path):
+    name = "nfet_g5v0d10v5:2.5:20:0:0.5"
+    path = write_sweep(tmp_path / "tt.csv", [f"{name},27,0.5000,1e-9,0.8", f"{name},27,0.5O50,1.1e-9,0.8"])
+    with pytest.raises(fit.FitError, match=r"tt.csv:3: cannot parse"):
+        fit.read(path)
+
+
+def test_fit_refuses_a_short_line_and_a_bad_probe_name(tmp_path):
+    path = write_sweep(tmp_path / "tt.csv", ["nfet_g5v0d10v5:2.5:20:0:0.5,27,0.5,1e-9"])
+    with pytest.raises(fit.FitError, match="cannot parse"):
+        fit.read(path)
+    path = write_sweep(tmp_path / "ss.csv", ["nfet_g5v0d10v5:2.5:20,27,0.5,1e-9,0.8"])
+    with pytest.raises(fit.FitError, match="cannot parse"):
+        fit.read(path)
+
+
+def test_fit_refuses_not_a_number_and_an_empty_sweep(tmp_path):
+    path = write_sweep(tmp_path / "tt.csv", ["nfet_g5v0d10v5:2.5:20:0:0.5,27,0.5,nan,0.8"])
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.read(path)
+    with pytest.raises(fit.FitError, match="no sweep rows"):
+        fit.read(write_sweep(tmp_path / "ff.csv", []))
+
+
+def test_swept_curve_refuses_a_current_that_does_not_rise():
+    vgs, ids = exponential()
+    ids = ids.copy()
+    ids[len(ids) // 2] = ids[len(ids) // 2 - 2]
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.measured_vgs(curve_rows(vgs, ids), np.array([1e-10]), "test")
+
+
+# -- Worst corner, box TC, loop choice -------------------------------------------------------------
+
+def test_worst_picks_the_greatest_in_either_order():
+    assert sizing.worst({"tt": 80.0, "ss": 120.0, "ff": 95.0}) == "ss"
+    assert sizing.worst({"tt": 120.0, "ss": 80.0, "ff": 95.0}) == "tt"
+    assert sizing.worst({"tt": 80.0, "ss": 95.0, "ff": 120.0}) == "ff"
+    assert sizing.worst({"ff": 120.0, "ss": 95.0, "tt": 80.0}) == "ff"
+
+
+def test_worst_refuses_an_empty_or_missing_figure():
+    with pytest.raises(ValueError):
+        sizing.worst({})
+    with pytest.raises(ValueError, match="ss"):
+        sizing.worst({"tt": 80.0, "ss": float("nan")})
+    with pytest.raises(ValueError, match="ff"):
+        sizing.worst({"tt": 80.0, "ff": None})
+
+
+def test_box_tc_of_a_known_bow():
+    temps = np.arange(-20.0, 80.0 + 1e-9, 2.0)
+    vref = 0.9 - 2e-6 * (temps - 30.0) ** 2
+    # max 0.9 at 30 C, min 0.9 - 2e-6 * 50^2 = 0.895 at 80 C
+    expected = 0.005 / (np.mean(vref) * 100.0) * 1e6
+    assert model.box_tc(temps, vref) == pytest.approx(expected, rel=1e-12)
+    assert model.box_tc(temps, vref[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert 55.0 < expected < 56.0
+
+
+def loop_choice(iq, spread, stack=1):
+    group = model.Group("nfet_05v0_nvt", 2.5, 20.0, {"M9": 1}, stack)
+    loop = model.Group("nfet_g5v0d10v5", 2.5, 20.0, {"M8": 2, "M10": 1})
+    return sizing.LoopChoice(loop, group, iq, iq / sizing.BRANCHES / spread, spread)
+
+
+def test_loop_choice_holds_the_band_edges():
+    low, high = sizing.IQ_BAND
+    inside_low = loop_choice(low, 300.0, 1)
+    inside_high = loop_choice(high, 200.0, 2)
+    below = loop_choice(low * 0.999, 100.0, 3)
+    above = loop_choice(high * 1.001, 100.0, 4)
+    assert sizing.choose_loop([below, inside_low, inside_high, above]) is inside_high
+    assert sizing.choose_loop([above, inside_high, inside_low, below]) is inside_high
+    with pytest.raises(ValueError, match="band"):
+        sizing.choose_loop([below, above])
+
+
+def test_loop_choice_takes_the_least_spread_in_either_order():
+    first, second = loop_choice(12e-9, 150.0, 1), loop_choice(12e-9, 180.0, 2)
+    assert sizing.choose_loop([first, second]) is first
+    assert sizing.choose_loop([second, first]) is first
+
+
+# -- Relations -------------------------------------------------------------------------------------
+
+def test_paper_bias_current_solves_equation_three():
+    # with M8 and M10 alike, equation (4) is the root of VGS10 = VGS9 + VGS8
+    alike = {relations.m["M10"]: relations.m["M8"], relations.I0["M10"]: relations.I0["M8"],
+             relations.VTH["M10"]: relations.VTH["M8"]}
+    equation = relations.bias_current()
+    residual = (equation.lhs - equation.rhs).subs(alike).subs(relations.I_BIAS, relations.bias_current_paper())
+    assert sp.simplify(sp.expand_log(residual, force=True)) == 0
+
+
+def test_reference_voltage_reduces_to_equation_six():
+    pair = ("M2", "M3", "M4", "M5", "M6", "M7")
+    m_p, i0_p, vth_p = sp.symbols("m_p I0_p VTH_p", positive=True)
+    alike = {}
+    for name in pair:
+        alike[relations.m[name]] = m_p
+        alike[relations.I0[name]] = i0_p
+        alike[relations.VTH[name]] = vth_p
+    vref = relations.reference_voltage().subs(alike)
+    k = relations.K
+    expected = (relations.vgs("M1", relations.I_BIAS)
+                + m_p * relations.VT * sp.log(24 * k["M2"] * k["M4"] * k["M6"] / (k["M3"] * k["M5"] * k["M7"])))
+    assert sp.simplify(sp.expand_log(vref - expected, force=True)) == 0
+
+
+def test_reference_slope_of_an_ideal_ptat_term():
+    # Every threshold, m and I0 flat in temperature, and one m for all: VREF is VTH1 - VTH9 plus a multiple of
+    # VT, and with equal thresholds its slope is VREF over T.
+    values = {name: (1e-7, 1.5, 0.5, 0.125, {"log_i0": 0.0, "m": 0.0, "vth": 0.0}) for name in relations.DEVICES}
+    vref = relations.evaluate(relations.reference_in_full(), values, 27.0)
+    slope = relations.evaluate(relations.reference_slope(), values, 27.0)
+    assert slope == pytest.approx(vref / 300.15, rel=1e-9)
+    assert slope > 0
+
+
+# -- Against ngspice -------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tt_sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sweeps")
+    path = sweep.run_corner("tt", folder / "tt")
+    return fit.read(path)
+
+
+def operating_point(folder, probe, vgs):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "device_op.sp", folder / "device_op.sp")
+    sign = probe.polarity
+    (folder / "params.sp").write_text("\n".join([
+        f".lib {sweep.library()} tt",
+        ".temp 27",
+        f".param sign={sign} vgs={vgs:.6f} vds={sweep.VDS}",
+        f"Xdut d g 0 0 sky130_fd_pr__{probe.device} w={probe.w:g} l={probe.l:g}",
+        "",
+    ]))
+    run = subprocess.run(["ngspice", "-b", "device_op.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.search(r"^id\s*=\s*([-+0-9.eE]+)", run.stdout, re.MULTILINE)
+    assert found, run.stdout
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("device", ["nfet_g5v0d10v5", "nfet_05v0_nvt", "pfet_g5v0d10v5"])
+def test_fitted_current_against_an_operating_point(tt_sweep, tmp_path, device):
+    probe = sweep.Probe(device, 2.5, 20.0, 0.0)
+    curve = fit.fit_curve(tt_sweep.curves[(probe, 27)], probe.w / probe.l, 27, probe.name)
+    window = next(w for w in curve.windows if w.center == pytest.approx(10 ** -9.5))
+
+    # off the sweep's 5 mV grid, at the window's centre current
+    vgs = window.vth + window.m * fit.thermal_voltage(27) * math.log(window.center / (probe.w / probe.l * window.i0))
+    vgs = round(vgs / sweep.VGS_STEP) * sweep.VGS_STEP + 0.0021
+    predicted = float(window.current(vgs, probe.w / probe.l, 27))
+    measured = operating_point(tmp_path / device, probe, vgs)
+    assert predicted == pytest.approx(measured, rel=0.02)
+
+
+def committed_design(mirror_unit=None):
+    data = tomllib.loads(SIZING.read_text())["group"]
+
+    def group(name):
+        entry = data[name]
+        counts = {key: value for key, value in entry["counts"].items() if key != "MCS"}
+        return model.Group(entry["device"], entry["unit"]["w"], entry["unit"]["l"], counts, entry["stack"])
+
+    return model.Design(group("loop"), group("bias"), group("pairs"), group("top"), group("mirror"))
+
+
+def test_loop_current_against_the_loop_alone_in_ngspice(tt_sweep, tmp_path):
+    design = committed_design()
+    temps = np.array(benches.LOOP_TEMPERATURES, float)
+    tables, _ = model.build_tables(tt_sweep, temps)
+    kit = model.Kit("tt", tables, temps)
+    predicted = model.Solver(kit, design, 3.3).solve_loop()[0]
+    measured = benches.run_loop(design, "tt", tmp_path / "loop")
+    for k, temp in enumerate(benches.LOOP_TEMPERATURES):
+        assert predicted[k] == pytest.approx(measured[temp][0], rel=0.10), temp
+
+
+# -- Sizing file -----------------------------------------------------------------------------------
+
+def test_sizing_file_holds_every_group_with_a_model_bin():
+    from analysis.kit import has_bin
+    data = tomllib.loads(SIZING.read_text())
+    names = {"loop", "bias", "pairs", "top", "mirror", "cascode", "cascode_bias"}
+    assert set(data["group"]) == names
+    devices = set()
+    for entry in data["group"].values():
+        assert has_bin(entry["device"], entry["unit"]["w"], entry["unit"]["l"])
+        for device, count in entry["counts"].items():
+            assert isinstance(count, int) and count >= 1
+            assert device not in devices
+            devices.add(device)
+    for device in ["M%d" % k for k in range(1, 17)]:
+        assert device in devices
+
+
+def test_sizing_file_alive_bound_lies_between_dead_and_live():
+    alive = tomllib.loads(SIZING.read_text())["alive"]
+    assert alive["dead_max_a"] < alive["bound_a"] < alive["live_min_a"]
+
+
+def test_rebuilt_sizing_matches_the_committed_one():
+    # make analysis-check writes the rebuilt file; a missing one fails here
+    assert REBUILT.is_file(), f"{REBUILT} is missing: run make analysis-check"
+    committed = tomllib.loads(SIZING.read_text())["group"]
+    rebuilt = tomllib.loads(REBUILT.read_text())["group"]
+    assert rebuilt == committed
