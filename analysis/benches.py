@@ -18,8 +18,8 @@ CORE_TEMPERATURES = tuple(range(-20, 81, 2))
 
 # -- Netlist lines ---------------------------------------------------------------------------------
 
+# netlist lines per unit
 def units(group, name, drain, gate, source, body):
-    """one line per unit; a stacked unit is a chain whose inner nets are private"""
     lines = []
     for unit in range(group.counts[name]):
         nodes = [drain] + [f"{name}_{unit}_{k}" for k in range(1, group.stack)] + [source]
@@ -69,8 +69,8 @@ def loop_deck(design, corner, supply, temps=LOOP_TEMPERATURES):
     return "\n".join(lines)
 
 
+# M8 and M10 crossing
 def loop_crossing(va, i10, i8, vx):
-    """the live point: where M8's current falls through M10's as the gate voltage rises"""
     ratio = np.log(np.clip(i8, 1e-30, None) / np.clip(i10, 1e-30, None))
     live = (i10 > 1e-13) & (i8 > 1e-13)
     for k in range(len(va) - 1):
@@ -102,6 +102,7 @@ def core_deck(design, corner, supply, guess):
     lines += units(loop, "M8", "d8", "a", "x", "0")
     lines += units(loop, "M10", "a", "a", "0", "0")
     lines += units(bias, "M9", "x", "x", "0", "0")
+    # Clamp the ideal mirrors at zero current, since a negative one gives the operating point a false state.
     for name, node in (("M10", "a"), ("M1", "vref"), ("M2", "g2"), ("M4", "g4"), ("M6", "g6")):
         lines.append(f"b{name} vdd {node} i=max(i(vm8), 0)")
     if top.device.startswith("pfet"):
@@ -114,9 +115,7 @@ def core_deck(design, corner, supply, guess):
     lines += units(pairs, "M5", "n5", "g4", "n7", "0")
     lines += units(pairs, "M6", "g6", "g6", "n7", "0")
     lines += units(pairs, "M7", "n7", "g6", "0", "0")
-    # Ideal mirrors and no start-up leave the zero-current state a solution, so the bench is pointed at the
-    # live one. The reference's own benches never do this. The mirrors pass no negative current, which
-    # would give the operating point a false state.
+    # Point the bench at the live state, since ideal mirrors and no start-up leave zero current a solution too.
     lines.append(f".nodeset v(a)={guess['a']:.4f} v(x)={guess['x']:.4f}")
     lines += [".control", "set num_threads=1", "save v(vref) i(vm8) v(x)",
               f"dc temp {CORE_TEMPERATURES[0]} {CORE_TEMPERATURES[-1]} {CORE_TEMPERATURES[1] - CORE_TEMPERATURES[0]}",
@@ -131,8 +130,17 @@ def run_core(design, corner, folder, guess, supply=3.3):
         "vref":  raw.get_wave("v(vref)"),
         "ibias": raw.get_wave("i(vm8)"),
     }
-    # a point off the live state is a failed run, never a figure
-    steps = np.abs(np.diff(np.log(np.clip(result["ibias"], 1e-30, None))))
-    if np.any(result["ibias"] <= 0) or np.any(steps > 0.5):
-        raise SweepError(f"core {corner}: the operating point left the live state in the temperature sweep")
+    check_live(result["ibias"], f"core {corner}")
     return result
+
+
+def check_live(currents, name):
+    currents = np.asarray(currents, float)
+    if len(currents) < 2 or not np.all(np.isfinite(currents)):
+        raise SweepError(f"{name}: no loop current over the temperature sweep")
+    if np.any(currents <= 0):
+        raise SweepError(f"{name}: the loop current is not positive in the temperature sweep")
+    # Fail a jump of over 1.65 times between 2 °C points, since the run has then left the live state.
+    steps = np.abs(np.diff(np.log(currents)))
+    if np.any(steps > 0.5):
+        raise SweepError(f"{name}: the operating point left the live state in the temperature sweep")

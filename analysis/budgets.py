@@ -25,7 +25,6 @@ def key(group):
 # -- Current ---------------------------------------------------------------------------------------
 
 def currents(kits, design, supply):
-    """I_BIAS per corner and temperature of the kits' grid"""
     return {corner: Solver(kit, design, supply).solve_loop()[0] for corner, kit in kits.items()}
 
 
@@ -42,8 +41,8 @@ def iq_table(kits, design):
 
 # -- Settling --------------------------------------------------------------------------------------
 
+# settling at coldest temperature
 def settling_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack):
-    """every high-impedance node at the kit's coldest temperature and the startup row's supply"""
     solver = Solver(kit, design, TC_SUPPLY)
     solution = solver.solve()
     k = 0
@@ -98,8 +97,8 @@ def settling_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack
 
 # -- Headroom --------------------------------------------------------------------------------------
 
+# headroom at 2.5 V
 def headroom_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack):
-    """each branch at 2.5 V and the kit's coldest temperature; every device kept 4 VT in saturation"""
     solver = Solver(kit, design, LOW_SUPPLY)
     solution = solver.solve()
     k = 0
@@ -126,7 +125,6 @@ def headroom_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack
 # -- Line ------------------------------------------------------------------------------------------
 
 def line_table(kits, design):
-    """VREF at the supply's ends from M8's drain-induced barrier lowering; mirrors ideal, cascoded"""
     rows = []
     for corner, kit in kits.items():
         low = Solver(kit, design, LOW_SUPPLY).solve().vref
@@ -141,8 +139,8 @@ def line_table(kits, design):
 
 # -- Mismatch --------------------------------------------------------------------------------------
 
+# dVREF/dVTH per device
 def sensitivities(kit, design, temp=27, step=1e-3):
-    """dVREF / dVTH of every matched device at one temperature, mirrors as current gains"""
     k = at(kit, temp)
     base = Solver(kit, design, TC_SUPPLY).solve().vref[k]
     result = {}
@@ -151,7 +149,8 @@ def sensitivities(kit, design, temp=27, step=1e-3):
         shifted = Solver(kit, design, TC_SUPPLY, offsets={name: step}).solve().vref[k]
         result[name] = float((shifted - base) / step)
 
-    # a mirror device's VTH shift scales the current of its own branch, and the master's scales all
+    # Model mirror devices as current gains, since the solver keeps the mirrors ideal. An output device's VTH
+    # shift scales its own branch, and the master's scales every branch.
     mirror_key = design.mirror.key
     current = Solver(kit, design, TC_SUPPLY).solve_loop()[0]
     slope = float(local_slope(kit, mirror_key, current)[k])
@@ -188,8 +187,6 @@ def mismatch_table(kit, design, mirror_unit, temp=27):
 # -- Alive bound -----------------------------------------------------------------------------------
 
 def alive_table(sweeps, kits, design):
-    """dead current: every branch's pfet off with its drain at 0 V at the highest supply; live: the least
-    supply current over corners and temperatures at the lowest supply"""
     dead = {}
     for corner, sweep in sweeps.items():
         if not sweep.dead:

@@ -105,7 +105,7 @@ class Curve:
         return self.windows[0].vth
 
     def parameters(self, current):
-        # m and ln I0 are linear in log10 of the current between window centres, held past the ends
+        # interpolated between window centres
         position = np.clip(np.log10(current), EXPONENTS[0], EXPONENTS[-1])
         centers = np.array(EXPONENTS)
         m = np.interp(position, centers, [window.m for window in self.windows])
@@ -147,7 +147,7 @@ def fit_curve(rows, k, temp, name="curve"):
     if len(vgs) < 2 or np.any(np.diff(vgs) <= 0):
         raise FitError(f"{name} at {temp} C: VGS does not rise along the sweep")
 
-    # rising branch only, above the leakage floor
+    # rising branch above leakage floor
     floor = int(np.argmin(ids))
     rising = np.arange(len(vgs)) > floor
     vgs, ids, vth = vgs[rising], ids[rising], vth[rising]

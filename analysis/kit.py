@@ -6,14 +6,14 @@ import re
 
 from analysis.sweep import SweepError, library
 
-# mismatch parameter that each device's delvto scales by 1/sqrt(W L mult)
+# kit mismatch parameter names
 MISMATCH_PARAMETER = {
     "nfet_g5v0d10v5": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5",
     "pfet_g5v0d10v5": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
     "nfet_05v0_nvt":  "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat",
 }
 
-# oxide capacitance of the 5 V oxide, from toxe = 11.6 nm in the 5 V models
+# 5 V gate oxide capacitance
 GATE_CAPACITANCE = 3.9 * 8.854e-12 / 11.6e-9
 
 
@@ -21,8 +21,8 @@ def model_folder():
     return library().parent / "continuous"
 
 
+# Pelgrom coefficient, V um
 def mismatch_coefficient(device):
-    """Pelgrom coefficient of VTH in V um"""
     name = MISMATCH_PARAMETER[device]
     text = (model_folder() / "models_global.spice").read_text()
     found = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
@@ -31,8 +31,8 @@ def mismatch_coefficient(device):
     return float(found.group(1))
 
 
+# bin edges in um
 def bins(device):
-    """(lmin, lmax, wmin, wmax) in um of every model bin of a device"""
     text = (model_folder() / "models_fet.spice").read_text()
     start = text.find(f".subckt  sky130_fd_pr__{device} ")
     if start < 0:
@@ -60,7 +60,6 @@ def bins(device):
 
 
 def has_bin(device, w, l):
-    """True when some bin holds W and L, edges included"""
     tolerance = 1e-6
     return any(lmin - tolerance <= l <= lmax + tolerance and wmin - tolerance <= w <= wmax + tolerance
                for lmin, lmax, wmin, wmax in bins(device))

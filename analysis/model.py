@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------
-# model.py: the reference's DC solution from the fitted devices
+# model.py: the reference's DC solution on the swept devices
 # --------------------------------------------------------------------------------------------------
 
 import math
@@ -52,13 +52,13 @@ FLOOR = 3e-14
 
 
 def measured_vgs(rows, currents, name):
-    """VGS at each current, read off a swept curve; below the leakage floor the last decade's slope goes on"""
     vgs, ids = rows[:, 0], rows[:, 1]
     floor = int(np.argmin(ids))
     keep = (np.arange(len(vgs)) > floor) & (ids > FLOOR)
     vgs, ids = vgs[keep], ids[keep]
     if len(vgs) < 20 or np.any(np.diff(ids) <= 0):
         raise ModelError(f"{name}: the swept current does not rise steadily above {FLOOR:g} A")
+    # Extend below the leakage floor along the lowest decade's slope, since the swept curve is cut off there.
     logs = np.log(ids)
     low = logs < logs[0] + math.log(10)
     slope = np.polyfit(logs[low], vgs[low], 1)[0]
@@ -68,7 +68,6 @@ def measured_vgs(rows, currents, name):
 
 
 def build_tables(sweep, temps=TEMPERATURE_GRID):
-    """VGS of one unit against log current per body bias and temperature, and its shift with VDS"""
     curves = fit_sweep(sweep)
     grid = np.exp(np.arange(LOG_CURRENT_LOW, LOG_CURRENT_HIGH + 1e-9, LOG_CURRENT_STEP))
     weights = lagrange_weights(TEMPERATURES, temps)
@@ -91,7 +90,7 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
         values = np.array([on_grid(entries[(vsb, VDS)], lambda rows, temp: measured_vgs(rows, grid, name), name)
                            for vsb in saturated])
 
-        # VGS shift against equation (1) at other VDS, zero at VDS 0.5 V
+        # VGS shift with VDS
         others = sorted(vds for vsb, vds in entries if vsb == 0.0 and vds != VDS)
         reference = entries[(0.0, VDS)]
         shifts = []
@@ -108,9 +107,8 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
     return tables, curves
 
 
+# last axis is temperature
 class Kit:
-    """One corner's devices on the temperature grid; every array's last axis is temperature"""
-
     def __init__(self, corner, tables, temps=TEMPERATURE_GRID):
         self.corner = corner
         self.tables = tables
@@ -124,8 +122,8 @@ class Kit:
             raise ModelError(f"{self.corner}: no sweep of {key}")
         return self.tables[key]
 
+    # values[plane, temperature, log current]
     def lookup(self, values, axis, point, current):
-        """values[plane, temperature, log current], linear in the current's log and along axis"""
         current = np.asarray(current, float)
         shape = np.broadcast(current, np.asarray(point), self.index).shape
         position = (np.log(np.clip(current, 1e-30, None)) - LOG_CURRENT_LOW) / LOG_CURRENT_STEP
@@ -149,8 +147,8 @@ class Kit:
         low = at(plane)
         return np.where(missing, np.nan, low + (at(plane + 1) - low) * share)
 
+    # VSG for a pfet
     def vgs(self, key, current, vsb=0.0, vds=None):
-        """VGS (VSG of a pfet) of one unit carrying current, body VSB below its source"""
         table = self.table(key)
         current = np.asarray(current, float)
         if vds is None:
@@ -158,7 +156,7 @@ class Kit:
         vds = np.maximum(vds, 1e-6)
         result = self.lookup(table.values, table.vsb, vsb, current / -np.expm1(-vds / self.vt))
         if len(table.vds) > 1:
-            # the shift is tabled against the device's own current
+            # Look the shift up at the device's own current, since it was tabled against that current.
             clamped = np.clip(vds, table.vds[0], table.vds[-1])
             result = result + self.lookup(table.shifts, table.vds, clamped, current)
         return result
@@ -182,7 +180,6 @@ class Kit:
         return self.diodes[key]
 
     def diode(self, key, current, vsb=0.0, offset=0.0):
-        """VGS of a diode-connected unit, whose VDS equals its VGS; offset shifts its threshold"""
         if np.isscalar(offset) and offset == 0.0:
             return self.lookup(self.diode_table(key), self.table(key).vsb, vsb, current)
         return self.solve_diode(key, current, vsb, offset)
@@ -203,7 +200,6 @@ class Group:
         return f"{self.device}:{self.w:g}:{self.l:g}"
 
     def per_unit(self, name, current):
-        """current of one unit of a device that carries current in all"""
         return current * self.stack / self.counts[name]
 
     def gate_area(self, name):
@@ -237,7 +233,6 @@ class Solution:
 
 
 def bisect(function, low, high, shape):
-    """root of a function that falls through zero between low and high, elementwise"""
     low = np.full(shape, float(low))
     high = np.full(shape, float(high))
     ends = function(low), function(high)
@@ -250,9 +245,8 @@ def bisect(function, low, high, shape):
     return np.where(bad, np.nan, (low + high) / 2)
 
 
+# mirrors ideal but for gains
 class Solver:
-    """DC solution of the core: mirrors ideal but for the gains given, VTH shifts as offsets"""
-
     def __init__(self, kit, design, supply=3.3, offsets=None, gains=None, body=True):
         self.kit     = kit
         self.design  = design
@@ -273,11 +267,10 @@ class Solver:
     # -- Bias loop
 
     def loop_node(self, current):
-        """source of M8: the M9 diode (a native stack) carrying the loop current"""
         return self.diode(self.design.bias, "M9", current)
 
     def drain8(self, current, node):
-        # M8's drain sits on the diode of the pfet mirror, so its VDS follows the supply
+        # Take M8's VDS from the supply, since its drain sits on the diode of the pfet mirror.
         return self.supply - self.diode(self.design.mirror, "M11", current) - node
 
     def loop_mismatch(self, log_current):
@@ -297,8 +290,8 @@ class Solver:
 
     # -- Compensating stack
 
+    # VDS of the lower device
     def solve_pair(self, diode, lower, diode_current, lower_current, source):
-        """VDS of the lower device of a pair; the diode sits on its drain"""
         pairs = self.design.pairs
 
         def mismatch(vds):
@@ -320,7 +313,7 @@ class Solver:
         n3 = n5 + self.solve_pair("M2", "M3", i2, i1 + i2, n5)
         top = self.design.top
         if top.device.startswith("pfet"):
-            # own n-well on its source, so no body effect
+            # own n-well, no body effect
             vgs1 = self.diode(top, "M1", i1)
         else:
             vgs1 = self.diode(top, "M1", i1, n3)
@@ -336,7 +329,7 @@ def solve(kit, design, supply=3.3, current=None):
     return Solver(kit, design, supply).solve(current)
 
 
+# box TC in ppm/C
 def box_tc(temps, vref):
-    """box method: (max - min) / (mean x span) in ppm/C, along the last axis"""
     span = temps[-1] - temps[0]
     return (np.max(vref, -1) - np.min(vref, -1)) / (np.mean(vref, -1) * span) * 1e6

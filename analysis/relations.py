@@ -10,7 +10,7 @@ T, k_q = sp.symbols("T k_q", positive=True)
 VT = k_q * T
 I, I_BIAS = sp.symbols("I I_BIAS", positive=True)
 
-# one symbol set a device: K = W/L in units, I0, m, VTH
+# symbols per device
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
 K  = {name: sp.Symbol(f"K{name[1:]}", positive=True) for name in DEVICES}
 I0 = {name: sp.Function(f"I0_{name[1:]}")(T) for name in DEVICES}
@@ -18,38 +18,36 @@ m  = {name: sp.Function(f"m_{name[1:]}")(T) for name in DEVICES}
 VTH = {name: sp.Function(f"VTH{name[1:]}")(T) for name in DEVICES}
 
 
+# equation (2) for VGS
 def vgs(name, current):
-    """equation (2) solved for VGS"""
     return VTH[name] + m[name] * VT * sp.log(current / (K[name] * I0[name]))
 
 
 # -- Bias loop -------------------------------------------------------------------------------------
 
+# equations (3) and (4)
 def bias_current():
-    """equations (3) and (4): VGS10 = VGS9 + VGS8, each device carrying I_BIAS"""
     equation = sp.Eq(vgs("M10", I_BIAS), vgs("M9", I_BIAS) + vgs("M8", I_BIAS))
     return equation
 
 
 def bias_current_paper():
-    """the paper's closed form: one m and one I0 for M8 and M10, so that VGS9 = m VT ln(K8 / K10)"""
     vgs9 = m["M8"] * VT * sp.log(K["M8"] / K["M10"])
     return K["M9"] * I0["M9"] * sp.exp((vgs9 - VTH["M9"]) / (m["M9"] * VT))
 
 
 # -- Reference voltage -----------------------------------------------------------------------------
 
+# equation (5)
 def reference_voltage(current=I_BIAS):
-    """equation (5): VREF = VGS1 + (VGS3 - VGS2) + (VGS5 - VGS4) + (VGS7 - VGS6), with 2, 3 and 4 times
-    the current in M3, M5 and M7; every VDS above 4 VT and no body effect, as in equation (6)"""
     return (vgs("M1", current)
             + vgs("M3", 2 * current) - vgs("M2", current)
             + vgs("M5", 3 * current) - vgs("M4", current)
             + vgs("M7", 4 * current) - vgs("M6", current))
 
 
+# equation (6)
 def reference_in_full():
-    """equation (6): VREF with the paper's I_BIAS of equation (4) put in, a function of temperature alone"""
     return reference_voltage(bias_current_paper())
 
 
@@ -60,7 +58,6 @@ def reference_slope():
 # -- Evaluation at one point -----------------------------------------------------------------------
 
 def substitutions(values, temp):
-    """values: name -> (I0, m, VTH, K) at temp, with dm/dT, dVTH/dT and d ln I0/dT as slopes"""
     result = {k_q: 8.617333e-5, T: temp + 273.15}
     for name, (i0, slope, threshold, k, derivatives) in values.items():
         result[K[name]] = k
@@ -75,7 +72,7 @@ def substitutions(values, temp):
 
 def evaluate(expression, values, temp):
     table = substitutions(values, temp)
-    # derivatives first, then the functions they hold
+    # Substitute the derivatives before the functions they hold, which would otherwise turn them to zero.
     derivatives = {key: value for key, value in table.items() if isinstance(key, sp.Derivative)}
     plain = {key: value for key, value in table.items() if not isinstance(key, sp.Derivative)}
     result = expression.subs(derivatives).subs(plain)
@@ -83,7 +80,6 @@ def evaluate(expression, values, temp):
 
 
 def solve_bias(values, temp, low=1e-18, high=1e-5):
-    """I_BIAS from equation (4) in full, each device its own m and I0, by bisection in log current"""
     equation = bias_current()
     difference = sp.lambdify(I_BIAS, (equation.lhs - equation.rhs).subs(
         {key: value for key, value in substitutions(values, temp).items() if not isinstance(key, sp.Derivative)}))

@@ -37,7 +37,6 @@ CASCODE_BIAS_OPTIONS = tuple([(("pfet_g5v0d10v5", 2.5, 8.0), stack) for stack in
 
 
 def worst(figures):
-    """the key of the greatest figure; the first such key on a tie"""
     if not figures:
         raise ValueError("no figures to judge")
     bad = [key for key, value in figures.items() if value is None or not math.isfinite(value)]
@@ -84,7 +83,6 @@ def loop_candidates(kits, mirror):
 
 
 def choose_loop(candidates):
-    """least spread with Iq at ff, 80 C, 5 V inside the band; fewest units on a tie"""
     inside = [c for c in candidates if IQ_BAND[0] <= c.iq_hot <= IQ_BAND[1]]
     if not inside:
         raise ValueError("no loop puts Iq inside its band")
@@ -97,13 +95,12 @@ PAIR_NAMES = ("M2", "M3", "M4", "M5", "M6", "M7")
 
 
 def stacked(unit, columns, extra=None):
-    """a group whose counts are columns of candidates, to solve many designs at once"""
     counts = {name: np.asarray(values, float)[:, None] for name, values in columns.items()}
     return Group(*unit, counts)
 
 
+# worst-corner box TC
 def evaluate(kits, loop_choice, mirror, top_unit, pair_unit, rows, currents):
-    """worst-corner box TC of many candidates; rows are (M1, M2, M3, M4, M5, M6, M7) counts"""
     rows = np.asarray(rows, float)
     top = Group(*top_unit, {"M1": rows[:, 0:1]})
     pairs = Group(*pair_unit, {name: rows[:, k + 1:k + 2] for k, name in enumerate(PAIR_NAMES)})
@@ -153,8 +150,8 @@ def loop_currents(kits, loop_choice, mirror):
     return {corner: Solver(kits[corner], design, TC_SUPPLY).solve_loop()[0] for corner in CORNERS}
 
 
+# equal pairs first
 def coarse_search(kits, loops, mirror):
-    """the best stack with equal pairs, for every loop and type pairing, best first"""
     found = []
     for number, loop_choice in enumerate(loops):
         currents = loop_currents(kits, loop_choice, mirror)
@@ -169,7 +166,6 @@ def coarse_search(kits, loops, mirror):
 
 
 def fine_search(kits, entries, mirror, keep=3):
-    """each pair and M1 on their own around each entry's stack, the best `keep` of each, best first"""
     found = []
     for loop_choice, start in entries:
         currents = loop_currents(kits, loop_choice, mirror)
@@ -185,20 +181,18 @@ def fine_search(kits, entries, mirror, keep=3):
 # -- Mirrors and cascodes --------------------------------------------------------------------------
 
 def mirror_gate_tau(kit, unit, current, count=len(MIRROR_NAMES)):
-    """tau of the mirror's gate node: its gate capacitance over the master diode's gm"""
     slope = local_slope(kit, unit_key(unit), current)
     capacitance = GATE_CAPACITANCE * 1e-12 * unit[1] * unit[2] * count
     return capacitance * slope / current
 
 
+# diode slope, dVGS/d(ln I)
 def local_slope(kit, key, current, vsb=0.0):
-    """dVGS / d ln I of a diode-connected unit at its current: n = m VT"""
     step = 0.01
     return (kit.diode(key, current * math.exp(step), vsb) - kit.diode(key, current, vsb)) / step
 
 
 def choose_mirror(cold_kit, cold_current):
-    """the unit of best matching whose gate node settles within the tau limit at ss, -20 C"""
     for unit in MIRROR_UNITS:
         tau = float(mirror_gate_tau(cold_kit, unit, np.full(len(cold_kit.temps), cold_current))[0])
         if tau <= TAU_LIMIT:
@@ -207,12 +201,12 @@ def choose_mirror(cold_kit, cold_current):
     return unit, float(mirror_gate_tau(cold_kit, unit, np.full(len(cold_kit.temps), cold_current))[0])
 
 
+# mirror VSD under cascodes
 def mirror_drop(kit, cascode_unit, bias_unit, stack, current):
-    """VSD of every mirror device: the cascode bias diode (stack units in series) less the cascode's VSG,
-    whose body sits at vdd, so that its VSB is that same VSD"""
     cascode_key, bias_key = unit_key(cascode_unit), unit_key(bias_unit)
     bias = kit.diode(bias_key, current * stack)
 
+    # Use the mirror's VSD as the cascode's VSB, since the cascode's body sits at vdd.
     def mismatch(vsd):
         return bias - vsd - kit.vgs(cascode_key, current, vsd)
 
@@ -220,7 +214,6 @@ def mirror_drop(kit, cascode_unit, bias_unit, stack, current):
 
 
 def choose_cascode_bias(kits, currents, cascode_unit, least=3.0):
-    """the bias diode of least gate area that holds every mirror device at least `least` VT in saturation"""
     options = sorted(CASCODE_BIAS_OPTIONS, key=lambda option: option[0][1] * option[0][2] * option[1])
     for unit, stack in options:
         if all(np.all(mirror_drop(kit, cascode_unit, unit, stack, currents[corner])[0] >= least * kit.vt)

@@ -22,7 +22,7 @@ LOW_VDS      = (0.002, 0.004, 0.007, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.15, 
 HIGH_VDS     = (1.0, 2.0, 3.5, 5.5)
 DEAD_SUPPLY  = 5.5
 
-# The kit's library needs ngspice's own defaults; spicelib's default compatibility mode breaks its .lib lines.
+# Run ngspice in its own mode, since spicelib's default compatibility mode breaks the kit's .lib lines.
 NGspiceSimulator.set_compatibility_mode("")
 
 
@@ -72,14 +72,14 @@ def probes():
     table.append(Probe("pfet_g5v0d10v5", 2.5, 8, 0.0))
     table.append(Probe("pfet_g5v0d10v5", 0.42, 20, 0.0))
 
-    # low VDS, where the stack's lower devices and the native diodes sit
+    # low VDS probes
     for vds in LOW_VDS:
         table.append(Probe("nfet_g5v0d10v5", 2.5, 20, 0.0, vds))
         table.append(Probe("nfet_05v0_nvt", 2.5, 20, 0.0, vds))
         table.append(Probe("nfet_05v0_nvt", 1.0, 20, 0.0, vds))
         table.append(Probe("pfet_g5v0d10v5", 2.5, 20, 0.0, vds))
 
-    # high VDS, for drain-induced barrier lowering
+    # high VDS probes
     for vds in HIGH_VDS:
         table.append(Probe("nfet_g5v0d10v5", 2.5, 20, 0.0, vds))
         table.append(Probe("pfet_g5v0d10v5", 2.5, 20, 0.0, vds))
@@ -116,7 +116,7 @@ def deck(corner, table):
         ]
         saves += [f"i(vd{index})", f"@m.x{index}.msky130_fd_pr__{probe.device}[vth]"]
 
-    # dead branches at the highest supply
+    # dead branches, highest supply
     lines += [
         f"vdead_pn  dp 0 {DEAD_SUPPLY}",
         "xdead_p  dn dp dp dp sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20",

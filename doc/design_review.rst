@@ -57,7 +57,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 8).
+       nmirror1234 (section 9).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -76,7 +76,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 8).
+       through ``lvs`` (section 9).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 8).
+       not a catch (V1, section 9).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -107,38 +107,44 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 8).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 9).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
      - serious
      - The bound lies between the dead and the lowest live supply current, which the analysis computes per
        corner.
-     - None for the reference yet (``spotmatch:analysis``, ``spotmatch:vref:spec:*``). The mirror bench's own
-       guard is tested on both sides of each bound: ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``,
-       ``test_alive_guard_ima``.
+     - ``analysis/report.md``, table of section 7.6: dead and live supply current per corner, and the bound at
+       their geometric mean, which ``analysis/sizing.toml`` records. ``tests/test_analysis.py``:
+       ``test_sizing_file_alive_bound_lies_between_dead_and_live``. The reference's benches are not built
+       (``spotmatch:vref:spec:*``). The mirror bench's own guard is tested on both sides of each bound:
+       ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``, ``test_alive_guard_ima``.
    * - R10
      - Start-up at ss, -20 °C. A 10-unit mirror gate of 1.5 pF charged by 10.8 pA has tau = 6.3 ms and needs
        28 ms to come within 1 % of a 0.5 V step, and only 19 ms remain after the ramp.
      - serious
      - Every high-impedance node has tau at most 3.8 ms at ss, -20 °C, or the start-up brings it within 10 %
        before it lets go. Units of about 20 um² of gate where a node carries many.
-     - None yet. The analysis's tau table and the startup row are not built (``spotmatch:analysis``,
-       ``spotmatch:vref:spec:startup``).
+     - ``analysis/report.md``, table of section 7.2: tau of every high-impedance node at ss, -20 °C. The sizing
+       keeps only designs whose every tau meets 3.8 ms, and the mirror takes 2.5/8 units for it. The startup
+       row is not built (``spotmatch:vref:spec:startup``).
    * - R11
      - An nfet M1 at a native-set bias current, sized for zero TC at tt alone, leaves at least 15.6 mV of box at
        ss, about 250 ppm/°C at 0.63 V.
      - serious
      - The sizing minimises the worst of tt, ss and ff and picks the devices of M1, M9 and the pairs from the
        fits. A 5 V pfet diode as M1 is the next candidate.
-     - None yet (``spotmatch:analysis``, ``spotmatch:vref:spec:tc``).
+     - ``analysis/report.md``, tables of sections 5 and 6: the sizing search on the worst of tt, ss and ff,
+       the four leaders run in ngspice as a core with ideal mirrors, and the TC per corner and supply. A 5 V
+       pfet M1 won. ``tests/test_analysis.py``: ``test_worst_picks_the_greatest_in_either_order``. The tc row is
+       not built (``spotmatch:vref:spec:tc``).
    * - R12
      - At 2.5 V a self-biased pfet cascode adds its own VSG and 0.20 to 0.24 V of body effect. The diode branch
        needs 2.48 V at 10.8 pA, under 0.1 V of margin.
      - serious
      - Cascodes are biased from low-voltage bias branches, counted in Iq.
-     - None yet. The headroom table and the line row are not built (``spotmatch:analysis``,
-       ``spotmatch:vref:spec:line``).
+     - ``analysis/report.md``, table of section 7.3: each branch at 2.5 V, ss, -20 °C, with the cascodes
+       biased from MCB in a branch of its own. The line row is not built (``spotmatch:vref:spec:line``).
    * - R13
      - The netlister wrote ``m`` equal to the count. The kit scales mismatch by 1/sqrt(W L mult) and ``m``
        does not enter it. A 4-unit 2.5/20 device gave a sigma/mean of 2.38 % written as ``m=4``, 1.24 % as
@@ -195,15 +201,20 @@ while the schematic's work was written up.
      - serious
      - For every high-impedance node at ss, -20 °C, t_lock + C dV / I + 4.6 tau is at most 19 ms with the
        100 fF load counted, or the start-up precharges the node.
-     - None yet. The analysis's slew and tau table and the startup row are not built (``spotmatch:analysis``,
-       ``spotmatch:vref:spec:startup``).
+     - ``analysis/report.md``, table of section 7.2: slew, tau and their sum per node, and the start-up
+       current that each slow node needs. Six nodes need it (``spotmatch:analysis:slew``). The startup row is
+       not built (``spotmatch:vref:spec:startup``).
    * - T2
      - A native M9 near 1/20 passes 5.8 nA at ff, 80 °C at 50 mV of VGS, about 70 nA over 12 branch units
        against the 20 nA of the iq row.
      - serious
      - M9 is sized from the Iq budget, about five times weaker, as narrow units in series, each size with a
        model bin. ibias_widened makes it four times wider.
-     - None yet (``spotmatch:vref:spec:iq``, ``spotmatch:vref:faults:ibias_widened``).
+     - ``analysis/report.md``, tables of sections 4 and 7.1: the loops whose Iq at ff, 80 °C, 5 V lies in 10 to
+       16 nA, and Iq per corner and temperature. M9 is a stack of two native 1/20 units, with a model bin.
+       ``tests/test_analysis.py``: ``test_loop_choice_holds_the_band_edges``,
+       ``test_loop_current_against_the_loop_alone_in_ngspice``. The iq row and the fault are not built
+       (``spotmatch:vref:spec:iq``, ``spotmatch:vref:faults:ibias_widened``).
    * - T3
      - A stacked device drawn in xschem with ``mult = 2`` is two devices and one inner net, while its layout is
        two chains. LVS fails every stacked device.
@@ -217,7 +228,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 8). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 9). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -225,7 +236,9 @@ while the schematic's work was written up.
      - minor
      - The analysis computes dead and live supply currents per corner at the highest supply, and the bound lies
        between them with margin on both sides.
-     - None yet (``spotmatch:analysis``).
+     - ``analysis/report.md``, table of section 7.6, and ``tests/test_analysis.py``:
+       ``test_sizing_file_alive_bound_lies_between_dead_and_live``. The benches' guard tests at 0.9 and 1.1
+       times the bound come with the benches (``spotmatch:vref:spec:*``).
    * - T6
      - A start-up that kicks only on a supply edge leaves the zero-current state a DC solution, and ``.nodeset``
        would hide which state a bench found. An independent port's operating point landed live at 45 of 45
@@ -308,7 +321,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 8).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 9).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -332,7 +345,79 @@ These came up while the layout checks, the LEF, the report and the compiler faul
      - ``tests/test_layout_checks.py``: ``test_the_report_table_matches_the_hand_calculation``,
        ``test_the_report_counts_match_the_gds``, ``test_the_report_outline_and_area_match_the_gds``.
 
-7. Listed misses
+7. Findings on the hand analysis
+================================
+
+These cases were found while the analysis was built and checked against ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - W1
+     - Equation (2) fitted as one line from 10 pA to 10 nA misses by up to 45 % on the 5 V nfet, whose m changes
+       with current, and no fitted current could meet a 2 % check.
+     - serious
+     - The fit runs over one decade at a time, centred from 3.16 pA to 3.16 nA. The tables give m and I0 per
+       window.
+     - ``tests/test_analysis.py``: ``test_fitted_current_against_an_operating_point`` for the three devices,
+       ``test_fit_returns_the_curve_it_was_made_from``.
+   * - W2
+     - At ss, -20 °C each M8 unit carries about 3 pA, under the 10 pA where the fits began. The lowest window
+       carried on downwards and put the loop's current at -20 °C 30 % high.
+     - serious
+     - The fits reach down to 1 pA, a hundred times over the leakage floor. The cold corner stays inside them.
+     - ``tests/test_analysis.py``: ``test_loop_current_against_the_loop_alone_in_ngspice`` at -20, 27 and 80 °C,
+       within 10 %.
+   * - W3
+     - The core solved on the fitted windows moved by several mV between neighbouring temperatures, since
+       neighbouring windows disagree by a few mV. Every box TC it gave was noise.
+     - serious
+     - The core is solved on the swept curves, read in log current. The fits feed the closed forms and the
+       tables.
+     - ``analysis/report.md``, section 4 (loop against ngspice at three temperatures) and section 5 (the
+       leaders run in ngspice).
+   * - W4
+     - The low-VDS shift was tabled against the device's current and read at the current over
+       (1 - exp(-VDS / VT)). A native diode at 0.81 nA, tt, 80 °C read 8.4 mV where ngspice gives 6.5 mV.
+     - serious
+     - The shift is read at the device's own current. The same diode now reads 6.55 mV.
+     - ``tests/test_analysis.py``: ``test_loop_current_against_the_loop_alone_in_ngspice`` (M9's diode sits
+       under 2 VT). The pairs' diodes are compared through the core in ``analysis/report.md``, section 5.
+   * - W5
+     - The closed forms put I_BIAS at twice the numerical solution at tt, 27 °C. M8's source sits at VX and its
+       body at vss, and equation (4) has no body effect.
+     - minor
+     - None in the closed forms, which are the paper's. The sizing uses the numerical solution, and the report
+       sets both side by side with a run of M8 without body effect.
+     - ``analysis/report.md``, table of section 3.
+   * - W6
+     - The core with ideal mirrors at reltol 1e-6 landed at tt, 20 °C on a false state with -10 nA in its
+       loop, and printed a TC of 3500 ppm/°C.
+     - serious
+     - The ideal mirrors pass no negative current, reltol is 1e-5, and a core run whose loop current is not
+       positive or jumps between temperature steps fails instead of giving a figure.
+     - ``tests/test_analysis.py``: ``test_core_run_off_the_live_state_fails``.
+   * - W7
+     - The numerical solution reads the TC lower than ngspice on the same core: 85 against 116 ppm/°C for the
+       chosen sizing, since its loop current runs up to 5 % low between the fitted temperatures.
+     - minor
+     - The search ranks on the numerical solution, and the four leaders are run in ngspice. The choice is made
+       on ngspice's figure.
+     - ``analysis/report.md``, table of section 5.
+   * - W8
+     - spicelib starts ngspice in its own compatibility mode, and the kit's library then stops with "Could not
+       find include file tt".
+     - serious
+     - The analysis sets spicelib's compatibility mode off, so ngspice reads the library as the benches do.
+     - Every sweep of ``tests/test_analysis.py`` and ``make analysis``.
+
+8. Listed misses
 ================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -356,7 +441,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:mirror1234:g_to_output_leak``.
 
-8. Runs
+9. Runs
 =======
 
 ``.ci/run`` ran on a clean clone of the commit "One letter function for the grid and the report; layout check

@@ -160,6 +160,31 @@ def test_loop_choice_takes_the_least_spread_in_either_order():
     assert sizing.choose_loop([second, first]) is first
 
 
+# -- Core bench's live check ----------------------------------------------------------------------
+
+def test_core_run_off_the_live_state_fails():
+    temps = np.arange(-20.0, 80.0 + 1e-9, 2.0)
+    live = 1e-11 * np.exp(0.08 * (temps + 20))
+    benches.check_live(live, "core")
+
+    negative = live.copy()
+    negative[20] = -1e-8
+    with pytest.raises(sweep.SweepError, match="not positive"):
+        benches.check_live(negative, "core")
+
+    # a factor just under e^0.5 between steps passes, just over it fails
+    steady = 1e-11 * np.exp(0.499 * np.arange(len(temps)))
+    benches.check_live(steady, "core")
+    with pytest.raises(sweep.SweepError, match="left the live state"):
+        benches.check_live(1e-11 * np.exp(0.501 * np.arange(len(temps))), "core")
+    jump = live.copy()
+    jump[25:] *= math.exp(0.51)
+    with pytest.raises(sweep.SweepError, match="left the live state"):
+        benches.check_live(jump, "core")
+    with pytest.raises(sweep.SweepError, match="no loop current"):
+        benches.check_live([float("nan")] * 3, "core")
+
+
 # -- Relations -------------------------------------------------------------------------------------
 
 def test_paper_bias_current_solves_equation_three():

@@ -6,7 +6,7 @@ spotmatch is an array compiler for the matched structures of nanowatt analog des
 mirrors, long-channel stacks, common-centroid pairs with dummies and guard rings. From one array spec in TOML it
 writes a SPICE subcircuit, a GDS layout, a LEF abstract and a placement report. Its first proof is a MOSFET-only subthreshold voltage reference with
 start-up, ported from the first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V
-devices. The reference is not built yet, and `signoff/pending` lists what is open.
+devices. The reference is sized by the hand analysis but not drawn yet, and `signoff/pending` lists what is open.
 
 Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item is on `signoff/pending`, and the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and
@@ -107,7 +107,46 @@ Some checks were not run in that sign-off, each for its reason:
 - density rules, which signoff runs only on a cell marked as a finished tile (`density = true`), and an array is
   none.
 
-## 4. Use
+## 4. Hand analysis
+
+`make analysis` sizes the reference before its schematic is drawn. It sweeps single devices of the three types in
+ngspice through spicelib (tt, ss and ff at -20, 0, 27, 55 and 80 °C), fits equation (2) of "Nano-Watt Voltage
+References for High Supply Voltages" to them decade by decade, writes the paper's relations in sympy, and solves
+the core numerically on the swept curves, with body effect and the low-VDS term kept. A search over the device
+types of M1 and the pairs, the loop ratio M8:M10, M9's stack and every pair's unit counts picks the sizing, and
+the four best are run again in ngspice as a core with ideal mirrors. The run writes `analysis/sizing.toml` (the
+groups, their units and counts, the alive bound) and `analysis/report.md` (every fit, relation, table and budget).
+Both are generated and committed; the analysis is edited, never these files.
+
+The chosen sizing is summarised below. Each group will be one spotmatch array.
+
+| group | device | unit W/L (um) | devices and units |
+|---|---|---|---|
+| loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 |
+| bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 |
+| pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 |
+| top | pfet_g5v0d10v5, own n-well on vref | 2.5 / 20 | M1 1 |
+| mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 1 each |
+| cascode | pfet_g5v0d10v5 | 2.5 / 8 | MC11 to MC16, 1 each |
+| cascode bias | pfet_g5v0d10v5 | 2.5 / 8, stack 6 | MCB 1 |
+
+The predictions below come from `make analysis` on the commit "Hand analysis: README, review table and open
+list". None of them is signed off, since no schematic exists yet.
+
+| figure | predicted | row's limit |
+|---|---|---|
+| Iq at ff, 80 °C, 5 V | 15.3 nA | at most 20 nA |
+| I_BIAS at ss, -20 °C, 3.3 V | 8.61 pA | none |
+| TC, core with ideal mirrors in ngspice, tt / ss / ff | 63 / 94 / 116 ppm/°C | at most 200 (stretch 100) |
+| sigma/mean of VREF at tt, 27 °C (Pelgrom) | 0.0110 | at most 0.015 |
+| line from M8's drain alone | 0.193 %/V worst | at most 0.5 %/V |
+| alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
+
+Six nodes cannot slew within the startup row's 19 ms on I_BIAS alone at ss, -20 °C. The start-up has to pull
+them, and section 7.2 of the report gives the current each needs. The paper's own sizes (its Table I) miss on
+SKY130: with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
+
+## 5. Use
 
 Two commands are run from the repository's root:
 
@@ -115,6 +154,7 @@ Two commands are run from the repository's root:
     make test          # every view, the layout checks, Rust and Python tests, the sign-off, the open list
     make views         # every view, no sign-off (the faults' build)
     make check-layout  # the layout checks on build/arrays as it stands
+    make analysis      # the hand analysis: analysis/sizing.toml and analysis/report.md
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
@@ -124,7 +164,7 @@ lists the commands.
 `.ci/run` installs what is missing and calls `make test`: a Python venv from `requirements.txt` under `build/`, a
 `CARGO_HOME` of its own, and the Debian packages for make and patch. It passes with an empty HOME.
 
-## 5. Tools the project needs
+## 6. Tools the project needs
 
 The project runs on the tools below.
 
@@ -134,11 +174,11 @@ The project runs on the tools below.
 | Rust 1.95.0 (`rust-toolchain.toml`) with the crates gds21, lef21, toml, serde and clap | the array compiler |
 | ngspice 45, Magic, Netgen, KLayout | run by signoff, and ngspice by the bench tests too |
 | SKY130 in `$PDK_ROOT/sky130A` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
-| Python 3.11 with pytest and klayout (`requirements.txt`) | the layout checks, their tests and the bench tests |
+| Python 3.11 with pytest, klayout, numpy, sympy and spicelib (`requirements.txt`), in `build/venv` | the layout checks, the hand analysis and every Python test |
 
 Every package named here is served by its registry, so nothing stands in for one.
 
-## 6. Repository
+## 7. Repository
 
 The repository is laid out as follows.
 
@@ -146,6 +186,7 @@ The repository is laid out as follows.
 |---|---|
 | `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks and the ring, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
+| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, and the generated `sizing.toml` and `report.md` |
 | `arrays/` | array specs |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
 | `signoff/` | `arrays.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |

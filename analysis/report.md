@@ -142,11 +142,12 @@ At tt and 27 °C the closed forms, the numerical solution and ngspice compare as
 |---|---|---|---|
 | I_BIAS, equation (4), each device its own m | 473 pA | 225 pA | section 4 |
 | I_BIAS, the paper's form | 392 pA |  |  |
+| I_BIAS, M8 without body effect |  | 449 pA |  |
 | VREF, equation (5) at the numerical I_BIAS | 0.8373 V | 0.8948 V | 0.8963 V (26 °C) |
 | VREF, equation (6) at the paper's I_BIAS | 0.8655 V |  |  |
 | dVREF/dT | -314.0 uV/°C | 18.3 uV/°C |  |
 
-The closed forms miss mostly through M8's body effect, its source sitting at VX, and the VDS term of M9, whose VDS is VX, under 2 VT. Both move I_BIAS by a factor, and the slope through it.
+The closed forms miss mostly through M8's body effect, its source sitting at VX: with M8's body on its source, the numerical solution comes close to equation (4). I_BIAS, and the slope through it, move by about a factor of 2.
 
 ## 4. Bias loop
 
