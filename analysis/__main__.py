@@ -201,6 +201,7 @@ def main(argv):
     head_rows, head = budgets.headroom_table(kits["ss"], design, mirror_unit, cascode_unit, bias_unit, bias_stack)
     line_rows = budgets.line_table(points, design)
     mismatch_rows, sigma, vref27 = budgets.mismatch_table(points["tt"], design, mirror_unit)
+    mismatch_corners = budgets.mismatch_corners(points, design, mirror_unit)
     alive = budgets.alive_table(sweeps, kits, design)
 
     # TC per corner and supply
@@ -344,6 +345,13 @@ def build_report(v):
         rows.append((f"{c.loop.counts['M8']}:1", f"{c.bias.w:g}/{c.bias.l:g}", c.bias.stack, si(c.iq_hot, "A"),
                      si(c.cold, "A"), f"{c.spread:.0f}"))
     r.table(["M8:M10", "M9 unit (um)", "M9 stack", "Iq ff 80 °C 5 V", "I_BIAS ss -20 °C 2.5 V", "spread"], rows)
+    nfet_bias = Design(Group(*LOOP, {"M8": 4, "M10": 1}), Group(*LOOP, {"M9": 1}), None, None, design.mirror)
+    hot = float(Solver(kits["ff"], nfet_bias, sizing.IQ_SUPPLY).solve_loop(low=1e-16)[0][-1])
+    cold = float(Solver(kits["ss"], nfet_bias, sizing.LOW_SUPPLY).solve_loop(low=1e-16)[0][0])
+    shown = lambda value: si(value, "A") if math.isfinite(value) else "no root above 0.1 fA"
+    r.add("M9 is a native nfet in every loop above. A 5 V nfet as M9, even one 2.5/20 unit under M8:M10 = 4:1, "
+          f"gives I_BIAS of {shown(hot)} at ff, 80 °C and {shown(cold)} at ss, -20 °C: VGS9 sits more than 0.5 V under "
+          "its threshold.", "")
     lb = run_loop(design, "tt", Path(v["build"]) / "loop")
     lrows = []
     for temp, (bench_i, bench_x) in lb.items():
@@ -436,7 +444,11 @@ def build_report(v):
              f"{row['part'] * 1e3:.2f}") for row in v["mismatch_rows"]]
     r.table(["device", "type", "gate area (um²)", "sigma VTH (mV)", "dVREF/dVTH", "sigma part (mV)"], rows)
     r.add(f"sigma(VREF) is {v['sigma'] * 1e3:.2f} mV on {v['vref27']:.4f} V, a sigma/mean of "
-          f"{v['sigma'] / v['vref27']:.4f} against the row's 0.015.", "")
+          f"{v['sigma'] / v['vref27']:.4f} against the row's 0.015. The same sum at every corner and temperature:",
+          "")
+    rows = [(row["corner"], row["temp"], f"{row['sigma'] * 1e3:.2f}", f"{row['vref']:.4f}", f"{row['ratio']:.4f}",
+             f"{0.015 - row['ratio']:+.4f}") for row in v["mismatch_corners"]]
+    r.table(["corner", "T (°C)", "sigma(VREF) (mV)", "VREF (V)", "sigma/mean", "margin"], rows)
 
     r.add("### 7.6 Alive bound", "",
           "Dead, each branch can carry at most the leakage of its pfet held off with its drain at 0 V, at 5.5 V. "
@@ -454,19 +466,29 @@ def build_report(v):
     iq_hot = v["hot"]["iq"]
     settle_bad = [row["node"] for row in v["settle_rows"] if not (row["tau_ok"] and row["total_ok"])]
     worst_line = max(row["line"] for row in v["line_rows"])
+    worst_ratio = max(row["ratio"] for row in v["mismatch_corners"])
+    tc_worst = max(tcb.values())
     rows = [
-        ("iq", "at most 20 nA", si(iq_hot, "A") + " at ff, 80 °C", "met" if iq_hot <= sizing.IQ_LIMIT else "missed"),
-        ("tc", "at most 200 ppm/°C", f"{max(tcb.values()):.0f} (ngspice core), {v['candidate'].model_tc:.0f} (numerical)",
-         "met" if max(tcb.values()) <= 200 else "missed"),
-        ("tc_100", "under 100 ppm/°C", f"{max(tcb.values()):.0f}", "met" if max(tcb.values()) < 100 else "missed"),
-        ("line", "at most 0.5 %/V", f"{worst_line:.3f} from M8 alone", "met" if worst_line <= 0.5 else "missed"),
-        ("mismatch", "at most 0.015", f"{v['sigma'] / v['vref27']:.4f}", "met" if v['sigma'] / v['vref27'] <= 0.015 else "missed"),
-        ("startup", "at most 1 % from 20 ms", "settling of every node: " + ("met" if not settle_bad else "not met at " + ", ".join(settle_bad)),
-         "open until the start-up is drawn"),
-        ("psrr", "at most -40 dB", "not predicted here", "open"),
+        ("iq", "at most 20 nA", si(iq_hot, "A") + " at ff, 80 °C", "met" if iq_hot <= sizing.IQ_LIMIT else "missed",
+         "M9 is sized so that Iq at ff, 80 °C lies in 10 to 16 nA"),
+        ("tc", "at most 200 ppm/°C", f"{tc_worst:.0f} (ngspice core), {v['candidate'].model_tc:.0f} (numerical)",
+         "met" if tc_worst <= 200 else "missed", "the pairs cancel the slope at tt, and ss and ff keep a bow"),
+        ("tc_100", "under 100 ppm/°C", f"{tc_worst:.0f}", "met" if tc_worst < 100 else "missed",
+         "ss and ff turn at other temperatures than tt, and no searched sizing flattens all three"),
+        ("line", "at most 0.5 %/V", f"{worst_line:.3f} from M8 alone", "met" if worst_line <= 0.5 else "missed",
+         "only M8's barrier lowering is counted, not the cascodes' own output resistance"),
+        ("mismatch", "at most 0.015", f"{worst_ratio:.4f} worst", "met" if worst_ratio <= 0.015 else "missed",
+         "the mirror's 2.5/8 units carry most of it, M11 the most"),
+        ("startup", "at most 1 % from 20 ms", "settling of every node: " + ("met" if not settle_bad else
+                                                                            "not met at " + ", ".join(settle_bad)),
+         "open", "I_BIAS alone slews those nodes too slowly, so the start-up must pull them"),
+        ("psrr", "at most -40 dB", "not predicted here", "open", "needs the schematic's AC run"),
     ]
-    r.table(["row", "limit", "predicted", "status"], rows)
+    r.table(["row", "limit", "predicted", "status", "why"], rows)
     return r
+
+
+LOOP = ("nfet_g5v0d10v5", 2.5, 20.0)
 
 
 def port_text(v):
@@ -484,22 +506,27 @@ def port_text(v):
     for m9 in ("nfet_g5v0d10v5", "nfet_05v0_nvt"):
         bias = Group(m9, 2.5, 20, {"M9": counts["M9"]})
         design = Design(loop, bias, pairs, top, mirror)
+        names_units = {"M8": (LOOP, counts["M8"], 1, 1.0), "M10": (LOOP, 1, 1, 1.0),
+                       "M9": ((m9, 2.5, 20.0), counts["M9"], 1, 1.0)}
         for corner in sizing.CORNERS:
             kit = kits[corner]
             current = Solver(kit, design, sizing.IQ_SUPPLY).solve_loop(low=1e-16, high=1e-3)[0]
             k = budgets.at(kit, 27)
             value = float(current[k])
-            rows.append((m9, corner, si(value, "A") if math.isfinite(value) else "no root from 0.1 fA to 1 mA",
+            closed = relations.solve_bias(fit_values(v["fits"], corner, 27, names_units,
+                                                     value if math.isfinite(value) else 1e-12), 27, high=1e-3)
+            rows.append((m9, corner, si(closed, "A") if math.isfinite(closed) else "no root",
+                         si(value, "A") if math.isfinite(value) else "no root from 0.1 fA to 1 mA",
                          si(sizing.BRANCHES * value, "A") if math.isfinite(value) else "none"))
     lines.append("Table I's sizes are ported with each device's W/L as a count of 2.5/20 units (M8 4, M9 128, "
                  "M2, M4 and M6 96 each), all 5 V nfets as in the paper, then with a native M9. At 27 °C and 5 V:")
     lines.append("")
-    lines.append("| M9 | corner | I_BIAS | Iq |")
-    lines.append("|---|---|---|---|")
+    lines.append("| M9 | corner | I_BIAS, equation (4) | I_BIAS, numerical | Iq, numerical |")
+    lines.append("|---|---|---|---|---|")
     for row in rows:
         lines.append("| " + " | ".join(row) + " |")
     lines.append("")
-    lines.append("With a 5 V nfet as M9 the loop sets VGS9 near 50 mV, about 0.6 V under its threshold, and the "
+    lines.append("With a 5 V nfet as M9 the loop sets VGS9 near 50 mV, more than 0.5 V under its threshold, and the "
                  "current falls to femtoamps or below: no bias. A native M9 of that size passes microamps, far "
                  "past the 20 nA row. The paper's sizes therefore miss on SKY130, and M9 is sized from the Iq "
                  "budget instead (section 4).")

@@ -184,6 +184,16 @@ def mismatch_table(kit, design, mirror_unit, temp=27):
     return rows, total, vref
 
 
+# sigma/mean at every corner and temperature
+def mismatch_corners(kits, design, mirror_unit):
+    rows = []
+    for corner, kit in kits.items():
+        for temp in TEMPS:
+            _, total, vref = mismatch_table(kit, design, mirror_unit, temp)
+            rows.append({"corner": corner, "temp": temp, "sigma": total, "vref": vref, "ratio": total / vref})
+    return rows
+
+
 # -- Alive bound -----------------------------------------------------------------------------------
 
 def alive_table(sweeps, kits, design):

@@ -138,7 +138,7 @@ list". None of them is signed off, since no schematic exists yet.
 | Iq at ff, 80 °C, 5 V | 15.3 nA | at most 20 nA |
 | I_BIAS at ss, -20 °C, 3.3 V | 8.61 pA | none |
 | TC, core with ideal mirrors in ngspice, tt / ss / ff | 63 / 94 / 116 ppm/°C | at most 200 (stretch 100) |
-| sigma/mean of VREF at tt, 27 °C (Pelgrom) | 0.0110 | at most 0.015 |
+| sigma/mean of VREF (Pelgrom), worst over corners and -20, 27, 80 °C | 0.0117 at tt, -20 °C | at most 0.015 |
 | line from M8's drain alone | 0.193 %/V worst | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 

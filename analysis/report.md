@@ -167,6 +167,8 @@ The loop's branches are counted as 7 times I_BIAS: M8, M10, the stack through M1
 | 4:1 | 1/20 | 3 | 13.8 nA | 7.54 pA | 262 |
 | 4:1 | 1/20 | 4 | 10 nA | 5.4 pA | 265 |
 
+M9 is a native nfet in every loop above. A 5 V nfet as M9, even one 2.5/20 unit under M8:M10 = 4:1, gives I_BIAS of 110 fA at ff, 80 °C and no root above 0.1 fA at ss, -20 °C: VGS9 sits more than 0.5 V under its threshold.
+
 The chosen loop against an ngspice run of the loop alone (M8, M9, M10 and the diode M11, M10 driven by a bench source, the crossing of the two currents taken as I_BIAS), tt, 3.3 V:
 
 | T (°C) | I_BIAS numerical | I_BIAS ngspice | VX numerical | VX ngspice |
@@ -304,7 +306,19 @@ Pelgrom's law with the kit's own coefficients, sigma(VTH) = A / sqrt(W L units),
 | M16 | pfet_g5v0d10v5 | 20 | 2.68 | +0.302 | 0.81 |
 | M11 | pfet_g5v0d10v5 | 20 | 2.68 | +2.705 | 7.26 |
 
-sigma(VREF) is 9.85 mV on 0.8948 V, a sigma/mean of 0.0110 against the row's 0.015.
+sigma(VREF) is 9.85 mV on 0.8948 V, a sigma/mean of 0.0110 against the row's 0.015. The same sum at every corner and temperature:
+
+| corner | T (°C) | sigma(VREF) (mV) | VREF (V) | sigma/mean | margin |
+|---|---|---|---|---|---|
+| tt | -20 | 10.39 | 0.8899 | 0.0117 | +0.0033 |
+| tt | 27 | 9.85 | 0.8948 | 0.0110 | +0.0040 |
+| tt | 80 | 9.84 | 0.8909 | 0.0110 | +0.0040 |
+| ss | -20 | 10.04 | 0.8897 | 0.0113 | +0.0037 |
+| ss | 27 | 10.23 | 0.8963 | 0.0114 | +0.0036 |
+| ss | 80 | 9.88 | 0.8955 | 0.0110 | +0.0040 |
+| ff | -20 | 10.30 | 0.8895 | 0.0116 | +0.0034 |
+| ff | 27 | 9.58 | 0.8911 | 0.0107 | +0.0043 |
+| ff | 80 | 9.77 | 0.8839 | 0.0111 | +0.0039 |
 
 ### 7.6 Alive bound
 
@@ -322,28 +336,28 @@ The bound is 25.2 pA, 2.4 times the most dead current and 2.4 times under the le
 
 Table I's sizes are ported with each device's W/L as a count of 2.5/20 units (M8 4, M9 128, M2, M4 and M6 96 each), all 5 V nfets as in the paper, then with a native M9. At 27 °C and 5 V:
 
-| M9 | corner | I_BIAS | Iq |
-|---|---|---|---|
-| nfet_g5v0d10v5 | tt | 98.8 fA | 692 fA |
-| nfet_g5v0d10v5 | ss | 61 fA | 427 fA |
-| nfet_g5v0d10v5 | ff | 156 fA | 1.09 pA |
-| nfet_05v0_nvt | tt | 7.06 uA | 49.4 uA |
-| nfet_05v0_nvt | ss | 6.03 uA | 42.2 uA |
-| nfet_05v0_nvt | ff | 8.2 uA | 57.4 uA |
+| M9 | corner | I_BIAS, equation (4) | I_BIAS, numerical | Iq, numerical |
+|---|---|---|---|---|
+| nfet_g5v0d10v5 | tt | 36.4 fA | 98.8 fA | 692 fA |
+| nfet_g5v0d10v5 | ss | 19.8 fA | 61 fA | 427 fA |
+| nfet_g5v0d10v5 | ff | 64.1 fA | 156 fA | 1.09 pA |
+| nfet_05v0_nvt | tt | 662 nA | 7.06 uA | 49.4 uA |
+| nfet_05v0_nvt | ss | 390 nA | 6.03 uA | 42.2 uA |
+| nfet_05v0_nvt | ff | 1.12 uA | 8.2 uA | 57.4 uA |
 
-With a 5 V nfet as M9 the loop sets VGS9 near 50 mV, about 0.6 V under its threshold, and the current falls to femtoamps or below: no bias. A native M9 of that size passes microamps, far past the 20 nA row. The paper's sizes therefore miss on SKY130, and M9 is sized from the Iq budget instead (section 4).
+With a 5 V nfet as M9 the loop sets VGS9 near 50 mV, more than 0.5 V under its threshold, and the current falls to femtoamps or below: no bias. A native M9 of that size passes microamps, far past the 20 nA row. The paper's sizes therefore miss on SKY130, and M9 is sized from the Iq budget instead (section 4).
 
 ## 9. Rows predicted
 
 The chosen sizing against the rows of the specification, as predicted here:
 
-| row | limit | predicted | status |
-|---|---|---|---|
-| iq | at most 20 nA | 15.3 nA at ff, 80 °C | met |
-| tc | at most 200 ppm/°C | 116 (ngspice core), 85 (numerical) | met |
-| tc_100 | under 100 ppm/°C | 116 | missed |
-| line | at most 0.5 %/V | 0.193 from M8 alone | met |
-| mismatch | at most 0.015 | 0.0110 | met |
-| startup | at most 1 % from 20 ms | settling of every node: not met at vp, vc, a, g2, g4, g6 | open until the start-up is drawn |
-| psrr | at most -40 dB | not predicted here | open |
+| row | limit | predicted | status | why |
+|---|---|---|---|---|
+| iq | at most 20 nA | 15.3 nA at ff, 80 °C | met | M9 is sized so that Iq at ff, 80 °C lies in 10 to 16 nA |
+| tc | at most 200 ppm/°C | 116 (ngspice core), 85 (numerical) | met | the pairs cancel the slope at tt, and ss and ff keep a bow |
+| tc_100 | under 100 ppm/°C | 116 | missed | ss and ff turn at other temperatures than tt, and no searched sizing flattens all three |
+| line | at most 0.5 %/V | 0.193 from M8 alone | met | only M8's barrier lowering is counted, not the cascodes' own output resistance |
+| mismatch | at most 0.015 | 0.0117 worst | met | the mirror's 2.5/8 units carry most of it, M11 the most |
+| startup | at most 1 % from 20 ms | settling of every node: not met at vp, vc, a, g2, g4, g6 | open | I_BIAS alone slews those nodes too slowly, so the start-up must pull them |
+| psrr | at most -40 dB | not predicted here | open | needs the schematic's AC run |
 
