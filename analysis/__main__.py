@@ -12,7 +12,7 @@ import sympy as sp
 
 from analysis import budgets, relations, sizing, sweep
 from analysis.benches import run_core, run_loop
-from analysis.fit import CENTERS, read
+from analysis.fit import read
 from analysis.kit import has_bin
 from analysis.model import Design, Group, Kit, Solver, box_tc, build_tables
 from analysis.sweep import TEMPERATURES
@@ -132,13 +132,12 @@ def si(value, unit):
 def fit_values(fits, corner, temp, names_units, current):
     values = {}
     for name, (unit, units, stack, share) in names_units.items():
-        probe_key = lambda t: next(curve for (probe, tt), curve in fits[corner].items()
-                                   if tt == t and (probe.device, probe.w, probe.l) == unit
-                                   and probe.vsb == 0.0 and probe.vds == sweep.VDS)
         per_unit = current * share * stack / units
 
-        def params(t):
-            curve = probe_key(t)
+        def params(t, unit=unit, per_unit=per_unit):
+            curve = next(curve for (probe, at), curve in fits[corner].items()
+                         if at == t and (probe.device, probe.w, probe.l) == unit
+                         and probe.vsb == 0.0 and probe.vds == sweep.VDS)
             slope, i0 = curve.parameters(per_unit)
             return float(i0), float(slope), float(curve.vth)
 
@@ -166,9 +165,7 @@ def main(argv):
     # bias loop
     mirror = Group(*sizing.MIRROR_UNITS[0], {name: 1 for name in sizing.MIRROR_NAMES})
     candidates = sizing.loop_candidates(kits, mirror)
-    inside = [c for c in candidates if sizing.IQ_BAND[0] <= c.iq_hot <= sizing.IQ_BAND[1]]
-    if not inside:
-        raise SystemExit("analysis: no loop puts Iq inside its band")
+    inside = sizing.in_band(candidates)
 
     # compensating stack, then benches
     def finish(loop_choice, candidate):

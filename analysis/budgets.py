@@ -18,10 +18,6 @@ def at(kit, temp):
     return int(np.argmin(np.abs(kit.temps - temp)))
 
 
-def key(group):
-    return group.key
-
-
 # -- Current ---------------------------------------------------------------------------------------
 
 def currents(kits, design, supply):

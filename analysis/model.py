@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from analysis.fit import K_Q, fit_sweep, thermal_voltage
+from analysis.fit import fit_sweep, thermal_voltage
 from analysis.sweep import TEMPERATURES, VDS
 
 TEMPERATURE_GRID = np.arange(-20.0, 80.0 + 1e-9, 2.0)
@@ -213,14 +213,6 @@ class Design:
     pairs:   Group
     top:     Group
     mirror:  Group
-    cascode: Group = None
-
-    def label(self):
-        c = self.pairs.counts
-        return (f"M1 {self.top.device} x{self.top.counts['M1']}, pairs {self.pairs.device} "
-                f"{c['M2']}:{c['M3']} {c['M4']}:{c['M5']} {c['M6']}:{c['M7']}, "
-                f"M8:M10 {self.loop.counts['M8']}:{self.loop.counts['M10']}, "
-                f"M9 {self.bias.counts['M9']} x {self.bias.w:g}/{self.bias.l:g} stack {self.bias.stack}")
 
 
 # -- Solution --------------------------------------------------------------------------------------
@@ -323,10 +315,6 @@ class Solver:
         nodes["g4"] = n5 + self.diode(self.design.pairs, "M4", i4, n5)
         nodes["g2"] = n3 + self.diode(self.design.pairs, "M2", i2, n3)
         return Solution(current, vref, nodes)
-
-
-def solve(kit, design, supply=3.3, current=None):
-    return Solver(kit, design, supply).solve(current)
 
 
 # box TC in ppm/C

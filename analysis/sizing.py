@@ -4,7 +4,7 @@
 
 import itertools
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -50,10 +50,6 @@ def unit_key(unit):
     return f"{device}:{w:g}:{l:g}"
 
 
-def index_of(kit, temp):
-    return int(np.argmin(np.abs(kit.temps - temp)))
-
-
 # -- Bias loop -------------------------------------------------------------------------------------
 
 @dataclass
@@ -82,21 +78,16 @@ def loop_candidates(kits, mirror):
     return found
 
 
-def choose_loop(candidates):
+def in_band(candidates):
     inside = [c for c in candidates if IQ_BAND[0] <= c.iq_hot <= IQ_BAND[1]]
     if not inside:
         raise ValueError("no loop puts Iq inside its band")
-    return min(inside, key=lambda c: (round(c.spread, 1), c.bias.stack, c.loop.counts["M8"]))
+    return inside
 
 
 # -- Compensating stack ----------------------------------------------------------------------------
 
 PAIR_NAMES = ("M2", "M3", "M4", "M5", "M6", "M7")
-
-
-def stacked(unit, columns, extra=None):
-    counts = {name: np.asarray(values, float)[:, None] for name, values in columns.items()}
-    return Group(*unit, counts)
 
 
 # worst-corner box TC

@@ -212,7 +212,7 @@ while the schematic's work was written up.
        model bin. ibias_widened makes it four times wider.
      - ``analysis/report.md``, tables of sections 4 and 7.1: the loops whose Iq at ff, 80 °C, 5 V lies in 10 to
        16 nA, and Iq per corner and temperature. M9 is a stack of two native 1/20 units, with a model bin.
-       ``tests/test_analysis.py``: ``test_loop_choice_holds_the_band_edges``,
+       ``tests/test_analysis.py``: ``test_loop_band_holds_its_edges_in_either_order``,
        ``test_loop_current_against_the_loop_alone_in_ngspice``. The iq row and the fault are not built
        (``spotmatch:vref:spec:iq``, ``spotmatch:vref:faults:ibias_widened``).
    * - T3
@@ -444,19 +444,21 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 9. Runs
 =======
 
-``.ci/run`` ran on a clean clone of the commit "One letter function for the grid and the report; layout check
-drops its unused regions and reads each cell's gates once; test-python builds the views it reads", on 2026-12-24,
-with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, and ``taskset -c 0,1``. It was green in
-2 min 50 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Analysis report: mismatch at every corner, a why for each predicted
+row, equation (4) beside the port of Table I, the 5 V nfet as M9", on 2026-12-24, with an empty HOME, the
+machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone.
+It was green in 5 min 32 s. Its results were as follows:
 
 - ``make check-layout`` passed all four checks of nmirror1234;
 - 89 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
-- 66 Python tests passed and 1 failed as a strict xfail (M1);
-- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its lef and faults checks. Its lock
-  check was not applicable, since no shared folder stood beside the clone.
+- ``make analysis-check`` ran the whole hand analysis (sweeps at tt, ss and ff, the search and the ngspice runs of
+  the leaders) and wrote the same groups as the committed ``analysis/sizing.toml``;
+- 90 Python tests passed and 1 failed as a strict xfail (M1);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its lock, lef and faults checks.
 
-The run before it, on the commit "Layout check tests: one helper for a failing check", had a copy of the shared
-folder beside the clone. It was green in 2 min 29 s with the lock check passed, 89 Rust tests and 65 Python tests.
+The run before the analysis, on the commit "One letter function for the grid and the report; layout check drops
+its unused regions and reads each cell's gates once; test-python builds the views it reads", was green in
+2 min 50 s. The analysis added about 2 min 40 s.
 
 ``signoff run signoff/arrays.toml --only faults`` ran on the commit "tiler_off_centroid builds: the mirrored slot
 is cloned before the swap; ruled sections in arrays.toml", after ``make views``. Both faults were caught:

@@ -48,8 +48,8 @@ def test_fit_returns_the_curve_it_was_made_from():
     assert curve.residual < 1e-6
 
 
+# dense curve, `keep` points from 1 pA to 10 pA
 def thinned(keep):
-    """a dense curve whose decade from 1 pA to 10 pA holds only `keep` points"""
     vgs, ids = exponential(step=0.002, start=-0.3, stop=1.2)
     decade = np.flatnonzero((ids >= 1e-12) & (ids <= 1e-11))
     drop = np.setdiff1d(decade, decade[np.linspace(0, len(decade) - 1, keep).round().astype(int)])
@@ -142,22 +142,52 @@ def loop_choice(iq, spread, stack=1):
     return sizing.LoopChoice(loop, group, iq, iq / sizing.BRANCHES / spread, spread)
 
 
-def test_loop_choice_holds_the_band_edges():
+def test_loop_band_holds_its_edges_in_either_order():
     low, high = sizing.IQ_BAND
     inside_low = loop_choice(low, 300.0, 1)
     inside_high = loop_choice(high, 200.0, 2)
     below = loop_choice(low * 0.999, 100.0, 3)
     above = loop_choice(high * 1.001, 100.0, 4)
-    assert sizing.choose_loop([below, inside_low, inside_high, above]) is inside_high
-    assert sizing.choose_loop([above, inside_high, inside_low, below]) is inside_high
+    assert sizing.in_band([below, inside_low, inside_high, above]) == [inside_low, inside_high]
+    assert sizing.in_band([above, inside_high, inside_low, below]) == [inside_high, inside_low]
     with pytest.raises(ValueError, match="band"):
-        sizing.choose_loop([below, above])
+        sizing.in_band([below, above])
 
 
-def test_loop_choice_takes_the_least_spread_in_either_order():
-    first, second = loop_choice(12e-9, 150.0, 1), loop_choice(12e-9, 180.0, 2)
-    assert sizing.choose_loop([first, second]) is first
-    assert sizing.choose_loop([second, first]) is first
+# 40 mV per e of current, body factor 0.3, one offset a unit
+class StubKit:
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.vt = np.array([0.025])
+        self.temps = np.array([27.0])
+
+    def diode(self, key, current, vsb=0.0):
+        return self.offsets[key] + 0.04 * np.log(np.asarray(current) / 1e-11)
+
+    def vgs(self, key, current, vsb=0.0, vds=None):
+        return self.diode(key, current) + 0.3 * np.asarray(vsb)
+
+
+def test_cascode_bias_takes_the_least_area_that_holds_three_vt(monkeypatch):
+    wide, narrow = ("pfet_g5v0d10v5", 2.5, 8.0), ("pfet_g5v0d10v5", 0.42, 20.0)
+    currents = {"tt": np.array([1e-11])}
+
+    # narrow units 0.1 V stronger in VSG: one of them holds (0.1 + 0) / 1.3 = 77 mV, just over 3 VT
+    kits = {"tt": StubKit({sizing.unit_key(wide): 0.8, sizing.unit_key(narrow): 0.9})}
+    for options in ([(wide, 12), (narrow, 1), (narrow, 2)], [(narrow, 2), (narrow, 1), (wide, 12)]):
+        monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", tuple(options))
+        assert sizing.choose_cascode_bias(kits, currents, wide) == (narrow, 1)
+
+    # 0.097 V leaves one narrow unit at 74.6 mV, just under 3 VT, so two are needed (area 16.8 under 240)
+    kits = {"tt": StubKit({sizing.unit_key(wide): 0.8, sizing.unit_key(narrow): 0.897})}
+    for options in ([(wide, 12), (narrow, 1), (narrow, 2)], [(narrow, 2), (narrow, 1), (wide, 12)]):
+        monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", tuple(options))
+        assert sizing.choose_cascode_bias(kits, currents, wide) == (narrow, 2)
+
+
+def test_alive_bound_refuses_a_sweep_without_dead_rows():
+    with pytest.raises(ValueError, match="ss: the sweep holds no dead-branch rows"):
+        budgets.alive_table({"ss": fit.Sweep("ss", {}, {})}, {}, None)
 
 
 # -- Core bench's live check ----------------------------------------------------------------------
