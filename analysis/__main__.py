@@ -17,7 +17,7 @@ from analysis.kit import has_bin
 from analysis.model import Design, Group, Kit, Solver, box_tc, build_tables
 from analysis.sweep import TEMPERATURES
 
-VERIFIED = 4
+RUN_IN_NGSPICE = 4
 
 
 def kits_for(sweeps, temps=None):
@@ -178,7 +178,7 @@ def main(argv):
     fine = sizing.fine_search(kits, starts, mirror)
     finished = [(entry, finish(*entry)) for entry in fine]
     pool = [item for item in finished if item[1]["feasible"]] or finished
-    leaders = pool[:VERIFIED]
+    leaders = pool[:RUN_IN_NGSPICE]
     designs = [extra["design"] for _, extra in leaders]
     benches = verify(designs, kits, build / "benches")
     bench_tc = {}
