@@ -444,21 +444,20 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 9. Runs
 =======
 
-``.ci/run`` ran on a clean clone of the commit "Analysis report: mismatch at every corner, a why for each predicted
-row, equation (4) beside the port of Table I, the 5 V nfet as M9", on 2026-12-24, with an empty HOME, the
-machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone.
-It was green in 5 min 32 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Analysis: the count of leaders run in ngspice named for what it
+is", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a
+copy of the shared folder beside the clone. It was green in 5 min 20 s. Its results were as follows:
 
 - ``make check-layout`` passed all four checks of nmirror1234;
 - 89 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
 - ``make analysis-check`` ran the whole hand analysis (sweeps at tt, ss and ff, the search and the ngspice runs of
-  the leaders) and wrote the same groups as the committed ``analysis/sizing.toml``;
-- 90 Python tests passed and 1 failed as a strict xfail (M1);
+  the leaders) and wrote the same ``sizing.toml`` and ``report.md`` as the committed ones;
+- 91 Python tests passed and 1 failed as a strict xfail (M1);
 - ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its lock, lef and faults checks.
 
 The run before the analysis, on the commit "One letter function for the grid and the report; layout check drops
 its unused regions and reads each cell's gates once; test-python builds the views it reads", was green in
-2 min 50 s. The analysis added about 2 min 40 s.
+2 min 50 s. The analysis added about 2 min 30 s.
 
 ``signoff run signoff/arrays.toml --only faults`` ran on the commit "tiler_off_centroid builds: the mirrored slot
 is cloned before the swap; ruled sections in arrays.toml", after ``make views``. Both faults were caught:

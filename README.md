@@ -130,8 +130,9 @@ The chosen sizing is summarised below. Each group will be one spotmatch array.
 | cascode | pfet_g5v0d10v5 | 2.5 / 8 | MC11 to MC16, 1 each |
 | cascode bias | pfet_g5v0d10v5 | 2.5 / 8, stack 6 | MCB 1 |
 
-The predictions below come from `make analysis` on the commit "Hand analysis: README, review table and open
-list". None of them is signed off, since no schematic exists yet.
+The predictions below come from `make analysis` on the commit "Analysis report: mismatch at every corner, a why
+for each predicted row, equation (4) beside the port of Table I, the 5 V nfet as M9". None of them is signed off,
+since no schematic exists yet.
 
 | figure | predicted | row's limit |
 |---|---|---|
