@@ -3,14 +3,10 @@
 # --------------------------------------------------------------------------------------------------
 
 import math
-import subprocess
-from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from analysis.sweep import SweepError, library
+from analysis.sweep import SweepError, header, run_deck
 
 LOOP_TEMPERATURES = (-20, 27, 80)
 CORE_TEMPERATURES = tuple(range(-20, 81, 2))
@@ -27,29 +23,6 @@ def units(group, name, drain, gate, source, body):
             lines.append(f"x{name}_{unit}_{k} {nodes[k]} {gate} {nodes[k + 1]} {body} "
                          f"sky130_fd_pr__{group.device} w={group.w:g} l={group.l:g}")
     return lines
-
-
-def header(title, corner):
-    return [f"* {title}", f".lib {library()} {corner}", ".option gmin=1e-15 abstol=1e-16 reltol=1e-5"]
-
-
-def run_deck(folder, name, text, raws):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{name}.sp"
-    netlist.write_text(text)
-    for raw in raws:
-        (folder / raw).unlink(missing_ok=True)
-    code = NGspiceSimulator.run(netlist, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    if code != 0:
-        raise SweepError(f"{netlist}: ngspice exited with {code}")
-    result = []
-    for raw in raws:
-        path = folder / raw
-        if not path.is_file():
-            raise SweepError(f"{path} was not written")
-        result.append(RawRead(str(path), dialect="ngspice", verbose=False))
-    return result
 
 
 # -- The loop alone --------------------------------------------------------------------------------
