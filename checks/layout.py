@@ -11,6 +11,7 @@ import klayout.db as db
 
 # -- Layers ----------------------------------------------------------------------------------------
 
+NWELL      = (64, 20)
 DIFF       = (65, 20)
 TAP        = (65, 44)
 POLY       = (66, 20)
@@ -115,6 +116,8 @@ class Subcircuit:
         self.devices = {}
         self.bulks   = set()
         self.models  = set()
+        self.ports   = []
+        self.nets    = set()
         inside = False
         ended  = False
         for number, line in enumerate(text.splitlines(), 1):
@@ -126,6 +129,7 @@ class Subcircuit:
                 if inside or ended or len(words) < 2 or words[1] != name:
                     raise LayoutError(f"{spice}:{number}: expected one .subckt {name}")
                 inside = True
+                self.ports = words[2:]
             elif keyword == ".ends":
                 if not inside:
                     raise LayoutError(f"{spice}:{number}: .ends without .subckt")
@@ -160,6 +164,7 @@ class Subcircuit:
         device = match.group("device")
         self.devices[device] = self.devices.get(device, 0) + factor
         self.bulks.add(nodes[3])
+        self.nets.update(nodes)
         self.models.add(model)
 
 
@@ -294,45 +299,90 @@ def reached(array, start):
         seen = grown
 
 
-def check_ring(array, subcircuit):
-    if len(subcircuit.bulks) != 1:
-        return False, f"bulk nets {sorted(subcircuit.bulks)}: expected one"
-    net = next(iter(subcircuit.bulks))
-    if all("nfet" in m for m in subcircuit.models):
-        kind, implant = "ptap", array.flat(PSDM)
-    elif all("pfet" in m for m in subcircuit.models):
-        kind, implant = "ntap", array.flat(NSDM)
-    else:
-        return False, f"models {sorted(subcircuit.models)}: no one ring type"
+def ring_kind(array, ring):
+    for kind, implant in (("ptap", PSDM), ("ntap", NSDM)):
+        if (ring - array.flat(implant)).is_empty():
+            return kind
+    raise LayoutError("a tap ring is not wholly under one implant")
 
-    # Closed
-    rings = [p for p in array.flat(TAP).each() if p.holes() > 0]
-    if len(rings) != 1:
-        return False, f"{len(rings)} tap regions with a hole: expected one closed ring"
-    ring = rings[0]
-    if ring.holes() != 1:
-        return False, f"the tap ring has {ring.holes()} holes: expected one"
-    hole = db.Region(db.Polygon([p for p in ring.each_point_hole(0)]))
-    outside = [u.device for u in array.units if not (db.Region(u.box) - hole).is_empty()]
-    if outside:
-        return False, f"{len(outside)} unit(s) not in the ring's hole ({', '.join(sorted(set(outside)))})"
-    ring_region = db.Region(ring)
-    if not (ring_region - implant).is_empty():
-        return False, f"the ring is not wholly {kind} (tap outside its implant)"
 
-    # Tied
-    net_of = reached(array, ring_region)
+def ring_nets(array, ring):
+    net_of = reached(array, ring)
     found = set()
     for layer, key in ((LI1_LABEL, "li1"), (MET1_LABEL, "met1")):
         for text, position in array.labels(layer):
             spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             if not spot.interacting(net_of[key]).is_empty():
                 found.add(text)
+    return found
+
+
+def check_ring(array, subcircuit):
+    if len(subcircuit.bulks) != 1:
+        return False, f"bulk nets {sorted(subcircuit.bulks)}: expected one"
+    net = next(iter(subcircuit.bulks))
+    if all("nfet" in m for m in subcircuit.models):
+        body = "ptap"
+    elif all("pfet" in m for m in subcircuit.models):
+        body = "ntap"
+    else:
+        return False, f"models {sorted(subcircuit.models)}: no one ring type"
+
+    # A port that no unit reaches is the outer ring's net
+    spare = [port for port in subcircuit.ports if port not in subcircuit.nets]
+    if len(spare) > 1:
+        return False, f"ports {spare} reach no unit: at most one, the outer ring's net"
+
+    # Closed rings, innermost first, each in the next one's hole
+    rings = sorted((p for p in array.flat(TAP).each() if p.holes() > 0), key=lambda p: p.area())
+    if not rings:
+        return False, "no tap region with a hole: no closed ring"
+    if len(rings) != 1 + len(spare):
+        asked = f"2, as port {spare[0]} reaches no unit" if spare else "1, as every port reaches a unit"
+        return False, f"{len(rings)} closed tap rings: expected {asked}"
+    holes = []
+    for ring in rings:
+        if ring.holes() != 1:
+            return False, f"a tap ring has {ring.holes()} holes: expected one"
+        holes.append(db.Region(db.Polygon([p for p in ring.each_point_hole(0)])))
+    outside = [u.device for u in array.units if not (db.Region(u.box) - holes[0]).is_empty()]
+    if outside:
+        return False, f"{len(outside)} unit(s) not in the ring's hole ({', '.join(sorted(set(outside)))})"
+    regions = [db.Region(ring) for ring in rings]
+    if len(rings) == 2:
+        hull = db.Region(db.Polygon([p for p in rings[0].each_point_hull()]))
+        if not (hull - holes[1]).is_empty():
+            return False, "the inner ring does not lie in the outer ring's hole"
+
+    # Kinds: the body's ring inside, an n-tap ring in its n-well outside
+    kinds = [ring_kind(array, region) for region in regions]
+    if kinds[0] != body:
+        return False, f"the inner ring is a {kinds[0]} ring: the body takes {body}"
+    if len(rings) == 2:
+        if kinds != ["ptap", "ntap"]:
+            return False, f"rings {kinds[0]} inside {kinds[1]}: a double guard is a ptap ring inside an ntap ring"
+    for kind, region in zip(kinds, regions):
+        if kind == "ntap" and not (region - array.flat(NWELL)).is_empty():
+            return False, "an ntap ring lies partly outside the n-well"
+
+    # Tied: the inner ring to the bulk net alone, the outer ring to another port alone
+    found = ring_nets(array, regions[0])
     if found - {net}:
         return False, f"the ring reaches labels {sorted(found - {net})} of other nets"
     if net not in found:
         return False, f"no label {net} on metal that the ring reaches"
-    return True, f"closed {kind} ring, one hole holding {len(array.units)} units, tied to {net}"
+    detail = f"closed {kinds[0]} ring, one hole holding {len(array.units)} units, tied to {net}"
+    if len(rings) == 1:
+        return True, detail
+    found = ring_nets(array, regions[1])
+    if len(found) != 1:
+        return False, f"the outer ring reaches labels {sorted(found)}: expected one net"
+    outer = next(iter(found))
+    if outer == net:
+        return False, f"the outer ring is tied to {net}, the inner ring's net"
+    if outer != spare[0]:
+        return False, f"the outer ring is tied to {outer}, not to {spare[0]}, the port that no unit reaches"
+    return True, f"{detail}; closed ntap ring around it in an n-well, tied to {outer}"
 
 
 # -- Unit counts -----------------------------------------------------------------------------------

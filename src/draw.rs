@@ -121,7 +121,12 @@ const TRUNK_PITCH:        i64 = 600;                             // trunk pitch
 const RING_CLEAR:         i64 = 600;                             // inside the ring, nsd.1 0.38 um and hvntm 0.185 um
 const RING_W:             i64 = LICON_W + 2 * TAP_ENC_LICON_DIR; // ring tap, licon.1 and licon.7
 const RING_CONTACT_PITCH: i64 = 510;                             // contacts along the ring
-const HVI_MARGIN:         i64 = 300;                             // hvi beyond the ring tap
+const HVI_MARGIN:         i64 = 300;                             // hvi beyond the outermost ring or well
+// Body ring to the outer ring of a double guard: difftap.20 asks 0.76 um from MV n-tap to p-tap, and the outer
+// ring's n-well then keeps 0.47 um from the p-tap (difftap.11 asks 0.13 um)
+const OUTER_RING_GAP:     i64 = 800;
+const _: () = assert!(OUTER_RING_GAP >= NTAP_MV_TO_PTAP && OUTER_RING_GAP - NWELL_ENC_NTAP_MV >= NWELL_TO_PTAP);
+const _: () = assert!(RING_W + 2 * NWELL_ENC_NTAP_MV >= NWELL_WIDTH);
 
 // Body tap above the diffusion: clears the gate bar, the npc over the gate contact, and difftap.15b (0.37 um)
 // plus hvntm.3 (0.185 um) between the diffusion's implants and the tap's
@@ -236,8 +241,8 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
         stub(&mut c, g, col_x0 - M1_ENC_MCON_DIR, ms[0] - M1_ENC_MCON_DIR, tracks[side]);
     }
 
-    // Body tap: a p-tap piece in each slot keeps every n-diffusion within about 1 um of a tap (LU.2 asks
-    // under 15 um). It stays apart from the guard ring, whose tap must stay one region with one hole.
+    // Body tap: a tap piece in each slot keeps every diffusion within about 1 um of a tap (LU.2 asks under
+    // 15 um). It stays apart from the guard ring, whose tap must stay one region with one hole.
     let tap = Rect::new(TAP_END, dy1 + TAP_Y0, g.pitch_x - TAP_END, dy1 + TAP_Y0 + RING_W);
     c.add(TAP, tap);
     c.add(LI, tap);
@@ -252,17 +257,21 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     // Implants and markers span the slot's width, so that neighbouring slots merge with no gap
     let slot = Rect::new(0, 0, g.pitch_x, g.pitch_y);
     c.add(HVI, slot);
-    let n_top = tap.y0 - HVNTM_ENC_DIFF;
+    let channel = Rect::new(0, 0, g.pitch_x, tap.y0 - HVNTM_ENC_DIFF);
+    let body = Rect::new(0, tap.y0 - SDM_ENC_DIFF, g.pitch_x, tap.y1 + SDM_ENC_DIFF);
     match device {
         Device::NfetG5v0d10v5 | Device::Nfet05v0Nvt => {
-            c.add(NSDM, Rect::new(0, 0, g.pitch_x, n_top));
-            c.add(HVNTM, Rect::new(0, 0, g.pitch_x, n_top));
-            c.add(PSDM, Rect::new(0, tap.y0 - SDM_ENC_DIFF, g.pitch_x, tap.y1 + SDM_ENC_DIFF));
+            c.add(NSDM, channel);
+            c.add(HVNTM, channel);
+            c.add(PSDM, body);
         }
-        Device::PfetG5v0d10v5 => c.add(PSDM, slot),
+        Device::PfetG5v0d10v5 => {
+            c.add(PSDM, channel);
+            c.add(NSDM, body);
+        }
     }
     if device == Device::Nfet05v0Nvt {
-        c.add(LVTN, Rect::new(0, 0, g.pitch_x, n_top));
+        c.add(LVTN, channel);
     }
     c
 }
@@ -277,26 +286,23 @@ fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
 
 // -- Top cell -------------------------------------------------------------------------------------
 
-/// Trunk order: sorted ports inwards, the bulk net outermost
+/// Nets with a met2 track in every row: the ports but the outer ring's net, which no unit reaches
+fn track_nets(spec: &Spec) -> Vec<String> {
+    spec.ports().into_iter().filter(|n| Some(n) != spec.outer.as_ref()).collect()
+}
+
+/// Trunk order: sorted track nets inwards, the bulk net outermost
 fn trunk_order(spec: &Spec) -> Vec<String> {
-    let mut nets: Vec<String> = spec.ports().into_iter().filter(|n| *n != spec.bulk).collect();
+    let mut nets: Vec<String> = track_nets(spec).into_iter().filter(|n| *n != spec.bulk).collect();
     nets.push(spec.bulk.clone());
     nets
 }
 
 /// Draws the array of `spec` placed as `grid`
 pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
-    // Drawn so far: nfet_g5v0d10v5 in a p-tap ring
-    if spec.device != Device::NfetG5v0d10v5 {
-        return Err(format!("device {} is not drawn yet; nfet_g5v0d10v5 is", spec.device.key()));
-    }
-    if spec.guard != Guard::Ptap {
-        return Err("only guard = \"ptap\" is drawn yet".to_string());
-    }
-
     // Unit geometry
-    let ports = spec.ports();
-    let g = UnitGeom::new(spec, ports.len());
+    let nets = track_nets(spec);
+    let g = UnitGeom::new(spec, nets.len());
     let span = g.stack * g.l + (g.stack - 1) * STACK_INNER;
     if span < MIN_GATE_SPAN {
         return Err(format!(
@@ -304,7 +310,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
             span as f64 / 1000.0
         ));
     }
-    let track_of = |net: &str| -> usize { ports.iter().position(|p| p == net).expect("every terminal net is a port") };
+    let track_of = |net: &str| -> usize { nets.iter().position(|p| p == net).expect("every terminal net has a track") };
 
     // Unit cells, one a device and one for the dummies
     let mut cells = Vec::new();
@@ -355,20 +361,49 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         }
     }
 
-    // Guard ring strapped to the bulk trunk
-    let inner = Rect::new(bulk_trunk.x0 - RING_CLEAR, -RING_CLEAR, gx + RING_CLEAR, gy + RING_CLEAR);
-    let outer = inner.grow(RING_W);
-    ring(&mut top, inner, outer);
-    top.add(MET1, Rect::new(inner.x0 - RING_W / 2, bulk_trunk.y0, bulk_trunk.x1, bulk_trunk.y0 + STUB_W));
+    // Body ring, a p-tap for the nfets and the n-well's n-tap for the pfet, strapped to the bulk trunk
+    let hole = Rect::new(bulk_trunk.x0 - RING_CLEAR, -RING_CLEAR, gx + RING_CLEAR, gy + RING_CLEAR);
+    let body = hole.grow(RING_W);
+    let body_implant = if spec.device == Device::PfetG5v0d10v5 { NSDM } else { PSDM };
+    ring(&mut top, hole, body, body_implant);
+    top.add(MET1, Rect::new(hole.x0 - RING_W / 2, bulk_trunk.y0, bulk_trunk.x1, bulk_trunk.y0 + STUB_W));
     top.labels.push(Label {
         layer: MET1_LABEL,
         text: spec.bulk.clone(),
-        x: (inner.x0 + outer.x0) / 2,
-        y: (inner.y0 + inner.y1) / 2,
+        x: (hole.x0 + body.x0) / 2,
+        y: (hole.y0 + hole.y1) / 2,
     });
+    let mut edge = body;
+
+    // The pfet's n-well holds the whole array and its ring
+    if spec.device == Device::PfetG5v0d10v5 {
+        edge = body.grow(NWELL_ENC_NTAP_MV);
+        top.add(NWELL, edge);
+    }
+
+    // Outer n-tap ring of a double guard, on its own n-well ring; its left side is the outer net's pin
+    if let (Guard::Double, Some(outer_net)) = (spec.guard, &spec.outer) {
+        let outer_hole = body.grow(OUTER_RING_GAP);
+        let outer = outer_hole.grow(RING_W);
+        ring(&mut top, outer_hole, outer, NSDM);
+        let well_out = outer.grow(NWELL_ENC_NTAP_MV);
+        let well_in = outer_hole.grow(-NWELL_ENC_NTAP_MV);
+        for side in frame(well_in, well_out) {
+            top.add(NWELL, side);
+        }
+        let pin = frame(outer_hole, outer)[2];
+        top.add(MET1_PIN, pin);
+        top.labels.push(Label {
+            layer: MET1_LABEL,
+            text: outer_net.clone(),
+            x: (pin.x0 + pin.x1) / 2,
+            y: (pin.y0 + pin.y1) / 2,
+        });
+        edge = well_out;
+    }
 
     // Thick-oxide marker
-    let hvi = outer.grow(HVI_MARGIN);
+    let hvi = edge.grow(HVI_MARGIN);
     top.add(HVI, hvi);
 
     // Outline's lower-left corner to the origin, so that the LEF needs no ORIGIN offset
@@ -381,23 +416,27 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
 
 // -- Guard ring -----------------------------------------------------------------------------------
 
-/// Closed tap ring between `inner` and `outer`, contacted to met1 along its centre line
-fn ring(c: &mut Cell, inner: Rect, outer: Rect) {
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1), // top
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), // left
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1), // right
-    ];
-    for s in sides {
+/// Bottom, top, left and right sides of the frame between `inner` and `outer`
+fn frame(inner: Rect, outer: Rect) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+/// Closed tap ring between `inner` and `outer` under `implant`, contacted to met1 along its centre line
+fn ring(c: &mut Cell, inner: Rect, outer: Rect, implant: Layer) {
+    for s in frame(inner, outer) {
         c.add(TAP, s);
         c.add(LI, s);
         c.add(MET1, s);
     }
-    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, outer.y0 - SDM_ENC_DIFF, outer.x1 + SDM_ENC_DIFF, inner.y0 + SDM_ENC_DIFF));
-    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y1 - SDM_ENC_DIFF, outer.x1 + SDM_ENC_DIFF, outer.y1 + SDM_ENC_DIFF));
-    c.add(PSDM, Rect::new(outer.x0 - SDM_ENC_DIFF, inner.y0, inner.x0 + SDM_ENC_DIFF, inner.y1));
-    c.add(PSDM, Rect::new(inner.x1 - SDM_ENC_DIFF, inner.y0, outer.x1 + SDM_ENC_DIFF, inner.y1));
+    for s in frame(inner.grow(-SDM_ENC_DIFF), outer.grow(SDM_ENC_DIFF)) {
+        c.add(implant, s);
+    }
+
     // Horizontal sides contacted end to end; vertical sides stop a contact pitch short of the corners
     let off = (RING_W - LICON_W) / 2;
     let horiz = UnitGeom::column(outer.x0, outer.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off);

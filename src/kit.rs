@@ -44,6 +44,12 @@ pub const TAP_WIDTH:          i64 = 150;    // difftap.1
 // MV n-diffusion to MV p-tap is 0.37 um; the tiler keeps 0.6 um from the slot boundary, so that
 // nsdm, psdm (nsd.1 0.38 um) and hvntm clear as well
 pub const DIFF_MV_TO_PTAP:    i64 = 370;    // difftap.15b
+pub const NTAP_MV_TO_PTAP:    i64 = 760;    // difftap.20, MV n-tap in the n-well to p-tap
+
+// N-well
+pub const NWELL_WIDTH:        i64 = 840;    // nwell.1
+pub const NWELL_ENC_NTAP_MV:  i64 = 330;    // difftap.19
+pub const NWELL_TO_PTAP:      i64 = 130;    // difftap.11
 
 // Poly
 pub const POLY_MV_L:          i64 = 500;    // poly.13, MV gate length

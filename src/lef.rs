@@ -89,7 +89,13 @@ pub fn lef(layout: &Layout, spec: &Spec) -> Result<String, String> {
     let pin_rects = pins(layout, spec)?;
     let mut macro_ = LefMacro::new(spec.name.clone());
     for (name, rects) in &pin_rects {
-        let use_ = if *name == spec.bulk { bulk_use } else { LefPinUse::Signal };
+        let use_ = if *name == spec.bulk {
+            bulk_use
+        } else if Some(name) == spec.outer.as_ref() {
+            LefPinUse::Power
+        } else {
+            LefPinUse::Signal
+        };
         macro_.pins.push(LefPin {
             name: name.clone(),
             ports: vec![LefPort { class: None, layers: vec![geometries("met1", rects)] }],

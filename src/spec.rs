@@ -427,16 +427,18 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
             }
         }
     }
-    // Nets named like a stack's inner net
+    // Nets named like a stack's inner net, of a device or of a dummy
     if stack > 1 {
-        for (i, dev) in devices.iter().enumerate() {
-            for u in 0..counts[i] {
-                for k in 1..stack {
-                    let inner = inner_net(dev, u, k);
-                    if let Some((n, v)) = named.iter().find(|(n, _)| n.eq_ignore_ascii_case(&inner)) {
-                        return Err(cx.err(v, format!("net '{n}' is the name of a stack's inner net")));
-                    }
+        for (n, v) in &named {
+            let taken = match n.rsplitn(3, '_').collect::<Vec<_>>().as_slice() {
+                [k, u, dev] => {
+                    let number = |s: &str| !s.is_empty() && s.bytes().all(|b| b.is_ascii_digit());
+                    number(k) && number(u) && (dev.eq_ignore_ascii_case("dummy") || devices.iter().any(|d| d.eq_ignore_ascii_case(dev)))
                 }
+                _ => false,
+            };
+            if taken {
+                return Err(cx.err(v, format!("net '{n}' has the form DEVICE_UNIT_K of a stack's inner nets")));
             }
         }
     }

@@ -57,10 +57,6 @@ fn refused_specs_name_file_and_line_and_write_nothing() {
 #[test]
 fn a_spec_the_tiler_cannot_draw_writes_nothing() {
     let good = base();
-    let pfet = good.replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"");
-    let (ok, err, out) = build("pfet", &pfet);
-    assert!(!ok && err.contains("not drawn yet"), "{err}");
-    assert!(nothing_written(&out));
     let short = good.replace("l = 20.0", "l = 1.75");
     let (ok, err, out) = build("short", &short);
     assert!(!ok && err.contains("1.760 um or more"), "{err}");
@@ -85,12 +81,12 @@ fn every_failure_is_printed_and_nothing_written() {
     let unknown = dir.join("unknown_device.toml");
     std::fs::write(&unknown, base().replace("nfet_g5v0d10v5", "nokit_nfet")).unwrap();
     let undrawn = dir.join("undrawn.toml");
-    std::fs::write(&undrawn, base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"")).unwrap();
+    std::fs::write(&undrawn, base().replace("l = 20.0", "l = 1.75")).unwrap();
     let absent = dir.join("absent.toml");
     let (code, err, out) = build_files("failures", &[&good, &unknown, &undrawn, &absent]);
     assert_eq!(code, Some(1), "{err}");
     assert!(err.contains(&format!("{}:6: unknown device", unknown.display())), "{err}");
-    assert!(err.contains(&format!("{}: device pfet_g5v0d10v5 is not drawn yet", undrawn.display())), "{err}");
+    assert!(err.contains(&format!("{}: the unit's gates span 1.750 um", undrawn.display())), "{err}");
     assert!(err.contains(&format!("{}: cannot read", absent.display())), "{err}");
     assert!(!err.contains(&good.display().to_string()), "{err}");
     assert!(nothing_written(&out), "wrote files");
@@ -267,4 +263,97 @@ fn two_builds_of_one_spec_give_equal_files() {
         text.lines().filter(|l| !l.starts_with("Written by spotmatch from ")).collect::<Vec<_>>().join("\n")
     };
     assert_eq!(report(&a), report(&b));
+}
+
+// -- Devices and guards ---------------------------------------------------------------------------
+
+const NWELL: (i16, i16) = (64, 20);
+const DIFF: (i16, i16) = (65, 20);
+const TAP: (i16, i16) = (65, 44);
+const POLY: (i16, i16) = (66, 20);
+const NSDM: (i16, i16) = (93, 44);
+const PSDM: (i16, i16) = (94, 20);
+const LVTN: (i16, i16) = (125, 44);
+
+type Box4 = (i32, i32, i32, i32);
+
+fn on(r: &Read, cell: &str, layer: (i16, i16)) -> Vec<Box4> {
+    r.rects(cell).into_iter().filter(|x| (x.0, x.1) == layer).map(|x| (x.2, x.3, x.4, x.5)).collect()
+}
+
+fn inside(a: Box4, b: Box4, margin: i32) -> bool {
+    a.0 - margin >= b.0 && a.1 - margin >= b.1 && a.2 + margin <= b.2 && a.3 + margin <= b.3
+}
+
+/// Centre of `a` lies in one of `v`
+fn centre_in(a: Box4, v: &[Box4]) -> bool {
+    let (x, y) = ((a.0 + a.2) / 2, (a.1 + a.3) / 2);
+    v.iter().any(|b| b.0 <= x && x <= b.2 && b.1 <= y && y <= b.3)
+}
+
+fn pfet_spec() -> String {
+    base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"").replace("\"vss\"", "\"vdd\"")
+}
+
+#[test]
+fn a_pfet_array_lies_in_one_n_well_that_holds_its_ring() {
+    let (r, _) = built("pfet", &pfet_spec());
+    let wells = on(&r, "m1234", NWELL);
+    assert_eq!(wells.len(), 1, "{wells:?}");
+    for tap in on(&r, "m1234", TAP) {
+        assert!(inside(tap, wells[0], 330), "ring tap {tap:?} less than 0.33 um inside the n-well {:?}", wells[0]);
+    }
+    for tap in on(&r, "m1234", TAP) {
+        assert!(centre_in(tap, &on(&r, "m1234", NSDM)), "ring tap {tap:?} not in nsdm");
+        assert!(!centre_in(tap, &on(&r, "m1234", PSDM)), "ring tap {tap:?} in psdm");
+    }
+    let unit_tap = on(&r, "m1234__MA", TAP)[0];
+    assert!(on(&r, "m1234__MA", NSDM).iter().any(|n| inside(unit_tap, *n, 125)), "body tap not in nsdm");
+    let diff = on(&r, "m1234__MA", DIFF)[0];
+    assert!(on(&r, "m1234__MA", PSDM).iter().any(|p| inside(diff, *p, 125)), "diffusion not in psdm");
+}
+
+#[test]
+fn an_nfet_array_draws_no_n_well() {
+    let (r, _) = built("nwell-none", &base());
+    for s in &r.lib.structs {
+        assert!(on(&r, &s.name, NWELL).is_empty(), "{} draws an n-well", s.name);
+    }
+}
+
+#[test]
+fn a_native_unit_lies_under_lvtn_and_a_5_v_nfet_unit_does_not() {
+    let native = base().replace("nfet_g5v0d10v5", "nfet_05v0_nvt");
+    let (r, _) = built("native", &native);
+    let diff = on(&r, "m1234__MA", DIFF)[0];
+    let gate = on(&r, "m1234__MA", POLY).into_iter().filter(|p| p.1 < diff.1).collect::<Vec<_>>();
+    assert!(!gate.is_empty());
+    assert!(on(&r, "m1234__MA", LVTN).iter().any(|l| inside(diff, *l, 0)), "no lvtn over the native's diffusion");
+    let (r, _) = built("native-none", &base());
+    for s in &r.lib.structs {
+        assert!(on(&r, &s.name, LVTN).is_empty(), "{} draws lvtn", s.name);
+    }
+}
+
+#[test]
+fn a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring() {
+    let double = base().replace("guard = \"ptap\"", "guard = \"double\"").replace("[nets]", "outer = \"vdd\"\n[nets]");
+    let (r, out) = built("double", &double);
+    let taps = on(&r, "m1234", TAP);
+    let extent = |v: &[Box4]| -> Box4 {
+        (v.iter().map(|b| b.0).min().unwrap(), v.iter().map(|b| b.1).min().unwrap(), v.iter().map(|b| b.2).max().unwrap(), v.iter().map(|b| b.3).max().unwrap())
+    };
+    let psdm_taps: Vec<Box4> = taps.iter().copied().filter(|t| centre_in(*t, &on(&r, "m1234", PSDM))).collect();
+    let nsdm_taps: Vec<Box4> = taps.iter().copied().filter(|t| centre_in(*t, &on(&r, "m1234", NSDM))).collect();
+    assert_eq!((psdm_taps.len(), nsdm_taps.len()), (4, 4), "{taps:?}");
+    let (inner, outer) = (extent(&psdm_taps), extent(&nsdm_taps));
+    assert!(inside(inner, outer, 760 + 410), "p-tap ring {inner:?} not 0.76 um inside the n-tap ring {outer:?}");
+    let well = extent(&on(&r, "m1234", NWELL));
+    assert!(inside(outer, well, 330), "n-tap ring {outer:?} not 0.33 um inside its well {well:?}");
+    let lef = std::fs::read_to_string(out.join("m1234.lef")).unwrap();
+    let vdd = &lef[lef.find("PIN vdd").expect("a vdd pin")..];
+    assert!(vdd[..vdd.find("END vdd").unwrap()].contains("USE POWER"), "{lef}");
+    let spice = std::fs::read_to_string(out.join("m1234.spice")).unwrap();
+    assert!(spice.contains(".subckt m1234 g o2 o3 o4 vdd vss"), "{spice}");
+    assert!(!spice.lines().any(|l| l.starts_with('X') && l.split(' ').any(|w| w == "vdd")), "a unit reaches vdd");
 }

@@ -71,16 +71,25 @@ fn stack_inner_nets_are_not_ports() {
 }
 
 #[test]
-fn dummies_have_every_terminal_on_bulk() {
-    for s in [nmirror(), stack2()] {
-        let n = netlist(&s);
-        let d = lines_of(&n, "Xdummy_");
-        assert_eq!(d.len(), dummy_count(&s) * s.stack as usize);
-        for l in d {
-            let f: Vec<&str> = l.split(' ').collect();
-            assert_eq!(&f[1..5], ["vss"; 4], "{l}");
-        }
+fn dummies_have_every_outer_terminal_on_bulk() {
+    let n = netlist(&nmirror());
+    let d = lines_of(&n, "Xdummy_");
+    assert_eq!(d.len(), dummy_count(&nmirror()));
+    for l in d {
+        let f: Vec<&str> = l.split(' ').collect();
+        assert_eq!(&f[1..5], ["vss"; 4], "{l}");
     }
+}
+
+#[test]
+fn stacked_dummies_are_chains_with_floating_inner_nets() {
+    let s = stack2();
+    let n = netlist(&s);
+    let d = lines_of(&n, "Xdummy_");
+    assert_eq!(d.len(), dummy_count(&s) * 2);
+    let m = "sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=10 mult=1 m=1";
+    assert_eq!(d[0], format!("Xdummy_0_0 vss vss dummy_0_1 vss {m}"));
+    assert_eq!(d[1], format!("Xdummy_0_1 dummy_0_1 vss vss vss {m}"));
 }
 
 #[test]
@@ -89,4 +98,21 @@ fn numbers_are_shortest_decimals() {
     s.w = 0.5;
     s.l = 20.0;
     assert!(netlist(&s).contains(" w=0.5 l=20 "));
+}
+
+#[test]
+fn the_committed_stack_array_writes_a_chain_per_unit() {
+    let s = spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays/nstack12.toml"))).unwrap();
+    let n = netlist(&s);
+    let m = "sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 mult=1 m=1";
+    assert_eq!(lines_of(&n, "XM"), [
+        format!("XMA_0_0 g g MA_0_1 vss {m}"),
+        format!("XMA_0_1 MA_0_1 g vss vss {m}"),
+        format!("XMB_0_0 out g MB_0_1 vss {m}"),
+        format!("XMB_0_1 MB_0_1 g vss vss {m}"),
+        format!("XMB_1_0 out g MB_1_1 vss {m}"),
+        format!("XMB_1_1 MB_1_1 g vss vss {m}"),
+    ]);
+    assert_eq!(lines_of(&n, ".subckt"), [".subckt nstack12 g out vss"]);
+    assert_eq!(lines_of(&n, "Xdummy_").len(), 2 * dummy_count(&s));
 }

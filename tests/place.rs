@@ -2,6 +2,9 @@
 // place.rs: centroids, dummy ends, unit counts and symmetry
 // -------------------------------------------------------------------------------------------------
 
+use std::path::Path;
+
+use spotmatch::draw;
 use spotmatch::place::{self, centroid_offsets, within_half_pitch, Grid, Slot};
 use spotmatch::spec::{self, Spec};
 
@@ -177,5 +180,49 @@ fn print_grids() {
     for s in all() {
         let g = place::place(&s);
         println!("{:?} {:?}: {} x {}\n{}{:?}\n", s.counts, s.dummy, g.rows, g.cols, g.letters(&s.devices), centroid_offsets(&g));
+    }
+}
+
+// -- The committed arrays -------------------------------------------------------------------------
+
+/// Every spec in arrays/, by file name
+fn committed() -> Vec<(String, Spec)> {
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("arrays");
+    let mut files: Vec<_> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().path()).collect();
+    files.retain(|p| p.extension().is_some_and(|x| x == "toml"));
+    files.sort();
+    files.into_iter().map(|p| (p.display().to_string(), spec::load(&p).unwrap())).collect()
+}
+
+#[test]
+fn every_committed_array_holds_each_centroid_within_half_its_drawn_pitch() {
+    let arrays = committed();
+    assert!(arrays.len() >= 5, "{} specs in arrays/", arrays.len());
+    for (file, s) in arrays {
+        let g = place::place(&s);
+        let layout = draw::draw(&s, &g).unwrap();
+        let (px, py) = (layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0);
+        for (d, (x, y)) in centroid_offsets(&g) {
+            assert!(within_half_pitch(x * px, px) && within_half_pitch(y * py, py), "{file} {d}: ({x}, {y})\n{}", g.letters(&s.devices));
+        }
+    }
+}
+
+#[test]
+fn the_native_pair_is_a_cross_quad_in_its_dummy_ring() {
+    let (_, s) = committed().into_iter().find(|(_, s)| s.name == "native_quad").expect("arrays/native_quad.toml");
+    assert_eq!(place::place(&s).letters(&s.devices), "....\n.BA.\n.AB.\n....\n");
+}
+
+#[test]
+fn the_double_ringed_pair_is_two_dummies_deep() {
+    let (_, s) = committed().into_iter().find(|(_, s)| s.name == "native_pair_double").expect("arrays/native_pair_double.toml");
+    let g = place::place(&s);
+    for r in 0..g.rows {
+        for c in 0..g.cols {
+            if r < 2 || c < 2 || r + 2 >= g.rows || c + 2 >= g.cols {
+                assert_eq!(g.slots[r][c], Slot::Dummy, "({r}, {c})\n{}", g.letters(&s.devices));
+            }
+        }
     }
 }

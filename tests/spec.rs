@@ -208,6 +208,13 @@ fn device_named_dummy_refused() {
 fn net_named_like_a_stack_inner_net_refused() {
     let text = with(10, "stack = 2");
     refused(&text.replace(r#"d = "o2""#, r#"d = "MA_0_1""#), 16, "inner net");
+    refused(&text.replace(r#"d = "o2""#, r#"d = "Dummy_3_1""#), 16, "inner net");
+}
+
+#[test]
+fn net_named_like_an_inner_net_accepted_without_a_stack() {
+    let s = spec::parse(&base().replace(r#"d = "o2""#, r#"d = "dummy_0_1""#), FILE);
+    assert!(s.is_ok(), "{s:?}");
 }
 
 #[test]

@@ -87,12 +87,35 @@ def draw(folder, grid=GRID, shifts=None, extra=None, ring_options=None, name=NAM
     layout.write(str(folder / f"{name}.gds"))
 
 
-def spice(folder, counts=None, name=NAME, bulk="vss", model=MODEL, lines=None):
+def outer_ring(layout, top, gap=0, label="vdd", well=True, implant=checks.NSDM):
+    def shapes(pair):
+        return top.shapes(layout.layer(*pair))
+
+    width, height = 4 * PITCH[0], 4 * PITCH[1]
+    outer = db.Box(-1600, -1600, width + 1600, height + 1600)
+    inner = db.Box(-1300, -1300, width + 1300, height + 1300)
+    tap = db.Region(outer) - db.Region(inner)
+    if gap:
+        tap -= db.Region(db.Box(-1600, 1000, -1300, 1000 + gap))
+    shapes(checks.TAP).insert(tap)
+    shapes(implant).insert(db.Region(outer.enlarged(100, 100)) - db.Region(inner.enlarged(-100, -100)))
+    if well:
+        shapes(checks.NWELL).insert(db.Region(outer.enlarged(300, 300)) - db.Region(inner.enlarged(-300, -300)))
+    strap = db.Region(outer) - db.Region(inner)
+    shapes(checks.LI1).insert(strap)
+    shapes(checks.MET1).insert(strap)
+    shapes(checks.LICON).insert(db.Box(-1500, 200, -1400, 300))
+    shapes(checks.MCON).insert(db.Box(-1500, 500, -1400, 600))
+    shapes(checks.MET1_LABEL).insert(db.Text(label, db.Trans(db.Vector(-1450, 2000))))
+
+
+def spice(folder, counts=None, name=NAME, bulk="vss", model=MODEL, lines=None, ports=()):
     counts = counts or {"A": 1, "B": 1, "C": 2, "dummy": 12}
-    text = [f"* {name}: drawn by the test", f".subckt {name} g oa ob oc {bulk}"]
+    text = [f"* {name}: drawn by the test", f".subckt {name} g oa ob oc {' '.join(sorted([bulk, *ports]))}"]
     for device, count in counts.items():
         for u in range(count):
-            text.append(f"X{device}_{u} d g {bulk} {bulk} {model} w=0.6 l=0.2 mult=1 m=1")
+            drain = {"A": "oa", "B": "ob", "C": "oc"}.get(device, bulk)
+            text.append(f"X{device}_{u} {drain} g {bulk} {bulk} {model} w=0.6 l=0.2 mult=1 m=1")
     text.extend(lines or [])
     text.append(".ends")
     (folder / f"{name}.spice").write_text("\n".join(text) + "\n")
@@ -203,8 +226,7 @@ def test_a_closed_and_tied_ring_passes(folder):
 
 def test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails(folder):
     draw(folder, ring_options={"gap": 5})
-    detail = failure(folder, "ring")
-    assert "expected one closed ring" in detail
+    assert failure(folder, "ring") == "no tap region with a hole: no closed ring"
 
 
 def test_metal_over_the_tap_without_contacts_proves_nothing(folder):
@@ -238,7 +260,115 @@ def test_a_unit_outside_the_hole_fails(folder):
 def test_a_ring_in_the_wrong_implant_fails(folder):
     draw(folder, ring_options={"implant": checks.NSDM})
     detail = failure(folder, "ring")
-    assert "not wholly ptap" in detail
+    assert detail == "the inner ring is a ntap ring: the body takes ptap"
+
+
+def test_a_ring_under_neither_implant_fails(folder):
+    draw(folder, ring_options={"implant": (1, 0)})
+    detail = failure(folder, "ring")
+    assert detail == "a tap ring is not wholly under one implant"
+
+
+# -- n-tap ring of a pfet array --------------------------------------------------------------------
+
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def well(layout, top, cells):
+    top.shapes(layout.layer(*checks.NWELL)).insert(db.Box(-800, -800, 4 * PITCH[0] + 800, 4 * PITCH[1] + 800))
+
+
+@pytest.fixture
+def pfolder(tmp_path):
+    spice(tmp_path, bulk="vdd", model=PFET)
+    return tmp_path
+
+
+def test_a_closed_ntap_ring_in_its_well_passes(pfolder):
+    draw(pfolder, ring_options={"implant": checks.NSDM, "label": "vdd"}, extra=well)
+    assert results(pfolder)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to vdd")
+
+
+def test_a_tap_gap_in_an_ntap_ring_fails(pfolder):
+    draw(pfolder, ring_options={"implant": checks.NSDM, "label": "vdd", "gap": 5}, extra=well)
+    assert failure(pfolder, "ring") == "no tap region with a hole: no closed ring"
+
+
+def test_an_ntap_ring_outside_its_well_fails(pfolder):
+    draw(pfolder, ring_options={"implant": checks.NSDM, "label": "vdd"})
+    assert failure(pfolder, "ring") == "an ntap ring lies partly outside the n-well"
+
+
+def test_a_ptap_ring_around_pfets_fails(pfolder):
+    draw(pfolder, ring_options={"label": "vdd"}, extra=well)
+    assert failure(pfolder, "ring") == "the inner ring is a ptap ring: the body takes ntap"
+
+
+# -- Double guard ----------------------------------------------------------------------------------
+
+@pytest.fixture
+def dfolder(tmp_path):
+    spice(tmp_path, ports=("vdd",))
+    return tmp_path
+
+
+def double(**options):
+    return lambda layout, top, cells: outer_ring(layout, top, **options)
+
+
+def test_a_ptap_ring_inside_an_ntap_ring_passes(dfolder):
+    draw(dfolder, extra=double())
+    assert results(dfolder)["ring"] == (
+        True, "closed ptap ring, one hole holding 16 units, tied to vss; closed ntap ring around it in an n-well, tied to vdd")
+
+
+def test_a_tap_gap_in_the_outer_ring_fails(dfolder):
+    draw(dfolder, extra=double(gap=5))
+    assert failure(dfolder, "ring") == "1 closed tap rings: expected 2, as port vdd reaches no unit"
+
+
+def test_a_tap_gap_in_the_inner_ring_fails(dfolder):
+    draw(dfolder, ring_options={"gap": 5}, extra=double())
+    assert failure(dfolder, "ring") == "1 closed tap rings: expected 2, as port vdd reaches no unit"
+
+
+def test_an_outer_ring_where_every_port_reaches_a_unit_fails(folder):
+    draw(folder, extra=double())
+    assert failure(folder, "ring") == "2 closed tap rings: expected 1, as every port reaches a unit"
+
+
+def test_two_ports_that_reach_no_unit_fail(tmp_path):
+    spice(tmp_path, ports=("vdd", "vcc"))
+    draw(tmp_path, extra=double())
+    assert failure(tmp_path, "ring") == "ports ['vcc', 'vdd'] reach no unit: at most one, the outer ring's net"
+
+
+def test_an_outer_ring_tied_to_the_inner_ring_net_fails(dfolder):
+    draw(dfolder, extra=double(label="vss"))
+    assert failure(dfolder, "ring") == "the outer ring is tied to vss, the inner ring's net"
+
+
+def test_an_outer_ring_tied_to_another_net_fails(dfolder):
+    draw(dfolder, extra=double(label="vcc"))
+    assert failure(dfolder, "ring") == "the outer ring is tied to vcc, not to vdd, the port that no unit reaches"
+
+
+def test_an_outer_ptap_ring_fails(dfolder):
+    draw(dfolder, extra=double(implant=checks.PSDM, well=False))
+    assert failure(dfolder, "ring") == "rings ptap inside ptap: a double guard is a ptap ring inside an ntap ring"
+
+
+def test_an_outer_ring_without_its_well_fails(dfolder):
+    draw(dfolder, extra=double(well=False))
+    assert failure(dfolder, "ring") == "an ntap ring lies partly outside the n-well"
+
+
+def test_three_rings_fail(dfolder):
+    def two_more(layout, top, cells):
+        outer_ring(layout, top)
+        top.shapes(layout.layer(*checks.TAP)).insert(db.Region(db.Box(-3000, -3000, 8000, 6000)) - db.Region(db.Box(-2800, -2800, 7800, 5800)))
+    draw(dfolder, extra=two_more)
+    assert failure(dfolder, "ring") == "3 closed tap rings: expected 2, as port vdd reaches no unit"
 
 
 # -- Unit counts -----------------------------------------------------------------------------------
@@ -265,8 +395,8 @@ def test_one_line_too_many_in_the_subcircuit_fails(folder):
 def test_m_counts_as_units(folder):
     draw(folder)
     spice(folder, counts={"A": 1, "B": 1, "C": 1, "dummy": 12})
-    text = (folder / f"{NAME}.spice").read_text().replace("XC_0 d g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=1",
-                                                          "XC_0 d g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=2")
+    text = (folder / f"{NAME}.spice").read_text().replace("XC_0 oc g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=1",
+                                                          "XC_0 oc g vss vss " + MODEL + " w=0.6 l=0.2 mult=1 m=2")
     (folder / f"{NAME}.spice").write_text(text)
     assert results(folder)["counts"][0]
 
@@ -432,14 +562,17 @@ def test_the_report_counts_match_the_gds():
 
 # -- Edits of the built nmirror1234 ----------------------------------------------------------------
 
-def ring_gap(layout, top):
-    tap = layout.layer(*checks.TAP)
-    ring = next(p for p in db.Region(top.shapes(tap)).merged().each() if p.holes())
-    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
-    left = db.Box(ring.bbox().left, hole.center().y, hole.left, hole.center().y + 5)
-    kept = db.Region(top.shapes(tap)) - db.Region(left)
-    top.shapes(tap).clear()
-    top.shapes(tap).insert(kept)
+def gap_in_ring(index):
+    def edit(layout, top):
+        tap = layout.layer(*checks.TAP)
+        rings = sorted((p for p in db.Region(top.shapes(tap)).merged().each() if p.holes()), key=lambda p: p.area())
+        ring = rings[index]
+        hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        left = db.Box(ring.bbox().left, hole.center().y, hole.left, hole.center().y + 5)
+        kept = db.Region(top.shapes(tap)) - db.Region(left)
+        top.shapes(tap).clear()
+        top.shapes(tap).insert(kept)
+    return edit
 
 
 def no_top_licon(layout, top):
@@ -458,12 +591,12 @@ def one_md_fewer(layout, top):
     next(i for i in top.each_inst() if i.cell.name == "nmirror1234__MD").delete()
 
 
-@pytest.mark.parametrize("edit, failing", [(ring_gap,     {"ring": "expected one closed ring"}),
-                                           (no_top_licon, {"ring": "no label vss"}),
-                                           (no_vss_label, {"ring": "no label vss"}),
-                                           (one_md_fewer, {"centroid": "off centroid: MD",
-                                                           "ends": "empty slot",
-                                                           "counts": "MD 3 in GDS, 4 in SPICE"})])
+@pytest.mark.parametrize("edit, failing", [(gap_in_ring(0), {"ring": "no closed ring"}),
+                                           (no_top_licon,   {"ring": "no label vss"}),
+                                           (no_vss_label,   {"ring": "no label vss"}),
+                                           (one_md_fewer,   {"centroid": "off centroid: MD",
+                                                             "ends": "empty slot",
+                                                             "counts": "MD 3 in GDS, 4 in SPICE"})])
 def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
     shutil.copy(BUILT / "nmirror1234.spice", tmp_path)
     drawn = db.Layout()
@@ -475,3 +608,52 @@ def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
             assert not passed and failing[check] in detail, (check, detail)
         else:
             assert passed, (check, detail)
+
+
+# -- The other built arrays ------------------------------------------------------------------------
+
+NEW_ARRAYS = ["pmirror1234", "native_quad", "nstack12", "native_pair_double"]
+
+
+@pytest.mark.parametrize("name", NEW_ARRAYS)
+def test_every_built_array_passes_every_check(name):
+    for _, check, passed, detail in checks.judge(BUILT, name):
+        assert passed, (name, check, detail)
+
+
+def edited(tmp_path, name, edit):
+    shutil.copy(BUILT / f"{name}.spice", tmp_path)
+    drawn = db.Layout()
+    drawn.read(str(BUILT / f"{name}.gds"))
+    edit(drawn, drawn.top_cell())
+    drawn.write(str(tmp_path / f"{name}.gds"))
+    return {check: (passed, detail) for _, check, passed, detail in checks.judge(tmp_path, name)}
+
+
+def no_nwell(layout, top):
+    top.shapes(layout.layer(*checks.NWELL)).clear()
+
+
+def relabel(old, new):
+    def edit(layout, top):
+        shapes = top.shapes(layout.layer(*checks.MET1_LABEL))
+        texts = [s.text for s in shapes.each()]
+        shapes.clear()
+        for text in texts:
+            if text.string == old:
+                text.string = new
+            shapes.insert(text)
+    return edit
+
+
+@pytest.mark.parametrize("name, edit, said", [
+    ("pmirror1234",        gap_in_ring(0),        "no closed ring"),
+    ("pmirror1234",        no_nwell,              "an ntap ring lies partly outside the n-well"),
+    ("native_pair_double", gap_in_ring(0),        "1 closed tap rings: expected 2, as port vdd reaches no unit"),
+    ("native_pair_double", gap_in_ring(1),        "1 closed tap rings: expected 2, as port vdd reaches no unit"),
+    ("native_pair_double", no_nwell,              "an ntap ring lies partly outside the n-well"),
+    ("native_pair_double", relabel("vdd", "vss"), "the outer ring is tied to vss, the inner ring's net"),
+])
+def test_an_edit_of_a_built_ring_fails_the_ring_check(tmp_path, name, edit, said):
+    passed, detail = edited(tmp_path, name, edit)["ring"]
+    assert not passed and said in detail, detail
