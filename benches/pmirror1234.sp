@@ -1,0 +1,102 @@
+* pmirror1234.sp: current ratios of pmirror1234 at matched VSD
+*---------------------------------------------------------------------------------------------------
+
+*---------------------------------------------------------------------------------------------------
+* Device under test
+*---------------------------------------------------------------------------------------------------
+Xdut g o2 o3 o4 vdd pmirror1234
+
+*---------------------------------------------------------------------------------------------------
+* Supply and input
+*---------------------------------------------------------------------------------------------------
+* I_MA is read as what leaves vdd less the outputs, not as Iin's setting. An operating point whose
+* currents do not balance then fails the guard's 1 % test.
+Vsup  vdd  0                {vdd}
+Iin   g    0                1n
+
+*---------------------------------------------------------------------------------------------------
+* Outputs at matched VSD
+*---------------------------------------------------------------------------------------------------
+* Each output drain follows v(g), so every unit sees the diode's VSD. The outputs return through
+* node 0, so Vsup carries every unit's current.
+Eo2   o2f  0    g    0      1
+Vo2   o2   o2f              0
+Eo3   o3f  0    g    0      1
+Vo3   o3   o3f              0
+Eo4   o4f  0    g    0      1
+Vo4   o4   o4f              0
+
+*---------------------------------------------------------------------------------------------------
+* Control
+*---------------------------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+
+* Currents
+let i2 = i(Vo2)
+let i3 = i(Vo3)
+let i4 = i(Vo4)
+let ima = -i(Vsup) - i2 - i3 - i4
+let vsg = v(vdd) - v(g)
+
+* Alive guard
+* A dead or shorted mirror prints no figure. Live, the diode's VSG is about 0.9 V, and g shorted
+* to vdd gives 0 V.
+if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
+
+  * Worst ratio error
+  let err2 = abs(i2 / (2 * ima) - 1)
+  let err3 = abs(i3 / (3 * ima) - 1)
+  let err4 = abs(i4 / (4 * ima) - 1)
+  let errmax = err2
+  if err3 > errmax
+    let errmax = err3
+  end
+  if err4 > errmax
+    let errmax = err4
+  end
+
+  * Figures
+  let ratio_err_pct = errmax * 100
+  let ratio_b = i2 / (2 * ima)
+  let ratio_c = i3 / (3 * ima)
+  let ratio_d = i4 / (4 * ima)
+  let vsg_v = vsg
+  print ratio_err_pct
+  print ratio_b
+  print ratio_c
+  print ratio_d
+  print vsg_v
+
+  * m VT = ID / gm at fixed VSD
+  * The diode alone gives ID / (gm + gds), as its VSD moves with VSG, so gds / ID is read apart
+  * from MD with its VSD raised 5 %. Steps are 5 %, as in the nfet bench.
+  set vsg_0 = "$&vsg"
+  set i4_0 = "$&i4"
+
+  * MD's VSD up 5 %, its drain lowered through Vo4
+  let step = -0.05 * vsg
+  alter Vo4 dc = $&step
+  op
+  set i4_hi = "$&i(Vo4)"
+  alter Vo4 dc = 0
+
+  * Iin at 1.05 and 0.95 nA
+  alter Iin dc = 1.05n
+  op
+  let vsg_hi = v(vdd) - v(g)
+  set vsg_hi = "$&vsg_hi"
+  alter Iin dc = 0.95n
+  op
+
+  let gmgds_per_id = ln(1.05 / 0.95) / ($vsg_hi - (v(vdd) - v(g)))
+  let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vsg_0)
+  let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)
+  print mvt_mv
+else
+  echo "pmirror1234: no figure, the mirror is not alive: VSG $&vsg V, I_MA $&ima A"
+end
+.endc
+
+.end
