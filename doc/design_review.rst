@@ -40,9 +40,12 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - Each unit of a stack is written as its own chain of ``stack`` lines, ``m = 1``, with inner nets
        ``DEVICE_UNIT_K`` that are not ports. The tiler draws the unit's gates on one diffusion strip.
-     - ``tests/netlist.rs``: ``stack_units_are_chains_with_inner_nets``, ``stack_inner_nets_are_not_ports``.
-       ``tests/build.rs``: ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. LVS of a stack array is
-       not run yet (``spotmatch:arrays:stack12``).
+     - ``tests/netlist.rs``: ``stack_units_are_chains_with_inner_nets``, ``stack_inner_nets_are_not_ports``,
+       ``stacked_dummies_are_chains_with_floating_inner_nets``,
+       ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
+       ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
+       ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
+       nstack12 matched 30 devices, 15 chains of two (section 10).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -57,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 9).
+       nmirror1234 (section 10).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -65,8 +68,14 @@ mode changes, one of budgets. Their findings follow.
      - ``outer`` is required with a double guard and refused without one. The ring check runs once per ring,
        with the inner ring in the outer ring's hole.
      - ``tests/spec.rs``: ``double_guard_without_outer_refused``, ``outer_without_double_guard_refused``,
-       ``double_guard_with_outer_accepted_and_outer_is_a_port``. The per-ring check and a signed-off double
-       ring are not built yet (``spotmatch:arrays:double_ring``).
+       ``double_guard_with_outer_accepted_and_outer_is_a_port``. ``tests/test_layout_checks.py``, on drawn
+       stand-ins: ``test_a_ptap_ring_inside_an_ntap_ring_passes``, ``test_a_tap_gap_in_the_outer_ring_fails``,
+       ``test_a_tap_gap_in_the_inner_ring_fails``, ``test_an_outer_ring_tied_to_the_inner_ring_net_fails``,
+       ``test_an_outer_ring_tied_to_another_net_fails``, ``test_an_outer_ptap_ring_fails``,
+       ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
+       native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
+       ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
+       DRC-clean and LVS-clean (section 10).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -76,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 9).
+       through ``lvs`` (section 10).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -85,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 9).
+       not a catch (V1, section 10).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -107,7 +116,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 9).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 10).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -228,7 +237,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 9). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 10). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -321,7 +330,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 9).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 10).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -417,7 +426,64 @@ These cases were found while the analysis was built and checked against ngspice.
      - The analysis sets spicelib's compatibility mode off, so ngspice reads the library as the benches do.
      - Every sweep of ``tests/test_analysis.py`` and ``make analysis``.
 
-8. Listed misses
+8. Findings on the other devices and structures
+===============================================
+
+These came up while the pfet, the native nfet, the stack and the double guard were drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - X1
+     - nstack12 failed LVS with 18 devices in the layout against 6 in the schematic. The netlister wrote each
+       stacked dummy's inner net on bulk, so netgen dropped the dummies as shorted, while the drawn dummies'
+       inner diffusions touch no contact and float.
+     - serious
+     - A stacked dummy is written as a chain with its own inner nets ``dummy_U_K``. A net named like any inner
+       net, a device's or a dummy's, is refused in a stacked spec.
+     - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
+       ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
+       Run: LVS of nstack12 (section 10).
+   * - X2
+     - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
+       guard, since the broken ring is no ring at all and one closed ring is left.
+     - serious
+     - The check reads the subcircuit. A port that no unit reaches is the outer ring's net, and then exactly
+       two rings must be found, the outer an n-tap ring in n-well tied to that port alone.
+     - ``tests/test_layout_checks.py``: ``test_a_tap_gap_in_the_outer_ring_fails``,
+       ``test_an_outer_ring_where_every_port_reaches_a_unit_fails``,
+       ``test_two_ports_that_reach_no_unit_fail``.
+   * - X3
+     - A 2:2 pair of 20 um units places as a column B A A B, not as a cross-quad, since the placer ranks a
+       block's shape by the larger side of its outline and a 2 x 2 block of 21 um slots is wider than a
+       column is tall.
+     - minor
+     - None in the placer. The column is common-centroid in both axes. native_quad uses 4 um units, where the
+       2 x 2 block is the smaller shape and places as the cross-quad.
+     - ``tests/place.rs``: ``the_native_pair_is_a_cross_quad_in_its_dummy_ring``.
+   * - X4
+     - pmirror_ratio_d_mismatch read 0.0445 from signoff's 40 fixed seeds, 1.22 x the prediction against a bar
+       of 1.25 x. A new layout of the same mirror may draw the seeds differently and fail the bar with no change
+       in the devices' matching.
+     - minor
+     - None. Neither the bar nor the seeds change. Seeds 41 to 440 on the extracted deck gave 0.0372 and 300
+       samples on the schematic gave 0.0390, so the prediction holds and the forty seeds draw high.
+     - Runs in ``benches/README.md``, section 2.4.
+   * - X5
+     - The arrays native_quad, nstack12 and native_pair_double have no bench. signoff notes them as cells that
+       no bench measured.
+     - minor
+     - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
+       Their matching is the mirrors' rows by the same Pelgrom law.
+     - Run: ``signoff run signoff/arrays.toml`` (section 10).
+
+9. Listed misses
 ================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -440,9 +506,16 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
        point with the outputs away from v(g) would see the leak.
      - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:mirror1234:g_to_output_leak``.
+   * - M2
+     - The pfet mirror bench holds each output at v(g) too, and a 1 MOhm leak from g to o2 passes its ratio
+       row in the same way.
+     - minor
+     - None yet, for the reason of M1.
+     - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
+       ``spotmatch:benches:pmirror1234:g_to_output_leak``.
 
-9. Runs
-=======
+10. Runs
+========
 
 ``.ci/run`` ran on a clean clone of the commit "Analysis: the count of leaders run in ngspice named for what it
 is", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a

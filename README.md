@@ -14,42 +14,72 @@ item is on `signoff/pending`, and the work is not signed off. `make` and `make t
 
 ## 2. Arrays
 
-One array is built and signed off so far. Its unit is a 5 V nfet of W/L = 2.5/20 um.
+Five arrays are built and signed off. They cover the three devices, a stack, a cross-quad pair, both dummy depths
+and all three guards. The table below gives each one.
 
-| array | device | unit W/L (um) | devices and units | dummies | guard |
-|---|---|---|---|---|---|
-| nmirror1234 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1, MB 2, MC 3, MD 4 | ring, depth 1 | p-tap ring on vss |
+| array | device | unit W/L (um) | devices and units | stack | dummies | guard |
+|---|---|---|---|---|---|---|
+| nmirror1234 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1, MB 2, MC 3, MD 4 | 1 | ring, depth 1 | p-tap ring on vss |
+| pmirror1234 | pfet_g5v0d10v5 | 2.5 / 20 | MA 1, MB 2, MC 3, MD 4 | 1 | ring, depth 1 | n-tap ring on vdd, one n-well under the whole array |
+| native_quad | nfet_05v0_nvt | 2.5 / 4 | MA 2, MB 2, a cross-quad | 1 | ring, depth 1 | p-tap ring on vss |
+| nstack12 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1, MB 2 | 2 | ring, depth 1 | p-tap ring on vss |
+| native_pair_double | nfet_05v0_nvt | 2.5 / 20 | MA 2, MB 2 | 1 | ring2, depth 2 | p-tap ring on vss inside an n-tap ring on vdd |
 
-### 2.1 nmirror1234 ports
+### 2.1 Drawing
 
-The subcircuit's ports are in sorted order, as every array's are.
+Each unit is one diffusion strip with its gates across it, a body tap above it and met1 stubs up to a met2 track
+per net. A stack unit of K gates keeps K gates on one strip, with bare diffusion between them, so that a 40 um
+channel needs no model past the 20.2 um bins. The subcircuit writes each unit as a chain of K lines joined by the
+inner nets `DEVICE_UNIT_K`, which are no ports. A stacked dummy is a chain too, since its inner diffusions touch
+no contact and float in the layout as well.
 
-| port | direction | what |
+The devices differ in their implants. The 5 V nfet's channel lies under nsdm and hvntm, and its body tap under
+psdm. The native nfet adds lvtn over the channel, which is how Magic tells nfet_05v0_nvt from nfet_g5v0d10v5. The
+pfet's channel lies under psdm, its body tap is an n-tap, and one n-well holds every unit and the n-tap ring with
+0.33 um to spare. No array draws deep n-well. The thick-oxide marker covers everything, with 0.3 um past the
+outermost ring or well, and that box is the array's outline.
+
+A double guard adds an n-tap ring 0.8 um outside the body's p-tap ring, on an n-well ring of its own. The gap is
+the 0.76 um that the rules ask from a 5 V n-tap to a p-tap. The outer ring's left side is the `outer` net's pin,
+and no unit reaches that net.
+
+### 2.2 Ports
+
+The subcircuit's ports are in sorted order, as every array's are. The mirrors' ports are these:
+
+| port | nmirror1234 | pmirror1234 |
 |---|---|---|
-| g | input | gate of every unit, and drain of the diode MA |
-| o2 | output | drain of MB, twice the diode's current |
-| o3 | output | drain of MC, three times the diode's current |
-| o4 | output | drain of MD, four times the diode's current |
-| vss | ground | sources, body, dummies and the guard ring |
+| g | gate of every unit, and drain of the diode MA | the same |
+| o2 | drain of MB, twice the diode's current | the same, sourced from vdd |
+| o3 | drain of MC, three times the diode's current | the same, sourced from vdd |
+| o4 | drain of MD, four times the diode's current | the same, sourced from vdd |
+| vss or vdd | vss: sources, body, dummies and the p-tap ring | vdd: sources, n-well, dummies and the n-tap ring |
 
-### 2.2 nmirror1234 placement
+The pairs have drains da and db, gates ga and gb, a common source tail and the body vss. native_pair_double adds
+vdd, the outer ring. nstack12 has ports g, out and vss.
 
-The placement below has 7 rows and 4 columns of 20.880 x 6.300 um slots, top row first. Letters A to D are MA to
-MD, and a dot is a dummy.
+### 2.3 Placement
 
-    ....
-    .DC.
-    .BD.
-    .AC.
-    .DB.
-    .CD.
-    ....
+The placements below come from the placement reports, top row first. Letters are devices in spec order, and a
+dot is a dummy. The mirrors share one grid of 7 rows and 4 columns, 20.880 x 6.300 um a slot.
 
-The centroid offsets in pitches (x, y) are MA (-0.5, 0), MB (0, 0), MC (0.167, 0) and MD (0, 0). MA is one unit
-beside the centre of an even block, so it sits exactly half a pitch off. That is the limit, and it passes.
-`build/arrays/nmirror1234.report.md` holds the same grid and offsets, in um too, with the counts and the area.
+    mirrors        native_quad    nstack12    native_pair_double
+    ....           ....           ...         .....
+    .DC.           .BA.           .B.         .....
+    .BD.           .AB.           .A.         ..B..
+    .AC.           ....           .B.         ..A..
+    .DB.                          ...         ..A..
+    .CD.                                      ..B..
+    ....                                      .....
+                                              .....
 
-### 2.3 Layout checks
+In the mirrors MA is one unit beside the centre of an even block, so it sits exactly half a pitch off in x. That
+is the limit, and it passes. Every other device of the five arrays sits on the centre. The placer picks the
+block's shape by the larger side of its outline, so a pair of 20 um units stands in a column and a pair of 4 um
+units forms the cross-quad. `build/arrays/NAME.report.md` gives each grid with its offsets in um, its counts and
+its area.
+
+### 2.4 Layout checks
 
 `make check-layout` reads every array in `build/arrays` from its GDS and, for the counts, its SPICE. It never
 reads the compiler's own data. The checks are these:
@@ -58,49 +88,69 @@ reads the compiler's own data. The checks are these:
 |---|---|
 | centroid | each device's centroid, from its units' gate areas (poly AND diffusion), lies within half a pitch of the centre of all gates, in x and in y |
 | ends | the units fill a full grid, and every row and column begins and ends with a dummy |
-| ring | the tap layer alone holds one ring with one hole around every unit, in the implant of the ring's type, and the ring reaches a label of the body net through licon, li1, mcon and met1 and no label of another net |
+| ring | each tap ring is closed on the tap layer alone with one hole, and lies wholly in one implant. The innermost holds every unit, is the body's kind (p-tap for nfets, n-tap for the pfet), and reaches a label of the body net, and of no other, through licon, li1, mcon and met1 |
 | counts | each device's gates in the GDS equal its lines times `m` in the subcircuit |
 
+The ring check expects a second ring exactly when one port of the subcircuit reaches no unit. That ring must be
+an n-tap ring in an n-well around the first, and tied to that port alone. Every n-tap ring must lie in n-well.
+
 A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
-every check of that array. The run below is `make views && make check-layout` on the commit "tiler_off_centroid
-builds: the mirrored slot is cloned before the swap; ruled sections in arrays.toml".
+every check of that array. `make views && make check-layout` on the commit "Pfet mirror bench: ratio and
+mismatch rows against the pfet's own Pelgrom prediction; the arrays' pending rows closed" passed all twenty
+checks, as below.
 
-| check | nmirror1234 |
-|---|---|
-| centroid | PASS, worst MA at -10.440 um (-0.5000 pitch) in x and 0 in y |
-| ends | PASS, 7 rows by 4 columns |
-| ring | PASS, closed ptap ring around 28 units, tied to vss |
-| counts | PASS, MA 1, MB 2, MC 3, MD 4, dummy 18 |
+| array | centroid, worst | ends | ring | counts |
+|---|---|---|---|---|
+| nmirror1234 | MA at -10.440 um (-0.5 pitch) in x | 7 x 4 | p-tap around 28 units, vss | MA 1, MB 2, MC 3, MD 4, dummy 18 |
+| pmirror1234 | MA at -10.440 um (-0.5 pitch) in x | 7 x 4 | n-tap around 28 units, vdd | MA 1, MB 2, MC 3, MD 4, dummy 18 |
+| native_quad | 0 | 4 x 4 | p-tap around 16 units, vss | MA 2, MB 2, dummy 12 |
+| nstack12 | 0 | 5 x 3 | p-tap around 15 units, vss | MA 2, MB 4, dummy 24 gates |
+| native_pair_double | 0 | 8 x 5 | p-tap around 40 units, vss, inside n-tap on vdd | MA 2, MB 2, dummy 36 |
 
-The offsets agree with a hand calculation from the slot grid. MA sits in column 1 of columns 0 to 3, so it lies
-(1 - 1.5) x 20.880 = -10.440 um off, and MC in columns 2, 2 and 1 lies (5/3 - 1.5) x 20.880 = +3.480 um off.
-`tests/test_layout_checks.py` holds the check's figures and the report's to these values within 0.5 nm.
+The mirrors' offsets agree with a hand calculation from the slot grid. MA sits in column 1 of columns 0 to 3, so
+it lies (1 - 1.5) x 20.880 = -10.440 um off, and MC in columns 2, 2 and 1 lies (5/3 - 1.5) x 20.880 = +3.480 um
+off. `tests/test_layout_checks.py` holds the check's figures and the report's to these values within 0.5 nm.
 
 ## 3. Sign-off figures
 
 The figures below come from `make views && signoff run signoff/arrays.toml -v` with signoff 1.6c on 2026-12-24,
-on the commit "tiler_off_centroid builds: the mirrored slot is cloned before the swap; ruled sections in
-arrays.toml". Its verdict was `SIGNOFF PASS arrays`. Every specification row was judged on the netlist extracted
-by Magic, capacitance only.
+on the commit "Pfet mirror bench: ratio and mismatch rows against the pfet's own Pelgrom prediction; the arrays'
+pending rows closed". Its verdict was `SIGNOFF PASS arrays`. Every specification row was judged on the netlist
+extracted by Magic, capacitance only. The cells gave these figures:
 
-| item | limit | figure | conditions |
+| array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
+|---|---|---|---|---|---|
+| nmirror1234 | clean | 28 devices, 5 ports | 89.385 x 46.72 | 4176.1 | 364.6 |
+| pmirror1234 | clean | 28 devices, 5 ports | 90.045 x 47.38 | 4266.3 | 849.3 |
+| native_quad | clean | 16 devices, 6 ports | 25.985 x 29.82 | 774.9 | 84.6 |
+| nstack12 | clean | 30 devices, 3 ports | 128.805 x 29.12 | 3750.8 | 198.4 |
+| native_pair_double | clean | 40 devices, 7 ports | 113.945 x 60.1 | 6848.1 | 667.4 |
+
+DRC ran the KLayout deck and Magic's full rules. LVS compared device kinds and sizes, so a native unit that Magic
+read as a 5 V nfet would fail. nstack12's 30 devices are 15 units of two gates each. Every LEF covered all its
+metal under a pin or an obstruction.
+
+The mirror benches gave the rows below.
+
+| row | limit | figure | conditions |
 |---|---|---|---|
-| drc | 0 | 0 violations | KLayout deck and Magic's full rules |
-| lvs | match | 28 devices and 5 ports match | sizes compared, 18 dummies on vss |
-| lef | every metal under PIN or OBS | 5 pins, 89.385 x 46.72 um, no metal uncovered | LEF against the layout |
-| area | none | 4176.1 um² | layout bounding box, signoff's figure |
-| wiring | none | 364.6 fF | extracted capacitance of the wiring |
-| ratio_err | at most 0.5 % | 5.75e-06 % worst (ss, 27 °C) | 1 nA into MA, outputs at v(g), tt, ss and ff at -20, 27 and 80 °C, nine values from 3.95e-07 to 5.75e-06 % |
-| ratio_d_mismatch | at most 0.0288 | 0.0262 | sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples at tt, 27 °C |
+| ratio_err | at most 0.5 % | 5.75e-06 % worst (ss, 27 °C) | nmirror1234, 1 nA into MA, outputs at v(g), tt, ss and ff at -20, 27 and 80 °C |
+| ratio_d_mismatch | at most 0.0288 | 0.0262 | nmirror1234, sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples at tt, 27 °C |
+| pmirror_ratio_err | at most 0.5 % | 6.0e-04 % worst (ff, -20 °C) | pmirror1234, as ratio_err with the outputs at the diode's VSD |
+| pmirror_ratio_d_mismatch | at most 0.0456 | 0.0445 | pmirror1234, as ratio_d_mismatch |
 | faults | each caught | 2 of 2 caught | tiler_off_centroid by `make check-layout` ("off centroid"), netlister_three_units by lvs |
 
-The mismatch limit is 1.25 times Pelgrom's prediction of 0.02307, which `benches/README.md` derives. The figure
-was 0.0213 before the layout was moved to the origin, with the same seeds. Forty samples give the sigma to about
-11 % (one standard error), and both figures lie within two standard errors of the prediction. On the schematic,
-40 samples gave 0.0258 and 300 samples gave 0.0232 (runs 2 and 4 in `benches/README.md`).
+Each mismatch limit is 1.25 times Pelgrom's prediction, 0.02307 for the nfet and 0.03651 for the pfet, which
+`benches/README.md` derives. Forty samples give the sigma to about 11 % (one standard error). The pfet's figure
+lies 22 % over its prediction, close to its limit. Seeds 41 to 440 of the same extracted decks, run once with
+ngspice outside signoff, gave 0.0372 for the pfet and 0.0234 for the nfet, within 2 % of the predictions, so the
+forty fixed seeds draw high for both mirrors. On the schematics, 300 samples gave 0.0232 for the nfet and 0.0390
+for the pfet (`benches/README.md`, sections 1.6 and 2.4).
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
+The three arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
+cells that no bench measured.
 
 Some checks were not run in that sign-off, each for its reason:
 - antenna rules, since signoff runs none ("note: antenna rules are not run");
@@ -185,7 +235,7 @@ The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks and the ring, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
+| `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks, rings and wells, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
 | `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, and the generated `sizing.toml` and `report.md` |
 | `arrays/` | array specs |

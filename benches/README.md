@@ -128,3 +128,77 @@ the project's root.
 
 4. `signoff sim signoff/arrays.toml mirror1234 --corner tt --schematic --samples 300 -j 3` gave `ratio_d`
    sigma/mean 0.02321, 1.006 x the prediction.
+
+## 2. pmirror1234
+
+The bench measures the current ratios of the 1:2:3:4 pfet mirror pmirror1234, as the first bench does for the
+nfet mirror. It draws 1 nA out of the diode MA and holds every output at the diode's VSD. The deck is
+`benches/pmirror1234.sp`, and signoff runs it as bench `pmirror1234` of `signoff/arrays.toml` with the inputs of
+section 1.2.
+
+### 2.1 Parts
+
+The deck holds the following parts.
+
+| part | nodes | what it does |
+|---|---|---|
+| `Xdut` | g, o2, o3, o4, vdd | the array compiler's subcircuit pmirror1234 |
+| `Vsup` | vdd | puts `{vdd}` on vdd, and carries every unit's current |
+| `Iin` | g to node 0 | 1 nA out of the diode |
+| `Eo2`, `Eo3`, `Eo4` | o2f, o3f, o4f | hold o2f, o3f and o4f at v(g) |
+| `Vo2`, `Vo3`, `Vo4` | o2 to o2f, o3 to o3f, o4 to o4f | 0 V in series with each output, whose currents are I_MB, I_MC and I_MD |
+
+I_MA is read as -i(Vsup) less the three outputs, so an operating point whose currents do not balance fails the
+guard. The units are `sky130_fd_pr__pfet_g5v0d10v5` of W = 2.5 um and L = 20 um, one line a unit, with 18
+dummies whose every terminal is on vdd.
+
+### 2.2 Figures
+
+The figures are those of section 1.3, with `vsg_v` = v(vdd) - v(g) in place of `vg_v`. `ratio_err_pct` is judged
+by row `pmirror_ratio_err` (at most 0.5 %) and `ratio_d` by `pmirror_ratio_d_mismatch` (sigma/mean of 40
+samples, at most 0.0456). For gds / ID the deck lowers MD's drain by 5 % of VSG through Vo4, which raises MD's VSD
+by that much. The guard passes when VSG lies within 0.2 to 2.5 V and I_MA within 1 % of 1 nA.
+
+`tests/test_pmirror_bench.py` runs the deck on a stand-in of a resistor and controlled sources. The resistor's
+I / V slope gives m VT equal to VSG, and a resistor from vdd to o4 adds an output conductance. The deck's
+`mvt_mv` agrees with the hand calculation within 0.1 %, and a VSD step of the wrong sense would read about 15 %
+low.
+
+### 2.3 Pelgrom prediction
+
+The bar of `pmirror_ratio_d_mismatch` follows the steps of section 1.5 with the pfet's numbers.
+
+1. The kit's only mismatch term of `sky130_fd_pr__pfet_g5v0d10v5` is on the threshold, with sw_mm_vth0 = 12 mV.
+   Its model file calls the value estimated. The tox term beside it is commented out.
+2. One 2.5/20 unit has sigma(VTH) = 12 mV / sqrt(50) = 1.697 mV.
+3. MD's four units average to 0.849 mV, and sigma(mean VTH of MD - VTH of MA) = 1.697 x sqrt(1.25) = 1.897 mV.
+4. m VT = 51.97 mV at tt, 27 C, 1 nA and VSG = 0.895 V (`mvt_mv`), so m = 2.010 at VT = 25.86 mV.
+5. The prediction is 1.897 mV / 51.97 mV = 0.03651, and the bar is 1.25 x 0.03651 = 0.0456.
+
+### 2.4 Runs
+
+The runs below used ngspice 45 with one thread a simulation and `-j 2`, from the project's root, on the commit
+"Pfet mirror bench: ratio and mismatch rows against the pfet's own Pelgrom prediction; the arrays' pending rows
+closed".
+
+1. `signoff sim signoff/arrays.toml pmirror1234 --schematic --corner tt,ss,ff --at temp=-20,27,80 --samples 0 -j 2`
+   gave the following figures.
+
+   | corner | temp (C) | ratio_err_pct (%) | vsg_v (V) | mvt_mv (mV) |
+   |---|---|---|---|---|
+   | tt | -20 | 5.05e-04 | 0.988 | 44.36 |
+   | tt | 27 | 4.55e-04 | 0.895 | 51.97 |
+   | tt | 80 | 5.52e-04 | 0.789 | 60.05 |
+   | ss | -20 | 5.55e-04 | 1.027 | 44.56 |
+   | ss | 27 | 5.31e-04 | 0.934 | 51.80 |
+   | ss | 80 | 6.19e-04 | 0.829 | 60.09 |
+   | ff | -20 | 4.77e-04 | 0.949 | 44.88 |
+   | ff | 27 | 4.49e-04 | 0.855 | 51.71 |
+   | ff | 80 | 5.24e-04 | 0.749 | 60.01 |
+
+   The ratio error of identical units is again ngspice's residue, a hundred times the nfet's but under 1e-3 %.
+2. `signoff sim signoff/arrays.toml pmirror1234 --corner tt --schematic --samples 300 -j 2` gave `ratio_d`
+   sigma/mean 0.0390, 1.07 x the prediction. Over the same samples `vsg_v` has sigma 1.78 mV against MA's
+   1.697 mV.
+3. `signoff run signoff/arrays.toml -v` on the extracted layout gave 0.0445 from its 40 samples, 1.22 x the
+   prediction. The same deck with seeds 41 to 440, run once with ngspice outside signoff, gave 0.0372 (1.02 x).
