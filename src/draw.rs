@@ -286,7 +286,7 @@ fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
 
 // -- Top cell -------------------------------------------------------------------------------------
 
-/// Nets with a met2 track in every row: the ports but the outer ring's net, which no unit reaches
+/// Nets with a met2 track in every row: every port but the outer ring's net, which no unit reaches
 fn track_nets(spec: &Spec) -> Vec<String> {
     spec.ports().into_iter().filter(|n| Some(n) != spec.outer.as_ref()).collect()
 }
@@ -381,7 +381,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         top.add(NWELL, edge);
     }
 
-    // Outer n-tap ring of a double guard, on its own n-well ring; its left side is the outer net's pin
+    // Outer n-tap ring of a double guard on an n-well ring of its own. Its left side is the outer net's pin.
     if let (Guard::Double, Some(outer_net)) = (spec.guard, &spec.outer) {
         let outer_hole = body.grow(OUTER_RING_GAP);
         let outer = outer_hole.grow(RING_W);

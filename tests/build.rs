@@ -357,3 +357,15 @@ fn a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring() 
     assert!(spice.contains(".subckt m1234 g o2 o3 o4 vdd vss"), "{spice}");
     assert!(!spice.lines().any(|l| l.starts_with('X') && l.split(' ').any(|w| w == "vdd")), "a unit reaches vdd");
 }
+
+#[test]
+fn no_array_draws_deep_n_well() {
+    let native = base().replace("nfet_g5v0d10v5", "nfet_05v0_nvt");
+    let double = base().replace("guard = \"ptap\"", "guard = \"double\"").replace("[nets]", "outer = \"vdd\"\n[nets]");
+    for (tag, text) in [("dnw-nfet", base()), ("dnw-pfet", pfet_spec()), ("dnw-native", native), ("dnw-double", double)] {
+        let (r, _) = built(tag, &text);
+        for s in &r.lib.structs {
+            assert!(on(&r, &s.name, (64, 18)).is_empty(), "{tag}: {} draws deep n-well", s.name);
+        }
+    }
+}
