@@ -517,16 +517,21 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 10. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Analysis: the count of leaders run in ngspice named for what it
-is", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a
-copy of the shared folder beside the clone. It was green in 5 min 20 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Build test: no array draws deep n-well; draw comments reworded",
+on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy
+of the shared folder beside the clone. It was green in 12 min 24 s. Its results were as follows:
 
-- ``make check-layout`` passed all four checks of nmirror1234;
-- 89 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
-- ``make analysis-check`` ran the whole hand analysis (sweeps at tt, ss and ff, the search and the ngspice runs of
-  the leaders) and wrote the same ``sizing.toml`` and ``report.md`` as the committed ones;
-- 91 Python tests passed and 1 failed as a strict xfail (M1);
-- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its lock, lef and faults checks.
+- ``make check-layout`` passed all twenty checks of the five arrays;
+- 100 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
+- ``make analysis-check`` ran the whole hand analysis and wrote the same ``sizing.toml`` and ``report.md`` as the
+  committed ones;
+- 134 Python tests passed and 2 failed as strict xfails (M1 and M2);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its drc, lvs, lef, pex, spec and faults
+  checks on all five arrays.
+
+The run before, on the commit "Analysis: the count of leaders run in ngspice named for what it is", was green in
+5 min 20 s. The sign-off of the four new arrays and the pfet bench adds about a minute. The rest of the
+difference was not traced to a step, since ``.ci/run`` prints no times.
 
 The run before the analysis, on the commit "One letter function for the grid and the report; layout check drops
 its unused regions and reads each cell's gates once; test-python builds the views it reads", was green in
@@ -536,3 +541,8 @@ its unused regions and reads each cell's gates once; test-python builds the view
 is cloned before the swap; ruled sections in arrays.toml", after ``make views``. Both faults were caught:
 tiler_off_centroid when ``make check-layout`` printed "off centroid" with MD 1.5 pitches off in y, and
 netlister_three_units when ``lvs`` found MB's width 7.5 um in the schematic against 5 um in the layout.
+
+In ``signoff run signoff/arrays.toml -v`` on the commit "Pfet mirror bench: ratio and mismatch rows against the
+pfet's own Pelgrom prediction; the arrays' pending rows closed", with five arrays built, both faults were caught
+again. tiler_off_centroid printed "off centroid", and ``lvs`` caught netlister_three_units first on
+native_pair_double, where MA and MB read W = 7.5 um in the schematic against 5 um in the layout.
