@@ -40,30 +40,36 @@ def unit_cell(layout, device, shift=(0, 0)):
     return cell
 
 
-def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM):
+# A ring 0.3 um wide whose outer edge lies `reach` outside the 4 x 4 slots
+def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM, reach=600, well=False):
     def shapes(pair):
         return top.shapes(layout.layer(*pair))
 
     width, height = 4 * PITCH[0], 4 * PITCH[1]
-    outer = db.Box(-600, -600, width + 600, height + 600)
-    inner = db.Box(-300, -300, width + 300, height + 300)
+    outer = db.Box(-reach, -reach, width + reach, height + reach)
+    inner = outer.enlarged(-300, -300)
     tap = db.Region(outer) - db.Region(inner)
     if gap:
-        tap -= db.Region(db.Box(-600, 1000, -300, 1000 + gap))
+        tap -= db.Region(db.Box(-reach, 1000, -reach + 300, 1000 + gap))
     shapes(checks.TAP).insert(tap)
-    around = db.Region(db.Box(-700, -700, width + 700, height + 700))
-    shapes(implant).insert(around - db.Region(db.Box(-200, -200, width + 200, height + 200)))
+    shapes(implant).insert(db.Region(outer.enlarged(100, 100)) - db.Region(inner.enlarged(-100, -100)))
+    if well:
+        shapes(checks.NWELL).insert(db.Region(outer.enlarged(300, 300)) - db.Region(inner.enlarged(-300, -300)))
 
     # Unbroken straps over the whole ring
     strap = db.Region(outer) - db.Region(inner)
     shapes(checks.LI1).insert(strap)
     shapes(checks.MET1).insert(strap)
     if licon:
-        shapes(checks.LICON).insert(db.Box(-500, 200, -400, 300))
-    shapes(checks.MCON).insert(db.Box(-500, 500, -400, 600))
+        shapes(checks.LICON).insert(db.Box(-reach + 100, 200, -reach + 200, 300))
+    shapes(checks.MCON).insert(db.Box(-reach + 100, 500, -reach + 200, 600))
     if label:
-        x, y = label_spot or (-450, 2000)
+        x, y = label_spot or (-reach + 150, 2000)
         shapes(checks.MET1_LABEL).insert(db.Text(label, db.Trans(db.Vector(x, y))))
+
+
+def outer_ring(layout, top, label="vdd", implant=checks.NSDM, well=True, **options):
+    ring(layout, top, label=label, implant=implant, well=well, reach=1600, **options)
 
 
 def draw(folder, grid=GRID, shifts=None, extra=None, ring_options=None, name=NAME):
@@ -85,28 +91,6 @@ def draw(folder, grid=GRID, shifts=None, extra=None, ring_options=None, name=NAM
     if extra:
         extra(layout, top, cells)
     layout.write(str(folder / f"{name}.gds"))
-
-
-def outer_ring(layout, top, gap=0, label="vdd", well=True, implant=checks.NSDM):
-    def shapes(pair):
-        return top.shapes(layout.layer(*pair))
-
-    width, height = 4 * PITCH[0], 4 * PITCH[1]
-    outer = db.Box(-1600, -1600, width + 1600, height + 1600)
-    inner = db.Box(-1300, -1300, width + 1300, height + 1300)
-    tap = db.Region(outer) - db.Region(inner)
-    if gap:
-        tap -= db.Region(db.Box(-1600, 1000, -1300, 1000 + gap))
-    shapes(checks.TAP).insert(tap)
-    shapes(implant).insert(db.Region(outer.enlarged(100, 100)) - db.Region(inner.enlarged(-100, -100)))
-    if well:
-        shapes(checks.NWELL).insert(db.Region(outer.enlarged(300, 300)) - db.Region(inner.enlarged(-300, -300)))
-    strap = db.Region(outer) - db.Region(inner)
-    shapes(checks.LI1).insert(strap)
-    shapes(checks.MET1).insert(strap)
-    shapes(checks.LICON).insert(db.Box(-1500, 200, -1400, 300))
-    shapes(checks.MCON).insert(db.Box(-1500, 500, -1400, 600))
-    shapes(checks.MET1_LABEL).insert(db.Text(label, db.Trans(db.Vector(-1450, 2000))))
 
 
 def spice(folder, counts=None, name=NAME, bulk="vss", model=MODEL, lines=None, ports=()):

@@ -72,26 +72,26 @@ def stand_in(vg=0.63, e=(0.0, 0.0, 0.0), leak=0.0, ports=PORTS, ma=True, extra="
 # -- Deck runs -------------------------------------------------------------------------------------
 
 # Cell and vdd inserted before the deck's last .end
-def deck_with(cell):
-    lines = DECK.read_text().splitlines(keepends=True)
+def deck_with(cell, deck=DECK):
+    lines = deck.read_text().splitlines(keepends=True)
     ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
     assert ends, "the deck has no .end line"
     i = ends[-1]
     return "".join(lines[:i]) + cell + "".join(lines[i:])
 
 
-def run_deck(tmp_path, cell):
-    (tmp_path / "bench.sp").write_text(deck_with(cell))
+def run_deck(tmp_path, cell, deck=DECK):
+    (tmp_path / "bench.sp").write_text(deck_with(cell, deck))
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))  # no user .spiceinit
     return subprocess.run(
         ["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120
     )
 
 
-def assert_not_alive(run):
+def assert_not_alive(run, said=NOT_ALIVE):
     # Guard's line at rc 0, not an ngspice error
     assert run.returncode == 0, run.stderr
-    assert NOT_ALIVE in run.stdout, run.stdout
+    assert said in run.stdout, run.stdout
     assert figures(run.stdout) == {}, figures(run.stdout)
 
 

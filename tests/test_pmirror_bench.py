@@ -3,13 +3,12 @@
 # --------------------------------------------------------------------------------------------------
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import test_mirror_bench as mirror_bench
 from test_mirror_bench import DeckMisses, MissingFigure, figure, figures
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "pmirror1234.sp"
@@ -49,26 +48,12 @@ def stand_in(vsg=0.9, e=(0.0, 0.0, 0.0), leak=0.0, ports=PORTS, ma=True, rd4=Non
 
 # -- Deck runs -------------------------------------------------------------------------------------
 
-def deck_with(cell):
-    lines = DECK.read_text().splitlines(keepends=True)
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
-    assert ends, "the deck has no .end line"
-    i = ends[-1]
-    return "".join(lines[:i]) + cell + "".join(lines[i:])
-
-
 def run_deck(tmp_path, cell):
-    (tmp_path / "bench.sp").write_text(deck_with(cell))
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))  # no user .spiceinit
-    return subprocess.run(
-        ["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120
-    )
+    return mirror_bench.run_deck(tmp_path, cell, DECK)
 
 
 def assert_not_alive(run):
-    assert run.returncode == 0, run.stderr
-    assert NOT_ALIVE in run.stdout, run.stdout
-    assert figures(run.stdout) == {}, figures(run.stdout)
+    mirror_bench.assert_not_alive(run, NOT_ALIVE)
 
 
 def test_deck_expects_the_cell():
