@@ -517,9 +517,10 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 10. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Build test: no array draws deep n-well; draw comments reworded",
-on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy
-of the shared folder beside the clone. It was green in 12 min 24 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Tests: one ring drawer for inner and outer rings, the pfet
+bench test runs the nfet bench test's helpers", on 2026-12-24, with an empty HOME, the machine's rustup folder as
+``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in 6 min 58 s.
+Its results were as follows:
 
 - ``make check-layout`` passed all twenty checks of the five arrays;
 - 100 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
@@ -529,9 +530,13 @@ of the shared folder beside the clone. It was green in 12 min 24 s. Its results 
 - ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its drc, lvs, lef, pex, spec and faults
   checks on all five arrays.
 
+Two earlier runs with the same five arrays, on the commits "Build test: no array draws deep n-well; draw comments
+reworded" and "Review table: the CI run with five arrays, and the faults caught again", were green in 12 min 24 s
+and 11 min 50 s. The difference was not traced to a step, since ``.ci/run`` prints no times.
+
 The run before, on the commit "Analysis: the count of leaders run in ngspice named for what it is", was green in
-5 min 20 s. The sign-off of the four new arrays and the pfet bench adds about a minute. The rest of the
-difference was not traced to a step, since ``.ci/run`` prints no times.
+5 min 20 s, 1 min 38 s less than the latest. The sign-off of the four new arrays and the pfet bench adds about a
+minute of that. The rest was not traced to a step.
 
 The run before the analysis, on the commit "One letter function for the grid and the report; layout check drops
 its unused regions and reads each cell's gates once; test-python builds the views it reads", was green in
