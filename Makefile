@@ -5,13 +5,17 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CARGO       ?= cargo
-PYTHON      ?= python3
 SPOTMATCH   := target/release/spotmatch
 ARRAYS      := $(wildcard arrays/*.toml)
 ANALYSIS    ?= analysis
-VENV        := build/venv
+VENV        := $(CURDIR)/build/venv
 
-.PHONY: all views arrays check-layout analysis analysis-check signoff-arrays test test-rust test-python pending clean
+# The venv's python by its full path, exported, so that the make that signoff's fault copies run finds it too
+PYTHON      ?= $(VENV)/bin/python
+export PYTHON
+
+.PHONY: all views arrays venv check-layout analysis analysis-check signoff-arrays
+.PHONY: test test-rust test-python pending clean
 
 all: views signoff-arrays
 
@@ -32,7 +36,7 @@ arrays: $(SPOTMATCH)
 # -- Layout checks ---------------------------------------------------------------------------------
 
 # reads build/arrays as it stands, so that a fault's copy is judged on what its own build made
-check-layout:
+check-layout: venv
 	$(PYTHON) -m checks.layout build/arrays
 
 # -- Hand analysis ---------------------------------------------------------------------------------
@@ -42,6 +46,9 @@ $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# built only where PYTHON is this checkout's venv, not where a caller gave its own python
+venv: $(filter $(VENV)/bin/python,$(PYTHON))
 
 # sweeps, fits, sizing and budgets; writes sizing.toml and report.md into $(ANALYSIS)
 analysis: $(VENV)/bin/python
@@ -55,7 +62,7 @@ analysis-check: $(VENV)/bin/python
 # -- Sign-off --------------------------------------------------------------------------------------
 
 # SIGNOFF OPEN passes only while every failing item is on signoff/pending
-signoff-arrays: views
+signoff-arrays: views venv
 	signoff run signoff/arrays.toml | tee build/signoff-arrays.txt
 	tail -n 1 build/signoff-arrays.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
@@ -64,7 +71,7 @@ signoff-arrays: views
 test-rust:
 	$(CARGO) test --locked
 
-test-python: views analysis-check
+test-python: views venv analysis-check
 	$(PYTHON) -m pytest -q tests
 
 pending:
