@@ -102,17 +102,12 @@ fn numbers_are_shortest_decimals() {
 
 #[test]
 fn the_committed_stack_array_writes_a_chain_per_unit() {
+    // The committed array is the test stack at L = 20 um, so it must write the same lines
     let s = spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays/nstack12.toml"))).unwrap();
-    let n = netlist(&s);
-    let m = "sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 mult=1 m=1";
-    assert_eq!(lines_of(&n, "XM"), [
-        format!("XMA_0_0 g g MA_0_1 vss {m}"),
-        format!("XMA_0_1 MA_0_1 g vss vss {m}"),
-        format!("XMB_0_0 out g MB_0_1 vss {m}"),
-        format!("XMB_0_1 MB_0_1 g vss vss {m}"),
-        format!("XMB_1_0 out g MB_1_1 vss {m}"),
-        format!("XMB_1_1 MB_1_1 g vss vss {m}"),
-    ]);
+    let mut twin = stack2();
+    twin.l = 20.0;
+    let (n, t) = (netlist(&s), netlist(&twin));
+    assert_eq!(lines_of(&n, "XM"), lines_of(&t, "XM"));
+    assert_eq!(lines_of(&n, "Xdummy_"), lines_of(&t, "Xdummy_"));
     assert_eq!(lines_of(&n, ".subckt"), [".subckt nstack12 g out vss"]);
-    assert_eq!(lines_of(&n, "Xdummy_").len(), 2 * dummy_count(&s));
 }
