@@ -295,6 +295,14 @@ fn pfet_spec() -> String {
     base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("\"ptap\"", "\"ntap\"").replace("\"vss\"", "\"vdd\"")
 }
 
+fn native_spec() -> String {
+    base().replace("nfet_g5v0d10v5", "nfet_05v0_nvt")
+}
+
+fn double_spec() -> String {
+    base().replace("guard = \"ptap\"", "guard = \"double\"").replace("[nets]", "outer = \"vdd\"\n[nets]")
+}
+
 #[test]
 fn a_pfet_array_lies_in_one_n_well_that_holds_its_ring() {
     let (r, _) = built("pfet", &pfet_spec());
@@ -323,8 +331,7 @@ fn an_nfet_array_draws_no_n_well() {
 
 #[test]
 fn a_native_unit_lies_under_lvtn_and_a_5_v_nfet_unit_does_not() {
-    let native = base().replace("nfet_g5v0d10v5", "nfet_05v0_nvt");
-    let (r, _) = built("native", &native);
+    let (r, _) = built("native", &native_spec());
     let diff = on(&r, "m1234__MA", DIFF)[0];
     let gate = on(&r, "m1234__MA", POLY).into_iter().filter(|p| p.1 < diff.1).collect::<Vec<_>>();
     assert!(!gate.is_empty());
@@ -337,8 +344,7 @@ fn a_native_unit_lies_under_lvtn_and_a_5_v_nfet_unit_does_not() {
 
 #[test]
 fn a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring() {
-    let double = base().replace("guard = \"ptap\"", "guard = \"double\"").replace("[nets]", "outer = \"vdd\"\n[nets]");
-    let (r, out) = built("double", &double);
+    let (r, out) = built("double", &double_spec());
     let taps = on(&r, "m1234", TAP);
     let extent = |v: &[Box4]| -> Box4 {
         (v.iter().map(|b| b.0).min().unwrap(), v.iter().map(|b| b.1).min().unwrap(), v.iter().map(|b| b.2).max().unwrap(), v.iter().map(|b| b.3).max().unwrap())
@@ -360,9 +366,7 @@ fn a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring() 
 
 #[test]
 fn no_array_draws_deep_n_well() {
-    let native = base().replace("nfet_g5v0d10v5", "nfet_05v0_nvt");
-    let double = base().replace("guard = \"ptap\"", "guard = \"double\"").replace("[nets]", "outer = \"vdd\"\n[nets]");
-    for (tag, text) in [("dnw-nfet", base()), ("dnw-pfet", pfet_spec()), ("dnw-native", native), ("dnw-double", double)] {
+    for (tag, text) in [("dnw-nfet", base()), ("dnw-pfet", pfet_spec()), ("dnw-native", native_spec()), ("dnw-double", double_spec())] {
         let (r, _) = built(tag, &text);
         for s in &r.lib.structs {
             assert!(on(&r, &s.name, (64, 18)).is_empty(), "{tag}: {} draws deep n-well", s.name);
