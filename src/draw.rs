@@ -155,15 +155,44 @@ fn um_to_nm(v: f64) -> i64 {
     (v * 1000.0).round() as i64
 }
 
+/// Diffusion length along x, nm
+fn diffusion_length(spec: &Spec) -> i64 {
+    let stack = spec.stack as i64;
+    2 * SD + stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER
+}
+
+/// Slot pitch in x and y, nm
+pub fn pitches(spec: &Spec) -> (i64, i64) {
+    let tracks = track_nets(spec).len() as i64;
+    let pitch_x = diffusion_length(spec) + UNIT_GAP;
+    let pitch_y = DIFF_Y0 + um_to_nm(spec.w) + TRACK_Y0 + tracks * TRACK_PITCH + TRACK_TOP;
+    (pitch_x, pitch_y)
+}
+
+/// Refuses a unit too short for the tiler, before anything is drawn or placed
+pub fn drawable(spec: &Spec) -> Result<(), String> {
+    let stack = spec.stack as i64;
+    let span = stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER;
+    if span < MIN_GATE_SPAN {
+        return Err(format!(
+            "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
+            span as f64 / 1000.0
+        ));
+    }
+    Ok(())
+}
+
 impl UnitGeom {
-    fn new(spec: &Spec, tracks: usize) -> UnitGeom {
-        let w = um_to_nm(spec.w);
-        let l = um_to_nm(spec.l);
-        let stack = spec.stack as i64;
-        let dx = 2 * SD + stack * l + (stack - 1) * STACK_INNER;
-        let pitch_x = dx + UNIT_GAP;
-        let pitch_y = DIFF_Y0 + w + TRACK_Y0 + tracks as i64 * TRACK_PITCH + TRACK_TOP;
-        UnitGeom { w, l, stack, dx, pitch_x, pitch_y }
+    fn new(spec: &Spec) -> UnitGeom {
+        let (pitch_x, pitch_y) = pitches(spec);
+        UnitGeom {
+            w: um_to_nm(spec.w),
+            l: um_to_nm(spec.l),
+            stack: spec.stack as i64,
+            dx: diffusion_length(spec),
+            pitch_x,
+            pitch_y,
+        }
     }
     fn diff_x0(&self) -> i64 {
         UNIT_GAP / 2
@@ -302,14 +331,8 @@ fn trunk_order(spec: &Spec) -> Vec<String> {
 pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     // Unit geometry
     let nets = track_nets(spec);
-    let g = UnitGeom::new(spec, nets.len());
-    let span = g.stack * g.l + (g.stack - 1) * STACK_INNER;
-    if span < MIN_GATE_SPAN {
-        return Err(format!(
-            "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
-            span as f64 / 1000.0
-        ));
-    }
+    let g = UnitGeom::new(spec);
+    drawable(spec)?;
     let track_of = |net: &str| -> usize { nets.iter().position(|p| p == net).expect("every terminal net has a track") };
 
     // Unit cells, one a device and one for the dummies

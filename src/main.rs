@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use spotmatch::place::Grid;
 use spotmatch::spec::Spec;
 use spotmatch::{draw, gds, lef, netlist, place, report, spec};
 
@@ -28,7 +29,78 @@ enum Command {
         #[arg(short = 'o', long = "out", value_name = "DIR", default_value = "build/arrays")]
         out: PathBuf,
     },
+
+    /// Place each spec and print its slot grid and centroids; draws and writes nothing
+    Place {
+        /// Array specs
+        #[arg(value_name = "SPEC.toml", required = true)]
+        specs: Vec<PathBuf>,
+    },
 }
+
+// -- Placing --------------------------------------------------------------------------------------
+
+/// Reads one spec; the error names the file and, where known, the line
+fn load(path: &Path) -> Result<Spec, String> {
+    spec::load(path).map_err(|e| match e.line {
+        0 => format!("{}: {}", e.file, e.reason),
+        _ => e.to_string(),
+    })
+}
+
+/// Refuses a placement that leaves a centroid beyond half a pitch, which is no common-centroid array;
+/// pitches in nm
+fn hold_centroids(path: &Path, grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> Result<(), String> {
+    let (pitch_x, pitch_y) = (pitch_x as f64 / 1000.0, pitch_y as f64 / 1000.0);
+    for (device, (x, y)) in place::centroid_offsets(grid) {
+        if !place::within_half_pitch(x * pitch_x, pitch_x) || !place::within_half_pitch(y * pitch_y, pitch_y) {
+            return Err(format!(
+                "{}: no placement holds {device}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
+                path.display(),
+                x * pitch_x,
+                y * pitch_y
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// Slots and pitches, e.g. "7 x 4 slots, pitch 20.880 x 6.300 um"; pitches in nm
+fn summary(grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> String {
+    let (pitch_x, pitch_y) = (pitch_x as f64 / 1000.0, pitch_y as f64 / 1000.0);
+    format!("{} x {} slots, pitch {pitch_x:.3} x {pitch_y:.3} um", grid.rows, grid.cols)
+}
+
+/// Summary line, slot grid and centroids of one spec, placed and not drawn
+fn placement(path: &Path) -> Result<String, String> {
+    let spec = load(path)?;
+    draw::drawable(&spec).map_err(|e| format!("{}: {e}", path.display()))?;
+    let grid = place::place(&spec);
+    let pitches = draw::pitches(&spec);
+    hold_centroids(path, &grid, pitches)?;
+    let sections = report::grid_and_centroids(&spec, &grid, pitches);
+    Ok(format!("{}: {}\n\n{sections}", spec.name, summary(&grid, pitches)))
+}
+
+fn place_and_print(specs: &[PathBuf]) -> ExitCode {
+    let mut refused = false;
+    for path in specs {
+        match placement(path) {
+            Ok(text) => print!("{text}"),
+            Err(e) => {
+                eprintln!("spotmatch: {e}");
+                refused = true;
+            }
+        }
+    }
+    if refused {
+        ExitCode::FAILURE
+    } else {
+        ExitCode::SUCCESS
+    }
+}
+
+// -- Making ---------------------------------------------------------------------------------------
 
 /// One array, made in memory and not yet written
 struct Array {
@@ -43,40 +115,23 @@ struct Array {
     cells: Vec<String>,
 }
 
-// -- Making ---------------------------------------------------------------------------------------
-
 /// Reads, places and draws one spec; the error names the file and, where known, the line
 fn make(path: &Path) -> Result<Array, String> {
     let file = path.display();
 
-    // Spec
-    let spec = spec::load(path).map_err(|e| match e.line {
-        0 => format!("{}: {}", e.file, e.reason),
-        _ => e.to_string(),
-    })?;
-
-    // Placement and drawing
+    // Spec, placement and drawing
+    let spec = load(path)?;
     let grid = place::place(&spec);
     let layout = draw::draw(&spec, &grid).map_err(|e| format!("{file}: {e}"))?;
-
-    // A placement that leaves a centroid beyond half a pitch is no common-centroid array: refused, not drawn
-    let (pitch_x, pitch_y) = (layout.pitch_x as f64 / 1000.0, layout.pitch_y as f64 / 1000.0);
-    for (device, (x, y)) in place::centroid_offsets(&grid) {
-        if !place::within_half_pitch(x * pitch_x, pitch_x) || !place::within_half_pitch(y * pitch_y, pitch_y) {
-            return Err(format!(
-                "{file}: no placement holds {device}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
-                x * pitch_x,
-                y * pitch_y
-            ));
-        }
-    }
+    let pitches = (layout.pitch_x, layout.pitch_y);
+    hold_centroids(path, &grid, pitches)?;
 
     // Views
     let gds = gds::bytes(&layout).map_err(|e| format!("{file}: {e}"))?;
     let lef = lef::lef(&layout, &spec).map_err(|e| format!("{file}: {e}"))?;
     let report = report::report(&spec, &grid, &layout, &file.to_string());
     let spice = netlist::netlist(&spec);
-    let summary = format!("{} x {} slots, pitch {pitch_x:.3} x {pitch_y:.3} um", grid.rows, grid.cols);
+    let summary = summary(&grid, pitches);
     let mut cells = vec![layout.top().name.clone()];
     cells.extend(layout.cells.iter().rev().skip(1).map(|c| c.name.clone()));
     Ok(Array { file: path.to_path_buf(), spec, spice, gds, lef, report, summary, cells })
@@ -161,5 +216,6 @@ fn build(specs: &[PathBuf], out: &Path) -> ExitCode {
 fn main() -> ExitCode {
     match Cli::parse().command {
         Command::Build { specs, out } => build(&specs, &out),
+        Command::Place { specs } => place_and_print(&specs),
     }
 }

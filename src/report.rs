@@ -11,14 +11,41 @@ use crate::spec::Spec;
 /// The report of `spec`, placed as `grid` and drawn as `layout`; `source` names the spec file
 pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String {
     let mut out = String::new();
-    let pitch_x = layout.pitch_x as f64 / 1000.0;
-    let pitch_y = layout.pitch_y as f64 / 1000.0;
     let width = layout.bbox.width() as f64 / 1000.0;
     let height = layout.bbox.height() as f64 / 1000.0;
 
     // Title
     writeln!(out, "# {}: placement report\n", spec.name).unwrap();
     writeln!(out, "Written by spotmatch from {source}; do not edit.\n").unwrap();
+
+    // Slot grid and centroids
+    out.push_str(&grid_and_centroids(spec, grid, (layout.pitch_x, layout.pitch_y)));
+
+    // Counts and outline
+    let units: u32 = spec.counts.iter().sum();
+    let dummies = grid.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count();
+    let ring = match &spec.outer {
+        Some(outer) => format!("{}, inner net {}, outer net {outer}", spec.guard.key(), spec.bulk),
+        None => format!("{}, net {}", spec.guard.key(), spec.bulk),
+    };
+    writeln!(out, "## 3. Counts and outline\n").unwrap();
+    writeln!(out, "The outline is the thick-oxide marker around the guard ring.\n").unwrap();
+    writeln!(out, "| item | value |").unwrap();
+    writeln!(out, "|---|---|").unwrap();
+    writeln!(out, "| slots | {} rows x {} columns |", grid.rows, grid.cols).unwrap();
+    writeln!(out, "| units | {units} of {} um / {} um, {} gate(s) each |", spec.w, spec.l, spec.stack).unwrap();
+    writeln!(out, "| dummies | {dummies} |").unwrap();
+    writeln!(out, "| guard ring | {ring} |").unwrap();
+    writeln!(out, "| outline | {width:.3} um x {height:.3} um |").unwrap();
+    writeln!(out, "| area | {:.1} um² |", width * height).unwrap();
+    out
+}
+
+/// Sections 1 and 2, slot grid and centroids, of `spec` placed as `grid`; pitches in nm
+pub fn grid_and_centroids(spec: &Spec, grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> String {
+    let mut out = String::new();
+    let pitch_x = pitch_x as f64 / 1000.0;
+    let pitch_y = pitch_y as f64 / 1000.0;
 
     // Slot grid
     writeln!(out, "## 1. Slot grid\n").unwrap();
@@ -53,23 +80,5 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
         .unwrap();
     }
     writeln!(out).unwrap();
-
-    // Counts and outline
-    let units: u32 = spec.counts.iter().sum();
-    let dummies = grid.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count();
-    let ring = match &spec.outer {
-        Some(outer) => format!("{}, inner net {}, outer net {outer}", spec.guard.key(), spec.bulk),
-        None => format!("{}, net {}", spec.guard.key(), spec.bulk),
-    };
-    writeln!(out, "## 3. Counts and outline\n").unwrap();
-    writeln!(out, "The outline is the thick-oxide marker around the guard ring.\n").unwrap();
-    writeln!(out, "| item | value |").unwrap();
-    writeln!(out, "|---|---|").unwrap();
-    writeln!(out, "| slots | {} rows x {} columns |", grid.rows, grid.cols).unwrap();
-    writeln!(out, "| units | {units} of {} um / {} um, {} gate(s) each |", spec.w, spec.l, spec.stack).unwrap();
-    writeln!(out, "| dummies | {dummies} |").unwrap();
-    writeln!(out, "| guard ring | {ring} |").unwrap();
-    writeln!(out, "| outline | {width:.3} um x {height:.3} um |").unwrap();
-    writeln!(out, "| area | {:.1} um² |", width * height).unwrap();
     out
 }

@@ -118,3 +118,125 @@ fn output_folder_defaults_to_build_arrays() {
         assert!(dir.join("build/arrays").join(f).is_file(), "no build/arrays/{f}");
     }
 }
+
+// -- Placing only ---------------------------------------------------------------------------------
+
+/// Runs `spotmatch place` on the named cases in `dir`
+fn place(cases: &[&str], dir: &Path) -> Output {
+    let specs: Vec<String> = cases.iter().map(|c| case_path(c).display().to_string()).collect();
+    let mut args = vec!["place"];
+    args.extend(specs.iter().map(String::as_str));
+    spotmatch(&args, Some(dir))
+}
+
+/// Sections 1 and 2 of a report: from the slot grid up to the counts
+fn grid_and_centroids(report: &str) -> &str {
+    let start = report.find("## 1. Slot grid").expect("a slot grid section");
+    let end = report.find("## 3. Counts and outline").expect("a counts section");
+    &report[start..end]
+}
+
+#[test]
+fn place_prints_the_summary_and_sections_of_the_built_report() {
+    let dir = scratch("place-m1234");
+    let o = place(&["specs/m1234.toml"], &dir);
+    assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+    assert!(stderr(&o).is_empty(), "{}", stderr(&o));
+    let text = stdout(&o);
+    assert!(text.starts_with("m1234: 7 x 4 slots, pitch 20.880 x 6.300 um\n\n## 1. Slot grid\n"), "{text}");
+    assert!(text.contains("```\n....\n.DC.\n.BD.\n.AC.\n.DB.\n.CD.\n....\n```\n"), "{text}");
+    assert!(text.contains("| MC | C | 3 | 3.480 | 0.000 | 0.1667 | 0.0000 |\n"), "{text}");
+
+    // Same summary and sections as build's
+    let spec = case_path("specs/m1234.toml");
+    let b = spotmatch(&["build", spec.to_str().unwrap(), "-o", "out"], Some(&dir));
+    assert_eq!(b.status.code(), Some(0), "{}", stderr(&b));
+    let built = stdout(&b);
+    let (summary, _) = built.split_once(" -> ").expect("build's arrow");
+    let report = std::fs::read_to_string(dir.join("out/m1234.report.md")).unwrap();
+    assert_eq!(text, format!("{summary}\n\n{}", grid_and_centroids(&report)));
+}
+
+#[test]
+fn place_refuses_six_single_units() {
+    let o = place(&["specs/six_singles.toml"], &scratch("place-six"));
+    assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
+    assert!(stdout(&o).is_empty(), "{}", stdout(&o));
+    let err = stderr(&o);
+    assert!(err.starts_with("spotmatch: ") && err.contains("six_singles.toml: "), "{err}");
+    let refusal = "no placement holds M15's centroid within half a pitch: off by -10.440 um in x, -10.950 um in y";
+    assert!(err.contains(refusal), "{err}");
+    assert!(!err.contains("nothing written"), "{err}");
+}
+
+#[test]
+fn place_places_a_pfet_and_a_native_group() {
+    let dir = scratch("place-devices");
+    for (case, first, row) in [
+        ("specs/pfet_mirror.toml", "pfet_mirror: 4 x 4 slots", "| MP2 | B | 3 |"),
+        ("specs/native_pair.toml", "native_pair: 3 x 6 slots", "| MN1 | A | 2 | 0.000 | 0.000 |"),
+    ] {
+        let o = place(&[case], &dir);
+        assert_eq!(o.status.code(), Some(0), "{case}: {}", stderr(&o));
+        let text = stdout(&o);
+        assert!(text.starts_with(first) && text.contains("## 2. Centroids") && text.contains(row), "{case}: {text}");
+    }
+}
+
+#[test]
+fn place_prints_what_places_and_fails_on_a_refusal() {
+    let o = place(&["specs/six_singles.toml", "specs/m1234.toml"], &scratch("place-mixed"));
+    assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
+    assert!(stdout(&o).starts_with("m1234: 7 x 4 slots"), "{}", stdout(&o));
+    assert!(!stdout(&o).contains("six_singles"), "{}", stdout(&o));
+    assert!(stderr(&o).contains("M15's centroid"), "{}", stderr(&o));
+}
+
+#[test]
+fn place_of_a_missing_or_garbled_spec_fails() {
+    let dir = scratch("place-bad");
+    let o = spotmatch(&["place", "no_such_spec.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(1));
+    assert!(stderr(&o).contains("spotmatch: no_such_spec.toml: cannot read"), "{}", stderr(&o));
+
+    let garbled = common::base().replace("stack = 1", "stack = = 1");
+    std::fs::write(dir.join("garbled.toml"), garbled).unwrap();
+    let o = spotmatch(&["place", "garbled.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(1));
+    assert!(stderr(&o).contains("spotmatch: garbled.toml:10: not TOML"), "{}", stderr(&o));
+    assert!(stdout(&o).is_empty(), "{}", stdout(&o));
+}
+
+#[test]
+fn place_without_a_spec_refused_with_usage() {
+    let o = spotmatch(&["place"], None);
+    usage_refusal(&o);
+    assert!(stderr(&o).contains("Usage: spotmatch place <SPEC.toml>..."), "{}", stderr(&o));
+}
+
+#[test]
+fn place_writes_nothing() {
+    let dir = scratch("place-nothing");
+    place(&["specs/m1234.toml", "specs/six_singles.toml"], &dir);
+    assert!(std::fs::read_dir(&dir).unwrap().next().is_none(), "place wrote into {}", dir.display());
+}
+
+#[test]
+fn help_lists_place() {
+    let o = spotmatch(&["--help"], None);
+    let line = "place  Place each spec and print its slot grid and centroids; draws and writes nothing";
+    assert!(stdout(&o).contains(line), "{}", stdout(&o));
+}
+
+#[test]
+fn place_refuses_a_unit_the_tiler_cannot_draw() {
+    let dir = scratch("place-short");
+    let good = common::base();
+    std::fs::write(dir.join("short.toml"), good.replace("l = 20.0", "l = 1.75")).unwrap();
+    std::fs::write(dir.join("justlong.toml"), good.replace("l = 20.0", "l = 1.76")).unwrap();
+    let o = spotmatch(&["place", "short.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(1));
+    assert!(stderr(&o).contains("spotmatch: short.toml: the unit's gates span 1.750 um"), "{}", stderr(&o));
+    let o = spotmatch(&["place", "justlong.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+}
