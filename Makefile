@@ -51,13 +51,13 @@ $(VENV)/bin/python: requirements.txt
 venv: $(filter $(VENV)/bin/python,$(PYTHON))
 
 # sweeps, fits, sizing and budgets; writes sizing.toml and report.md into $(ANALYSIS)
-analysis: $(VENV)/bin/python
-	$(VENV)/bin/python -m analysis build/analysis $(ANALYSIS)
+analysis: $(VENV)/bin/python $(SPOTMATCH)
+	SPOTMATCH=$(CURDIR)/$(SPOTMATCH) $(VENV)/bin/python -m analysis build/analysis $(ANALYSIS)
 
 # the same run into build, for the test that holds the committed sizing to it
-analysis-check: $(VENV)/bin/python
+analysis-check: $(VENV)/bin/python $(SPOTMATCH)
 	mkdir -p build/analysis/out
-	$(VENV)/bin/python -m analysis build/analysis build/analysis/out
+	SPOTMATCH=$(CURDIR)/$(SPOTMATCH) $(VENV)/bin/python -m analysis build/analysis build/analysis/out
 
 # -- Sign-off --------------------------------------------------------------------------------------
 

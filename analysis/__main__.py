@@ -11,10 +11,11 @@ import numpy as np
 import sympy as sp
 
 from analysis import budgets, relations, sizing, sweep
-from analysis.benches import run_core, run_loop
+from analysis.benches import run_core, run_loop, run_real_core
 from analysis.fit import read
 from analysis.kit import has_bin
-from analysis.model import Design, Group, Kit, Solver, box_tc, build_tables
+from analysis.model import Cascode, Design, Group, Kit, Solver, box_tc, build_tables
+from analysis.placement import Placer, PlacementError
 from analysis.sweep import TEMPERATURES
 
 RUN_IN_NGSPICE = 4
@@ -54,17 +55,46 @@ def verify(designs, kits, folder):
 
 # -- Mirrors, cascodes and settling ----------------------------------------------------------------
 
-def complete(kits, design):
+# The cascode choice is kept per loop, since the pairs move only the cascodes' drains; the chosen sizing's is
+# found again in full.
+def complete(kits, design, placer, cascodes):
     cold = float(Solver(kits["ss"], design, sizing.TC_SUPPLY).solve_loop()[0][0])
-    mirror_unit, _ = sizing.choose_mirror(kits["ss"], cold)
-    design = Design(design.loop, design.bias, design.pairs, design.top,
-                    Group(*mirror_unit, {name: 1 for name in sizing.MIRROR_NAMES}))
-    currents = budgets.currents(kits, design, sizing.TC_SUPPLY)
-    bias_unit, bias_stack = sizing.choose_cascode_bias(kits, currents, mirror_unit)
-    rows, _ = budgets.settling_table(kits["ss"], design, mirror_unit, mirror_unit, bias_unit, bias_stack)
-    return {"design": design, "cold": cold, "mirror_unit": mirror_unit, "cascode_unit": mirror_unit,
-            "bias_unit": bias_unit, "bias_stack": bias_stack, "settle_rows": rows,
-            "feasible": math.isfinite(cold) and all(row["tau_ok"] for row in rows)}
+    if not math.isfinite(cold):
+        return {"design": design, "cold": cold, "feasible": False}
+    mirror, _ = sizing.choose_mirror(kits["ss"], cold, placer)
+    design = Design(design.loop, design.bias, design.pairs, design.top, mirror)
+    key = (repr(design.loop), repr(design.bias), repr(mirror))
+    if key not in cascodes:
+        cascodes[key] = sizing.choose_cascode(kits, design, low_solutions(kits, design))
+    cascode, least = cascodes[key]
+    rows, _ = budgets.settling_table(kits["ss"], design, cascode)
+    return {"design": design, "cold": cold, "cascode": cascode, "least_vt": least, "settle_rows": rows,
+            "feasible": least >= sizing.HEADROOM_VT and all(row["tau_ok"] for row in rows)}
+
+
+def low_solutions(kits, design):
+    return {corner: Solver(kit, design, sizing.LOW_SUPPLY).solve() for corner, kit in kits.items()}
+
+
+# -- Cascoded core in ngspice ----------------------------------------------------------------------
+
+def real_cores(kits, design, cascode, folder):
+    jobs = []
+    for corner, kit in kits.items():
+        solution, found = sizing.cascoded(kit, design, cascode, sizing.LOW_SUPPLY)
+        for temp in budgets.TEMPS:
+            k = budgets.at(kit, temp)
+            guess = {"a": solution.nodes["a"][k], "x": solution.nodes["x"][k],
+                     "vp": sizing.LOW_SUPPLY - found.vsg[k], "vc": sizing.LOW_SUPPLY - found.bias[k]}
+            jobs.append((corner, temp, {node: float(value) for node, value in guess.items()}))
+
+    def run(job):
+        corner, temp, guess = job
+        return (corner, temp), run_real_core(design, cascode, corner, temp, Path(folder) / f"{corner}_{temp + 100}",
+                                             guess)
+
+    with ThreadPoolExecutor(sweep.workers()) as pool:
+        return dict(pool.map(run, jobs))
 
 
 # -- Sizing file -----------------------------------------------------------------------------------
@@ -76,6 +106,7 @@ def group_lines(name, group, what):
     counts = ", ".join(f"{device} = {count}" for device, count in group.counts.items())
     return [
         f"[group.{name}]",
+        f'array  = "vref_{name}"',
         f'what   = "{what}"',
         f'device = "{group.device}"',
         f"unit   = {{ w = {group.w:g}, l = {group.l:g} }}",
@@ -163,21 +194,26 @@ def main(argv):
     points, _ = kits_for(sweeps, TEMPERATURES)
 
     # bias loop
+    placer = Placer(build / "place")
     mirror = Group(*sizing.MIRROR_UNITS[0], {name: 1 for name in sizing.MIRROR_NAMES})
-    candidates = sizing.loop_candidates(kits, mirror)
+    candidates = sizing.loop_candidates(kits, mirror, placer)
     inside = sizing.in_band(candidates)
 
     # compensating stack, then benches
+    cascodes = {}
+
     def finish(loop_choice, candidate):
         design = candidate.design(loop_choice, mirror)
-        return complete(kits, design)
+        return complete(kits, design, placer, cascodes)
 
-    coarse = sizing.coarse_search(kits, inside, mirror)
+    coarse = sizing.coarse_search(kits, inside, mirror, placer)
     settled = [entry for entry in coarse if finish(*entry)["feasible"]]
     starts = (settled or coarse)[:3]
-    fine = sizing.fine_search(kits, starts, mirror)
+    fine = sizing.fine_search(kits, starts, mirror, placer)
     finished = [(entry, finish(*entry)) for entry in fine]
-    pool = [item for item in finished if item[1]["feasible"]] or finished
+    pool = [item for item in finished if item[1]["feasible"]]
+    if not pool:
+        raise ValueError("no sizing places, keeps 4 VT on its mirrors and cascodes and meets tau")
     leaders = pool[:RUN_IN_NGSPICE]
     designs = [extra["design"] for _, extra in leaders]
     benches = verify(designs, kits, build / "benches")
@@ -187,19 +223,25 @@ def main(argv):
     chosen = min(bench_tc, key=lambda number: (bench_tc[number][sizing.worst(bench_tc[number])], number))
     (loop_choice, candidate), extra = leaders[chosen]
     design = extra["design"]
-    mirror_unit, cascode_unit = extra["mirror_unit"], extra["cascode_unit"]
-    bias_unit, bias_stack = extra["bias_unit"], extra["bias_stack"]
     cold = extra["cold"]
+
+    # cascodes of the chosen sizing, and their arrays
+    cascode, least = sizing.choose_cascode(kits, design, low_solutions(kits, design))
+    if least < sizing.HEADROOM_VT:
+        raise ValueError(f"the chosen sizing keeps {least:.2f} VT on its mirrors, under {sizing.HEADROOM_VT:g}")
+    arrays = sizing.split_cascodes(cascode.unit, placer)
+    cascode = Cascode(cascode.unit, cascode.bias_unit, cascode.bias_stack, arrays)
 
     # budget tables
     iq_rows = budgets.iq_table(points, design)
-    settle_rows, settle_current = budgets.settling_table(kits["ss"], design, mirror_unit, cascode_unit, bias_unit,
-                                                         bias_stack)
-    head_rows, head = budgets.headroom_table(kits["ss"], design, mirror_unit, cascode_unit, bias_unit, bias_stack)
-    line_rows = budgets.line_table(points, design)
-    mismatch_rows, sigma, vref27 = budgets.mismatch_table(points["tt"], design, mirror_unit)
-    mismatch_corners = budgets.mismatch_corners(points, design, mirror_unit)
+    branches = budgets.branch_count(design)
+    settle_rows, settle_current = budgets.settling_table(kits["ss"], design, cascode)
+    head_rows, head = budgets.headroom_table(kits["ss"], design, cascode)
+    line_rows = budgets.line_table(points, design, cascode)
+    mismatch_rows, sigma, vref27 = budgets.mismatch_table(points["tt"], design)
+    mismatch_corners = budgets.mismatch_corners(points, design)
     alive = budgets.alive_table(sweeps, kits, design)
+    real = real_cores(points, design, cascode, build / "cascoded")
 
     # TC per corner and supply
     tc_rows = []
@@ -211,10 +253,9 @@ def main(argv):
             tc_rows.append((corner, supply, float(box_tc(kit.temps, solution.vref)),
                             float(np.min(solution.vref)), float(np.max(solution.vref)), turn))
 
-    # sizing groups
-    loop = Group(design.loop.device, design.loop.w, design.loop.l, {**design.loop.counts, "MCS": 1})
-    cascode = Group(*cascode_unit, {name: 1 for name in sizing.CASCODE_NAMES})
-    cascode_bias = Group(*bias_unit, {"MCB": 1}, bias_stack)
+    # sizing groups, one array each
+    loop = Group(design.loop.device, design.loop.w, design.loop.l,
+                 {**design.loop.counts, "MCS": design.loop.counts["M10"]})
     groups = [
         ("loop", loop, "bias loop M8 and M10, and MCS, the sink of the cascode bias"),
         ("bias", design.bias, "M9, the native diode that sets I_BIAS"),
@@ -222,9 +263,15 @@ def main(argv):
         ("top", design.top, "M1, the diode at the top of the stack" +
          (", in its own n-well on vref" if design.top.device.startswith("pfet") else "")),
         ("mirror", design.mirror, "pfet mirror: M11 master on M8, M12 to M10, M13 to M1, M14 to M2, M15 to M4, M16 to M6"),
-        ("cascode", cascode, "pfet cascodes of M11 to M16"),
-        ("cascode_bias", cascode_bias, "MCB, the diode that biases the cascodes"),
     ]
+    for number, names in enumerate(arrays, 1):
+        groups.append((f"cascode{number}", Group(*cascode.unit, {name: 1 for name in names}),
+                       f"pfet cascodes {', '.join(names)}, bodies on vdd"))
+    groups.append(("cascode_bias", Group(*cascode.bias_unit, {"MCB": 1}, cascode.bias_stack),
+                   "MCB, the diode that biases the cascodes"))
+    for name, group, _ in groups:
+        if not placer.places(f"vref_{name}", group):
+            raise PlacementError(f"vref_{name} does not place")
     bins = [(name, group.device, group.w, group.l, has_bin(group.device, group.w, group.l)) for name, group, _ in groups]
 
     hot = next(row for row in iq_rows if row["corner"] == "ff" and row["temp"] == 80)
@@ -237,6 +284,8 @@ def main(argv):
         "vref_tt_27c_v":   vref27,
         "sigma_vref_v":    sigma,
         "mirror_vsd_v":    head["vsd"],
+        "least_vt":        head["least_vt"],
+        "line_pct_v":      max(row["line"] for row in line_rows),
     }
     write_sizing(out / "sizing.toml", groups, alive, figures)
 
@@ -259,8 +308,9 @@ def build_report(v):
           "(Section II-A) for the 5 V devices of SKY130. Every figure below comes from one run of `make analysis`: "
           "ngspice sweeps of single devices at tt, ss and ff and at -20, 0, 27, 55 and 80 °C "
           "(`gmin=1e-15 abstol=1e-16`, one thread a run), fits of equation (2), the paper's relations in sympy, "
-          "a numerical solution of the core on the swept curves, and ngspice runs of the loop and of the core "
-          "with ideal mirrors. No schematic exists yet, so no figure here is signed off.", "")
+          "a numerical solution of the core on the swept curves, ngspice runs of the loop and of the core "
+          "with ideal mirrors, and ngspice runs of the core with its cascoded mirrors. Every group is placed by "
+          "`spotmatch place`. No schematic exists yet, so no figure here is signed off.", "")
 
     r.add("## 2. Device fits", "",
           "Equation (2) is fitted over one decade of drain current at a time, centred from 3.16 pA to 3.16 nA, at "
@@ -365,9 +415,14 @@ def build_report(v):
           "and each pairing of M1 (5 V nfet or 5 V pfet in its own n-well) with the pairs (native or 5 V nfet). "
           "A 5 V pfet pair does not fit the stack, whose lower devices sink current towards vss. Around the three "
           "best, each pair and M1 are varied on their own. The figure of merit is the worst box TC of tt, ss and ff "
-          "at 3.3 V. Only sizings whose every node meets the tau limit at ss, -20 °C (section 7.2) go on, "
-          f"{len(v['settled'])} of the {len(v['coarse'])} coarse leaders. The best four are then run in ngspice as a "
-          "core with ideal mirrors, and the best of those is chosen.", "")
+          "at 3.3 V. Only sizings whose every group places and whose every node meets the tau limit at ss, -20 °C "
+          f"(section 7.2) go on, {len(v['settled'])} of the {len(v['coarse'])} coarse leaders. The best four are "
+          "then run in ngspice as a core with ideal mirrors, and the best of those is chosen.", "")
+    r.add("Each group is written as an array spec into a scratch folder and placed by `spotmatch place`. A "
+          "group that spotmatch refuses is not kept. Six mirror devices of one unit each do not place, so the "
+          f"mirror takes the fewest units a device that place and meet tau on vp: {v['design'].mirror.counts['M11']} "
+          "each. The cascodes set no ratio, so they are split into the fewest arrays that place, "
+          f"{len(v['cascode'].arrays)} of {len(v['cascode'].arrays[0])}, each cascode one unit.", "")
     rows = []
     for number, ((loop_choice, candidate), extra) in enumerate(v["leaders"]):
         tcb = v["bench_tc"][number]
@@ -378,11 +433,11 @@ def build_report(v):
                      "yes" if extra["feasible"] else "no", "chosen" if number == v["chosen"] else ""))
     r.table(["rank", "M1", "pairs", "M2:M3 M4:M5 M6:M7", "M1 units", "M8:M10", "M9", "worst TC numerical (ppm/°C)",
              "TC ngspice tt / ss / ff", "tau met", ""], rows)
-    r.add("The chosen sizing is written to `analysis/sizing.toml`. Every group and its unit:", "")
-    rows = [(name, group.device, f"{group.w:g}/{group.l:g}", group.stack,
+    r.add("The chosen sizing is written to `analysis/sizing.toml`. Every group is one array:", "")
+    rows = [(name, f"vref_{name}", group.device, f"{group.w:g}/{group.l:g}", group.stack,
              ", ".join(f"{k} {n}" for k, n in group.counts.items()),
              "yes" if ok else "NO") for (name, group, _), (_, _, _, _, ok) in zip(v["groups"], v["bins"])]
-    r.table(["group", "device", "unit W/L (um)", "stack", "units", "model bin"], rows)
+    r.table(["group", "array", "device", "unit W/L (um)", "stack", "units", "model bin"], rows)
 
     r.add("## 6. TC per corner", "",
           "The box TC over -20 to 80 °C of the numerical solution per corner and supply, with the temperature where "
@@ -397,7 +452,7 @@ def build_report(v):
 
     r.add("## 7. Budgets", "")
     r.add("### 7.1 Quiescent current", "",
-          f"Iq is {sizing.BRANCHES} times I_BIAS at 5 V, before the start-up's share (under 1 % of Iq once locked). "
+          f"Iq is {v['branches']:g} times I_BIAS at 5 V, before the start-up's share (under 1 % of Iq once locked). "
           "The row's limit is 20 nA.", "")
     rows = [(row["corner"], row["temp"], si(row["ibias"], "A"), si(row["iq"], "A"), si(row["margin"], "A"))
             for row in v["iq_rows"]]
@@ -418,20 +473,46 @@ def build_report(v):
           "column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's "
           "sizing target; they are not counted in Iq, since the start-up turns off after lock.", "")
 
+    head, cascode, real = v["head"], v["cascode"], v["real"][("ss", -20)]
     r.add("### 7.3 Headroom", "",
-          f"Each branch at 2.5 V, ss, -20 °C. The mirror devices sit at VSD {v['head']['vsd'] * 1e3:.0f} mV "
-          f"({v['head']['vsd'] / v['head']['vt']:.1f} VT), set by MCB ({v['bias_stack']} units of {v['bias_unit'][1]:g}/{v['bias_unit'][2]:g} in series) "
-          "against the cascodes, whose bodies sit at vdd. Each cascode and each nfet over vss keeps 4 VT.", "")
-    rows = [(row["branch"], row["parts"], f"{row['needed']:.3f}", f"{row['margin']:.3f}") for row in v["head_rows"]]
-    r.table(["branch", "made of", "needs (V)", "margin at 2.5 V (V)"], rows)
+          "Each mirror device's VSD is the VSG of MCB less the VSG of its cascode, whose body sits at vdd and so "
+          "sees the VSD as body bias. The search takes the least gate area on vc that keeps every mirror and "
+          f"cascode device at {sizing.HEADROOM_VT:g} VT or more at 2.5 V, at every corner and temperature: cascodes "
+          f"of {cascode.unit[1]:g}/{cascode.unit[2]:g}, and MCB as {cascode.bias_stack} units of "
+          f"{cascode.bias_unit[1]:g}/{cascode.bias_unit[2]:g} in series. The stacks are swept whole, since a stack "
+          "runs some mV under one unit at the stack's multiple of the current. Each branch at 2.5 V, ss, -20 °C, "
+          f"the mirrors as drawn ({v['design'].mirror.counts['M11']} units a device), beside the core with its "
+          "cascoded mirrors in ngspice at the same point:", "")
+    rows = [(row["branch"], f"{row['vsd'] * 1e3:.1f}", f"{real['mirror'][row['mirror']] * 1e3:.1f}",
+             f"{row['vsd_vt']:.2f}", f"{row['cascode']:.3f}", f"{real['cascode']['MC' + row['mirror'][1:]]:.3f}",
+             f"{row['cascode_vt']:.1f}") for row in v["head_rows"]]
+    r.table(["branch", "mirror VSD (mV)", "ngspice (mV)", "in VT", "cascode VSD (V)", "ngspice (V)", "in VT"], rows)
+    r.add(f"VT is {head['vt'] * 1e3:.1f} mV there, and the least device keeps {head['least_vt']:.2f} VT. MCB's VSG "
+          f"is {head['cascode_bias']:.3f} V ({real['bias']:.3f} V in ngspice), which leaves MCS "
+          f"{head['mcs_vds']:.2f} V. M8 keeps {head['vds8']:.2f} V under the diode M11.", "")
 
     r.add("### 7.4 Line", "",
-          "With the pfet mirrors cascoded, M8's drain is what still moves with the supply: it sits on the diode "
-          "M11. The numerical solution at 2.5 and 5.5 V gives the end-point line figure below. The row's limit is "
-          "0.5 %/V over the whole range.", "")
-    rows = [(row["corner"], row["temp"], f"{row['low']:.4f}", f"{row['high']:.4f}", f"{row['line']:.3f}")
-            for row in v["line_rows"]]
-    r.table(["corner", "T (°C)", "VREF 2.5 V", "VREF 5.5 V", "line (%/V)"], rows)
+          "Two things move with the supply. M8's drain sits on the diode M11, so its VDS grows with the supply. "
+          "Each output cascode's VSD grows too, and with it the cascode's barrier lowering moves the mirror "
+          "device's VSD, and that device's current against M11's. The numerical solution finds each branch's gain "
+          "from the mirror VSDs and solves the core again, three times, at 2.5 and 5.5 V. The table sets its "
+          "end-point figure beside ngspice on the core with its cascoded mirrors, swept from 2.5 to 5.5 V in 50 mV "
+          "steps, which gives the whole-range figure of the row too. The row's limit is 0.5 %/V over the whole "
+          "range.", "")
+    rows = []
+    for row in v["line_rows"]:
+        bench = v["real"][(row["corner"], row["temp"])]
+        rows.append((row["corner"], row["temp"], f"{row['low']:.4f}", f"{row['high']:.4f}", f"{row['line']:.3f}",
+                     f"{bench['vref'][0]:.4f}", f"{bench['line']['end']:.3f}", f"{bench['line']['range']:.3f}"))
+    r.table(["corner", "T (°C)", "VREF 2.5 V", "VREF 5.5 V", "line (%/V)", "ngspice VREF 2.5 V",
+             "ngspice end-point (%/V)", "ngspice whole range (%/V)"], rows)
+    shares = [row["line"] / v["real"][(row["corner"], row["temp"])]["line"]["end"] for row in v["line_rows"]]
+    substrate = [bench["substrate"] for bench in v["real"].values()]
+    r.add(f"The numerical solution reads the end-point figure {(1 - max(shares)) * 100:.0f} to "
+          f"{(1 - min(shares)) * 100:.0f} % under ngspice. Most of the rise is I_BIAS itself, which grows with "
+          f"M8's VDS. At 5.5 V ngspice puts {min(substrate) * 100:.1f} to {max(substrate) * 100:.1f} % of M11's "
+          "current in M8's substrate current, which M11 copies into every branch and which the swept curves do "
+          "not tell from the channel current. The rest of the difference was not traced.", "")
 
     r.add("### 7.5 Mismatch", "",
           "Pelgrom's law with the kit's own coefficients, sigma(VTH) = A / sqrt(W L units), and the sensitivity "
@@ -463,6 +544,7 @@ def build_report(v):
     iq_hot = v["hot"]["iq"]
     settle_bad = [row["node"] for row in v["settle_rows"] if not (row["tau_ok"] and row["total_ok"])]
     worst_line = max(row["line"] for row in v["line_rows"])
+    bench_line = max(bench["line"]["range"] for bench in v["real"].values())
     worst_ratio = max(row["ratio"] for row in v["mismatch_corners"])
     tc_worst = max(tcb.values())
     rows = [
@@ -472,10 +554,11 @@ def build_report(v):
          "met" if tc_worst <= 200 else "missed", "the pairs cancel the slope at tt, and ss and ff keep a bow"),
         ("tc_100", "under 100 ppm/°C", f"{tc_worst:.0f}", "met" if tc_worst < 100 else "missed",
          "ss and ff turn at other temperatures than tt, and no searched sizing flattens all three"),
-        ("line", "at most 0.5 %/V", f"{worst_line:.3f} from M8 alone", "met" if worst_line <= 0.5 else "missed",
-         "only M8's barrier lowering is counted, not the cascodes' own output resistance"),
+        ("line", "at most 0.5 %/V", f"{worst_line:.3f} end-point (numerical), {bench_line:.3f} whole range "
+         "(ngspice core)", "met" if max(worst_line, bench_line) <= 0.5 else "missed",
+         "M8's drain and the cascodes' barrier lowering, the mirrors at 4 VT or more"),
         ("mismatch", "at most 0.015", f"{worst_ratio:.4f} worst", "met" if worst_ratio <= 0.015 else "missed",
-         "the mirror's 2.5/8 units carry most of it, M11 the most"),
+         "the mirror's units carry most of it, M11 the most"),
         ("startup", "at most 1 % from 20 ms", "settling of every node: " + ("met" if not settle_bad else
                                                                             "not met at " + ", ".join(settle_bad)),
          "open", "I_BIAS alone slews those nodes too slowly, so the start-up must pull them"),

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from analysis.model import Group
 from analysis.sweep import SweepError, header, run_deck
 
 LOOP_TEMPERATURES = (-20, 27, 80)
@@ -117,3 +118,89 @@ def check_live(currents, name):
     steps = np.abs(np.diff(np.log(currents)))
     if np.any(steps > 0.5):
         raise SweepError(f"{name}: the operating point left the live state in the temperature sweep")
+
+
+# -- The core with its cascoded mirrors ------------------------------------------------------------
+
+MIRRORS = ("M11", "M12", "M13", "M14", "M15", "M16")
+DRAINS  = {"M11": "vp", "M12": "a", "M13": "vref", "M14": "g2", "M15": "g4", "M16": "g6"}
+SUPPLY_SWEEP = (2.5, 5.5, 0.05)
+
+
+def real_core_deck(design, cascode, corner, temp, guess):
+    loop, bias, mirror, pairs, top = design.loop, design.bias, design.mirror, design.pairs, design.top
+    lines = header(f"core {corner}, {temp} C: bias loop, compensating stack, cascoded mirrors", corner)
+    lines += [f".temp {temp}", f"vdd vdd 0 {SUPPLY_SWEEP[0]}"]
+
+    # mirrors and cascodes
+    for name in MIRRORS:
+        lines += units(mirror, name, f"p{name[1:]}", "vp", "vdd", "vdd")
+        lines += units(Group(*cascode.unit, {"MC" + name[1:]: 1}), "MC" + name[1:], DRAINS[name], "vc",
+                       f"p{name[1:]}", "vdd")
+    lines += units(Group(*cascode.bias_unit, {"MCB": 1}, cascode.bias_stack), "MCB", "vc", "vc", "vdd", "vdd")
+    lines += units(Group(loop.device, loop.w, loop.l, {"MCS": loop.counts["M10"]}), "MCS", "vc", "a", "0", "0")
+
+    # loop
+    lines += units(loop, "M8", "vp", "a", "x", "0")
+    lines += units(loop, "M10", "a", "a", "0", "0")
+    lines += units(bias, "M9", "x", "x", "0", "0")
+
+    # compensating stack
+    if top.device.startswith("pfet"):
+        lines += units(top, "M1", "n3", "n3", "vref", "vref")
+    else:
+        lines += units(top, "M1", "vref", "vref", "n3", "0")
+    lines += units(pairs, "M2", "g2", "g2", "n3", "0")
+    lines += units(pairs, "M3", "n3", "g2", "n5", "0")
+    lines += units(pairs, "M4", "g4", "g4", "n5", "0")
+    lines += units(pairs, "M5", "n5", "g4", "n7", "0")
+    lines += units(pairs, "M6", "g6", "g6", "n7", "0")
+    lines += units(pairs, "M7", "n7", "g6", "0", "0")
+
+    # Point the bench at the live state, since without a start-up zero current is a solution too.
+    lines.append(".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guess.items()))
+    saves = ["v(vdd)", "v(vref)", "i(vdd)", "v(vp)", "v(vc)"] + [f"v(p{name[1:]})" for name in MIRRORS]
+    saves += [f"v({node})" for node in ("a", "g2", "g4", "g6")]
+    saves += [probe for probes in substrate_probes(design) for probe in probes]
+    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+              "dc vdd {:g} {:g} {:g}".format(*SUPPLY_SWEEP), "write real_out.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_real_core(design, cascode, corner, temp, folder, guess):
+    (raw,) = run_deck(folder, "real", real_core_deck(design, cascode, corner, temp, guess), ["real_out.raw"])
+    supply = np.asarray(raw.get_wave("v(vdd)"), float)
+    vref = np.asarray(raw.get_wave("v(vref)"), float)
+    current = -np.asarray(raw.get_wave("i(vdd)"), float)
+    check_live(current, f"core {corner}, {temp} C, cascoded")
+    wave = {node: np.asarray(raw.get_wave(f"v({node})"), float) for node in ("vp", "vc", "a", "g2", "g4", "g6")}
+    wave["vref"] = vref
+    mirror, cascode_vsd = {}, {}
+    for name in MIRRORS:
+        drain = np.asarray(raw.get_wave(f"v(p{name[1:]})"), float)
+        mirror[name] = float(supply[0] - drain[0])
+        cascode_vsd["MC" + name[1:]] = float(drain[0] - wave[DRAINS[name]][0])
+    substrate, master = (sum(np.abs(np.asarray(raw.get_wave(f"i({probe})"), float)) for probe in probes)
+                         for probes in substrate_probes(design))
+    return {"supply": supply, "vref": vref, "current": current, "mirror": mirror, "cascode": cascode_vsd,
+            "bias": float(supply[0] - wave["vc"][0]), "line": line_figures(supply, vref),
+            "substrate": float(substrate[-1] / master[-1])}
+
+
+# M8's substrate currents and M11's drain currents
+def substrate_probes(design):
+    loop, mirror = design.loop, design.mirror
+    nfet, pfet = f"sky130_fd_pr__{loop.device}", f"sky130_fd_pr__{mirror.device}"
+    return ([f"@m.xm8_{unit}_0.m{nfet}[isub]" for unit in range(loop.counts["M8"])],
+            [f"@m.xm11_{unit}_0.m{pfet}[id]" for unit in range(mirror.counts["M11"])])
+
+
+# end-point and whole-range line, %/V
+def line_figures(supply, vref):
+    supply, vref = np.asarray(supply, float), np.asarray(vref, float)
+    if len(supply) < 2 or not np.all(np.isfinite(vref)):
+        raise SweepError("no VREF over the supply sweep")
+    span = supply[-1] - supply[0]
+    mean = float(np.mean(vref))
+    return {"end": float(abs(vref[-1] - vref[0]) / (mean * span) * 100),
+            "range": float((np.max(vref) - np.min(vref)) / (mean * span) * 100)}

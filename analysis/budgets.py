@@ -8,8 +8,9 @@ import numpy as np
 
 from analysis.kit import GATE_CAPACITANCE, mismatch_coefficient
 from analysis.model import Solver
-from analysis.sizing import (BRANCHES, CASCODE_NAMES, IQ_LIMIT, IQ_SUPPLY, LOAD, LOW_SUPPLY, MIRROR_NAMES,
-                             SETTLE_LIMIT, TAU_LIMIT, TC_SUPPLY, HIGH_SUPPLY, local_slope, mirror_drop, unit_key)
+from analysis.sizing import (CASCODE_NAMES, IQ_LIMIT, IQ_SUPPLY, LOAD, LOW_SUPPLY, OUTPUTS,
+                             SETTLE_LIMIT, TAU_LIMIT, TC_SUPPLY, HIGH_SUPPLY, branches, cascoded, local_slope,
+                             unit_key)
 
 TEMPS = (-20, 27, 80)
 
@@ -24,29 +25,36 @@ def currents(kits, design, supply):
     return {corner: Solver(kit, design, supply).solve_loop()[0] for corner, kit in kits.items()}
 
 
+# supply current over I_BIAS: M11, the five outputs, and MCS beside M10
+def branch_count(design):
+    mirror, loop = design.mirror.counts, design.loop.counts
+    outputs = sum(mirror[device] for device in OUTPUTS) / mirror["M11"]
+    return 1 + outputs + loop.get("MCS", loop["M10"]) / loop["M10"]
+
+
 def iq_table(kits, design):
     rows = []
+    count = branch_count(design)
     for corner, kit in kits.items():
         bias = Solver(kit, design, IQ_SUPPLY).solve_loop()[0]
         for temp in TEMPS:
             current = float(bias[at(kit, temp)])
-            rows.append({"corner": corner, "temp": temp, "ibias": current, "iq": BRANCHES * current,
-                         "margin": IQ_LIMIT - BRANCHES * current})
+            rows.append({"corner": corner, "temp": temp, "ibias": current, "iq": count * current,
+                         "margin": IQ_LIMIT - count * current})
     return rows
 
 
 # -- Settling --------------------------------------------------------------------------------------
 
 # settling at coldest temperature
-def settling_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack):
+def settling_table(kit, design, cascode):
     solver = Solver(kit, design, TC_SUPPLY)
     solution = solver.solve()
     k = 0
     current = np.full(len(kit.temps), float(solution.ibias[k]))
     cox = GATE_CAPACITANCE * 1e-12
-    loop, bias, pairs, top = design.loop, design.bias, design.pairs, design.top
-    mirror_key = unit_key(mirror_unit)
-    bias_key = unit_key(bias_unit)
+    loop, bias, pairs, top, mirror = design.loop, design.bias, design.pairs, design.top, design.mirror
+    bias_key = unit_key(cascode.bias_unit, cascode.bias_stack)
 
     nodes = []
 
@@ -59,15 +67,16 @@ def settling_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack
                       "slew": slew, "tau": tau, "total": slew + 4.6 * tau,
                       "needed": capacitance * swing / room if room > 0 else float("inf")})
 
-    mirror_units = len(MIRROR_NAMES)
-    add("vp", cox * mirror_unit[1] * mirror_unit[2] * mirror_units,
-        float(kit.diode(mirror_key, current)[k]), float(local_slope(kit, mirror_key, current)[k]),
-        f"gates of M11 to M16 ({mirror_units} units)")
-    _, bias_drop = mirror_drop(kit, cascode_unit, bias_unit, bias_stack, current)
-    area = cascode_unit[1] * cascode_unit[2] * len(CASCODE_NAMES) + bias_unit[1] * bias_unit[2] * bias_stack
-    add("vc", cox * area, float(bias_drop[k]), float(local_slope(kit, bias_key, current * bias_stack)[k]),
-        f"gates of MC11 to MC16 and MCB ({len(CASCODE_NAMES)} and {bias_stack} units)")
-    units_a = loop.counts["M8"] + loop.counts["M10"] + 1
+    mirror_units = sum(mirror.counts.values())
+    per_unit = mirror.per_unit("M11", current)
+    add("vp", cox * mirror.w * mirror.l * mirror_units, float(kit.diode(mirror.key, per_unit)[k]),
+        float(local_slope(kit, mirror.key, per_unit)[k]), f"gates of M11 to M16 ({mirror_units} units)")
+    found = branches(kit, design, cascode, TC_SUPPLY, solution)
+    cascode_units = len(CASCODE_NAMES)
+    area = cascode.unit[1] * cascode.unit[2] * cascode_units + cascode.bias_unit[1] * cascode.bias_unit[2] * cascode.bias_stack
+    add("vc", cox * area, float(found.bias[k]), float(local_slope(kit, bias_key, current)[k]),
+        f"gates of MC11 to MC16 and MCB ({cascode_units} and {cascode.bias_stack} units)")
+    units_a = loop.counts["M8"] + loop.counts["M10"] + loop.counts.get("MCS", loop.counts["M10"])
     add("a", cox * loop.w * loop.l * units_a, float(solution.nodes["a"][k]),
         float(local_slope(kit, loop.key, loop.per_unit("M10", current))[k]),
         f"gates of M8, M10 and MCS ({units_a} units)")
@@ -93,38 +102,37 @@ def settling_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack
 
 # -- Headroom --------------------------------------------------------------------------------------
 
-# headroom at 2.5 V
-def headroom_table(kit, design, mirror_unit, cascode_unit, bias_unit, bias_stack):
-    solver = Solver(kit, design, LOW_SUPPLY)
-    solution = solver.solve()
+# headroom at 2.5 V, the mirrors and cascodes as drawn
+def headroom_table(kit, design, cascode):
+    solution, found = cascoded(kit, design, cascode, LOW_SUPPLY)
     k = 0
     vt = float(kit.vt[k])
-    current = np.full(len(kit.temps), float(solution.ibias[k]))
-    drop, bias_drop = mirror_drop(kit, cascode_unit, bias_unit, bias_stack, current)
-    drop, bias_drop = float(drop[k]), float(bias_drop[k])
-    vsg11 = float(kit.diode(unit_key(mirror_unit), current)[k])
     rows = []
 
-    def add(branch, needed, parts):
-        rows.append({"branch": branch, "needed": needed, "margin": LOW_SUPPLY - needed, "parts": parts})
+    def add(branch, mirror):
+        vsd = float(found.mirror[mirror][k])
+        cascode_vsd = float(found.cascode["MC" + mirror[1:]][k])
+        rows.append({"branch": branch, "mirror": mirror, "vsd": vsd, "vsd_vt": vsd / vt,
+                     "cascode": cascode_vsd, "cascode_vt": cascode_vsd / vt})
 
     x = float(solution.nodes["x"][k])
-    add("M11, MC11, M8, M9", vsg11 + 4 * vt + x, f"VSG11 {vsg11:.3f}, VDS8 4 VT, VX {x:.3f}")
-    for branch, node in (("M12, MC12, M10", "a"), ("M13, MC13, M1 to M7", "vref"),
-                         ("M14, MC14, M2", "g2"), ("M15, MC15, M4", "g4"), ("M16, MC16, M6", "g6")):
-        value = float(solution.vref[k]) if node == "vref" else float(solution.nodes[node][k])
-        add(branch, drop + 4 * vt + value, f"VSD {drop:.3f}, cascode 4 VT, {node} {value:.3f}")
-    add("MCB, MCS", bias_drop + 4 * vt, f"VSG of MCB {bias_drop:.3f}, VDS of MCS 4 VT")
-    return rows, {"vsd": drop, "vt": vt, "vsg11": vsg11, "cascode_bias": bias_drop}
+    vsg11 = float(found.vsg[k])
+    add("M11, MC11, M8, M9", "M11")
+    for device, (_, node) in OUTPUTS.items():
+        add(f"{device}, MC{device[1:]}, {node}", device)
+    least = min(min(row["vsd_vt"], row["cascode_vt"]) for row in rows)
+    return rows, {"vsd": min(row["vsd"] for row in rows), "vt": vt, "vsg11": vsg11, "least_vt": least,
+                  "cascode_bias": float(found.bias[k]), "mcs_vds": LOW_SUPPLY - float(found.bias[k]),
+                  "vds8": LOW_SUPPLY - vsg11 - x, "ibias": float(solution.ibias[k])}
 
 
 # -- Line ------------------------------------------------------------------------------------------
 
-def line_table(kits, design):
+def line_table(kits, design, cascode):
     rows = []
     for corner, kit in kits.items():
-        low = Solver(kit, design, LOW_SUPPLY).solve().vref
-        high = Solver(kit, design, HIGH_SUPPLY).solve().vref
+        low = cascoded(kit, design, cascode, LOW_SUPPLY)[0].vref
+        high = cascoded(kit, design, cascode, HIGH_SUPPLY)[0].vref
         for temp in TEMPS:
             k = at(kit, temp)
             mean = (low[k] + high[k]) / 2
@@ -149,7 +157,7 @@ def sensitivities(kit, design, temp=27, step=1e-3):
     # shift scales its own branch, and the master's scales every branch.
     mirror_key = design.mirror.key
     current = Solver(kit, design, TC_SUPPLY).solve_loop()[0]
-    slope = float(local_slope(kit, mirror_key, current)[k])
+    slope = float(local_slope(kit, mirror_key, design.mirror.per_unit("M11", current))[k])
     outputs = {"M12": "M10", "M13": "M1", "M14": "M2", "M15": "M4", "M16": "M6"}
     for device, branch in outputs.items():
         gains = {branch: math.exp(-step / slope)}
@@ -161,7 +169,7 @@ def sensitivities(kit, design, temp=27, step=1e-3):
     return result, float(base)
 
 
-def mismatch_table(kit, design, mirror_unit, temp=27):
+def mismatch_table(kit, design, temp=27):
     slopes, vref = sensitivities(kit, design, temp)
     groups = {"M1": design.top, "M8": design.loop, "M10": design.loop, "M9": design.bias}
     for name in ("M2", "M3", "M4", "M5", "M6", "M7"):
@@ -172,7 +180,7 @@ def mismatch_table(kit, design, mirror_unit, temp=27):
             group = groups[name]
             device, area = group.device, group.gate_area(name)
         else:
-            device, area = design.mirror.device, mirror_unit[1] * mirror_unit[2]
+            device, area = design.mirror.device, design.mirror.gate_area(name)
         sigma = mismatch_coefficient(device) / math.sqrt(area)
         rows.append({"device": name, "type": device, "area": area, "sigma_vth": sigma, "slope": slope,
                      "part": abs(slope) * sigma})
@@ -181,11 +189,11 @@ def mismatch_table(kit, design, mirror_unit, temp=27):
 
 
 # sigma/mean at every corner and temperature
-def mismatch_corners(kits, design, mirror_unit):
+def mismatch_corners(kits, design):
     rows = []
     for corner, kit in kits.items():
         for temp in TEMPS:
-            _, total, vref = mismatch_table(kit, design, mirror_unit, temp)
+            _, total, vref = mismatch_table(kit, design, temp)
             rows.append({"corner": corner, "temp": temp, "sigma": total, "vref": vref, "ratio": total / vref})
     return rows
 
@@ -193,15 +201,16 @@ def mismatch_corners(kits, design, mirror_unit):
 # -- Alive bound -----------------------------------------------------------------------------------
 
 def alive_table(sweeps, kits, design):
+    count = branch_count(design) if design else 0
     dead = {}
     for corner, sweep in sweeps.items():
         if not sweep.dead:
             raise ValueError(f"{corner}: the sweep holds no dead-branch rows")
-        dead[corner] = max(BRANCHES * value[1] for value in sweep.dead.values())
+        dead[corner] = max(count * value[1] for value in sweep.dead.values())
     live = {}
     for corner, kit in kits.items():
         bias = Solver(kit, design, LOW_SUPPLY).solve_loop()[0]
-        live[corner] = float(BRANCHES * np.min(bias))
+        live[corner] = float(count * np.min(bias))
     dead_max = max(dead.values())
     live_min = min(live.values())
     bound = math.sqrt(dead_max * live_min)

@@ -4,7 +4,7 @@
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +32,7 @@ class Sweep:
     corner: str
     curves: dict
     dead:   dict
+    diodes: dict = field(default_factory=dict)
 
 
 def read(path):
@@ -41,6 +42,7 @@ def read(path):
     corner = path.stem
     curves = {}
     dead = {}
+    diodes = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -48,6 +50,12 @@ def read(path):
         try:
             if fields[0] == "dead" and len(fields) == 4:
                 dead[int(fields[1])] = (float(fields[2]), float(fields[3]))
+                continue
+            if fields[0] == "diode" and len(fields) == 5:
+                values = (float(fields[3]), float(fields[4]))
+                if not all(math.isfinite(value) for value in values):
+                    raise ValueError
+                diodes.setdefault((fields[1], int(fields[2])), []).append(values)
                 continue
             if len(fields) != 5:
                 raise ValueError
@@ -62,7 +70,7 @@ def read(path):
     if not curves:
         raise FitError(f"{path}: no sweep rows")
     arrays = {key: np.array(rows) for key, rows in curves.items()}
-    return Sweep(corner, arrays, dead)
+    return Sweep(corner, arrays, dead, {key: np.array(rows) for key, rows in diodes.items()})
 
 
 # -- Fitting one curve -----------------------------------------------------------------------------

@@ -35,17 +35,11 @@ def lagrange_weights(points, targets):
 
 @dataclass
 class Table:
-    device:  str
-    w:       float
-    l:       float
+    key:     str
     vsb:     np.ndarray
     values:  np.ndarray
     vds:     np.ndarray
     shifts:  np.ndarray
-
-    @property
-    def key(self):
-        return f"{self.device}:{self.w:g}:{self.l:g}"
 
 
 FLOOR = 3e-14
@@ -73,7 +67,7 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
     weights = lagrange_weights(TEMPERATURES, temps)
     groups = {}
     for (probe, temp), rows in sweep.curves.items():
-        groups.setdefault((probe.device, probe.w, probe.l), {}).setdefault((probe.vsb, probe.vds), {})[temp] = rows
+        groups.setdefault(probe.key, {}).setdefault((probe.vsb, probe.vds), {})[temp] = rows
 
     def on_grid(by_temp, function, name):
         missing = [temp for temp in TEMPERATURES if temp not in by_temp]
@@ -82,8 +76,8 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
         return weights @ np.array([function(by_temp[temp], temp) for temp in TEMPERATURES])
 
     tables = {}
-    for (device, w, l), entries in groups.items():
-        name = f"{device} {w:g}/{l:g}"
+    for key, entries in groups.items():
+        name = key
         saturated = sorted(vsb for vsb, vds in entries if vds == VDS)
         if 0.0 not in saturated:
             raise ModelError(f"{name}: no sweep at VSB 0 and VDS {VDS} V")
@@ -102,8 +96,15 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
         place = sum(1 for vds in others if vds < VDS)
         shifts.insert(place, np.zeros_like(values[0]))
         others.insert(place, VDS)
-        table = Table(device, w, l, np.array(saturated), values, np.array(others), np.array(shifts))
-        tables[table.key] = table
+        tables[key] = Table(key, np.array(saturated), values, np.array(others), np.array(shifts))
+
+    # diode stacks, VSG against current
+    stacks = {}
+    for (key, temp), rows in sweep.diodes.items():
+        stacks.setdefault(key, {})[temp] = rows
+    for key, by_temp in stacks.items():
+        values = on_grid(by_temp, lambda rows, temp: measured_vgs(rows, grid, key), key)
+        tables[key] = Table(key, np.array([0.0]), values[None], np.array([VDS]), np.zeros_like(values)[None])
     return tables, curves
 
 
@@ -213,6 +214,15 @@ class Design:
     pairs:   Group
     top:     Group
     mirror:  Group
+
+
+# one unit a cascode; MCB is a diode of bias_stack units in series
+@dataclass
+class Cascode:
+    unit:       tuple
+    bias_unit:  tuple
+    bias_stack: int
+    arrays:     tuple = ()
 
 
 # -- Solution --------------------------------------------------------------------------------------

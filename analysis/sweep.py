@@ -21,6 +21,13 @@ VDS          = 0.5
 LOW_VDS      = (0.002, 0.004, 0.007, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.15, 0.25)
 HIGH_VDS     = (1.0, 2.0, 3.5, 5.5)
 DEAD_SUPPLY  = 5.5
+STACK_SUPPLY = 2.0
+STACK_DECADES = (-13.0, -6.0, 0.02)
+
+# cascode and cascode bias candidates
+CASCODE_PROBES    = ((2.5, 8), (2.5, 4), (5, 4))
+BIAS_STACK_PROBES = tuple(((0.42, 20), stack) for stack in (2, 4, 6, 8, 10, 12, 16)) + \
+                    tuple(((2.5, 8), stack) for stack in (6, 8, 10, 12, 16))
 
 # Run ngspice in its own mode, since spicelib's default compatibility mode breaks the kit's .lib lines.
 NGspiceSimulator.set_compatibility_mode("")
@@ -51,8 +58,12 @@ class Probe:
     vds:    float = VDS
 
     @property
+    def key(self):
+        return f"{self.device}:{self.w:g}:{self.l:g}"
+
+    @property
     def name(self):
-        return f"{self.device}:{self.w:g}:{self.l:g}:{self.vsb:g}:{self.vds:g}"
+        return f"{self.key}:{self.vsb:g}:{self.vds:g}"
 
     @property
     def polarity(self):
@@ -69,8 +80,12 @@ def probes():
     table.append(Probe("nfet_05v0_nvt", 0.42, 20, 0.0))
     for vsb in (0.0, 0.1, 0.2, 0.4):
         table.append(Probe("pfet_g5v0d10v5", 2.5, 20, vsb))
-    table.append(Probe("pfet_g5v0d10v5", 2.5, 8, 0.0))
     table.append(Probe("pfet_g5v0d10v5", 0.42, 20, 0.0))
+
+    # cascode units, with the body at vdd
+    for w, l in CASCODE_PROBES:
+        for vsb in (0.0, 0.05, 0.1, 0.15, 0.2, 0.4):
+            table.append(Probe("pfet_g5v0d10v5", w, l, vsb))
 
     # low VDS probes
     for vds in LOW_VDS:
@@ -78,11 +93,14 @@ def probes():
         table.append(Probe("nfet_05v0_nvt", 2.5, 20, 0.0, vds))
         table.append(Probe("nfet_05v0_nvt", 1.0, 20, 0.0, vds))
         table.append(Probe("pfet_g5v0d10v5", 2.5, 20, 0.0, vds))
+        table.append(Probe("pfet_g5v0d10v5", 2.5, 8, 0.0, vds))
 
     # high VDS probes
     for vds in HIGH_VDS:
         table.append(Probe("nfet_g5v0d10v5", 2.5, 20, 0.0, vds))
         table.append(Probe("pfet_g5v0d10v5", 2.5, 20, 0.0, vds))
+        for w, l in CASCODE_PROBES:
+            table.append(Probe("pfet_g5v0d10v5", w, l, 0.0, vds))
     return table
 
 
@@ -92,6 +110,10 @@ def parse_name(name):
         return Probe(device, float(w), float(l), float(vsb), float(vds))
     except ValueError:
         raise SweepError(f"bad probe name {name!r}") from None
+
+
+def stack_key(w, l, stack):
+    return f"pfet_g5v0d10v5:{w:g}:{l:g}*{stack}"
 
 
 # -- Deck ------------------------------------------------------------------------------------------
@@ -140,6 +162,40 @@ def raw_name(temp):
     return f"t{temp + 100}.raw"
 
 
+# -- Bias stacks -----------------------------------------------------------------------------------
+
+# Each stack is run as the diode it is, fed a current, since a stack of K units runs some mV under one unit at
+# K times the current (6.3 mV for six 2.5/8 units at 8.6 pA, ss, -20 C), and swept by its gate its inner nodes
+# stall ngspice at ff, 80 C.
+def stack_deck(corner):
+    lines = header(f"stacks {corner}: VSG of the cascode bias's diode stacks against their current", corner)
+    lines += [f"vdd vdd 0 {STACK_SUPPLY}", "vl vl 0 -12"]
+    saves = ["vl"]
+    for index, ((w, l), stack) in enumerate(BIAS_STACK_PROBES):
+        nodes = ["vdd"] + [f"s{index}_{k}" for k in range(1, stack)] + [f"dn{index}"]
+        for k in range(stack):
+            lines.append(f"x{index}_{k} {nodes[k + 1]} dn{index} {nodes[k]} vdd sky130_fd_pr__pfet_g5v0d10v5 "
+                         f"w={w:g} l={l:g}")
+        lines.append(f"b{index} dn{index} 0 i=pow(10, v(vl))")
+        saves.append(f"v(dn{index})")
+    lines += [".control", "set num_threads=1", "save " + " ".join(saves)]
+    for temp in TEMPERATURES:
+        lines += [f"option temp={temp}", "dc vl {:g} {:g} {:g}".format(*STACK_DECADES), f"write s{temp + 100}.raw"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stack_rows(corner, folder):
+    raws = run_deck(folder, "stacks", stack_deck(corner), [f"s{temp + 100}.raw" for temp in TEMPERATURES])
+    rows = []
+    for temp, raw in zip(TEMPERATURES, raws):
+        current = 10 ** raw.get_wave("v(vl)")
+        for index, ((w, l), stack) in enumerate(BIAS_STACK_PROBES):
+            vsg = STACK_SUPPLY - raw.get_wave(f"v(dn{index})")
+            rows += [f"diode,{stack_key(w, l, stack)},{temp},{v:.5f},{i:.6e}" for v, i in zip(vsg, current)]
+    return rows
+
+
 # -- Run and read ----------------------------------------------------------------------------------
 
 def run_deck(folder, name, text, raws):
@@ -177,8 +233,9 @@ def run_corner(corner, folder, table=None):
             for v, i, t in zip(vgs, ids, vth):
                 rows.append(f"{probe.name},{temp},{v:.4f},{i:.6e},{t:.6f}")
         dead.append(f"dead,{temp},{-raw.get_wave('i(vdead_pn)')[0]:.6e},{-raw.get_wave('i(vdead_p)')[0]:.6e}")
+    stacks = stack_rows(corner, folder.parent / f"{corner}_stacks")
     out = folder.parent / f"{corner}.csv"
-    out.write_text("\n".join(rows + dead) + "\n")
+    out.write_text("\n".join(rows + dead + stacks) + "\n")
     return out
 
 

@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 10).
+       nstack12 matched 30 devices, 15 chains of two (section 11).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 10).
+       nmirror1234 (section 11).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 10).
+       DRC-clean and LVS-clean (section 11).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 10).
+       through ``lvs`` (section 11).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 10).
+       not a catch (V1, section 11).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -116,7 +116,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 10).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 11).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -237,7 +237,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 10). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 11). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -330,7 +330,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 10).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 11).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -449,7 +449,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 10).
+       Run: LVS of nstack12 (section 11).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -481,10 +481,62 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 10).
+     - Run: ``signoff run signoff/arrays.toml`` (section 11).
 
-9. Listed misses
-================
+9. Findings of the layout step's review
+======================================
+
+Two findings of the layout step's review changed the sizing. L3 and L5 are that review's own names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L3
+     - The mirror group (M11 to M16, one unit each) and the cascode group (MC11 to MC16) did not place: "no
+       placement holds M15's centroid within half a pitch". Doubling the cascodes would put 18 units on vc,
+       about 1071 fF and tau 5.0 ms. The analysis could not check a group, since spotmatch only placed what it
+       drew.
+     - serious
+     - ``spotmatch place`` places each spec without drawing, with build's refusals, the unit's gate span
+       included. The analysis writes every group it searches as a spec into a scratch folder and keeps only
+       groups that place: loops, pairs and M1, the mirror's units a device, the split of the cascodes. The
+       mirror has two 2.5/8 units a device (6 x 5 slots, vp 714 fF, tau 3.24 ms). The cascodes are two arrays of
+       three, one 2.5/4 unit each. ``sizing.toml`` names every array. MCB, ten 0.42/20 units in series, makes a
+       unit over 200 um long, which the top-level floorplan has to take.
+     - ``tests/cli.rs``: the ``place_*`` tests. ``tests/test_analysis.py``:
+       ``test_every_group_of_the_sizing_places``, ``test_placer_refuses_six_single_units_and_places_them_doubled``,
+       ``test_placer_fails_without_spotmatch_or_on_a_spec_it_refuses``,
+       ``test_rebuilt_sizing_matches_the_committed_one``. Settling table in ``analysis/report.md``, section 7.2.
+   * - L5
+     - A second simulation of the committed sizing with real cascoded mirrors read each mirror's VSD at 47 to
+       50 mV (2.2 VT) at 2.5 V, ss, -20 °C, where the analysis gave 71 mV (3.3 VT), and the line at 0.29 to
+       0.32 %/V against 0.16 to 0.19.
+     - serious
+     - Two causes were found. The cascode unit had no body-bias sweep, so its body effect at VSB = VSD was not
+       counted, and MCB's stack was read as one unit at six times the current, 6.3 mV over the stack in ngspice.
+       The cascode units are now swept at VSB up to 0.4 V and VDS up to 5.5 V, and the bias stacks are swept
+       whole as diodes. The search takes the least gate area on vc that keeps every mirror and cascode device at
+       4 VT at every corner and temperature at 2.5 V. At ss, -20 °C the least mirror VSD is 90.6 mV (4.15 VT),
+       and ngspice on the cascoded core reads 91.2 mV. The line now counts each cascode's barrier lowering
+       through the mirrors' gains. It still reads 26 to 40 % under the ngspice core (0.191 against 0.263 %/V
+       end-point at ss, -20 °C). At 5.5 V, 2.1 to 2.2 % of M11's current is M8's substrate current, which the swept
+       curves do not separate, and the rest was not traced. The ngspice core's worst whole-range line is
+       0.292 %/V.
+     - ``tests/test_analysis.py``: ``test_headroom_keeps_the_least_area_at_four_vt_and_refuses_just_under``,
+       ``test_headroom_takes_the_worst_corner_in_either_order``,
+       ``test_headroom_reads_every_mirror_and_cascode_device``,
+       ``test_mirror_vsd_against_the_cascoded_core_in_ngspice`` (within 10 %),
+       ``test_line_against_the_cascoded_core_in_ngspice`` (within 35 %). ``analysis/report.md``, sections 7.3
+       and 7.4.
+
+10. Listed misses
+=================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
 ``signoff/pending``.
@@ -514,7 +566,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:pmirror1234:g_to_output_leak``.
 
-10. Runs
+11. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "Tests: one ring drawer for inner and outer rings, the pfet

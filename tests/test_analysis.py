@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from analysis import benches, budgets, fit, model, relations, sizing, sweep
+from analysis import benches, budgets, fit, model, placement, relations, sizing, sweep
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases" / "analysis"
@@ -154,7 +154,7 @@ def test_loop_band_holds_its_edges_in_either_order():
         sizing.in_band([below, above])
 
 
-# 40 mV per e of current, body factor 0.3, one offset a unit
+# 40 mV per e of current, body factor 0.3, one offset a unit, no VDS term
 class StubKit:
     def __init__(self, offsets):
         self.offsets = offsets
@@ -168,21 +168,98 @@ class StubKit:
         return self.diode(key, current) + 0.3 * np.asarray(vsb)
 
 
-def test_cascode_bias_takes_the_least_area_that_holds_three_vt(monkeypatch):
-    wide, narrow = ("pfet_g5v0d10v5", 2.5, 8.0), ("pfet_g5v0d10v5", 0.42, 20.0)
-    currents = {"tt": np.array([1e-11])}
+MIRROR_UNIT  = ("pfet_g5v0d10v5", 2.5, 8.0)
+CASCODE_UNIT = ("pfet_g5v0d10v5", 5.0, 4.0)
+NARROW       = ("pfet_g5v0d10v5", 0.42, 20.0)
+WIDE         = ("pfet_g5v0d10v5", 2.5, 8.0)
 
-    # narrow units 0.1 V stronger in VSG: one of them holds (0.1 + 0) / 1.3 = 77 mV, just over 3 VT
-    kits = {"tt": StubKit({sizing.unit_key(wide): 0.8, sizing.unit_key(narrow): 0.9})}
-    for options in ([(wide, 12), (narrow, 1), (narrow, 2)], [(narrow, 2), (narrow, 1), (wide, 12)]):
-        monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", tuple(options))
-        assert sizing.choose_cascode_bias(kits, currents, wide) == (narrow, 1)
 
-    # 0.097 V leaves one narrow unit at 74.6 mV, just under 3 VT, so two are needed (area 16.8 under 240)
-    kits = {"tt": StubKit({sizing.unit_key(wide): 0.8, sizing.unit_key(narrow): 0.897})}
-    for options in ([(wide, 12), (narrow, 1), (narrow, 2)], [(narrow, 2), (narrow, 1), (wide, 12)]):
+def stub_headroom(bias_over_cascode):
+    offsets = {sizing.unit_key(MIRROR_UNIT): 0.8, sizing.unit_key(CASCODE_UNIT): 0.7,
+               sizing.unit_key(NARROW, 4): 0.7 + bias_over_cascode, sizing.unit_key(NARROW, 8): 0.9,
+               sizing.unit_key(WIDE, 6): 0.9}
+    mirror = sizing.mirror_group(MIRROR_UNIT, 2)
+    design = model.Design(None, None, None, None, mirror)
+    nodes = {"a": np.array([0.5]), "g2": np.array([0.6]), "g4": np.array([0.55]), "g6": np.array([0.5])}
+    solution = model.Solution(np.array([1e-11]), np.array([0.9]), nodes)
+    return {"tt": StubKit(offsets)}, design, {"tt": solution}
+
+
+def test_headroom_keeps_the_least_area_at_four_vt_and_refuses_just_under(monkeypatch):
+    monkeypatch.setattr(sizing, "CASCODE_UNITS", (CASCODE_UNIT,))
+
+    # VSD is (VSG of MCB - VSG of the cascode) / 1.3; 4 VT is 100 mV, so 130.1 mV over keeps 4.003 VT
+    for options in ([(WIDE, 6), (NARROW, 4), (NARROW, 8)], [(NARROW, 8), (NARROW, 4), (WIDE, 6)]):
         monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", tuple(options))
-        assert sizing.choose_cascode_bias(kits, currents, wide) == (narrow, 2)
+        kits, design, solutions = stub_headroom(0.1301)
+        cascode, least = sizing.choose_cascode(kits, design, solutions)
+        assert (cascode.bias_unit, cascode.bias_stack) == (NARROW, 4)
+        assert least == pytest.approx(0.1301 / 1.3 / 0.025, rel=1e-6)
+
+        # 129.9 mV keeps 3.997 VT: the next least area, eight narrow units, is taken
+        kits, design, solutions = stub_headroom(0.1299)
+        cascode, least = sizing.choose_cascode(kits, design, solutions)
+        assert (cascode.bias_unit, cascode.bias_stack) == (NARROW, 8)
+        assert least >= sizing.HEADROOM_VT
+
+
+# places a mirror of at least `least` units a device
+class FakePlacer:
+    def __init__(self, least):
+        self.least = least
+
+    def places(self, name, group):
+        return min(group.counts.values()) >= self.least
+
+
+def test_mirror_takes_the_fewest_units_that_place_then_the_longest_that_meets_tau():
+    kit = StubKit({sizing.unit_key(unit): 0.8 for unit in sizing.MIRROR_UNITS})
+
+    # six 2.5/20 units give tau 3.6 ms at 10 pA and 40 mV, under 3.8 ms
+    group, tau = sizing.choose_mirror(kit, 1e-11, FakePlacer(1))
+    assert (group.l, group.counts["M15"]) == (20.0, 1) and tau == pytest.approx(3.57e-3, rel=0.01)
+
+    # doubled, 2.5/20 gives 7.1 ms, so 2.5/8 (2.9 ms) is taken
+    group, tau = sizing.choose_mirror(kit, 1e-11, FakePlacer(2))
+    assert (group.l, group.counts["M15"]) == (8.0, 2) and tau <= sizing.TAU_LIMIT
+    with pytest.raises(placement.PlacementError, match="no mirror"):
+        sizing.choose_mirror(kit, 1e-11, FakePlacer(5))
+
+
+def test_headroom_takes_the_worst_corner_in_either_order(monkeypatch):
+    monkeypatch.setattr(sizing, "CASCODE_UNITS", (CASCODE_UNIT,))
+    monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", ((NARROW, 4), (NARROW, 8)))
+    over, design, solution = stub_headroom(0.1301)
+    under, _, _ = stub_headroom(0.1299)
+    for corners in (("ss", "tt"), ("tt", "ss")):
+        for first, second in ((over, under), (under, over)):
+            kits = {corners[0]: first["tt"], corners[1]: second["tt"]}
+            solutions = {corner: solution["tt"] for corner in corners}
+            cascode, _ = sizing.choose_cascode(kits, design, solutions)
+            assert cascode.bias_stack == 8, (corners, first is over)
+
+
+def test_headroom_reads_every_mirror_and_cascode_device(monkeypatch):
+    kits, design, solutions = stub_headroom(0.2)
+    cascode = model.Cascode(CASCODE_UNIT, NARROW, 4)
+    found = sizing.branches(kits["tt"], design, cascode, sizing.LOW_SUPPLY, solutions["tt"])
+    assert set(found.mirror) == set(sizing.MIRROR_NAMES)
+    assert set(found.cascode) == set(sizing.CASCODE_NAMES)
+    for device in sizing.MIRROR_NAMES:
+        assert float(found.mirror[device][0]) == pytest.approx(0.2 / 1.3, rel=1e-6)
+
+    # the output under vref keeps the least cascode VSD: 2.5 V less the mirror's VSD and 0.9 V
+    assert float(found.cascode["MC13"][0]) == pytest.approx(2.5 - 0.2 / 1.3 - 0.9, rel=1e-6)
+    assert sizing.least_vt(found, kits["tt"]) == pytest.approx(0.2 / 1.3 / 0.025, rel=1e-6)
+
+    # a cascode stronger than its bias leaves no solution, never a pass
+    kits, design, solutions = stub_headroom(-0.01)
+    found = sizing.branches(kits["tt"], design, cascode, sizing.LOW_SUPPLY, solutions["tt"])
+    assert math.isnan(sizing.least_vt(found, kits["tt"]))
+    monkeypatch.setattr(sizing, "CASCODE_UNITS", (CASCODE_UNIT,))
+    monkeypatch.setattr(sizing, "CASCODE_BIAS_OPTIONS", ((NARROW, 4),))
+    with pytest.raises(ValueError, match="no cascode bias"):
+        sizing.choose_cascode(kits, design, solutions)
 
 
 def test_alive_bound_refuses_a_sweep_without_dead_rows():
@@ -292,13 +369,14 @@ def test_fitted_current_against_an_operating_point(tt_sweep, tmp_path, device):
     assert predicted == pytest.approx(measured, rel=0.02)
 
 
-def committed_design(mirror_unit=None):
+def committed_design():
     data = tomllib.loads(SIZING.read_text())["group"]
 
     def group(name):
         entry = data[name]
         counts = {key: value for key, value in entry["counts"].items() if key != "MCS"}
-        return model.Group(entry["device"], entry["unit"]["w"], entry["unit"]["l"], counts, entry["stack"])
+        return model.Group(entry["device"], float(entry["unit"]["w"]), float(entry["unit"]["l"]), counts,
+                           entry["stack"])
 
     return model.Design(group("loop"), group("bias"), group("pairs"), group("top"), group("mirror"))
 
@@ -316,20 +394,57 @@ def test_loop_current_against_the_loop_alone_in_ngspice(tt_sweep, tmp_path):
 
 # -- Sizing file -----------------------------------------------------------------------------------
 
+def committed_groups():
+    data = tomllib.loads(SIZING.read_text())["group"]
+    return {name: (entry["array"], model.Group(entry["device"], float(entry["unit"]["w"]), float(entry["unit"]["l"]),
+                                               entry["counts"], entry["stack"]))
+            for name, entry in data.items()}
+
+
+def committed_cascode():
+    groups = committed_groups()
+    unit = next(group for name, (_, group) in groups.items() if name.startswith("cascode") and name[-1].isdigit())
+    bias = groups["cascode_bias"][1]
+    return model.Cascode((unit.device, unit.w, unit.l), (bias.device, bias.w, bias.l), bias.stack)
+
+
 def test_sizing_file_holds_every_group_with_a_model_bin():
     from analysis.kit import has_bin
-    data = tomllib.loads(SIZING.read_text())
-    names = {"loop", "bias", "pairs", "top", "mirror", "cascode", "cascode_bias"}
-    assert set(data["group"]) == names
+    groups = committed_groups()
+    cascodes = {name for name in groups if name.startswith("cascode") and name != "cascode_bias"}
+    assert set(groups) - cascodes == {"loop", "bias", "pairs", "top", "mirror", "cascode_bias"}
+    assert cascodes == {f"cascode{k}" for k in range(1, len(cascodes) + 1)}
     devices = set()
-    for entry in data["group"].values():
-        assert has_bin(entry["device"], entry["unit"]["w"], entry["unit"]["l"])
-        for device, count in entry["counts"].items():
+    for name, (array, group) in groups.items():
+        assert array == f"vref_{name}"
+        assert has_bin(group.device, group.w, group.l)
+        for device, count in group.counts.items():
             assert isinstance(count, int) and count >= 1
             assert device not in devices
             devices.add(device)
-    for device in ["M%d" % k for k in range(1, 17)]:
-        assert device in devices
+    names = ["M%d" % k for k in range(1, 17)] + list(sizing.CASCODE_NAMES) + ["MCB", "MCS"]
+    assert devices == set(names)
+
+
+def test_every_group_of_the_sizing_places(tmp_path):
+    placer = placement.Placer(tmp_path)
+    for name, (array, group) in committed_groups().items():
+        assert placer.places(array, group), name
+
+
+def test_placer_refuses_six_single_units_and_places_them_doubled(tmp_path):
+    placer = placement.Placer(tmp_path)
+    assert not placer.places("vref_mirror", sizing.mirror_group(MIRROR_UNIT, 1))
+    assert placer.places("vref_mirror", sizing.mirror_group(MIRROR_UNIT, 2))
+    assert placer.places("vref_cascode1", model.Group(*CASCODE_UNIT, {"MC11": 1, "MC12": 1, "MC13": 1}))
+
+
+def test_placer_fails_without_spotmatch_or_on_a_spec_it_refuses(tmp_path, monkeypatch):
+    with pytest.raises(placement.PlacementError, match="unknown device"):
+        placement.Placer(tmp_path / "a").places("vref_odd", model.Group("nokit_nfet", 2.5, 20.0, {"M10": 1}))
+    monkeypatch.setenv("SPOTMATCH", str(tmp_path / "no_such_spotmatch"))
+    with pytest.raises(placement.PlacementError, match="no spotmatch"):
+        placement.Placer(tmp_path / "b").places("vref_mirror", sizing.mirror_group(MIRROR_UNIT, 2))
 
 
 def test_sizing_file_alive_bound_lies_between_dead_and_live():
@@ -343,3 +458,51 @@ def test_rebuilt_sizing_matches_the_committed_one():
     committed = tomllib.loads(SIZING.read_text())["group"]
     rebuilt = tomllib.loads(REBUILT.read_text())["group"]
     assert rebuilt == committed
+
+
+# -- Headroom and line against ngspice -------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cold_core(tmp_path_factory):
+    path = ROOT / "build" / "analysis" / "sweeps" / "ss.csv"
+    assert path.is_file(), f"{path} is missing: run make analysis-check"
+    temps = np.array(sweep.TEMPERATURES, float)
+    tables, _ = model.build_tables(fit.read(path), temps)
+    kit = model.Kit("ss", tables, temps)
+    design, cascode = committed_design(), committed_cascode()
+    solution, found = sizing.cascoded(kit, design, cascode, sizing.LOW_SUPPLY)
+    guess = {"a": float(solution.nodes["a"][0]), "x": float(solution.nodes["x"][0]),
+             "vp": sizing.LOW_SUPPLY - float(found.vsg[0]), "vc": sizing.LOW_SUPPLY - float(found.bias[0])}
+    folder = tmp_path_factory.mktemp("cascoded")
+    measured = benches.run_real_core(design, cascode, "ss", -20, folder, guess)
+    return kit, design, cascode, found, measured
+
+
+def test_mirror_vsd_against_the_cascoded_core_in_ngspice(cold_core):
+    kit, design, cascode, found, measured = cold_core
+    for device in sizing.MIRROR_NAMES:
+        assert float(found.mirror[device][0]) == pytest.approx(measured["mirror"][device], rel=0.10), device
+    assert min(measured["mirror"].values()) >= sizing.HEADROOM_VT * float(kit.vt[0]) * 0.95
+
+
+def test_line_against_the_cascoded_core_in_ngspice(cold_core):
+    kit, design, cascode, found, measured = cold_core
+    low = sizing.cascoded(kit, design, cascode, sizing.LOW_SUPPLY)[0].vref[0]
+    high = sizing.cascoded(kit, design, cascode, sizing.HIGH_SUPPLY)[0].vref[0]
+    line = abs(high - low) / ((high + low) / 2 * (sizing.HIGH_SUPPLY - sizing.LOW_SUPPLY)) * 100
+
+    # The model reads about 27 % low here, since M11 also carries M8's substrate current at high VDS; 35 % still
+    # catches the 1.7 times of the uncascoded reading.
+    assert line == pytest.approx(measured["line"]["end"], rel=0.35)
+
+
+def test_line_figures_of_a_known_sweep_and_a_broken_one():
+    supply = np.arange(2.5, 5.5 + 1e-9, 0.5)
+    vref = np.array([0.90, 0.91, 0.905, 0.90, 0.90, 0.90, 0.903])
+    figures = benches.line_figures(supply, vref)
+    mean = float(np.mean(vref))
+    assert figures["end"] == pytest.approx(0.003 / (mean * 3) * 100)
+    assert figures["range"] == pytest.approx(0.01 / (mean * 3) * 100)
+    assert benches.line_figures(supply, vref[::-1])["range"] == pytest.approx(figures["range"])
+    with pytest.raises(sweep.SweepError):
+        benches.line_figures(supply, np.where(vref > 0.905, np.nan, vref))

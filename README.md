@@ -160,42 +160,51 @@ Some checks were not run in that sign-off, each for its reason:
 ## 4. Hand analysis
 
 `make analysis` sizes the reference before its schematic is drawn. It sweeps single devices of the three types in
-ngspice through spicelib (tt, ss and ff at -20, 0, 27, 55 and 80 °C), fits equation (2) of "Nano-Watt Voltage
-References for High Supply Voltages" to them decade by decade, writes the paper's relations in sympy, and solves
-the core numerically on the swept curves, with body effect and the low-VDS term kept. A search over the device
-types of M1 and the pairs, the loop ratio M8:M10, M9's stack and every pair's unit counts picks the sizing, and
-the four best are run again in ngspice as a core with ideal mirrors. The run writes `analysis/sizing.toml` (the
-groups, their units and counts, the alive bound) and `analysis/report.md` (every fit, relation, table and budget).
-Both are generated and committed; the analysis is edited, never these files.
+ngspice through spicelib (tt, ss and ff at -20, 0, 27, 55 and 80 °C), and the cascode bias's diode stacks whole,
+fits equation (2) of "Nano-Watt Voltage References for High Supply Voltages" to them decade by decade, writes the
+paper's relations in sympy, and solves the core numerically on the swept curves, with body effect and the low-VDS
+term kept. A search over the device types of M1 and the pairs, the loop ratio M8:M10, M9's stack and every pair's
+unit counts picks the sizing, and the four best are run again in ngspice as a core with ideal mirrors. Every group
+is placed by `spotmatch place` as it is searched, and a group that does not place is not kept. The cascodes and
+their bias are then sized for 4 VT on every mirror and cascode device at 2.5 V, and the core with its cascoded
+mirrors is run in ngspice at every corner. The run writes `analysis/sizing.toml` (each group, its array, unit
+and counts, the alive bound) and `analysis/report.md` (every fit, relation, table and budget). Both are generated
+and committed; the analysis is edited, never these files.
 
-The chosen sizing is summarised below. Each group will be one spotmatch array.
+The chosen sizing is summarised below. Each group is one spotmatch array, named in the second column.
 
-| group | device | unit W/L (um) | devices and units |
-|---|---|---|---|
-| loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 |
-| bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 |
-| pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 |
-| top | pfet_g5v0d10v5, own n-well on vref | 2.5 / 20 | M1 1 |
-| mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 1 each |
-| cascode | pfet_g5v0d10v5 | 2.5 / 8 | MC11 to MC16, 1 each |
-| cascode bias | pfet_g5v0d10v5 | 2.5 / 8, stack 6 | MCB 1 |
+| group | array | device | unit W/L (um) | devices and units |
+|---|---|---|---|---|
+| loop | vref_loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 |
+| bias | vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 |
+| pairs | vref_pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 |
+| top | vref_top | pfet_g5v0d10v5, own n-well on vref | 2.5 / 20 | M1 1 |
+| mirror | vref_mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 2 each |
+| cascode1 | vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each |
+| cascode2 | vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each |
+| cascode bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 |
 
-The predictions below come from `make analysis` on the commit "Analysis report: mismatch at every corner, a why
-for each predicted row, equation (4) beside the port of Table I, the 5 V nfet as M9". None of them is signed off,
-since no schematic exists yet.
+Six single-unit mirror devices do not place, so the mirror has two units a device (6 x 5 slots). The cascodes set
+no ratio and are split into two arrays of three.
+
+The predictions below come from `make analysis` on the commit "Analysis: every group placed by spotmatch, the
+mirror doubled, cascodes and their bias sized for 4 VT". None of them is signed off, since no schematic exists
+yet.
 
 | figure | predicted | row's limit |
 |---|---|---|
-| Iq at ff, 80 °C, 5 V | 15.3 nA | at most 20 nA |
+| Iq at ff, 80 °C, 5 V | 15.4 nA | at most 20 nA |
 | I_BIAS at ss, -20 °C, 3.3 V | 8.61 pA | none |
 | TC, core with ideal mirrors in ngspice, tt / ss / ff | 63 / 94 / 116 ppm/°C | at most 200 (stretch 100) |
-| sigma/mean of VREF (Pelgrom), worst over corners and -20, 27, 80 °C | 0.0117 at tt, -20 °C | at most 0.015 |
-| line from M8's drain alone | 0.193 %/V worst | at most 0.5 %/V |
+| sigma/mean of VREF (Pelgrom), worst over corners and -20, 27, 80 °C | 0.0088 at tt, -20 °C | at most 0.015 |
+| least mirror VSD at 2.5 V, ss, -20 °C, numerical and ngspice core | 90.6 and 91.2 mV (4.15 VT) | none; the design keeps 4 VT |
+| line, numerical end-point and ngspice core whole range, worst | 0.201 and 0.292 %/V | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
 Six nodes cannot slew within the startup row's 19 ms on I_BIAS alone at ss, -20 °C. The start-up has to pull
-them, and section 7.2 of the report gives the current each needs. The paper's own sizes (its Table I) miss on
-SKY130: with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
+them, and section 7.2 of the report gives the current each needs. The numerical line reads 26 to 40 % under the
+ngspice core, for the reason in section 7.4 of the report. The paper's own sizes (its Table I) miss on SKY130:
+with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
 
 ## 5. Use
 
@@ -209,8 +218,10 @@ Two commands are run from the repository's root:
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
-them. Two specs whose cell names are equal, or equal but for case, are refused together. `spotmatch --help`
-lists the commands.
+them. Two specs whose cell names are equal, or equal but for case, are refused together. `spotmatch place
+SPEC.toml...` places each spec without drawing it and prints its slot grid and centroids as the placement report
+does. It refuses what build refuses, spec and placement alike, and writes nothing. `spotmatch --help` lists the
+commands.
 
 `.ci/run` installs what is missing and calls `make test`: a Python venv from `requirements.txt` under `build/`, a
 `CARGO_HOME` of its own, and the Debian packages for make and patch. It passes with an empty HOME.
@@ -237,7 +248,7 @@ The repository is laid out as follows.
 |---|---|
 | `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks, rings and wells, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
-| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, and the generated `sizing.toml` and `report.md` |
+| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, and the generated `sizing.toml` and `report.md` |
 | `arrays/` | array specs |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
 | `signoff/` | `arrays.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |

@@ -4,7 +4,7 @@
 
 ## 1. Scope
 
-The analysis sizes the first circuit of "Nano-Watt Voltage References for High Supply Voltages" (Section II-A) for the 5 V devices of SKY130. Every figure below comes from one run of `make analysis`: ngspice sweeps of single devices at tt, ss and ff and at -20, 0, 27, 55 and 80 °C (`gmin=1e-15 abstol=1e-16`, one thread a run), fits of equation (2), the paper's relations in sympy, a numerical solution of the core on the swept curves, and ngspice runs of the loop and of the core with ideal mirrors. No schematic exists yet, so no figure here is signed off.
+The analysis sizes the first circuit of "Nano-Watt Voltage References for High Supply Voltages" (Section II-A) for the 5 V devices of SKY130. Every figure below comes from one run of `make analysis`: ngspice sweeps of single devices at tt, ss and ff and at -20, 0, 27, 55 and 80 °C (`gmin=1e-15 abstol=1e-16`, one thread a run), fits of equation (2), the paper's relations in sympy, a numerical solution of the core on the swept curves, ngspice runs of the loop and of the core with ideal mirrors, and ngspice runs of the core with its cascoded mirrors. Every group is placed by `spotmatch place`. No schematic exists yet, so no figure here is signed off.
 
 ## 2. Device fits
 
@@ -42,11 +42,21 @@ Equation (2) is fitted over one decade of drain current at a time, centred from 
 | pfet_g5v0d10v5 | 2.5/20 | tt | 27 | 0.980 | 1.890 | 4.66e-08 | 1.996 | 4e-08 | 2.7 |
 | pfet_g5v0d10v5 | 2.5/20 | tt | 55 | 0.927 | 1.883 | 4.27e-08 | 1.981 | 3.71e-08 | 2.5 |
 | pfet_g5v0d10v5 | 2.5/20 | tt | 80 | 0.880 | 1.879 | 3.99e-08 | 1.971 | 3.51e-08 | 2.1 |
+| pfet_g5v0d10v5 | 2.5/4 | tt | -20 | 1.066 | 1.844 | 6.96e-08 | 1.940 | 5.49e-08 | 1.1 |
+| pfet_g5v0d10v5 | 2.5/4 | tt | 0 | 1.028 | 1.839 | 6.32e-08 | 1.927 | 5.08e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | tt | 27 | 0.976 | 1.835 | 5.63e-08 | 1.918 | 4.61e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | tt | 55 | 0.923 | 1.832 | 5.14e-08 | 1.909 | 4.27e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | tt | 80 | 0.876 | 1.830 | 4.79e-08 | 1.906 | 4.02e-08 | 0.8 |
 | pfet_g5v0d10v5 | 2.5/8 | tt | -20 | 1.069 | 1.867 | 6.37e-08 | 1.986 | 5.01e-08 | 1.6 |
 | pfet_g5v0d10v5 | 2.5/8 | tt | 0 | 1.031 | 1.858 | 5.8e-08 | 1.967 | 4.65e-08 | 1.4 |
 | pfet_g5v0d10v5 | 2.5/8 | tt | 27 | 0.980 | 1.854 | 5.14e-08 | 1.952 | 4.24e-08 | 1.2 |
 | pfet_g5v0d10v5 | 2.5/8 | tt | 55 | 0.927 | 1.850 | 4.68e-08 | 1.941 | 3.92e-08 | 1.0 |
 | pfet_g5v0d10v5 | 2.5/8 | tt | 80 | 0.880 | 1.846 | 4.38e-08 | 1.933 | 3.69e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | tt | -20 | 1.088 | 1.822 | 7.69e-08 | 1.900 | 6.11e-08 | 1.1 |
+| pfet_g5v0d10v5 | 5/4 | tt | 0 | 1.051 | 1.820 | 6.89e-08 | 1.892 | 5.59e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | tt | 27 | 1.000 | 1.816 | 6.13e-08 | 1.883 | 5.07e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | tt | 55 | 0.948 | 1.815 | 5.55e-08 | 1.879 | 4.65e-08 | 0.8 |
+| pfet_g5v0d10v5 | 5/4 | tt | 80 | 0.901 | 1.814 | 5.18e-08 | 1.874 | 4.38e-08 | 0.8 |
 | nfet_05v0_nvt | 0.42/20 | ss | -20 | 0.170 | 1.453 | 1.21e-08 | 1.547 | 1.23e-08 | 5.4 |
 | nfet_05v0_nvt | 0.42/20 | ss | 0 | 0.146 | 1.452 | 1.26e-08 | 1.543 | 1.28e-08 | 5.7 |
 | nfet_05v0_nvt | 0.42/20 | ss | 27 | 0.113 | 1.450 | 1.34e-08 | 1.540 | 1.35e-08 | 5.0 |
@@ -77,11 +87,21 @@ Equation (2) is fitted over one decade of drain current at a time, centred from 
 | pfet_g5v0d10v5 | 2.5/20 | ss | 27 | 1.018 | 1.891 | 4.52e-08 | 1.997 | 3.88e-08 | 2.8 |
 | pfet_g5v0d10v5 | 2.5/20 | ss | 55 | 0.965 | 1.883 | 4.15e-08 | 1.982 | 3.61e-08 | 2.6 |
 | pfet_g5v0d10v5 | 2.5/20 | ss | 80 | 0.918 | 1.880 | 3.88e-08 | 1.972 | 3.42e-08 | 2.1 |
+| pfet_g5v0d10v5 | 2.5/4 | ss | -20 | 1.105 | 1.845 | 6.71e-08 | 1.940 | 5.3e-08 | 1.1 |
+| pfet_g5v0d10v5 | 2.5/4 | ss | 0 | 1.067 | 1.842 | 6.03e-08 | 1.930 | 4.88e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | ss | 27 | 1.016 | 1.836 | 5.43e-08 | 1.918 | 4.45e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | ss | 55 | 0.963 | 1.835 | 4.92e-08 | 1.912 | 4.11e-08 | 0.8 |
+| pfet_g5v0d10v5 | 2.5/4 | ss | 80 | 0.915 | 1.832 | 4.62e-08 | 1.907 | 3.88e-08 | 0.8 |
 | pfet_g5v0d10v5 | 2.5/8 | ss | -20 | 1.108 | 1.868 | 6.18e-08 | 1.987 | 4.86e-08 | 1.6 |
 | pfet_g5v0d10v5 | 2.5/8 | ss | 0 | 1.070 | 1.859 | 5.63e-08 | 1.968 | 4.51e-08 | 1.4 |
 | pfet_g5v0d10v5 | 2.5/8 | ss | 27 | 1.019 | 1.855 | 4.99e-08 | 1.953 | 4.12e-08 | 1.2 |
 | pfet_g5v0d10v5 | 2.5/8 | ss | 55 | 0.966 | 1.850 | 4.54e-08 | 1.942 | 3.8e-08 | 1.0 |
 | pfet_g5v0d10v5 | 2.5/8 | ss | 80 | 0.919 | 1.846 | 4.25e-08 | 1.934 | 3.59e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ss | -20 | 1.129 | 1.824 | 7.44e-08 | 1.901 | 5.94e-08 | 1.1 |
+| pfet_g5v0d10v5 | 5/4 | ss | 0 | 1.091 | 1.821 | 6.7e-08 | 1.892 | 5.44e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ss | 27 | 1.040 | 1.818 | 5.95e-08 | 1.886 | 4.91e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ss | 55 | 0.988 | 1.816 | 5.4e-08 | 1.881 | 4.5e-08 | 0.8 |
+| pfet_g5v0d10v5 | 5/4 | ss | 80 | 0.941 | 1.814 | 5.04e-08 | 1.877 | 4.24e-08 | 0.8 |
 | nfet_05v0_nvt | 0.42/20 | ff | -20 | 0.112 | 1.441 | 1.64e-08 | 1.526 | 1.63e-08 | 4.5 |
 | nfet_05v0_nvt | 0.42/20 | ff | 0 | 0.088 | 1.441 | 1.72e-08 | 1.524 | 1.7e-08 | 4.1 |
 | nfet_05v0_nvt | 0.42/20 | ff | 27 | 0.056 | 1.437 | 1.82e-08 | 1.520 | 1.8e-08 | 4.3 |
@@ -112,11 +132,21 @@ Equation (2) is fitted over one decade of drain current at a time, centred from 
 | pfet_g5v0d10v5 | 2.5/20 | ff | 27 | 0.942 | 1.889 | 4.8e-08 | 1.995 | 4.11e-08 | 2.6 |
 | pfet_g5v0d10v5 | 2.5/20 | ff | 55 | 0.889 | 1.882 | 4.4e-08 | 1.980 | 3.82e-08 | 2.4 |
 | pfet_g5v0d10v5 | 2.5/20 | ff | 80 | 0.841 | 1.879 | 4.11e-08 | 1.970 | 3.61e-08 | 2.0 |
+| pfet_g5v0d10v5 | 2.5/4 | ff | -20 | 1.026 | 1.842 | 7.26e-08 | 1.936 | 5.73e-08 | 1.1 |
+| pfet_g5v0d10v5 | 2.5/4 | ff | 0 | 0.988 | 1.838 | 6.55e-08 | 1.926 | 5.27e-08 | 1.0 |
+| pfet_g5v0d10v5 | 2.5/4 | ff | 27 | 0.937 | 1.835 | 5.83e-08 | 1.917 | 4.78e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | ff | 55 | 0.884 | 1.831 | 5.32e-08 | 1.909 | 4.42e-08 | 0.9 |
+| pfet_g5v0d10v5 | 2.5/4 | ff | 80 | 0.836 | 1.830 | 4.96e-08 | 1.904 | 4.17e-08 | 0.8 |
 | pfet_g5v0d10v5 | 2.5/8 | ff | -20 | 1.030 | 1.866 | 6.57e-08 | 1.984 | 5.16e-08 | 1.6 |
 | pfet_g5v0d10v5 | 2.5/8 | ff | 0 | 0.992 | 1.858 | 5.97e-08 | 1.966 | 4.79e-08 | 1.4 |
 | pfet_g5v0d10v5 | 2.5/8 | ff | 27 | 0.941 | 1.854 | 5.3e-08 | 1.951 | 4.37e-08 | 1.2 |
 | pfet_g5v0d10v5 | 2.5/8 | ff | 55 | 0.888 | 1.850 | 4.81e-08 | 1.941 | 4.03e-08 | 1.0 |
 | pfet_g5v0d10v5 | 2.5/8 | ff | 80 | 0.841 | 1.846 | 4.5e-08 | 1.933 | 3.8e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ff | -20 | 1.048 | 1.821 | 7.91e-08 | 1.900 | 6.28e-08 | 1.1 |
+| pfet_g5v0d10v5 | 5/4 | ff | 0 | 1.011 | 1.818 | 7.12e-08 | 1.889 | 5.78e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ff | 27 | 0.960 | 1.816 | 6.31e-08 | 1.883 | 5.21e-08 | 0.9 |
+| pfet_g5v0d10v5 | 5/4 | ff | 55 | 0.907 | 1.813 | 5.73e-08 | 1.876 | 4.79e-08 | 0.8 |
+| pfet_g5v0d10v5 | 5/4 | ff | 80 | 0.861 | 1.812 | 5.34e-08 | 1.874 | 4.5e-08 | 0.8 |
 
 The sizing does not solve the circuit on the fitted lines. It solves it on the swept curves themselves, read in log current, with body bias from 0 to 0.8 V (0.4 V for the native and pfet units) and a VGS shift against the (1 - exp(-VDS / VT)) term of equation (1) from 2 mV to 5.5 V of VDS.
 
@@ -140,12 +170,12 @@ At tt and 27 °C the closed forms, the numerical solution and ngspice compare as
 
 | figure | closed form | numerical | ngspice |
 |---|---|---|---|
-| I_BIAS, equation (4), each device its own m | 473 pA | 225 pA | section 4 |
+| I_BIAS, equation (4), each device its own m | 473 pA | 226 pA | section 4 |
 | I_BIAS, the paper's form | 392 pA |  |  |
 | I_BIAS, M8 without body effect |  | 449 pA |  |
 | VREF, equation (5) at the numerical I_BIAS | 0.8373 V | 0.8948 V | 0.8963 V (26 °C) |
 | VREF, equation (6) at the paper's I_BIAS | 0.8655 V |  |  |
-| dVREF/dT | -314.0 uV/°C | 18.3 uV/°C |  |
+| dVREF/dT | -314.0 uV/°C | 18.5 uV/°C |  |
 
 The closed forms miss mostly through M8's body effect, its source sitting at VX: with M8's body on its source, the numerical solution comes close to equation (4). I_BIAS, and the slope through it, move by about a factor of 2.
 
@@ -167,38 +197,41 @@ The loop's branches are counted as 7 times I_BIAS: M8, M10, the stack through M1
 | 4:1 | 1/20 | 3 | 13.8 nA | 7.54 pA | 262 |
 | 4:1 | 1/20 | 4 | 10 nA | 5.4 pA | 265 |
 
-M9 is a native nfet in every loop above. A 5 V nfet as M9, even one 2.5/20 unit under M8:M10 = 4:1, gives I_BIAS of 110 fA at ff, 80 °C and no root above 0.1 fA at ss, -20 °C: VGS9 sits more than 0.5 V under its threshold.
+M9 is a native nfet in every loop above. A 5 V nfet as M9, even one 2.5/20 unit under M8:M10 = 4:1, gives I_BIAS of 114 fA at ff, 80 °C and no root above 0.1 fA at ss, -20 °C: VGS9 sits more than 0.5 V under its threshold.
 
 The chosen loop against an ngspice run of the loop alone (M8, M9, M10 and the diode M11, M10 driven by a bench source, the crossing of the two currents taken as I_BIAS), tt, 3.3 V:
 
 | T (°C) | I_BIAS numerical | I_BIAS ngspice | VX numerical | VX ngspice |
 |---|---|---|---|---|
-| -20 | 21.3 pA | 21.8 pA | 28.7 mV | 28.6 mV |
-| 27 | 225 pA | 232 pA | 37.5 mV | 37.6 mV |
-| 80 | 1.26 nA | 1.26 nA | 45.7 mV | 45.6 mV |
+| -20 | 21.4 pA | 21.8 pA | 28.7 mV | 28.7 mV |
+| 27 | 226 pA | 233 pA | 37.5 mV | 37.6 mV |
+| 80 | 1.26 nA | 1.26 nA | 45.7 mV | 45.7 mV |
 
 ## 5. Sizing
 
-The stack is searched with equal pairs first (diodes 1 to 8 units, lower devices 1 to 4), for each loop and each pairing of M1 (5 V nfet or 5 V pfet in its own n-well) with the pairs (native or 5 V nfet). A 5 V pfet pair does not fit the stack, whose lower devices sink current towards vss. Around the three best, each pair and M1 are varied on their own. The figure of merit is the worst box TC of tt, ss and ff at 3.3 V. Only sizings whose every node meets the tau limit at ss, -20 °C (section 7.2) go on, 8 of the 44 coarse leaders. The best four are then run in ngspice as a core with ideal mirrors, and the best of those is chosen.
+The stack is searched with equal pairs first (diodes 1 to 8 units, lower devices 1 to 4), for each loop and each pairing of M1 (5 V nfet or 5 V pfet in its own n-well) with the pairs (native or 5 V nfet). A 5 V pfet pair does not fit the stack, whose lower devices sink current towards vss. Around the three best, each pair and M1 are varied on their own. The figure of merit is the worst box TC of tt, ss and ff at 3.3 V. Only sizings whose every group places and whose every node meets the tau limit at ss, -20 °C (section 7.2) go on, 32 of the 44 coarse leaders. The best four are then run in ngspice as a core with ideal mirrors, and the best of those is chosen.
+
+Each group is written as an array spec into a scratch folder and placed by `spotmatch place`. A group that spotmatch refuses is not kept. Six mirror devices of one unit each do not place, so the mirror takes the fewest units a device that place and meet tau on vp: 2 each. The cascodes set no ratio, so they are split into the fewest arrays that place, 2 of 3, each cascode one unit.
 
 | rank | M1 | pairs | M2:M3 M4:M5 M6:M7 | M1 units | M8:M10 | M9 | worst TC numerical (ppm/°C) | TC ngspice tt / ss / ff | tau met |  |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pfet_g5v0d10v5 | nfet_05v0_nvt | 1:2 1:1 1:1 | 1 | 3:1 | 1/20 x2 | 75 | 77 / 91 / 129 | yes |  |
-| 2 | pfet_g5v0d10v5 | nfet_05v0_nvt | 2:2 1:1 1:1 | 1 | 3:1 | 1/20 x2 | 77 | 81 / 96 / 128 | yes |  |
-| 3 | pfet_g5v0d10v5 | nfet_05v0_nvt | 2:1 2:2 1:1 | 1 | 3:1 | 1/20 x2 | 78 | 80 / 94 / 134 | yes |  |
-| 4 | pfet_g5v0d10v5 | nfet_g5v0d10v5 | 1:2 1:3 1:3 | 1 | 3:1 | 1/20 x2 | 85 | 63 / 94 / 116 | yes | chosen |
+| 1 | pfet_g5v0d10v5 | nfet_g5v0d10v5 | 1:2 1:3 1:3 | 1 | 3:1 | 1/20 x2 | 85 | 63 / 94 / 116 | yes | chosen |
+| 2 | pfet_g5v0d10v5 | nfet_g5v0d10v5 | 1:4 1:3 1:2 | 1 | 3:1 | 1/20 x2 | 86 | 65 / 97 / 119 | yes |  |
+| 3 | pfet_g5v0d10v5 | nfet_g5v0d10v5 | 2:4 2:4 1:4 | 1 | 3:1 | 1/20 x2 | 87 | 72 / 101 / 118 | yes |  |
+| 4 | pfet_g5v0d10v5 | nfet_g5v0d10v5 | 1:2 1:2 1:2 | 1 | 4:1 | 2.5/20 x9 | 92 | 92 / 103 / 163 | yes |  |
 
-The chosen sizing is written to `analysis/sizing.toml`. Every group and its unit:
+The chosen sizing is written to `analysis/sizing.toml`. Every group is one array:
 
-| group | device | unit W/L (um) | stack | units | model bin |
-|---|---|---|---|---|---|
-| loop | nfet_g5v0d10v5 | 2.5/20 | 1 | M8 3, M10 1, MCS 1 | yes |
-| bias | nfet_05v0_nvt | 1/20 | 2 | M9 1 | yes |
-| pairs | nfet_g5v0d10v5 | 2.5/20 | 1 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 | yes |
-| top | pfet_g5v0d10v5 | 2.5/20 | 1 | M1 1 | yes |
-| mirror | pfet_g5v0d10v5 | 2.5/8 | 1 | M11 1, M12 1, M13 1, M14 1, M15 1, M16 1 | yes |
-| cascode | pfet_g5v0d10v5 | 2.5/8 | 1 | MC11 1, MC12 1, MC13 1, MC14 1, MC15 1, MC16 1 | yes |
-| cascode_bias | pfet_g5v0d10v5 | 2.5/8 | 6 | MCB 1 | yes |
+| group | array | device | unit W/L (um) | stack | units | model bin |
+|---|---|---|---|---|---|---|
+| loop | vref_loop | nfet_g5v0d10v5 | 2.5/20 | 1 | M8 3, M10 1, MCS 1 | yes |
+| bias | vref_bias | nfet_05v0_nvt | 1/20 | 2 | M9 1 | yes |
+| pairs | vref_pairs | nfet_g5v0d10v5 | 2.5/20 | 1 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 | yes |
+| top | vref_top | pfet_g5v0d10v5 | 2.5/20 | 1 | M1 1 | yes |
+| mirror | vref_mirror | pfet_g5v0d10v5 | 2.5/8 | 1 | M11 2, M12 2, M13 2, M14 2, M15 2, M16 2 | yes |
+| cascode1 | vref_cascode1 | pfet_g5v0d10v5 | 2.5/4 | 1 | MC11 1, MC12 1, MC13 1 | yes |
+| cascode2 | vref_cascode2 | pfet_g5v0d10v5 | 2.5/4 | 1 | MC14 1, MC15 1, MC16 1 | yes |
+| cascode_bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42/20 | 10 | MCB 1 | yes |
 
 ## 6. TC per corner
 
@@ -207,11 +240,11 @@ The box TC over -20 to 80 °C of the numerical solution per corner and supply, w
 | corner | supply (V) | TC (ppm/°C) | VREF min (V) | VREF max (V) | turn (°C) |
 |---|---|---|---|---|---|
 | tt | 3.3 | 55 | 0.8899 | 0.8948 | 30 |
-| tt | 5 | 54 | 0.8924 | 0.8972 | 32 |
-| ss | 3.3 | 82 | 0.8897 | 0.8971 | 48 |
-| ss | 5 | 79 | 0.8925 | 0.8996 | 50 |
-| ff | 3.3 | 85 | 0.8839 | 0.8915 | 12 |
-| ff | 5 | 77 | 0.8869 | 0.8938 | 12 |
+| tt | 5 | 54 | 0.8925 | 0.8973 | 32 |
+| ss | 3.3 | 82 | 0.8898 | 0.8971 | 48 |
+| ss | 5 | 79 | 0.8926 | 0.8997 | 50 |
+| ff | 3.3 | 84 | 0.8840 | 0.8915 | 12 |
+| ff | 5 | 77 | 0.8870 | 0.8939 | 12 |
 
 ngspice on the core with ideal mirrors at 3.3 V gives 63, 94 and 116 ppm/°C at tt, ss and ff. The numerical solution reads lower, since its loop current runs up to 5 % low between the fitted temperatures. The tc row's limit is 200 ppm/°C and the stretch row's 100 ppm/°C.
 
@@ -223,15 +256,15 @@ Iq is 7 times I_BIAS at 5 V, before the start-up's share (under 1 % of Iq once l
 
 | corner | T (°C) | I_BIAS | Iq | margin |
 |---|---|---|---|---|
-| tt | -20 | 22.6 pA | 158 pA | 19.8 nA |
+| tt | -20 | 22.6 pA | 159 pA | 19.8 nA |
 | tt | 27 | 236 pA | 1.65 nA | 18.3 nA |
-| tt | 80 | 1.31 nA | 9.2 nA | 10.8 nA |
-| ss | -20 | 9.18 pA | 64.3 pA | 19.9 nA |
-| ss | 27 | 115 pA | 803 pA | 19.2 nA |
-| ss | 80 | 756 pA | 5.29 nA | 14.7 nA |
-| ff | -20 | 55.1 pA | 386 pA | 19.6 nA |
-| ff | 27 | 466 pA | 3.26 nA | 16.7 nA |
-| ff | 80 | 2.19 nA | 15.3 nA | 4.66 nA |
+| tt | 80 | 1.32 nA | 9.22 nA | 10.8 nA |
+| ss | -20 | 9.2 pA | 64.4 pA | 19.9 nA |
+| ss | 27 | 115 pA | 805 pA | 19.2 nA |
+| ss | 80 | 757 pA | 5.3 nA | 14.7 nA |
+| ff | -20 | 55.2 pA | 386 pA | 19.6 nA |
+| ff | 27 | 467 pA | 3.27 nA | 16.7 nA |
+| ff | 80 | 2.2 nA | 15.4 nA | 4.63 nA |
 
 At ss and -20 °C and 3.3 V, I_BIAS is 8.61 pA.
 
@@ -241,47 +274,50 @@ Every high-impedance node at ss, -20 °C and 3.3 V, charged by I_BIAS. C is the 
 
 | node | holds | C | dV (V) | n (mV) | slew (ms) | tau (ms) | slew + 4.6 tau (ms) | tau met | slew met, or the start-up current it needs |
 |---|---|---|---|---|---|---|---|---|---|
-| vp | gates of M11 to M16 (6 units) | 357 fF | 0.795 | 39.4 | 32.98 | 1.63 | 40.49 | yes | 24.7 pA |
-| vc | gates of MC11 to MC16 and MCB (6 and 6 units) | 714 fF | 0.867 | 40.2 | 71.87 | 3.33 | 87.20 | yes | 169 pA |
-| a | gates of M8, M10 and MCS (5 units) | 744 fF | 0.527 | 36.1 | 45.54 | 3.12 | 59.89 | yes | 84.3 pA |
+| vp | gates of M11 to M16 (12 units) | 714 fF | 0.767 | 39.0 | 63.57 | 3.24 | 78.45 | yes | 133 pA |
+| vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 fF | 0.891 | 45.2 | 44.31 | 2.25 | 54.64 | yes | 44.1 pA |
+| a | gates of M8, M10 and MCS (5 units) | 744 fF | 0.527 | 36.1 | 45.52 | 3.12 | 59.86 | yes | 84.2 pA |
 | x | gates of M9 (2 units) | 119 fF | 0.026 | 19.0 | 0.36 | 0.26 | 1.57 | yes | yes |
-| g2 | gates of M2 and M3 (3 units) | 447 fF | 0.615 | 36.3 | 31.90 | 1.88 | 40.54 | yes | 26.5 pA |
-| g4 | gates of M4 and M5 (4 units) | 595 fF | 0.588 | 36.3 | 40.64 | 2.51 | 52.18 | yes | 46.9 pA |
-| g6 | gates of M6 and M7 (4 units) | 595 fF | 0.561 | 36.2 | 38.75 | 2.50 | 50.26 | yes | 44.5 pA |
-| vref | the 100 fF load; M1's gate is on n3 | 100 fF | 0.890 | 39.5 | 10.33 | 0.46 | 12.44 | yes | yes |
+| g2 | gates of M2 and M3 (3 units) | 447 fF | 0.615 | 36.3 | 31.88 | 1.88 | 40.52 | yes | 26.5 pA |
+| g4 | gates of M4 and M5 (4 units) | 595 fF | 0.588 | 36.3 | 40.63 | 2.51 | 52.15 | yes | 46.8 pA |
+| g6 | gates of M6 and M7 (4 units) | 595 fF | 0.561 | 36.2 | 38.73 | 2.50 | 50.23 | yes | 44.5 pA |
+| vref | the 100 fF load; M1's gate is on n3 | 100 fF | 0.890 | 39.5 | 10.32 | 0.46 | 12.43 | yes | yes |
 | n3 | gate of M1 | 149 fF | 0.060 | 39.5 | 1.03 | 0.68 | 4.17 | yes | yes |
 
 A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The last column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock.
 
 ### 7.3 Headroom
 
-Each branch at 2.5 V, ss, -20 °C. The mirror devices sit at VSD 71 mV (3.3 VT), set by MCB (6 units of 2.5/8 in series) against the cascodes, whose bodies sit at vdd. Each cascode and each nfet over vss keeps 4 VT.
+Each mirror device's VSD is the VSG of MCB less the VSG of its cascode, whose body sits at vdd and so sees the VSD as body bias. The search takes the least gate area on vc that keeps every mirror and cascode device at 4 VT or more at 2.5 V, at every corner and temperature: cascodes of 2.5/4, and MCB as 10 units of 0.42/20 in series. The stacks are swept whole, since a stack runs some mV under one unit at the stack's multiple of the current. Each branch at 2.5 V, ss, -20 °C, the mirrors as drawn (2 units a device), beside the core with its cascoded mirrors in ngspice at the same point:
 
-| branch | made of | needs (V) | margin at 2.5 V (V) |
-|---|---|---|---|
-| M11, MC11, M8, M9 | VSG11 0.795, VDS8 4 VT, VX 0.026 | 0.908 | 1.592 |
-| M12, MC12, M10 | VSD 0.071, cascode 4 VT, a 0.527 | 0.685 | 1.815 |
-| M13, MC13, M1 to M7 | VSD 0.071, cascode 4 VT, vref 0.889 | 1.048 | 1.452 |
-| M14, MC14, M2 | VSD 0.071, cascode 4 VT, g2 0.615 | 0.773 | 1.727 |
-| M15, MC15, M4 | VSD 0.071, cascode 4 VT, g4 0.588 | 0.746 | 1.754 |
-| M16, MC16, M6 | VSD 0.071, cascode 4 VT, g6 0.560 | 0.719 | 1.781 |
-| MCB, MCS | VSG of MCB 0.866, VDS of MCS 4 VT | 0.953 | 1.547 |
+| branch | mirror VSD (mV) | ngspice (mV) | in VT | cascode VSD (V) | ngspice (V) | in VT |
+|---|---|---|---|---|---|---|
+| M11, MC11, M8, M9 | 90.6 | 91.2 | 4.15 | 0.680 | 0.680 | 31.2 |
+| M12, MC12, a | 92.8 | 93.3 | 4.25 | 1.880 | 1.879 | 86.2 |
+| M13, MC13, vref | 92.1 | 92.7 | 4.22 | 1.519 | 1.518 | 69.6 |
+| M14, MC14, g2 | 92.6 | 93.2 | 4.24 | 1.792 | 1.791 | 82.2 |
+| M15, MC15, g4 | 92.7 | 93.2 | 4.25 | 1.820 | 1.819 | 83.4 |
+| M16, MC16, g6 | 92.7 | 93.3 | 4.25 | 1.847 | 1.846 | 84.7 |
+
+VT is 21.8 mV there, and the least device keeps 4.15 VT. MCB's VSG is 0.890 V (0.892 V in ngspice), which leaves MCS 1.61 V. M8 keeps 1.70 V under the diode M11.
 
 ### 7.4 Line
 
-With the pfet mirrors cascoded, M8's drain is what still moves with the supply: it sits on the diode M11. The numerical solution at 2.5 and 5.5 V gives the end-point line figure below. The row's limit is 0.5 %/V over the whole range.
+Two things move with the supply. M8's drain sits on the diode M11, so its VDS grows with the supply. Each output cascode's VSD grows too, and with it the cascode's barrier lowering moves the mirror device's VSD, and that device's current against M11's. The numerical solution finds each branch's gain from the mirror VSDs and solves the core again, three times, at 2.5 and 5.5 V. The table sets its end-point figure beside ngspice on the core with its cascoded mirrors, swept from 2.5 to 5.5 V in 50 mV steps, which gives the whole-range figure of the row too. The row's limit is 0.5 %/V over the whole range.
 
-| corner | T (°C) | VREF 2.5 V | VREF 5.5 V | line (%/V) |
-|---|---|---|---|---|
-| tt | -20 | 0.8892 | 0.8936 | 0.164 |
-| tt | 27 | 0.8941 | 0.8983 | 0.158 |
-| tt | 80 | 0.8902 | 0.8952 | 0.186 |
-| ss | -20 | 0.8891 | 0.8939 | 0.180 |
-| ss | 27 | 0.8956 | 0.9000 | 0.162 |
-| ss | 80 | 0.8948 | 0.8997 | 0.180 |
-| ff | -20 | 0.8888 | 0.8930 | 0.156 |
-| ff | 27 | 0.8904 | 0.8946 | 0.158 |
-| ff | 80 | 0.8832 | 0.8884 | 0.193 |
+| corner | T (°C) | VREF 2.5 V | VREF 5.5 V | line (%/V) | ngspice VREF 2.5 V | ngspice end-point (%/V) | ngspice whole range (%/V) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 | 0.8894 | 0.8941 | 0.176 | 0.8902 | 0.257 | 0.257 |
+| tt | 27 | 0.8942 | 0.8986 | 0.165 | 0.8957 | 0.267 | 0.267 |
+| tt | 80 | 0.8902 | 0.8954 | 0.193 | 0.8902 | 0.280 | 0.280 |
+| ss | -20 | 0.8892 | 0.8944 | 0.191 | 0.8897 | 0.263 | 0.263 |
+| ss | 27 | 0.8957 | 0.9002 | 0.168 | 0.8969 | 0.278 | 0.278 |
+| ss | 80 | 0.8949 | 0.8999 | 0.186 | 0.8958 | 0.292 | 0.292 |
+| ff | -20 | 0.8889 | 0.8933 | 0.165 | 0.8901 | 0.245 | 0.245 |
+| ff | 27 | 0.8905 | 0.8949 | 0.165 | 0.8919 | 0.253 | 0.253 |
+| ff | 80 | 0.8833 | 0.8886 | 0.201 | 0.8821 | 0.272 | 0.272 |
+
+The numerical solution reads the end-point figure 26 to 40 % under ngspice. Most of the rise is I_BIAS itself, which grows with M8's VDS. At 5.5 V ngspice puts 2.1 to 2.2 % of M11's current in M8's substrate current, which M11 copies into every branch and which the swept curves do not tell from the channel current. The rest of the difference was not traced.
 
 ### 7.5 Mismatch
 
@@ -299,26 +335,26 @@ Pelgrom's law with the kit's own coefficients, sigma(VTH) = A / sqrt(W L units),
 | M8 | nfet_g5v0d10v5 | 150 | 0.67 | -1.513 | 1.01 |
 | M9 | nfet_05v0_nvt | 40 | 0.95 | -1.586 | 1.50 |
 | M10 | nfet_g5v0d10v5 | 50 | 1.16 | +1.503 | 1.74 |
-| M12 | pfet_g5v0d10v5 | 20 | 2.68 | -1.619 | 4.34 |
-| M13 | pfet_g5v0d10v5 | 20 | 2.68 | -1.435 | 3.85 |
-| M14 | pfet_g5v0d10v5 | 20 | 2.68 | -0.062 | 0.17 |
-| M15 | pfet_g5v0d10v5 | 20 | 2.68 | +0.123 | 0.33 |
-| M16 | pfet_g5v0d10v5 | 20 | 2.68 | +0.302 | 0.81 |
-| M11 | pfet_g5v0d10v5 | 20 | 2.68 | +2.705 | 7.26 |
+| M12 | pfet_g5v0d10v5 | 40 | 1.90 | -1.653 | 3.14 |
+| M13 | pfet_g5v0d10v5 | 40 | 1.90 | -1.465 | 2.78 |
+| M14 | pfet_g5v0d10v5 | 40 | 1.90 | -0.064 | 0.12 |
+| M15 | pfet_g5v0d10v5 | 40 | 1.90 | +0.126 | 0.24 |
+| M16 | pfet_g5v0d10v5 | 40 | 1.90 | +0.308 | 0.59 |
+| M11 | pfet_g5v0d10v5 | 40 | 1.90 | +2.762 | 5.24 |
 
-sigma(VREF) is 9.85 mV on 0.8948 V, a sigma/mean of 0.0110 against the row's 0.015. The same sum at every corner and temperature:
+sigma(VREF) is 7.44 mV on 0.8948 V, a sigma/mean of 0.0083 against the row's 0.015. The same sum at every corner and temperature:
 
 | corner | T (°C) | sigma(VREF) (mV) | VREF (V) | sigma/mean | margin |
 |---|---|---|---|---|---|
-| tt | -20 | 10.39 | 0.8899 | 0.0117 | +0.0033 |
-| tt | 27 | 9.85 | 0.8948 | 0.0110 | +0.0040 |
-| tt | 80 | 9.84 | 0.8909 | 0.0110 | +0.0040 |
-| ss | -20 | 10.04 | 0.8897 | 0.0113 | +0.0037 |
-| ss | 27 | 10.23 | 0.8963 | 0.0114 | +0.0036 |
-| ss | 80 | 9.88 | 0.8955 | 0.0110 | +0.0040 |
-| ff | -20 | 10.30 | 0.8895 | 0.0116 | +0.0034 |
-| ff | 27 | 9.58 | 0.8911 | 0.0107 | +0.0043 |
-| ff | 80 | 9.77 | 0.8839 | 0.0111 | +0.0039 |
+| tt | -20 | 7.80 | 0.8899 | 0.0088 | +0.0062 |
+| tt | 27 | 7.44 | 0.8948 | 0.0083 | +0.0067 |
+| tt | 80 | 7.41 | 0.8909 | 0.0083 | +0.0067 |
+| ss | -20 | 7.56 | 0.8898 | 0.0085 | +0.0065 |
+| ss | 27 | 7.71 | 0.8963 | 0.0086 | +0.0064 |
+| ss | 80 | 7.46 | 0.8956 | 0.0083 | +0.0067 |
+| ff | -20 | 7.73 | 0.8895 | 0.0087 | +0.0063 |
+| ff | 27 | 7.23 | 0.8911 | 0.0081 | +0.0069 |
+| ff | 80 | 7.34 | 0.8840 | 0.0083 | +0.0067 |
 
 ### 7.6 Alive bound
 
@@ -327,10 +363,10 @@ Dead, each branch can carry at most the leakage of its pfet held off with its dr
 | corner | dead, most over -20 to 80 °C | live, least over -20 to 80 °C |
 |---|---|---|
 | tt | 10.7 pA | 147 pA |
-| ss | 10.6 pA | 59.4 pA |
+| ss | 10.6 pA | 59.5 pA |
 | ff | 10.7 pA | 360 pA |
 
-The bound is 25.2 pA, 2.4 times the most dead current and 2.4 times under the least live current.
+The bound is 25.3 pA, 2.4 times the most dead current and 2.4 times under the least live current.
 
 ## 8. The paper's sizes
 
@@ -338,9 +374,9 @@ Table I's sizes are ported with each device's W/L as a count of 2.5/20 units (M8
 
 | M9 | corner | I_BIAS, equation (4) | I_BIAS, numerical | Iq, numerical |
 |---|---|---|---|---|
-| nfet_g5v0d10v5 | tt | 36.4 fA | 98.8 fA | 692 fA |
-| nfet_g5v0d10v5 | ss | 19.8 fA | 61 fA | 427 fA |
-| nfet_g5v0d10v5 | ff | 64.1 fA | 156 fA | 1.09 pA |
+| nfet_g5v0d10v5 | tt | 36.4 fA | 102 fA | 716 fA |
+| nfet_g5v0d10v5 | ss | 19.8 fA | 63.6 fA | 445 fA |
+| nfet_g5v0d10v5 | ff | 64.1 fA | 160 fA | 1.12 pA |
 | nfet_05v0_nvt | tt | 662 nA | 7.06 uA | 49.4 uA |
 | nfet_05v0_nvt | ss | 390 nA | 6.03 uA | 42.2 uA |
 | nfet_05v0_nvt | ff | 1.12 uA | 8.2 uA | 57.4 uA |
@@ -353,11 +389,11 @@ The chosen sizing against the rows of the specification, as predicted here:
 
 | row | limit | predicted | status | why |
 |---|---|---|---|---|
-| iq | at most 20 nA | 15.3 nA at ff, 80 °C | met | M9 is sized so that Iq at ff, 80 °C lies in 10 to 16 nA |
+| iq | at most 20 nA | 15.4 nA at ff, 80 °C | met | M9 is sized so that Iq at ff, 80 °C lies in 10 to 16 nA |
 | tc | at most 200 ppm/°C | 116 (ngspice core), 85 (numerical) | met | the pairs cancel the slope at tt, and ss and ff keep a bow |
 | tc_100 | under 100 ppm/°C | 116 | missed | ss and ff turn at other temperatures than tt, and no searched sizing flattens all three |
-| line | at most 0.5 %/V | 0.193 from M8 alone | met | only M8's barrier lowering is counted, not the cascodes' own output resistance |
-| mismatch | at most 0.015 | 0.0117 worst | met | the mirror's 2.5/8 units carry most of it, M11 the most |
+| line | at most 0.5 %/V | 0.201 end-point (numerical), 0.292 whole range (ngspice core) | met | M8's drain and the cascodes' barrier lowering, the mirrors at 4 VT or more |
+| mismatch | at most 0.015 | 0.0088 worst | met | the mirror's units carry most of it, M11 the most |
 | startup | at most 1 % from 20 ms | settling of every node: not met at vp, vc, a, g2, g4, g6 | open | I_BIAS alone slews those nodes too slowly, so the start-up must pull them |
 | psrr | at most -40 dB | not predicted here | open | needs the schematic's AC run |
 
