@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from analysis.model import Group
+from analysis.placement import NETS, terminals
 from analysis.sweep import SweepError, header, run_deck
 
 LOOP_TEMPERATURES = (-20, 27, 80)
@@ -23,6 +24,18 @@ def units(group, name, drain, gate, source, body):
         for k in range(group.stack):
             lines.append(f"x{name}_{unit}_{k} {nodes[k]} {gate} {nodes[k + 1]} {body} "
                          f"sky130_fd_pr__{group.device} w={group.w:g} l={group.l:g}")
+    return lines
+
+
+# M1 and the pairs, vss as node 0, every body on it but a pfet M1's
+def stack_lines(top, pairs):
+    def grounded(nodes):
+        return ["0" if node == "vss" else node for node in nodes]
+
+    body = "vref" if top.device.startswith("pfet") else "0"
+    lines = units(top, "M1", *grounded(terminals(top.device, "M1")), body)
+    for name in ("M2", "M3", "M4", "M5", "M6", "M7"):
+        lines += units(pairs, name, *grounded(NETS[name]), "0")
     return lines
 
 
@@ -79,16 +92,7 @@ def core_deck(design, corner, supply, guess):
     # Clamp the ideal mirrors at zero current, since a negative one gives the operating point a false state.
     for name, node in (("M10", "a"), ("M1", "vref"), ("M2", "g2"), ("M4", "g4"), ("M6", "g6")):
         lines.append(f"b{name} vdd {node} i=max(i(vm8), 0)")
-    if top.device.startswith("pfet"):
-        lines += units(top, "M1", "n3", "n3", "vref", "vref")
-    else:
-        lines += units(top, "M1", "vref", "vref", "n3", "0")
-    lines += units(pairs, "M2", "g2", "g2", "n3", "0")
-    lines += units(pairs, "M3", "n3", "g2", "n5", "0")
-    lines += units(pairs, "M4", "g4", "g4", "n5", "0")
-    lines += units(pairs, "M5", "n5", "g4", "n7", "0")
-    lines += units(pairs, "M6", "g6", "g6", "n7", "0")
-    lines += units(pairs, "M7", "n7", "g6", "0", "0")
+    lines += stack_lines(top, pairs)
     # Point the bench at the live state, since ideal mirrors and no start-up leave zero current a solution too.
     lines.append(f".nodeset v(a)={guess['a']:.4f} v(x)={guess['x']:.4f}")
     lines += [".control", "set num_threads=1", "save v(vref) i(vm8) v(x)",
@@ -146,16 +150,7 @@ def real_core_deck(design, cascode, corner, temp, guess):
     lines += units(bias, "M9", "x", "x", "0", "0")
 
     # compensating stack
-    if top.device.startswith("pfet"):
-        lines += units(top, "M1", "n3", "n3", "vref", "vref")
-    else:
-        lines += units(top, "M1", "vref", "vref", "n3", "0")
-    lines += units(pairs, "M2", "g2", "g2", "n3", "0")
-    lines += units(pairs, "M3", "n3", "g2", "n5", "0")
-    lines += units(pairs, "M4", "g4", "g4", "n5", "0")
-    lines += units(pairs, "M5", "n5", "g4", "n7", "0")
-    lines += units(pairs, "M6", "g6", "g6", "n7", "0")
-    lines += units(pairs, "M7", "n7", "g6", "0", "0")
+    lines += stack_lines(top, pairs)
 
     # Point the bench at the live state, since without a start-up zero current is a solution too.
     lines.append(".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guess.items()))

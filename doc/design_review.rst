@@ -511,6 +511,7 @@ Two findings of the layout step's review changed the sizing. L3 and L5 are that 
        unit over 200 um long, which the top-level floorplan has to take.
      - ``tests/cli.rs``: the ``place_*`` tests. ``tests/test_analysis.py``:
        ``test_every_group_of_the_sizing_places``, ``test_placer_refuses_six_single_units_and_places_them_doubled``,
+       ``test_mirror_takes_the_fewest_units_that_place_then_the_longest_that_meets_tau``,
        ``test_placer_fails_without_spotmatch_or_on_a_spec_it_refuses``,
        ``test_rebuilt_sizing_matches_the_committed_one``. Settling table in ``analysis/report.md``, section 7.2.
    * - L5
@@ -525,8 +526,8 @@ Two findings of the layout step's review changed the sizing. L3 and L5 are that 
        4 VT at every corner and temperature at 2.5 V. At ss, -20 °C the least mirror VSD is 90.6 mV (4.15 VT),
        and ngspice on the cascoded core reads 91.2 mV. The line now counts each cascode's barrier lowering
        through the mirrors' gains. It still reads 26 to 40 % under the ngspice core (0.191 against 0.263 %/V
-       end-point at ss, -20 °C). At 5.5 V, 2.1 to 2.2 % of M11's current is M8's substrate current, which the swept
-       curves do not separate, and the rest was not traced. The ngspice core's worst whole-range line is
+       end-point at ss, -20 °C). At 5.5 V, 2.1 to 2.2 % of M11's current is M8's substrate current, which the
+       swept curves do not separate, and the rest was not traced. The ngspice core's worst whole-range line is
        0.292 %/V.
      - ``tests/test_analysis.py``: ``test_headroom_keeps_the_least_area_at_four_vt_and_refuses_just_under``,
        ``test_headroom_takes_the_worst_corner_in_either_order``,
