@@ -21,10 +21,6 @@ def at(kit, temp):
 
 # -- Current ---------------------------------------------------------------------------------------
 
-def currents(kits, design, supply):
-    return {corner: Solver(kit, design, supply).solve_loop()[0] for corner, kit in kits.items()}
-
-
 # supply current over I_BIAS: M11, the five outputs, and MCS beside M10
 def branch_count(design):
     mirror, loop = design.mirror.counts, design.loop.counts
