@@ -570,18 +570,24 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 11. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Tests: one ring drawer for inner and outer rings, the pfet
-bench test runs the nfet bench test's helpers", on 2026-12-24, with an empty HOME, the machine's rustup folder as
-``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in 6 min 58 s.
-Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "Budgets: the loop-current helper that nothing calls any more
+removed", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 2,3``
+and a copy of the shared folder beside the clone. It was green in 10 min 47 s. Its results were as follows:
 
 - ``make check-layout`` passed all twenty checks of the five arrays;
-- 100 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
-- ``make analysis-check`` ran the whole hand analysis and wrote the same ``sizing.toml`` and ``report.md`` as the
-  committed ones;
-- 134 Python tests passed and 2 failed as strict xfails (M1 and M2);
+- 109 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);
+- ``make analysis-check`` ran the whole hand analysis, and its groups equal the committed ``sizing.toml``;
+- 143 Python tests passed and 2 failed as strict xfails (M1 and M2);
 - ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its drc, lvs, lef, pex, spec and faults
   checks on all five arrays.
+
+The run on the commit "Analysis: every group placed by spotmatch, the mirror doubled, cascodes and their bias
+sized for 4 VT", with ``taskset -c 0,1``, was green in 10 min 7 s. The 3 min over the run before were not traced
+to a step, since ``.ci/run`` prints no times. The change added device probes for the cascodes, the stacks' diode
+sweeps and nine runs of the cascoded core to the analysis.
+
+The run before, on the commit "Tests: one ring drawer for inner and outer rings, the pfet bench test runs the
+nfet bench test's helpers", was green in 6 min 58 s, with 100 Rust tests passed and 134 Python tests.
 
 Two earlier runs with the same five arrays, on the commits "Build test: no array draws deep n-well; draw comments
 reworded" and "Review table: the CI run with five arrays, and the faults caught again", were green in 12 min 24 s
