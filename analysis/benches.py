@@ -27,11 +27,13 @@ def units(group, name, drain, gate, source, body):
     return lines
 
 
-# M1 and the pairs, vss as node 0, every body on it but a pfet M1's
-def stack_lines(top, pairs):
-    def grounded(nodes):
-        return ["0" if node == "vss" else node for node in nodes]
+# vss as node 0
+def grounded(nodes):
+    return ["0" if node == "vss" else node for node in nodes]
 
+
+# M1 and the pairs, every body on vss but a pfet M1's
+def stack_lines(top, pairs):
     body = "vref" if top.device.startswith("pfet") else "0"
     lines = units(top, "M1", *grounded(terminals(top.device, "M1")), body)
     for name in ("M2", "M3", "M4", "M5", "M6", "M7"):
@@ -127,7 +129,6 @@ def check_live(currents, name):
 # -- The core with its cascoded mirrors ------------------------------------------------------------
 
 MIRRORS = ("M11", "M12", "M13", "M14", "M15", "M16")
-DRAINS  = {"M11": "vp", "M12": "a", "M13": "vref", "M14": "g2", "M15": "g4", "M16": "g6"}
 SUPPLY_SWEEP = (2.5, 5.5, 0.05)
 
 
@@ -138,16 +139,15 @@ def real_core_deck(design, cascode, corner, temp, guess):
 
     # mirrors and cascodes
     for name in MIRRORS:
-        lines += units(mirror, name, f"p{name[1:]}", "vp", "vdd", "vdd")
-        lines += units(Group(*cascode.unit, {"MC" + name[1:]: 1}), "MC" + name[1:], DRAINS[name], "vc",
-                       f"p{name[1:]}", "vdd")
-    lines += units(Group(*cascode.bias_unit, {"MCB": 1}, cascode.bias_stack), "MCB", "vc", "vc", "vdd", "vdd")
-    lines += units(Group(loop.device, loop.w, loop.l, {"MCS": loop.counts["M10"]}), "MCS", "vc", "a", "0", "0")
+        lines += units(mirror, name, *NETS[name], "vdd")
+        lines += units(Group(*cascode.unit, {"MC" + name[1:]: 1}), "MC" + name[1:], *NETS["MC" + name[1:]], "vdd")
+    lines += units(Group(*cascode.bias_unit, {"MCB": 1}, cascode.bias_stack), "MCB", *NETS["MCB"], "vdd")
+    lines += units(Group(loop.device, loop.w, loop.l, {"MCS": loop.counts["M10"]}), "MCS", *grounded(NETS["MCS"]),
+                   "0")
 
     # loop
-    lines += units(loop, "M8", "vp", "a", "x", "0")
-    lines += units(loop, "M10", "a", "a", "0", "0")
-    lines += units(bias, "M9", "x", "x", "0", "0")
+    for group, name in ((loop, "M8"), (loop, "M10"), (bias, "M9")):
+        lines += units(group, name, *grounded(NETS[name]), "0")
 
     # compensating stack
     lines += stack_lines(top, pairs)
@@ -174,7 +174,7 @@ def run_real_core(design, cascode, corner, temp, folder, guess):
     for name in MIRRORS:
         drain = np.asarray(raw.get_wave(f"v(p{name[1:]})"), float)
         mirror[name] = float(supply[0] - drain[0])
-        cascode_vsd["MC" + name[1:]] = float(drain[0] - wave[DRAINS[name]][0])
+        cascode_vsd["MC" + name[1:]] = float(drain[0] - wave[NETS["MC" + name[1:]][0]][0])
     substrate, master = (sum(np.abs(np.asarray(raw.get_wave(f"i({probe})"), float)) for probe in probes)
                          for probes in substrate_probes(design))
     return {"supply": supply, "vref": vref, "current": current, "mirror": mirror, "cascode": cascode_vsd,

@@ -77,11 +77,10 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
 
     tables = {}
     for key, entries in groups.items():
-        name = key
         saturated = sorted(vsb for vsb, vds in entries if vds == VDS)
         if 0.0 not in saturated:
-            raise ModelError(f"{name}: no sweep at VSB 0 and VDS {VDS} V")
-        values = np.array([on_grid(entries[(vsb, VDS)], lambda rows, temp: measured_vgs(rows, grid, name), name)
+            raise ModelError(f"{key}: no sweep at VSB 0 and VDS {VDS} V")
+        values = np.array([on_grid(entries[(vsb, VDS)], lambda rows, temp: measured_vgs(rows, grid, key), key)
                            for vsb in saturated])
 
         # VGS shift with VDS
@@ -91,8 +90,8 @@ def build_tables(sweep, temps=TEMPERATURE_GRID):
         for vds in others:
             def shift(rows, temp, vds=vds):
                 factor = -np.expm1(-vds / thermal_voltage(temp))
-                return measured_vgs(rows, grid, name) - measured_vgs(reference[temp], grid / factor, name)
-            shifts.append(on_grid(entries[(0.0, vds)], shift, name))
+                return measured_vgs(rows, grid, key) - measured_vgs(reference[temp], grid / factor, key)
+            shifts.append(on_grid(entries[(0.0, vds)], shift, key))
         place = sum(1 for vds in others if vds < VDS)
         shifts.insert(place, np.zeros_like(values[0]))
         others.insert(place, VDS)

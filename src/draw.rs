@@ -171,8 +171,7 @@ pub fn pitches(spec: &Spec) -> (i64, i64) {
 
 /// Refuses a unit too short for the tiler, before anything is drawn or placed
 pub fn drawable(spec: &Spec) -> Result<(), String> {
-    let stack = spec.stack as i64;
-    let span = stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER;
+    let span = diffusion_length(spec) - 2 * SD;
     if span < MIN_GATE_SPAN {
         return Err(format!(
             "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
