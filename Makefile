@@ -7,6 +7,7 @@ SHELL       := /bin/bash
 CARGO       ?= cargo
 SPOTMATCH   := target/release/spotmatch
 ARRAYS      := $(wildcard arrays/*.toml)
+VREF_CELLS  := $(patsubst arrays/%.toml,%,$(wildcard arrays/vref_*.toml))
 ANALYSIS    ?= analysis
 VENV        := $(CURDIR)/build/venv
 
@@ -14,7 +15,8 @@ VENV        := $(CURDIR)/build/venv
 PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
-.PHONY: all views arrays venv check-layout analysis analysis-check signoff-arrays
+.PHONY: all views arrays venv check-layout analysis analysis-check specs capacitance capacitance-check
+.PHONY: signoff-arrays
 .PHONY: test test-rust test-python pending clean
 
 all: views signoff-arrays
@@ -59,6 +61,22 @@ analysis-check: $(VENV)/bin/python $(SPOTMATCH)
 	mkdir -p build/analysis/out
 	SPOTMATCH=$(CURDIR)/$(SPOTMATCH) $(VENV)/bin/python -m analysis build/analysis build/analysis/out
 
+# the reference's array specs, typed out of analysis/sizing.toml
+specs: venv
+	$(PYTHON) -m analysis.specs arrays
+
+# -- Extracted capacitance -------------------------------------------------------------------------
+
+# per-net capacitance of the reference's arrays, from signoff's extraction, for the settling table
+capacitance: views venv
+	signoff extract signoff/arrays.toml $(VREF_CELLS) --out build/extract/log --to build/extract
+	$(PYTHON) -m analysis.capacitance build/extract arrays build/arrays analysis/capacitance.toml
+
+# the same into build, for the test that holds the committed table to it
+capacitance-check: views venv
+	signoff extract signoff/arrays.toml $(VREF_CELLS) --out build/extract/log --to build/extract
+	$(PYTHON) -m analysis.capacitance build/extract arrays build/arrays build/extract/capacitance.toml
+
 # -- Sign-off --------------------------------------------------------------------------------------
 
 # SIGNOFF OPEN passes only while every failing item is on signoff/pending
@@ -71,7 +89,7 @@ signoff-arrays: views venv
 test-rust:
 	$(CARGO) test --locked
 
-test-python: views venv analysis-check
+test-python: views venv analysis-check capacitance-check
 	$(PYTHON) -m pytest -q tests
 
 pending:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from analysis import budgets, relations, sizing, sweep
+from analysis import budgets, capacitance, relations, sizing, specs, sweep
 from analysis.benches import run_core, run_loop, run_real_core
 from analysis.fit import read
 from analysis.kit import has_bin
@@ -289,6 +289,16 @@ def main(argv):
     }
     write_sizing(out / "sizing.toml", groups, alive, figures)
 
+    # settling with the arrays' extraction, where it is of the arrays of this sizing
+    stored = capacitance.load()
+    texts = {group.array: specs.text(key, group) for key, group in specs.groups(out / "sizing.toml").items()}
+    stale = capacitance.stale(stored, texts)
+    settle_extracted = None
+    if not stale:
+        settle_extracted, _ = budgets.settling_table(kits["ss"], design, cascode,
+                                                     lambda name: capacitance.node(stored, name))
+    areas = {array: stored[array]["area_um2"] for array in sorted(stored) if not stale}
+
     report = build_report(locals())
     (out / "report.md").write_text(report.text())
     print(f"analysis: wrote {out / 'sizing.toml'} and {out / 'report.md'}")
@@ -460,18 +470,60 @@ def build_report(v):
     r.add(f"At ss and -20 °C and 3.3 V, I_BIAS is {si(v['cold'], 'A')}.", "")
 
     r.add("### 7.2 Settling", "",
-          "Every high-impedance node at ss, -20 °C and 3.3 V, charged by I_BIAS. C is the gate area at "
-          f"{sizing.GATE_CAPACITANCE * 1e3:.2f} fF/um² plus the 100 fF load on vref; n is the node's dV/d ln I. "
-          "The limits are tau 3.8 ms and a slew and 4.6 tau of 19 ms, the lock time not counted.", "")
-    rows = [(row["node"], row["what"], si(row["c"], "F"), f"{row['dv']:.3f}", f"{row['n'] * 1e3:.1f}",
-             f"{row['slew'] * 1e3:.2f}", f"{row['tau'] * 1e3:.2f}", f"{row['total'] * 1e3:.2f}",
-             "yes" if row["tau_ok"] else "NO", "yes" if row["total_ok"] else si(row["needed"], "A"))
-            for row in v["settle_rows"]]
-    r.table(["node", "holds", "C", "dV (V)", "n (mV)", "slew (ms)", "tau (ms)", "slew + 4.6 tau (ms)", "tau met",
-             "slew met, or the start-up current it needs"], rows)
-    r.add("A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The last "
-          "column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's "
-          "sizing target; they are not counted in Iq, since the start-up turns off after lock.", "")
+          "Every high-impedance node at ss, -20 °C and 3.3 V, charged by I_BIAS. The gate column is the gate area at "
+          f"{sizing.GATE_CAPACITANCE * 1e3:.2f} fF/um², and vref carries the 100 fF load; n is the node's dV/d ln I. "
+          "The limits are tau 3.8 ms and a slew and 4.6 tau of 19 ms, the lock time not counted. The search counts "
+          "gates and load alone, since its candidates have no arrays yet.", "")
+    if v["settle_extracted"] is not None:
+        r.add("The chosen sizing's table below adds what signoff's extraction of each array (Magic, capacitance "
+              "only, `make capacitance`) puts on the node: wiring to the supplies and substrate, the n-well that the "
+              "node is the body of, and coupling to every other net, counted whole as if the other net held still. "
+              "Drain junctions are left to the models. The last column is the capacitance that the top-level route "
+              "may still add before tau passes 3.8 ms.", "")
+    else:
+        r.add("The extraction in analysis/capacitance.toml is of other arrays than this sizing's "
+              f"({', '.join(v['stale'])}), so the table counts gates and load alone. `make specs` and "
+              "`make capacitance` bring it up to date.", "")
+    settle_table = v["settle_extracted"] or v["settle_rows"]
+
+    def femto(value):
+        return f"{value * 1e15:.0f}"
+
+    def neighbour(row):
+        found = row.get("neighbours") or {}
+        if not found:
+            return "none"
+        name = max(found, key=found.get)
+        return f"{name} {femto(found[name])}"
+
+    rows = [(row["node"], row["what"], femto(row["gate"]), femto(row["wiring"]), femto(row["well"]),
+             femto(row["coupling"]), neighbour(row), femto(row["load"]), femto(row["c"]), f"{row['dv']:.3f}",
+             f"{row['n'] * 1e3:.1f}", f"{row['slew'] * 1e3:.2f}", f"{row['tau'] * 1e3:.2f}",
+             f"{row['total'] * 1e3:.2f}", "yes" if row["total_ok"] else si(row["needed"], "A"), femto(row["left"]))
+            for row in settle_table]
+    r.table(["node", "holds", "gate (fF)", "wiring (fF)", "well (fF)", "coupling (fF)", "largest neighbour (fF)",
+             "load (fF)", "C (fF)", "dV (V)", "n (mV)", "slew (ms)", "tau (ms)", "slew + 4.6 tau (ms)",
+             "slew met, or the start-up current it needs", "left for the route (fF)"], rows)
+    r.add("A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The "
+          "start-up current column gives the current that slews it in the time left after 4.6 tau. Those currents "
+          "are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock. "
+          "A node whose route column is negative misses tau, which no start-up current shortens.", "")
+    if v["settle_extracted"] is not None:
+        slow = [row for row in settle_table if not row["total_ok"]]
+        missed_tau = [row["node"] for row in settle_table if not row["tau_ok"]]
+        tight = min(settle_table, key=lambda row: row["left"])
+        text = ("The start-up's target, with the arrays counted: "
+                + ", ".join(f"{row['node']} {si(row['needed'], 'A')}" for row in slow)
+                + " while it injects, each the whole current that the node needs, I_BIAS included. "
+                if slow else "The start-up's target, with the arrays counted: no node needs a pull. ")
+        text += ("No node misses tau. " if not missed_tau else
+                 f"{', '.join(missed_tau)} miss tau, which smaller units must mend. ")
+        text += ("The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. "
+                 "M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is "
+                 "pulled too. ")
+        text += (f"{tight['node']} has the least room for the top-level route, {tight['left'] * 1e15:.0f} fF "
+                 "before tau passes 3.8 ms, so its route is the shortest of the floorplan.")
+        r.add(text, "")
 
     head, cascode, real = v["head"], v["cascode"], v["real"][("ss", -20)]
     r.add("### 7.3 Headroom", "",
@@ -538,11 +590,22 @@ def build_report(v):
     r.add(f"The bound is {si(alive['bound'], 'A')}, {alive['bound'] / alive['dead_max']:.1f} times the most dead "
           f"current and {alive['live_min'] / alive['bound']:.1f} times under the least live current.", "")
 
+    r.add("### 7.7 Area", "")
+    if v["areas"]:
+        total = sum(v["areas"].values())
+        r.add("Each array's outline and area come from its placement report, as `make capacitance` stored them:", "")
+        r.table(["array", "area (um²)"], [(array, f"{area:.1f}") for array, area in v["areas"].items()])
+        r.add(f"The arrays take {total:.0f} um² in all. The stretch row asks under 50 000 um² for the block, which "
+              f"leaves {50000 - total:.0f} um² for the start-up, the 2.0 um between n-wells and the route.", "")
+    else:
+        r.add("No area is given while the stored arrays are of another sizing.", "")
+
     r.add("## 8. The paper's sizes", "", port_text(v))
 
     r.add("## 9. Rows predicted", "", "The chosen sizing against the rows of the specification, as predicted here:", "")
     iq_hot = v["hot"]["iq"]
-    settle_bad = [row["node"] for row in v["settle_rows"] if not (row["tau_ok"] and row["total_ok"])]
+    settle_bad = [row["node"] for row in (v["settle_extracted"] or v["settle_rows"])
+                  if not (row["tau_ok"] and row["total_ok"])]
     worst_line = max(row["line"] for row in v["line_rows"])
     bench_line = max(bench["line"]["range"] for bench in v["real"].values())
     worst_ratio = max(row["ratio"] for row in v["mismatch_corners"])

@@ -43,7 +43,7 @@ def iq_table(kits, design):
 # -- Settling --------------------------------------------------------------------------------------
 
 # settling at coldest temperature
-def settling_table(kit, design, cascode):
+def settling_table(kit, design, cascode, extracted=None):
     solver = Solver(kit, design, TC_SUPPLY)
     solution = solver.solve()
     k = 0
@@ -54,14 +54,20 @@ def settling_table(kit, design, cascode):
 
     nodes = []
 
-    def add(name, capacitance, swing, slope, what):
+    # wiring, well and coupling from the arrays' extraction where given, else gates and load alone
+    def add(name, gate, swing, slope, what, load=0.0):
         i = float(current[k])
+        found = extracted(name) if extracted else {"wiring": 0.0, "well": 0.0, "coupling": 0.0}
+        capacitance = gate + load + found["wiring"] + found["well"] + found["coupling"]
         tau = capacitance * slope / i
         slew = capacitance * swing / i
         room = SETTLE_LIMIT - 4.6 * tau
-        nodes.append({"node": name, "what": what, "c": capacitance, "i": i, "dv": swing, "n": slope,
-                      "slew": slew, "tau": tau, "total": slew + 4.6 * tau,
-                      "needed": capacitance * swing / room if room > 0 else float("inf")})
+        nodes.append({"node": name, "what": what, "gate": gate, "load": load, "wiring": found["wiring"],
+                      "well": found["well"], "coupling": found["coupling"],
+                      "neighbours": found.get("neighbours", {}), "c": capacitance, "i": i,
+                      "dv": swing, "n": slope, "slew": slew, "tau": tau, "total": slew + 4.6 * tau,
+                      "needed": capacitance * swing / room if room > 0 else float("inf"),
+                      "left": TAU_LIMIT * i / slope - capacitance})
 
     mirror_units = sum(mirror.counts.values())
     per_unit = mirror.per_unit("M11", current)
@@ -86,10 +92,12 @@ def settling_table(kit, design, cascode):
         add(node, cox * pairs.w * pairs.l * units, swing, slope, f"gates of {diode} and {lower} ({units} units)")
     slope = float(local_slope(kit, top.key, top.per_unit("M1", current))[k])
     if top.device.startswith("pfet"):
-        add("vref", LOAD, float(solution.vref[k]), slope, "the 100 fF load; M1's gate is on n3")
+        add("vref", 0.0, float(solution.vref[k]), slope, "the 100 fF load and M1's n-well; M1's gate is on n3",
+            load=LOAD)
         add("n3", cox * top.gate_area("M1"), float(solution.nodes["n3"][k]), slope, "gate of M1")
     else:
-        add("vref", LOAD + cox * top.gate_area("M1"), float(solution.vref[k]), slope, "the 100 fF load and M1's gate")
+        add("vref", cox * top.gate_area("M1"), float(solution.vref[k]), slope, "the 100 fF load and M1's gate",
+            load=LOAD)
     for row in nodes:
         row["tau_ok"] = row["tau"] <= TAU_LIMIT
         row["total_ok"] = row["total"] <= SETTLE_LIMIT

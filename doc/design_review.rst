@@ -486,7 +486,8 @@ These came up while the pfet, the native nfet, the stack and the double guard we
 9. Findings of the layout step's review
 ======================================
 
-Two findings of the layout step's review changed the sizing. L3 and L5 are that review's own names.
+The layout step's review gave five findings, named L1 to L5 there. L3 and L5 changed the sizing, L2 changed
+the tiler, and L1 and L4 are held by the settling table and the placement report until the top level exists.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +498,33 @@ Two findings of the layout step's review changed the sizing. L3 and L5 are that 
      - severity
      - fix or reason for none
      - test or run
+   * - L1
+     - M1's n-well sits on vref, and the settling table counted only the 100 fF load there. A one-device 2.5/20
+       array's well extracts at about 136 fF, and vref with it missed 19 ms at ss, -20 °C on I_BIAS alone.
+     - serious
+     - The settling table takes every net's capacitance from signoff's extraction of the arrays, and a net that
+       is an array's n-well has its capacitance to the substrate in a well column. vref_top's well gives vref
+       132 fF, which with the load and 14 fF of coupling makes 248 fF: slew and 4.6 tau 30.8 ms. The remedy is a
+       start-up that pulls vref while it injects, 16 pA in all. M1's body stays on vref, since the TC fit
+       rests on it.
+     - ``tests/test_capacitance.py``: ``test_vref_counts_the_well_of_m1``,
+       ``test_the_well_of_m1_matches_its_drawn_area`` (within 10 % of the drawn area at 120 aF/um²).
+       ``spotmatch:vref:settling:vref`` on ``signoff/pending`` until the start-up exists.
+   * - L2
+     - Wiring inside the arrays was not counted. The first extraction of the eight arrays put 498 fF on vc
+       and 229 fF on vp: vc at 927 fF reached tau 4.87 ms and vp 4.28 ms, against 3.8 ms. Most of it was met2
+       tracks that the tiler drew for every net in every row, dummy rows included: MCB's array alone put
+       320 fF on vc.
+     - serious
+     - The tiler draws a net's track only in the rows where a unit reaches the net, and ends it in the last
+       slot that does. The bulk net still runs every row. The same arrays then extract at 143 fF on vc (572 fF
+       in all, tau 3.00 ms) and 95 fF on vp (810 fF, tau 3.67 ms). Coupling is counted whole in the table,
+       as if the neighbour held still. Tracks are not reordered to keep settling nodes apart: the largest
+       coupling between two of them is 12 fF (g4 and g6, in vref_pairs).
+     - ``tests/draw.rs`` (every test). ``tests/test_capacitance.py``: ``test_vc_keeps_under_the_tau_limit``,
+       ``test_each_settling_row_adds_up_and_gives_tau_from_its_parts``,
+       ``test_the_committed_table_is_the_fresh_extraction``. ``signoff run signoff/arrays.toml`` on the
+       arrays as drawn now, ``SIGNOFF PASS``.
    * - L3
      - The mirror group (M11 to M16, one unit each) and the cascode group (MC11 to MC16) did not place: "no
        placement holds M15's centroid within half a pitch". Doubling the cascodes would put 18 units on vc,
@@ -514,6 +542,16 @@ Two findings of the layout step's review changed the sizing. L3 and L5 are that 
        ``test_mirror_takes_the_fewest_units_that_place_then_the_longest_that_meets_tau``,
        ``test_placer_fails_without_spotmatch_or_on_a_spec_it_refuses``,
        ``test_rebuilt_sizing_matches_the_committed_one``. Settling table in ``analysis/report.md``, section 7.2.
+   * - L4
+     - Magic's full deck holds any two HV n-wells 2.0 um apart whatever their nets, and the LEF outline is the
+       thick-oxide marker, not the well. A top that abuts two pfet arrays by their LEFs would fail.
+     - minor
+     - The LEF's SIZE is the thick-oxide marker, which holds everything an array draws, its n-well too. The
+       placement report gives the distance from the n-well to the outline, 0.300 um on every side of each
+       pfet array, so two pfet arrays stand at least 1.4 um apart. The top's DRC is not run yet.
+     - ``tests/views.rs``: ``the_report_gives_the_n_well_to_outline_distance``.
+       ``tests/test_layout_checks.py``: ``test_the_report_well_clearance_matches_the_gds``.
+       ``spotmatch:vref:layout`` on ``signoff/pending``.
    * - L5
      - A second simulation of the committed sizing with real cascoded mirrors read each mirror's VSD at 47 to
        50 mV (2.2 VT) at 2.5 V, ss, -20 °C, where the analysis gave 71 mV (3.3 VT), and the line at 0.29 to

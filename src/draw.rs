@@ -92,6 +92,8 @@ pub struct Layout {
     pub pitch_y: i64,
     /// bounding box of the top cell, nm
     pub bbox: Rect,
+    /// outer edge of the outermost n-well, nm; None for an array with no well
+    pub well: Option<Rect>,
 }
 
 impl Layout {
@@ -319,6 +321,18 @@ fn track_nets(spec: &Spec) -> Vec<String> {
     spec.ports().into_iter().filter(|n| Some(n) != spec.outer.as_ref()).collect()
 }
 
+/// Last column in each row whose unit has a stub on `net`, None in a row where none has
+fn track_reach(spec: &Spec, grid: &Grid, net: &str) -> Vec<Option<usize>> {
+    let reaches = |slot: &Slot| match slot {
+        Slot::Device { name, .. } => {
+            let t = &spec.nets[name];
+            [&t.s, &t.g, &t.d, &spec.bulk].iter().any(|n| n.as_str() == net)
+        }
+        Slot::Dummy => net == spec.bulk,
+    };
+    grid.slots.iter().map(|row| row.iter().rposition(reaches)).collect()
+}
+
 /// Trunk order: sorted track nets inwards, the bulk net outermost
 fn trunk_order(spec: &Spec) -> Vec<String> {
     let mut nets: Vec<String> = track_nets(spec).into_iter().filter(|n| *n != spec.bulk).collect();
@@ -358,7 +372,8 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     let gx = grid.cols as i64 * g.pitch_x;
     let gy = grid.rows as i64 * g.pitch_y;
 
-    // met1 trunks left of the grid, met2 tracks from each trunk to the grid's right end
+    // met1 trunks left of the grid, met2 tracks from each trunk to the last slot that reaches it. A net's
+    // track stays out of rows where no unit reaches it, since each idle track adds capacitance to the net.
     let order = trunk_order(spec);
     let mut bulk_trunk = Rect::new(0, 0, 0, 0);
     for (i, net) in order.iter().enumerate() {
@@ -366,13 +381,18 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         let xc = -(TRUNK_X0 + i as i64 * TRUNK_PITCH);
         let mut ylo = i64::MAX;
         let mut yhi = i64::MIN;
-        for r in 0..grid.rows {
+        for (r, last) in track_reach(spec, grid, net).into_iter().enumerate() {
+            let Some(last) = last else { continue };
             let cy = r as i64 * g.pitch_y + g.track_cy(t);
+            let end = (last as i64 + 1) * g.pitch_x - UNIT_GAP / 2 + 100;
             let via = Rect::square(xc - VIA_W / 2, cy - VIA_W / 2, VIA_W);
             top.add(VIA1, via);
-            top.add(MET2, Rect::new(via.x0 - 2 * M2_ENC_VIA_DIR, cy - TRACK_W / 2, gx - UNIT_GAP / 2 + 100, cy + TRACK_W / 2));
+            top.add(MET2, Rect::new(via.x0 - 2 * M2_ENC_VIA_DIR, cy - TRACK_W / 2, end, cy + TRACK_W / 2));
             ylo = ylo.min(via.y0);
             yhi = yhi.max(via.y1);
+        }
+        if ylo > yhi {
+            return Err(format!("no unit reaches net {net}, so it has no track"));
         }
         let trunk = Rect::new(xc - STUB_W / 2, ylo - M1_ENC_VIA_DIR, xc + STUB_W / 2, yhi + M1_ENC_VIA_DIR);
         top.add(MET1, trunk);
@@ -396,11 +416,13 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         y: (hole.y0 + hole.y1) / 2,
     });
     let mut edge = body;
+    let mut well = None;
 
     // The pfet's n-well holds the whole array and its ring
     if spec.device == Device::PfetG5v0d10v5 {
         edge = body.grow(NWELL_ENC_NTAP_MV);
         top.add(NWELL, edge);
+        well = Some(edge);
     }
 
     // Outer n-tap ring of a double guard on an n-well ring of its own. Its left side is the outer net's pin.
@@ -422,6 +444,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
             y: (pin.y0 + pin.y1) / 2,
         });
         edge = well_out;
+        well = Some(well_out);
     }
 
     // Thick-oxide marker
@@ -431,9 +454,10 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     // Outline's lower-left corner to the origin, so that the LEF needs no ORIGIN offset
     top.shift(-hvi.x0, -hvi.y0);
     let bbox = Rect::new(0, 0, hvi.width(), hvi.height());
+    let well = well.map(|w| w.shifted(-hvi.x0, -hvi.y0));
 
     cells.push(top);
-    Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox })
+    Ok(Layout { cells, pitch_x: g.pitch_x, pitch_y: g.pitch_y, bbox, well })
 }
 
 // -- Guard ring -----------------------------------------------------------------------------------

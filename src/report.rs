@@ -29,7 +29,12 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
         None => format!("{}, net {}", spec.guard.key(), spec.bulk),
     };
     writeln!(out, "## 3. Counts and outline\n").unwrap();
-    writeln!(out, "The outline is the thick-oxide marker around the guard ring.\n").unwrap();
+    writeln!(
+        out,
+        "The outline is the thick-oxide marker around the guard ring and any n-well. Arrays placed side by side \
+         keep 2.0 um between any two of their n-wells, whatever the nets.\n"
+    )
+    .unwrap();
     writeln!(out, "| item | value |").unwrap();
     writeln!(out, "|---|---|").unwrap();
     writeln!(out, "| slots | {} rows x {} columns |", grid.rows, grid.cols).unwrap();
@@ -37,8 +42,21 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
     writeln!(out, "| dummies | {dummies} |").unwrap();
     writeln!(out, "| guard ring | {ring} |").unwrap();
     writeln!(out, "| outline | {width:.3} um x {height:.3} um |").unwrap();
+    writeln!(out, "| n-well to outline | {} |", well_clearance(layout)).unwrap();
     writeln!(out, "| area | {:.1} um² |", width * height).unwrap();
     out
+}
+
+/// Least distance from the n-well to the outline, and each side's where they differ
+fn well_clearance(layout: &Layout) -> String {
+    let Some(well) = layout.well else { return "no n-well".to_string() };
+    let b = layout.bbox;
+    let sides = [well.x0 - b.x0, b.x1 - well.x1, well.y0 - b.y0, b.y1 - well.y1];
+    let um = |v: i64| format!("{:.3} um", v as f64 / 1000.0);
+    if sides.iter().all(|s| *s == sides[0]) {
+        return format!("{} on every side", um(sides[0]));
+    }
+    format!("left {}, right {}, bottom {}, top {}", um(sides[0]), um(sides[1]), um(sides[2]), um(sides[3]))
 }
 
 /// Sections 1 and 2, slot grid and centroids, of `spec` placed as `grid`; pitches in nm

@@ -283,6 +283,19 @@ def test_an_ntap_ring_outside_its_well_fails(pfolder):
     assert failure(pfolder, "ring") == "an ntap ring lies partly outside the n-well"
 
 
+# M1 of the reference sits alone in an n-well on vref, its source and body
+def test_an_ntap_ring_on_a_net_other_than_vdd_passes(tmp_path):
+    spice(tmp_path, bulk="vref", model=PFET)
+    draw(tmp_path, ring_options={"implant": checks.NSDM, "label": "vref"}, extra=well)
+    assert results(tmp_path)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to vref")
+
+
+def test_an_ntap_ring_on_vdd_around_a_body_on_vref_fails(tmp_path):
+    spice(tmp_path, bulk="vref", model=PFET)
+    draw(tmp_path, ring_options={"implant": checks.NSDM, "label": "vdd"}, extra=well)
+    assert failure(tmp_path, "ring") == "the ring reaches labels ['vdd'] of other nets"
+
+
 def test_a_ptap_ring_around_pfets_fails(pfolder):
     draw(pfolder, ring_options={"label": "vdd"}, extra=well)
     assert failure(pfolder, "ring") == "the inner ring is a ptap ring: the body takes ntap"
@@ -534,6 +547,17 @@ def test_the_report_outline_and_area_match_the_gds():
     assert "| area | 4176.1 um² |" in report
 
 
+# The second source is the n-well drawn in the GDS, 0.3 um inside the outline on every side
+def test_the_report_well_clearance_matches_the_gds():
+    report = (BUILT / "vref_top.report.md").read_text()
+    array = checks.Array("vref_top", BUILT / "vref_top.gds")
+    box = array.top.bbox()
+    well = db.Region(array.top.begin_shapes_rec(array.layout.layer(*checks.NWELL))).bbox()
+    sides = {well.left - box.left, box.right - well.right, well.bottom - box.bottom, box.top - well.top}
+    assert len(sides) == 1
+    assert f"| n-well to outline | {float(array.um(sides.pop())):.3f} um on every side |" in report
+
+
 # 1 + 2 + 3 + 4 = 10 units in 7 x 4 = 28 slots leaves 18 dummies
 def test_the_report_counts_match_the_gds():
     report = (BUILT / "nmirror1234.report.md").read_text()
@@ -596,7 +620,8 @@ def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
 
 # -- The other built arrays ------------------------------------------------------------------------
 
-NEW_ARRAYS = ["pmirror1234", "native_quad", "nstack12", "native_pair_double"]
+NEW_ARRAYS = ["pmirror1234", "native_quad", "nstack12", "native_pair_double",
+              *sorted(path.stem for path in (ROOT / "arrays").glob("vref_*.toml"))]
 
 
 @pytest.mark.parametrize("name", NEW_ARRAYS)
@@ -637,6 +662,8 @@ def relabel(old, new):
     ("native_pair_double", gap_in_ring(1),        "1 closed tap rings: expected 2, as port vdd reaches no unit"),
     ("native_pair_double", no_nwell,              "an ntap ring lies partly outside the n-well"),
     ("native_pair_double", relabel("vdd", "vss"), "the outer ring is tied to vss, the inner ring's net"),
+    ("vref_top",           relabel("vref", "vdd"), "the ring reaches labels ['vdd'] of other nets"),
+    ("vref_top",           no_nwell,              "an ntap ring lies partly outside the n-well"),
 ])
 def test_an_edit_of_a_built_ring_fails_the_ring_check(tmp_path, name, edit, said):
     passed, detail = edited(tmp_path, name, edit)["ring"]

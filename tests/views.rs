@@ -146,6 +146,22 @@ fn the_report_holds_the_grid_offsets_counts_and_area() {
 }
 
 #[test]
+fn the_report_gives_the_n_well_to_outline_distance() {
+    let (spec, grid, layout) = drawn(&base());
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    assert!(text.contains("| n-well to outline | no n-well |"), "{text}");
+
+    // The well is drawn as one rectangle, and the outline lies 0.3 um outside it
+    let pfet = base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("ptap", "ntap");
+    let (spec, grid, layout) = drawn(&pfet);
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    let well = layout.top().rects.iter().find(|(l, _)| l.name == "nwell").unwrap().1;
+    assert_eq!(Some(well), layout.well);
+    assert_eq!((well.x0, well.y0, layout.bbox.x1 - well.x1, layout.bbox.y1 - well.y1), (300, 300, 300, 300));
+    assert!(text.contains("| n-well to outline | 0.300 um on every side |"), "{text}");
+}
+
+#[test]
 fn the_layout_starts_at_the_origin() {
     let (_, _, layout) = drawn(&base());
     assert_eq!((layout.bbox.x0, layout.bbox.y0), (0, 0));

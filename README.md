@@ -6,7 +6,8 @@ spotmatch is an array compiler for the matched structures of nanowatt analog des
 mirrors, long-channel stacks, common-centroid pairs with dummies and guard rings. From one array spec in TOML it
 writes a SPICE subcircuit, a GDS layout, a LEF abstract and a placement report. Its first proof is a MOSFET-only subthreshold voltage reference with
 start-up, ported from the first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V
-devices. The reference is sized by the hand analysis but not drawn yet, and `signoff/pending` lists what is open.
+devices. The reference is sized by the hand analysis and its eight arrays are built and signed off. Its
+schematic, start-up and top level are not drawn yet, and `signoff/pending` lists what is open.
 
 Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item is on `signoff/pending`, and the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and
@@ -14,8 +15,9 @@ item is on `signoff/pending`, and the work is not signed off. `make` and `make t
 
 ## 2. Arrays
 
-Five arrays are built and signed off. They cover the three devices, a stack, a cross-quad pair, both dummy depths
-and all three guards. The table below gives each one.
+Thirteen arrays are built and signed off. Five cover the three devices, a stack, a cross-quad pair, both dummy
+depths and all three guards, and the table below gives each one. The other eight are the reference's, typed out
+of its sizing (section 2.5).
 
 | array | device | unit W/L (um) | devices and units | stack | dummies | guard |
 |---|---|---|---|---|---|---|
@@ -28,7 +30,8 @@ and all three guards. The table below gives each one.
 ### 2.1 Drawing
 
 Each unit is one diffusion strip with its gates across it, a body tap above it and met1 stubs up to a met2 track
-per net. A stack unit of K gates keeps K gates on one strip, with bare diffusion between them, so that a 40 um
+per net. A net's track runs only in the rows where a unit reaches it, from its trunk to the last slot that does,
+since an idle track adds capacitance to the net. The bulk net, which every dummy reaches, runs every row. A stack unit of K gates keeps K gates on one strip, with bare diffusion between them, so that a 40 um
 channel needs no model past the 20.2 um bins. The subcircuit writes each unit as a chain of K lines joined by the
 inner nets `DEVICE_UNIT_K`, which are no ports. A stacked dummy is a chain too, since its inner diffusions touch
 no contact and float in the layout as well.
@@ -37,7 +40,8 @@ The devices differ in their implants. The 5 V nfet's channel lies under nsdm and
 psdm. The native nfet adds lvtn over the channel, which is how Magic tells nfet_05v0_nvt from nfet_g5v0d10v5. The
 pfet's channel lies under psdm, its body tap is an n-tap, and one n-well holds every unit and the n-tap ring with
 0.33 um to spare. No array draws deep n-well. The thick-oxide marker covers everything, with 0.3 um past the
-outermost ring or well, and that box is the array's outline.
+outermost ring or well, and that box is the array's outline and the LEF's size. The placement report gives the
+distance from the n-well to the outline, so that a top level can keep 2.0 um between any two n-wells.
 
 A double guard adds an n-tap ring 0.8 um outside the body's p-tap ring, on an n-well ring of its own. The gap is
 the 0.76 um that the rules ask from a 5 V n-tap to a p-tap. The outer ring's left side is the `outer` net's pin,
@@ -110,6 +114,29 @@ checks, as below.
 The mirrors' offsets agree with a hand calculation from the slot grid. MA sits in column 1 of columns 0 to 3, so
 it lies (1 - 1.5) x 20.880 = -10.440 um off, and MC in columns 2, 2 and 1 lies (5/3 - 1.5) x 20.880 = +3.480 um
 off. `tests/test_layout_checks.py` holds the check's figures and the report's to these values within 0.5 nm.
+
+### 2.5 The reference's arrays
+
+`make specs` types one spec per group of `analysis/sizing.toml` into `arrays/vref_GROUP.toml`, with the
+reference's net names on the terminals. Each spec says that it is generated, and a test holds every committed
+spec to the generator's text. `layout/vref_map.toml` maps every device of the sizing to its array and device, with
+its units (count times stack). A test holds the map to the sizing and to the specs both ways.
+
+| array | device | unit W/L (um) | devices and units | guard |
+|---|---|---|---|---|
+| vref_loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 | p-tap ring on vss |
+| vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 | p-tap ring on vss |
+| vref_pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 | p-tap ring on vss |
+| vref_top | pfet_g5v0d10v5 | 2.5 / 20 | M1 1 | n-tap ring on vref, M1's own n-well |
+| vref_mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 2 each | n-tap ring on vdd |
+| vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each | n-tap ring on vdd |
+| vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each | n-tap ring on vdd |
+| vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 | n-tap ring on vdd |
+
+`make capacitance` extracts the eight arrays with `signoff extract` (Magic, capacitance only) and writes each
+net's capacitance to the supplies, to its n-well and to every other net into `analysis/capacitance.toml`, with
+each array's outline and area. The file is generated and committed, and a test holds it to a fresh extraction.
+The hand analysis reads it into its settling table (section 4).
 
 ## 3. Sign-off figures
 
@@ -201,8 +228,11 @@ yet.
 | line, numerical end-point and ngspice core whole range, worst | 0.201 and 0.292 %/V | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
-Six nodes cannot slew within the startup row's 19 ms on I_BIAS alone at ss, -20 °C. The start-up has to pull
-them, and section 7.2 of the report gives the current each needs. The numerical line reads 26 to 40 % under the
+The settling table counts the arrays' extracted capacitance as well as the gates. Every node meets the tau
+limit of 3.8 ms, vp with the least room (3.67 ms, 29 fF left for its route). Seven nodes cannot slew within the
+startup row's 19 ms on I_BIAS alone at ss, -20 °C, vref among them with M1's 132 fF well. The start-up has to
+pull them, and section 7.2 of the report gives the current each needs. The arrays take 23 619 um² of the area
+row's 50 000 um² (section 7.7 of the report). The numerical line reads 26 to 40 % under the
 ngspice core, for the reason in section 7.4 of the report. The paper's own sizes (its Table I) miss on SKY130:
 with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
 
@@ -215,6 +245,8 @@ Two commands are run from the repository's root:
     make views         # every view, no sign-off (the faults' build)
     make check-layout  # the layout checks on build/arrays as it stands
     make analysis      # the hand analysis: analysis/sizing.toml and analysis/report.md
+    make specs         # the reference's array specs from analysis/sizing.toml
+    make capacitance   # the reference's arrays extracted into analysis/capacitance.toml
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
@@ -248,8 +280,9 @@ The repository is laid out as follows.
 |---|---|
 | `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks, rings and wells, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
-| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, and the generated `sizing.toml` and `report.md` |
-| `arrays/` | array specs |
+| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, `specs.py` (the array specs and the map's check), `capacitance.py` (the extraction's reader), and the generated `sizing.toml`, `capacitance.toml` and `report.md` |
+| `arrays/` | array specs, the reference's `vref_*.toml` generated |
+| `layout/` | `vref_map.toml`, every device of the reference in its array |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
 | `signoff/` | `arrays.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |
 | `tests/` | Rust and Python tests, with their inputs in `tests/cases/` and the fault patches in `tests/cases/faults/` |

@@ -270,21 +270,25 @@ At ss and -20 °C and 3.3 V, I_BIAS is 8.61 pA.
 
 ### 7.2 Settling
 
-Every high-impedance node at ss, -20 °C and 3.3 V, charged by I_BIAS. C is the gate area at 2.98 fF/um² plus the 100 fF load on vref; n is the node's dV/d ln I. The limits are tau 3.8 ms and a slew and 4.6 tau of 19 ms, the lock time not counted.
+Every high-impedance node at ss, -20 °C and 3.3 V, charged by I_BIAS. The gate column is the gate area at 2.98 fF/um², and vref carries the 100 fF load; n is the node's dV/d ln I. The limits are tau 3.8 ms and a slew and 4.6 tau of 19 ms, the lock time not counted. The search counts gates and load alone, since its candidates have no arrays yet.
 
-| node | holds | C | dV (V) | n (mV) | slew (ms) | tau (ms) | slew + 4.6 tau (ms) | tau met | slew met, or the start-up current it needs |
-|---|---|---|---|---|---|---|---|---|---|
-| vp | gates of M11 to M16 (12 units) | 714 fF | 0.767 | 39.0 | 63.57 | 3.24 | 78.45 | yes | 133 pA |
-| vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 fF | 0.891 | 45.2 | 44.31 | 2.25 | 54.64 | yes | 44.1 pA |
-| a | gates of M8, M10 and MCS (5 units) | 744 fF | 0.527 | 36.1 | 45.52 | 3.12 | 59.86 | yes | 84.2 pA |
-| x | gates of M9 (2 units) | 119 fF | 0.026 | 19.0 | 0.36 | 0.26 | 1.57 | yes | yes |
-| g2 | gates of M2 and M3 (3 units) | 447 fF | 0.615 | 36.3 | 31.88 | 1.88 | 40.52 | yes | 26.5 pA |
-| g4 | gates of M4 and M5 (4 units) | 595 fF | 0.588 | 36.3 | 40.63 | 2.51 | 52.15 | yes | 46.8 pA |
-| g6 | gates of M6 and M7 (4 units) | 595 fF | 0.561 | 36.2 | 38.73 | 2.50 | 50.23 | yes | 44.5 pA |
-| vref | the 100 fF load; M1's gate is on n3 | 100 fF | 0.890 | 39.5 | 10.32 | 0.46 | 12.43 | yes | yes |
-| n3 | gate of M1 | 149 fF | 0.060 | 39.5 | 1.03 | 0.68 | 4.17 | yes | yes |
+The chosen sizing's table below adds what signoff's extraction of each array (Magic, capacitance only, `make capacitance`) puts on the node: wiring to the supplies and substrate, the n-well that the node is the body of, and coupling to every other net, counted whole as if the other net held still. Drain junctions are left to the models. The last column is the capacitance that the top-level route may still add before tau passes 3.8 ms.
 
-A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The last column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock.
+| node | holds | gate (fF) | wiring (fF) | well (fF) | coupling (fF) | largest neighbour (fF) | load (fF) | C (fF) | dV (V) | n (mV) | slew (ms) | tau (ms) | slew + 4.6 tau (ms) | slew met, or the start-up current it needs | left for the route (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vp | gates of M11 to M16 (12 units) | 714 | 72 | 0 | 23 | a 8 | 0 | 810 | 0.767 | 39.0 | 72.05 | 3.67 | 88.92 | 292 pA | 29 |
+| vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 | 129 | 0 | 14 | a 5 | 0 | 572 | 0.891 | 45.2 | 59.11 | 3.00 | 72.89 | 97.7 pA | 153 |
+| a | gates of M8, M10 and MCS (5 units) | 744 | 40 | 0 | 17 | vp 8 | 0 | 801 | 0.527 | 36.1 | 49.01 | 3.36 | 64.45 | 119 pA | 106 |
+| x | gates of M9 (2 units) | 119 | 46 | 0 | 6 | a 3 | 0 | 171 | 0.026 | 19.0 | 0.51 | 0.38 | 2.25 | yes | 1549 |
+| g2 | gates of M2 and M3 (3 units) | 447 | 25 | 0 | 13 | g6 6 | 0 | 484 | 0.615 | 36.3 | 34.58 | 2.04 | 43.94 | 30.9 pA | 419 |
+| g4 | gates of M4 and M5 (4 units) | 595 | 32 | 0 | 20 | g6 12 | 0 | 648 | 0.588 | 36.3 | 44.20 | 2.73 | 56.74 | 59 pA | 255 |
+| g6 | gates of M6 and M7 (4 units) | 595 | 29 | 0 | 37 | g4 12 | 0 | 662 | 0.561 | 36.2 | 43.05 | 2.78 | 55.83 | 59.7 pA | 243 |
+| vref | the 100 fF load and M1's n-well; M1's gate is on n3 | 0 | 2 | 132 | 14 | n3 12 | 100 | 248 | 0.890 | 39.5 | 25.60 | 1.14 | 30.83 | 16 pA | 581 |
+| n3 | gate of M1 | 149 | 6 | 0 | 40 | vref 12 | 0 | 195 | 0.060 | 39.5 | 1.35 | 0.89 | 5.46 | yes | 634 |
+
+A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The start-up current column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock. A node whose route column is negative misses tau, which no start-up current shortens.
+
+The start-up's target, with the arrays counted: vp 292 pA, vc 97.7 pA, a 119 pA, g2 30.9 pA, g4 59 pA, g6 59.7 pA, vref 16 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 29 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
 
 ### 7.3 Headroom
 
@@ -368,6 +372,23 @@ Dead, each branch can carry at most the leakage of its pfet held off with its dr
 
 The bound is 25.3 pA, 2.4 times the most dead current and 2.4 times under the least live current.
 
+### 7.7 Area
+
+Each array's outline and area come from its placement report, as `make capacitance` stored them:
+
+| array | area (um²) |
+|---|---|
+| vref_bias | 1605.1 |
+| vref_cascode1 | 960.1 |
+| vref_cascode2 | 960.1 |
+| vref_cascode_bias | 7102.7 |
+| vref_loop | 3632.1 |
+| vref_mirror | 2640.5 |
+| vref_pairs | 5527.5 |
+| vref_top | 1191.0 |
+
+The arrays take 23619 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 26381 um² for the start-up, the 2.0 um between n-wells and the route.
+
 ## 8. The paper's sizes
 
 Table I's sizes are ported with each device's W/L as a count of 2.5/20 units (M8 4, M9 128, M2, M4 and M6 96 each), all 5 V nfets as in the paper, then with a native M9. At 27 °C and 5 V:
@@ -394,6 +415,6 @@ The chosen sizing against the rows of the specification, as predicted here:
 | tc_100 | under 100 ppm/°C | 116 | missed | ss and ff turn at other temperatures than tt, and no searched sizing flattens all three |
 | line | at most 0.5 %/V | 0.201 end-point (numerical), 0.292 whole range (ngspice core) | met | M8's drain and the cascodes' barrier lowering, the mirrors at 4 VT or more |
 | mismatch | at most 0.015 | 0.0088 worst | met | the mirror's units carry most of it, M11 the most |
-| startup | at most 1 % from 20 ms | settling of every node: not met at vp, vc, a, g2, g4, g6 | open | I_BIAS alone slews those nodes too slowly, so the start-up must pull them |
+| startup | at most 1 % from 20 ms | settling of every node: not met at vp, vc, a, g2, g4, g6, vref | open | I_BIAS alone slews those nodes too slowly, so the start-up must pull them |
 | psrr | at most -40 dB | not predicted here | open | needs the schematic's AC run |
 
