@@ -608,9 +608,26 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 11. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Budgets: the loop-current helper that nothing calls any more
-removed", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 2,3``
-and a copy of the shared folder beside the clone. It was green in 10 min 47 s. Its results were as follows:
+``.ci/run`` ran on a clean clone of the commit "The reference's arrays: eight specs typed from the sizing, signed
+off and extracted into the settling table; tracks only where units reach them", on 2026-12-24, with an empty
+HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside
+the clone. It was green in 6 min 36 s. Its results were as follows:
+
+- ``make check-layout`` passed all 52 checks of the thirteen arrays;
+- 114 Rust tests passed and 1 was ignored;
+- ``make capacitance-check`` extracted the reference's eight arrays, and ``make analysis-check`` ran the whole
+  hand analysis, whose groups equal the committed ``sizing.toml``;
+- 197 Python tests passed and 2 failed as strict xfails (M1 and M2);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` with its drc, lvs, lef, pex, spec and faults
+  checks on all thirteen arrays.
+
+It took 4 min less than the run below, with eight more arrays signed off, and the saving was not traced to a
+step. A bare ``make`` and ``make test`` ran at the same time on two other cores of the machine.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "Budgets: the loop-current helper that nothing calls
+any more removed", on 2026-12-24, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``,
+``taskset -c 2,3`` and a copy of the shared folder beside the clone. It was green in 10 min 47 s. Its results
+were as follows:
 
 - ``make check-layout`` passed all twenty checks of the five arrays;
 - 109 Rust tests passed and 1 was ignored (the grid printer, which checks nothing);

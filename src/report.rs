@@ -47,7 +47,7 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
     out
 }
 
-/// Least distance from the n-well to the outline, and each side's where they differ
+/// Distance from the n-well to the outline: one figure where all sides agree, else each side's
 fn well_clearance(layout: &Layout) -> String {
     let Some(well) = layout.well else { return "no n-well".to_string() };
     let b = layout.bbox;

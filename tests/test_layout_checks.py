@@ -630,6 +630,16 @@ def test_every_built_array_passes_every_check(name):
         assert passed, (name, check, detail)
 
 
+# The LEF's SIZE must hold all that the array draws, its n-well included
+@pytest.mark.parametrize("name", ["nmirror1234", *NEW_ARRAYS])
+def test_the_lef_size_holds_everything_drawn(name):
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", (BUILT / f"{name}.lef").read_text(), re.M)
+    array = checks.Array(name, BUILT / f"{name}.gds")
+    box = array.top.dbbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert (round(box.right, 3), round(box.top, 3)) == (float(size.group(1)), float(size.group(2)))
+
+
 def edited(tmp_path, name, edit):
     shutil.copy(BUILT / f"{name}.spice", tmp_path)
     drawn = db.Layout()

@@ -99,9 +99,10 @@ The ring check expects a second ring exactly when one port of the subcircuit rea
 an n-tap ring in an n-well around the first, and tied to that port alone. Every n-tap ring must lie in n-well.
 
 A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
-every check of that array. `make views && make check-layout` on the commit "Pfet mirror bench: ratio and
-mismatch rows against the pfet's own Pelgrom prediction; the arrays' pending rows closed" passed all twenty
-checks, as below.
+every check of that array. `make views && make check-layout` in the CI run of the commit
+"The reference's arrays: eight specs typed from the sizing, signed off and extracted into the settling table;
+tracks only where units reach them" passed all 52 checks of the thirteen arrays. The first five gave these
+figures:
 
 | array | centroid, worst | ends | ring | counts |
 |---|---|---|---|---|
@@ -140,22 +141,33 @@ The hand analysis reads it into its settling table (section 4).
 
 ## 3. Sign-off figures
 
-The figures below come from `make views && signoff run signoff/arrays.toml -v` with signoff 1.6c on 2026-12-24,
-on the commit "Pfet mirror bench: ratio and mismatch rows against the pfet's own Pelgrom prediction; the arrays'
-pending rows closed". Its verdict was `SIGNOFF PASS arrays`. Every specification row was judged on the netlist
-extracted by Magic, capacitance only. The cells gave these figures:
+The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-24, in the CI run on
+a clean clone of the commit "The reference's arrays: eight specs typed from the sizing, signed off and extracted into the settling table;
+tracks only where units reach them". Its verdict was `SIGNOFF PASS arrays`. Every
+specification row was judged on the netlist extracted by Magic, capacitance only. The cells gave these figures:
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
 |---|---|---|---|---|---|
-| nmirror1234 | clean | 28 devices, 5 ports | 89.385 x 46.72 | 4176.1 | 364.6 |
-| pmirror1234 | clean | 28 devices, 5 ports | 90.045 x 47.38 | 4266.3 | 849.3 |
-| native_quad | clean | 16 devices, 6 ports | 25.985 x 29.82 | 774.9 | 84.6 |
-| nstack12 | clean | 30 devices, 3 ports | 128.805 x 29.12 | 3750.8 | 198.4 |
-| native_pair_double | clean | 40 devices, 7 ports | 113.945 x 60.1 | 6848.1 | 667.4 |
+| nmirror1234 | clean | 28 devices, 5 ports | 89.385 x 46.72 | 4176.1 | 154.6 |
+| pmirror1234 | clean | 28 devices, 5 ports | 90.045 x 47.38 | 4266.3 | 635.5 |
+| native_quad | clean | 16 devices, 6 ports | 25.985 x 29.82 | 774.9 | 35.9 |
+| nstack12 | clean | 30 devices, 3 ports | 128.805 x 29.12 | 3750.8 | 85.5 |
+| native_pair_double | clean | 40 devices, 7 ports | 113.945 x 60.1 | 6848.1 | 220.5 |
+| vref_loop | clean | 24 devices, 5 ports | 68.505 x 53.02 | 3632.1 | 101.8 |
+| vref_bias | clean | 18 devices, 2 ports | 128.205 x 12.52 | 1605.1 | 23.5 |
+| vref_pairs | clean | 32 devices, 7 ports | 90.585 x 61.02 | 5527.5 | 226.3 |
+| vref_top | clean | 9 devices, 2 ports | 67.365 x 17.68 | 1191.0 | 144.0 |
+| vref_mirror | clean | 30 devices, 8 ports | 52.725 x 50.08 | 2640.5 | 421.0 |
+| vref_cascode1 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
+| vref_cascode2 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
+| vref_cascode_bias | clean | 90 devices, 2 ports | 620.865 x 11.44 | 7102.7 | 935.1 |
 
 DRC ran the KLayout deck and Magic's full rules. LVS compared device kinds and sizes, so a native unit that Magic
-read as a 5 V nfet would fail. nstack12's 30 devices are 15 units of two gates each. Every LEF covered all its
-metal under a pin or an obstruction.
+read as a 5 V nfet would fail. nstack12's 30 devices are 15 units of two gates each, and vref_cascode_bias's 90
+are nine units of ten. Every LEF covered all its metal under a pin or an obstruction. The wiring column is
+signoff's sum over every net, supplies and wells included: most of vref_cascode_bias's 935 fF is its vdd well.
+The first five arrays' wiring fell by 25 to 67 % when the tiler stopped drawing tracks in rows that do not use
+them.
 
 The mirror benches gave the rows below.
 
@@ -176,7 +188,7 @@ for the pfet (`benches/README.md`, sections 1.6 and 2.4).
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
-The three arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
+The eleven arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
 cells that no bench measured.
 
 Some checks were not run in that sign-off, each for its reason:
