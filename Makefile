@@ -67,15 +67,15 @@ specs: venv
 
 # -- Extracted capacitance -------------------------------------------------------------------------
 
-# per-net capacitance of the reference's arrays, from signoff's extraction, for the settling table
-capacitance: views venv
-	signoff extract signoff/arrays.toml $(VREF_CELLS) --out build/extract/log --to build/extract
-	$(PYTHON) -m analysis.capacitance build/extract arrays build/arrays analysis/capacitance.toml
-
-# the same into build, for the test that holds the committed table to it
+# per-net capacitance of the reference's arrays, from signoff's extraction, into build for the test that
+# holds the committed table to it
 capacitance-check: views venv
 	signoff extract signoff/arrays.toml $(VREF_CELLS) --out build/extract/log --to build/extract
 	$(PYTHON) -m analysis.capacitance build/extract arrays build/arrays build/extract/capacitance.toml
+
+# the same table for the settling table of the analysis
+capacitance: capacitance-check
+	cp build/extract/capacitance.toml analysis/capacitance.toml
 
 # -- Sign-off --------------------------------------------------------------------------------------
 
