@@ -518,9 +518,11 @@ def build_report(v):
                 if slow else "The start-up's target, with the arrays counted: no node needs a pull. ")
         text += ("No node misses tau. " if not missed_tau else
                  f"{', '.join(missed_tau)} miss tau, which smaller units must mend. ")
-        text += ("The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. "
-                 "M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is "
-                 "pulled too. ")
+        if slow and not missed_tau:
+            text += "The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. "
+        if any(row["node"] == "vref" for row in slow) and v["design"].top.device.startswith("pfet"):
+            text += ("M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is "
+                     "pulled too. ")
         text += (f"{tight['node']} has the least room for the top-level route, {tight['left'] * 1e15:.0f} fF "
                  "before tau passes 3.8 ms, so its route is the shortest of the floorplan.")
         r.add(text, "")
