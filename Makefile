@@ -15,11 +15,11 @@ VENV        := $(CURDIR)/build/venv
 PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
-.PHONY: all views arrays venv check-layout analysis analysis-check specs capacitance capacitance-check
-.PHONY: signoff-arrays
+.PHONY: all views arrays netlist schematic venv check-layout analysis analysis-check analysis-schematic specs
+.PHONY: capacitance capacitance-check signoff-arrays signoff-vref
 .PHONY: test test-rust test-python pending clean
 
-all: views signoff-arrays
+all: views signoff-arrays signoff-vref
 
 # -- Build -----------------------------------------------------------------------------------------
 
@@ -28,12 +28,23 @@ $(SPOTMATCH): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
 
 # every view, no sign-off
-views: arrays
+views: arrays netlist
 
 # build/arrays is emptied first, so that no view of a removed or renamed spec stays behind
 arrays: $(SPOTMATCH)
 	rm -rf build/arrays
 	$(SPOTMATCH) build $(ARRAYS) -o build/arrays
+
+# the reference's netlist from its schematic; -x gives the top its .subckt header
+netlist: xschem/vref.sch xschem/vref.sym xschem/xschemrc
+	rm -rf build/netlist
+	mkdir -p build/netlist
+	xschem -q -x -n -s --rcfile xschem/xschemrc -o build/netlist --tcl 'set top_is_subckt 1' xschem/vref.sch
+	test -s build/netlist/vref.spice
+
+# the schematic, typed out of analysis/sizing.toml
+schematic: venv
+	$(PYTHON) xschem/vref_sch.py
 
 # -- Layout checks ---------------------------------------------------------------------------------
 
@@ -61,6 +72,10 @@ analysis-check: $(VENV)/bin/python $(SPOTMATCH)
 	mkdir -p build/analysis/out
 	SPOTMATCH=$(CURDIR)/$(SPOTMATCH) $(VENV)/bin/python -m analysis build/analysis build/analysis/out
 
+# the analysis's figures against the schematic, the table of doc/vref_schematic.md
+analysis-schematic: netlist venv
+	$(PYTHON) -m analysis.schematic build/schematic
+
 # the reference's array specs, typed out of analysis/sizing.toml
 specs: venv
 	$(PYTHON) -m analysis.specs arrays
@@ -84,6 +99,10 @@ signoff-arrays: views venv
 	signoff run signoff/arrays.toml | tee build/signoff-arrays.txt
 	tail -n 1 build/signoff-arrays.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
+signoff-vref: views venv
+	signoff run signoff/vref.toml | tee build/signoff-vref.txt
+	tail -n 1 build/signoff-vref.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
 # -- Tests -----------------------------------------------------------------------------------------
 
 test-rust:
@@ -96,7 +115,7 @@ pending:
 	@echo "== signoff/pending: what is open =="
 	@cat signoff/pending
 
-test: views check-layout test-rust test-python signoff-arrays pending
+test: views check-layout test-rust test-python signoff-arrays signoff-vref pending
 
 clean:
 	rm -rf build target

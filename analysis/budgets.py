@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from analysis import startup
 from analysis.kit import GATE_CAPACITANCE, mismatch_coefficient
 from analysis.model import Solver
 from analysis.sizing import (CASCODE_NAMES, IQ_LIMIT, IQ_SUPPLY, LOAD, LOW_SUPPLY, OUTPUTS,
@@ -71,8 +72,9 @@ def settling_table(kit, design, cascode, extracted=None):
 
     mirror_units = sum(mirror.counts.values())
     per_unit = mirror.per_unit("M11", current)
-    add("vp", cox * mirror.w * mirror.l * mirror_units, float(kit.diode(mirror.key, per_unit)[k]),
-        float(local_slope(kit, mirror.key, per_unit)[k]), f"gates of M11 to M16 ({mirror_units} units)")
+    add("vp", cox * (mirror.w * mirror.l * mirror_units + startup.gate_on_vp()),
+        float(kit.diode(mirror.key, per_unit)[k]), float(local_slope(kit, mirror.key, per_unit)[k]),
+        f"gates of M11 to M16 ({mirror_units} units) and of the sensor MS1")
     found = branches(kit, design, cascode, TC_SUPPLY, solution)
     cascode_units = len(CASCODE_NAMES)
     area = cascode.unit[1] * cascode.unit[2] * cascode_units + cascode.bias_unit[1] * cascode.bias_unit[2] * cascode.bias_stack

@@ -15,7 +15,7 @@ for none, and the test or run that holds it. A finding with nothing to hold it y
 ``signoff/pending``, named in its last column.
 
 Rust tests run under ``cargo test``, Python tests under ``pytest tests``, and sign-off runs under
-``signoff run signoff/arrays.toml``. ``make test`` runs all three. Severity is *serious* where the failing case
+``signoff run signoff/arrays.toml`` and ``signoff run signoff/vref.toml``. ``make test`` runs all three. Severity is *serious* where the failing case
 stops a block, a check or CI, and *minor* where it narrows a margin or a convenience.
 
 2. Review of the plan
@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 11).
+       nstack12 matched 30 devices, 15 chains of two (section 12).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 11).
+       nmirror1234 (section 12).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 11).
+       DRC-clean and LVS-clean (section 12).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 11).
+       through ``lvs`` (section 12).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,14 +94,15 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 11).
+       not a catch (V1, section 12).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
      - serious
      - The netlist is written with ``-q -x -n -s``, the project's rc file, an output folder, and
        ``top_is_subckt`` set. The cell's ports are ``vdd vss vref``.
-     - None yet. The schematic is not drawn (``spotmatch:vref:schematic``).
+     - Makefile target ``netlist``, which fails on xschem's exit code and on an empty netlist (S1).
+       ``tests/test_vref_schematic.py``: ``test_header`` (``.subckt vref vdd vss vref``, one ``.ends``).
    * - R7
      - The top level placed every GDS in ``build/arrays``. In the startup_removed copy the stale start-up array
        was still placed, so LVS failed and the crash counted as no catch.
@@ -116,7 +117,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 11).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 12).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -125,8 +126,10 @@ mode changes, one of budgets. Their findings follow.
        corner.
      - ``analysis/report.md``, table of section 7.6: dead and live supply current per corner, and the bound at
        their geometric mean, which ``analysis/sizing.toml`` records. ``tests/test_analysis.py``:
-       ``test_sizing_file_alive_bound_lies_between_dead_and_live``. The reference's benches are not built
-       (``spotmatch:vref:spec:*``). The mirror bench's own guard is tested on both sides of each bound:
+       ``test_sizing_file_alive_bound_lies_between_dead_and_live``. ``tests/test_vref_benches.py``:
+       ``test_guard_bounds`` (each deck's bound equals the analysis's), ``test_alive_guard`` (0.9 and 1.1 times
+       each bound, every deck), ``test_guard_over_the_sweep``. Run: ``signoff run signoff/vref.toml``, where
+       every deck printed its figures at ss, -20 °C (least Iq 66.6 pA at 5 V). The mirror bench's own guard:
        ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``, ``test_alive_guard_ima``.
    * - R10
      - Start-up at ss, -20 °C. A 10-unit mirror gate of 1.5 pF charged by 10.8 pA has tau = 6.3 ms and needs
@@ -145,15 +148,17 @@ mode changes, one of budgets. Their findings follow.
        fits. A 5 V pfet diode as M1 is the next candidate.
      - ``analysis/report.md``, tables of sections 5 and 6: the sizing search on the worst of tt, ss and ff,
        the four leaders run in ngspice as a core with ideal mirrors, and the TC per corner and supply. A 5 V
-       pfet M1 won. ``tests/test_analysis.py``: ``test_worst_picks_the_greatest_in_either_order``. The tc row is
-       not built (``spotmatch:vref:spec:tc``).
+       pfet M1 won. ``tests/test_analysis.py``: ``test_worst_picks_the_greatest_in_either_order``. Run:
+       ``signoff run signoff/vref.toml``, tc met on the schematic at every corner, worst 115.9 ppm/°C at ff,
+       3.3 V (``doc/vref_schematic.md``, sections 4 and 5).
    * - R12
      - At 2.5 V a self-biased pfet cascode adds its own VSG and 0.20 to 0.24 V of body effect. The diode branch
        needs 2.48 V at 10.8 pA, under 0.1 V of margin.
      - serious
      - Cascodes are biased from low-voltage bias branches, counted in Iq.
      - ``analysis/report.md``, table of section 7.3: each branch at 2.5 V, ss, -20 °C, with the cascodes
-       biased from MCB in a branch of its own. The line row is not built (``spotmatch:vref:spec:line``).
+       biased from MCB in a branch of its own. Run: ``signoff run signoff/vref.toml``, line met on the
+       schematic down to 2.5 V at every corner, worst 0.293 %/V at ss, 80 °C.
    * - R13
      - The netlister wrote ``m`` equal to the count. The kit scales mismatch by 1/sqrt(W L mult) and ``m``
        does not enter it. A 4-unit 2.5/20 device gave a sigma/mean of 2.38 % written as ``m=4``, 1.24 % as
@@ -222,22 +227,26 @@ while the schematic's work was written up.
      - ``analysis/report.md``, tables of sections 4 and 7.1: the loops whose Iq at ff, 80 °C, 5 V lies in 10 to
        16 nA, and Iq per corner and temperature. M9 is a stack of two native 1/20 units, with a model bin.
        ``tests/test_analysis.py``: ``test_loop_band_holds_its_edges_in_either_order``,
-       ``test_loop_current_against_the_loop_alone_in_ngspice``. The iq row and the fault are not built
-       (``spotmatch:vref:spec:iq``, ``spotmatch:vref:faults:ibias_widened``).
+       ``test_loop_current_against_the_loop_alone_in_ngspice``. Run: ``signoff run signoff/vref.toml``, iq met
+       on the schematic, worst 15.46 nA at ff, 80 °C, 5 V. The fault is not written
+       (``spotmatch:vref:faults:ibias_widened``).
    * - T3
      - A stacked device drawn in xschem with ``mult = 2`` is two devices and one inner net, while its layout is
        two chains. LVS fails every stacked device.
      - serious
      - Each unit is its own chain with ``mult = 1``, typed out by a committed script. A test holds the
        netlist's device and inner-net counts to units times stack.
-     - None yet (``spotmatch:vref:schematic``).
+     - ``xschem/vref_sch.py`` types the chains. ``tests/test_vref_schematic.py``: ``test_device_as_sized``
+       (for each device, model, W, L, ``mult`` and nets as ``analysis/sizing.toml`` gives them, and for a stack
+       units times stack devices of ``mult`` = 1 and units times (stack - 1) inner nets),
+       ``test_every_device_is_sized``, ``test_schematic_is_generated``.
    * - T4
      - The plan gave CI 120 minutes where the specification allows 60. One ngspice run that loads the combined
        library takes 4 to 7 s.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 11). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 12). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -247,7 +256,7 @@ while the schematic's work was written up.
        between them with margin on both sides.
      - ``analysis/report.md``, table of section 7.6, and ``tests/test_analysis.py``:
        ``test_sizing_file_alive_bound_lies_between_dead_and_live``. The benches' guard tests at 0.9 and 1.1
-       times the bound come with the benches (``spotmatch:vref:spec:*``).
+       times the bound: ``tests/test_vref_benches.py``: ``test_alive_guard``.
    * - T6
      - A start-up that kicks only on a supply edge leaves the zero-current state a DC solution, and ``.nodeset``
        would hide which state a bench found. An independent port's operating point landed live at 45 of 45
@@ -255,7 +264,10 @@ while the schematic's work was written up.
      - serious
      - The start-up senses the loop and injects while its current is absent. No bench sets ``.ic`` or
        ``.nodeset``. The startup transient from 0 V is the proof, and startup_removed is judged there.
-     - None yet (``spotmatch:vref:spec:startup``, ``spotmatch:vref:faults:startup_removed``).
+     - ``tests/test_vref_benches.py``: ``test_deck_expects_the_cell`` (no ``.ic`` or ``.nodeset`` in any deck).
+       Run: ``signoff run signoff/vref.toml``, every operating point of the four decks live at every corner, with
+       the start-up's share 0.28 to 0.67 % of Iq. The transient and the fault are not built
+       (``spotmatch:vref:spec:startup``, ``spotmatch:vref:faults:startup_removed``).
 
 5. Findings on the first array
 ==============================
@@ -330,7 +342,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 11).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 12).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -449,7 +461,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 11).
+       Run: LVS of nstack12 (section 12).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -481,7 +493,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 11).
+     - Run: ``signoff run signoff/arrays.toml`` (section 12).
 
 9. Findings of the layout step's review
 ======================================
@@ -574,7 +586,53 @@ the tiler, and L1 and L4 are held by the settling table and the placement report
        ``test_line_against_the_cascoded_core_in_ngspice`` (within 35 %). ``analysis/report.md``, sections 7.3
        and 7.4.
 
-10. Listed misses
+10. Findings on the schematic
+=============================
+
+The schematic's work gave the findings below. S1 stopped ``make netlist``, and S2 to S4 were found while the
+benches and their tests were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - xschem wrote a correct ``build/netlist/vref.spice`` and exited with 10. Its log said "Unmatched
+       subcircuit schematic pin direction: vref", since the symbol's pin is an output and the sheet's an
+       iopin.
+     - serious
+     - The sheet's vref is an ``opin``. ``make netlist`` keeps failing on any non-zero exit.
+     - Makefile target ``netlist``. ``tests/test_vref_schematic.py``: ``test_schematic_is_generated``.
+   * - S2
+     - A start-up on the supply ramp alone, or one that needs room the floorplan lacks. A sensor on vc lagged
+       behind vc on the ramp. A sensor on vp driving an inverter and nfet injectors needed more capacitance
+       than fits, and unloaded at ss, -20 °C it drove vref up to vdd.
+     - serious
+     - MS1 senses vp against the native leak MS2, and MS3 injects into a while sense is low. MS4 holds sense
+       low on the ramp. Its share once locked is MS2's leakage.
+     - Run: ``signoff run signoff/vref.toml``, share 0.28 to 0.67 % at 5 V. ``tests/test_vref_schematic.py``:
+       ``test_startup_share_against_the_stack_alone``. The transient is not built
+       (``spotmatch:vref:spec:startup``).
+   * - S3
+     - The iq deck finds MS1 and MS3 by their schematic names. signoff renumbers devices in an extracted
+       netlist, so after layout the share would have no probe.
+     - minor
+     - None yet. A probe that survives extraction needs a net of the top cell in series with the start-up.
+     - ``spotmatch:vref:share_extracted``.
+   * - S4
+     - The stand-in's start-up pfets, level 1 with kp = 1e-5, carried 40 pA at 2.8 mV of overdrive, and the
+       deck read 49.9 pA from their ``id``. At so small an overdrive the last Newton step moves the current more
+       than the tolerance allows.
+     - minor
+     - The stand-in's kp is 1e-10, which puts the overdrive near 1 V.
+     - ``tests/test_vref_benches.py``: ``test_iq_known_current``, ``test_iq_share_both_pfets``.
+
+11. Listed misses
 =================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -605,7 +663,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:pmirror1234:g_to_output_leak``.
 
-11. Runs
+12. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "The reference's arrays: eight specs typed from the sizing, signed

@@ -412,7 +412,7 @@ def test_sizing_file_holds_every_group_with_a_model_bin():
     from analysis.kit import has_bin
     groups = committed_groups()
     cascodes = {name for name in groups if name.startswith("cascode") and name != "cascode_bias"}
-    assert set(groups) - cascodes == {"loop", "bias", "pairs", "top", "mirror", "cascode_bias"}
+    assert set(groups) - cascodes == {"loop", "bias", "pairs", "top", "mirror", "cascode_bias", "startup", "leak"}
     assert cascodes == {f"cascode{k}" for k in range(1, len(cascodes) + 1)}
     devices = set()
     for name, (array, group) in groups.items():
@@ -423,7 +423,7 @@ def test_sizing_file_holds_every_group_with_a_model_bin():
             assert device not in devices
             devices.add(device)
     names = ["M%d" % k for k in range(1, 17)] + list(sizing.CASCODE_NAMES) + ["MCB", "MCS"]
-    assert devices == set(names)
+    assert devices == set(names) | {"MS1", "MS2", "MS3", "MS4"}
 
 
 def test_every_group_of_the_sizing_places(tmp_path):
@@ -458,6 +458,16 @@ def test_rebuilt_sizing_matches_the_committed_one():
     committed = tomllib.loads(SIZING.read_text())["group"]
     rebuilt = tomllib.loads(REBUILT.read_text())["group"]
     assert rebuilt == committed
+
+
+# The schematic's comparison reads the committed figures, so they are the analysis's
+def test_rebuilt_predictions_match_the_committed_ones():
+    assert REBUILT.is_file(), f"{REBUILT} is missing: run make analysis-check"
+    committed = tomllib.loads(SIZING.read_text())["predicted"]
+    rebuilt = tomllib.loads(REBUILT.read_text())["predicted"]
+    assert set(rebuilt) == set(committed)
+    for key, value in committed.items():
+        assert rebuilt[key] == pytest.approx(value, rel=1e-3), key
 
 
 # -- Headroom and line against ngspice -------------------------------------------------------------

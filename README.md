@@ -6,8 +6,9 @@ spotmatch is an array compiler for the matched structures of nanowatt analog des
 mirrors, long-channel stacks, common-centroid pairs with dummies and guard rings. From one array spec in TOML it
 writes a SPICE subcircuit, a GDS layout, a LEF abstract and a placement report. Its first proof is a MOSFET-only subthreshold voltage reference with
 start-up, ported from the first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V
-devices. The reference is sized by the hand analysis and its eight arrays are built and signed off. Its
-schematic, start-up and top level are not drawn yet, and `signoff/pending` lists what is open.
+devices. The reference is sized by the hand analysis, its ten arrays are built and signed off, and its schematic
+with cascodes and start-up meets the DC rows of its specification at every corner (section 5). Its top level is
+not drawn yet, and `signoff/pending` lists what is open.
 
 Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item is on `signoff/pending`, and the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and
@@ -15,8 +16,8 @@ item is on `signoff/pending`, and the work is not signed off. `make` and `make t
 
 ## 2. Arrays
 
-Thirteen arrays are built and signed off. Five cover the three devices, a stack, a cross-quad pair, both dummy
-depths and all three guards, and the table below gives each one. The other eight are the reference's, typed out
+Fifteen arrays are built and signed off. Five cover the three devices, a stack, a cross-quad pair, both dummy
+depths and all three guards, and the table below gives each one. The other ten are the reference's, typed out
 of its sizing (section 2.5).
 
 | array | device | unit W/L (um) | devices and units | stack | dummies | guard |
@@ -133,8 +134,10 @@ its units (count times stack). A test holds the map to the sizing and to the spe
 | vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each | n-tap ring on vdd |
 | vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each | n-tap ring on vdd |
 | vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 | n-tap ring on vdd |
+| vref_startup | pfet_g5v0d10v5 | 0.42 / 8 | MS1 1, MS3 1 | n-tap ring on vdd |
+| vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 | MS2 1, MS4 1 | p-tap ring on vss |
 
-`make capacitance` extracts the eight arrays with `signoff extract` (Magic, capacitance only) and writes each
+`make capacitance` extracts the ten arrays with `signoff extract` (Magic, capacitance only) and writes each
 net's capacitance to the supplies, to its n-well and to every other net into `analysis/capacitance.toml`, with
 each array's outline and area. The file is generated and committed, and a test holds it to a fresh extraction.
 The hand analysis reads it into its settling table (section 4).
@@ -161,10 +164,12 @@ specification row was judged on the netlist extracted by Magic, capacitance only
 | vref_cascode1 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
 | vref_cascode2 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
 | vref_cascode_bias | clean | 90 devices, 2 ports | 620.865 x 11.44 | 7102.7 | 935.1 |
+| vref_startup | clean | 12 devices, 4 ports | 32.565 x 18.16 | 591.4 | 85.6 |
+| vref_leak | clean | 72 devices, 2 ports | 374.205 x 13.5 | 5051.8 | 101.7 |
 
 DRC ran the KLayout deck and Magic's full rules. LVS compared device kinds and sizes, so a native unit that Magic
 read as a 5 V nfet would fail. nstack12's 30 devices are 15 units of two gates each, and vref_cascode_bias's 90
-are nine units of ten. Every LEF covered all its metal under a pin or an obstruction. The wiring column is
+are nine units of ten. vref_leak's 72 are twelve units of six. Every LEF covered all its metal under a pin or an obstruction. The wiring column is
 signoff's sum over every net, supplies and wells included: most of vref_cascode_bias's 935 fF is its vdd well.
 The first five arrays' wiring fell by 25 to 67 % when the tiler stopped drawing tracks in rows that do not use
 them.
@@ -188,7 +193,7 @@ for the pfet (`benches/README.md`, sections 1.6 and 2.4).
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
-The eleven arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
+The thirteen arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
 cells that no bench measured.
 
 Some checks were not run in that sign-off, each for its reason:
@@ -222,13 +227,14 @@ The chosen sizing is summarised below. Each group is one spotmatch array, named 
 | cascode1 | vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each |
 | cascode2 | vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each |
 | cascode bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 |
+| startup | vref_startup | pfet_g5v0d10v5 | 0.42 / 8 | MS1 1, MS3 1 |
+| leak | vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 | MS2 1, MS4 1 |
 
 Six single-unit mirror devices do not place, so the mirror has two units a device (6 x 5 slots). The cascodes set
-no ratio and are split into two arrays of three.
+no ratio and are split into two arrays of three. The start-up's two groups are chosen, not searched.
 
 The predictions below come from `make analysis` on the commit "Analysis: every group placed by spotmatch, the
-mirror doubled, cascodes and their bias sized for 4 VT". None of them is signed off, since no schematic exists
-yet.
+mirror doubled, cascodes and their bias sized for 4 VT". Section 5 sets them beside the schematic.
 
 | figure | predicted | row's limit |
 |---|---|---|
@@ -241,24 +247,52 @@ yet.
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
 The settling table counts the arrays' extracted capacitance as well as the gates. Every node meets the tau
-limit of 3.8 ms, vp with the least room (3.67 ms, 29 fF left for its route). Seven nodes cannot slew within the
+limit of 3.8 ms, vp with the least room (3.74 ms, 14 fF left for its route). Seven nodes cannot slew within the
 startup row's 19 ms on I_BIAS alone at ss, -20 °C, vref among them with M1's 132 fF well. The start-up has to
-pull them, and section 7.2 of the report gives the current each needs. The arrays take 23 619 um² of the area
+pull them, and section 7.2 of the report gives the current each needs. The arrays take 29 262 um² of the area
 row's 50 000 um² (section 7.7 of the report). The numerical line reads 26 to 40 % under the
 ngspice core, for the reason in section 7.4 of the report. The paper's own sizes (its Table I) miss on SKY130:
 with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
 
-## 5. Use
+## 5. The reference's schematic
 
-Two commands are run from the repository's root:
+`xschem/vref.sch` holds the reference as transistors of the three devices: the bias loop M8, M9 and M10, the
+stack M1 to M7, the mirror M11 to M16 with its cascodes MC11 to MC16 and their bias MCB and MCS, and the start-up
+MS1 to MS4. `make schematic` types the sheet out of `analysis/sizing.toml`, each device with `mult` equal to its
+units and each stacked unit as a chain of its own, and a test holds the sheet to the script. `make netlist` writes
+`build/netlist/vref.spice` with xschem, whose subcircuit is `vref vdd vss vref`. `doc/vref_schematic.md` is the
+schematic's datasheet: its circuit, ports, start-up, results and the analysis set beside it.
 
-    make               # every view (build/arrays/*.spice, *.gds, *.lef, *.report.md), then the sign-off
-    make test          # every view, the layout checks, Rust and Python tests, the sign-off, the open list
-    make views         # every view, no sign-off (the faults' build)
-    make check-layout  # the layout checks on build/arrays as it stands
-    make analysis      # the hand analysis: analysis/sizing.toml and analysis/report.md
-    make specs         # the reference's array specs from analysis/sizing.toml
-    make capacitance   # the reference's arrays extracted into analysis/capacitance.toml
+The start-up senses the loop. While no current flows MS3 injects into the loop, and once the loop runs the sensor
+MS1 turns it off, so every bench's operating point is the live one without `.ic` or `.nodeset`. Once locked it
+takes under 0.7 % of Iq at every corner.
+
+`signoff run signoff/vref.toml` runs the DC benches iq, tc, line and mc (`benches/README.md`) on the schematic at
+tt, ss and ff, and ends `SIGNOFF OPEN`, since the layout and the psrr and startup benches are not built. The rows
+gave these figures on the schematic:
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| iq | at most 20 nA | 15.46 nA | ff, 80 °C, 5 V |
+| tc | at most 200 ppm/°C | 115.9 ppm/°C | ff, 3.3 V |
+| line | at most 0.5 %/V | 0.293 %/V | ss, 80 °C |
+| mismatch | sigma/mean at most 0.015 | 0.0106 | tt, -20 °C |
+| tc_100 (stretch) | at most 100 ppm/°C | 115.9 ppm/°C, missed | ff, 3.3 V |
+
+## 6. Use
+
+The commands below are run from the repository's root:
+
+    make                     # every view (build/arrays/*.spice, *.gds, *.lef, *.report.md), then the sign-off
+    make test                # every view, the layout checks, Rust and Python tests, the sign-off, the open list
+    make views               # every view and the reference's netlist, no sign-off (the faults' build)
+    make check-layout        # the layout checks on build/arrays as it stands
+    make analysis            # the hand analysis: analysis/sizing.toml and analysis/report.md
+    make specs               # the reference's array specs from analysis/sizing.toml
+    make capacitance         # the reference's arrays extracted into analysis/capacitance.toml
+    make schematic           # the reference's xschem sheet from analysis/sizing.toml
+    make netlist             # build/netlist/vref.spice from the sheet, with xschem
+    make analysis-schematic  # the analysis's figures against the schematic, in build/schematic
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
@@ -270,7 +304,7 @@ commands.
 `.ci/run` installs what is missing and calls `make test`: a Python venv from `requirements.txt` under `build/`, a
 `CARGO_HOME` of its own, and the Debian packages for make and patch. It passes with an empty HOME.
 
-## 6. Tools the project needs
+## 7. Tools the project needs
 
 The project runs on the tools below.
 
@@ -279,12 +313,13 @@ The project runs on the tools below.
 | `signoff`, on the machine (`signoff help`) | the project's sign-off: DRC with the KLayout and Magic decks, LVS with Magic and Netgen, extraction, every specification row after extraction, planted faults |
 | Rust 1.95.0 (`rust-toolchain.toml`) with the crates gds21, lef21, toml, serde and clap | the array compiler |
 | ngspice 45, Magic, Netgen, KLayout | run by signoff, and ngspice by the bench tests too |
+| xschem 3.4.7 | the reference's netlist from its sheet |
 | SKY130 in `$PDK_ROOT/sky130A` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
 | Python 3.11 with pytest, klayout, numpy, sympy and spicelib (`requirements.txt`), in `build/venv` | the layout checks, the hand analysis and every Python test |
 
 Every package named here is served by its registry, so nothing stands in for one.
 
-## 7. Repository
+## 8. Repository
 
 The repository is laid out as follows.
 
@@ -292,10 +327,11 @@ The repository is laid out as follows.
 |---|---|
 | `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks, rings and wells, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
-| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, `specs.py` (the array specs and the map's check), `capacitance.py` (the extraction's reader), and the generated `sizing.toml`, `capacitance.toml` and `report.md` |
+| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, `specs.py` (the array specs and the map's check), `capacitance.py` (the extraction's reader), `startup.py` (the start-up's groups), `schematic.py` (the analysis against the schematic), and the generated `sizing.toml`, `capacitance.toml` and `report.md` |
 | `arrays/` | array specs, the reference's `vref_*.toml` generated |
 | `layout/` | `vref_map.toml`, every device of the reference in its array |
+| `xschem/` | `vref.sch` (generated by `vref_sch.py`), `vref.sym` and `xschemrc`, which finds the kit's symbols under `$PDK_ROOT` |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
-| `signoff/` | `arrays.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |
+| `signoff/` | `arrays.toml`, `vref.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |
 | `tests/` | Rust and Python tests, with their inputs in `tests/cases/` and the fault patches in `tests/cases/faults/` |
 | `doc/design_review.rst` | each review finding and the test or run that holds it |

@@ -232,6 +232,10 @@ The chosen sizing is written to `analysis/sizing.toml`. Every group is one array
 | cascode1 | vref_cascode1 | pfet_g5v0d10v5 | 2.5/4 | 1 | MC11 1, MC12 1, MC13 1 | yes |
 | cascode2 | vref_cascode2 | pfet_g5v0d10v5 | 2.5/4 | 1 | MC14 1, MC15 1, MC16 1 | yes |
 | cascode_bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42/20 | 10 | MCB 1 | yes |
+| startup | vref_startup | pfet_g5v0d10v5 | 0.42/8 | 1 | MS1 1, MS3 1 | yes |
+| leak | vref_leak | nfet_05v0_nvt | 0.42/20 | 6 | MS2 1, MS4 1 | yes |
+
+The start-up's two groups are chosen, not searched. The pfet MS1 copies the loop's current from vp into the node sense, against the native MS2 at VGS = 0. Dead, vp sits at vdd, MS2 holds sense low and the pfet MS3 injects into a, which turns on M8, M10 and MCS and pulls vp and vc down. Live, MS1 carries far more than MS2 can sink, sense rises to within millivolts of vdd and MS3 is off. A dead loop is therefore no DC solution. MS2 is a native like M9, so its current follows I_BIAS over the corners, and the branch through MS1 and MS2 is the start-up's whole share of Iq once locked. MS4 is a native gate on sense, a capacitance to vss, so that sense starts low on the supply ramp and does not follow MS3's n-well up to vdd. The schematic's benches measure the share and the start.
 
 ## 6. TC per corner
 
@@ -276,9 +280,9 @@ The chosen sizing's table below adds what signoff's extraction of each array (Ma
 
 | node | holds | gate (fF) | wiring (fF) | well (fF) | coupling (fF) | largest neighbour (fF) | load (fF) | C (fF) | dV (V) | n (mV) | slew (ms) | tau (ms) | slew + 4.6 tau (ms) | slew met, or the start-up current it needs | left for the route (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vp | gates of M11 to M16 (12 units) | 714 | 72 | 0 | 23 | a 8 | 0 | 810 | 0.767 | 39.0 | 72.05 | 3.67 | 88.92 | 292 pA | 29 |
+| vp | gates of M11 to M16 (12 units) and of the sensor MS1 | 724 | 77 | 0 | 24 | a 9 | 0 | 825 | 0.767 | 39.0 | 73.42 | 3.74 | 90.61 | 350 pA | 14 |
 | vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 | 129 | 0 | 14 | a 5 | 0 | 572 | 0.891 | 45.2 | 59.11 | 3.00 | 72.89 | 97.7 pA | 153 |
-| a | gates of M8, M10 and MCS (5 units) | 744 | 40 | 0 | 17 | vp 8 | 0 | 801 | 0.527 | 36.1 | 49.01 | 3.36 | 64.45 | 119 pA | 106 |
+| a | gates of M8, M10 and MCS (5 units) | 744 | 41 | 0 | 19 | vp 9 | 0 | 805 | 0.527 | 36.1 | 49.22 | 3.37 | 64.72 | 121 pA | 103 |
 | x | gates of M9 (2 units) | 119 | 46 | 0 | 6 | a 3 | 0 | 171 | 0.026 | 19.0 | 0.51 | 0.38 | 2.25 | yes | 1549 |
 | g2 | gates of M2 and M3 (3 units) | 447 | 25 | 0 | 13 | g6 6 | 0 | 484 | 0.615 | 36.3 | 34.58 | 2.04 | 43.94 | 30.9 pA | 419 |
 | g4 | gates of M4 and M5 (4 units) | 595 | 32 | 0 | 20 | g6 12 | 0 | 648 | 0.588 | 36.3 | 44.20 | 2.73 | 56.74 | 59 pA | 255 |
@@ -288,7 +292,7 @@ The chosen sizing's table below adds what signoff's extraction of each array (Ma
 
 A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The start-up current column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock. A node whose route column is negative misses tau, which no start-up current shortens.
 
-The start-up's target, with the arrays counted: vp 292 pA, vc 97.7 pA, a 119 pA, g2 30.9 pA, g4 59 pA, g6 59.7 pA, vref 16 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 29 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
+The start-up's target, with the arrays counted: vp 350 pA, vc 97.7 pA, a 121 pA, g2 30.9 pA, g4 59 pA, g6 59.7 pA, vref 16 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 14 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
 
 ### 7.3 Headroom
 
@@ -382,12 +386,14 @@ Each array's outline and area come from its placement report, as `make capacitan
 | vref_cascode1 | 960.1 |
 | vref_cascode2 | 960.1 |
 | vref_cascode_bias | 7102.7 |
+| vref_leak | 5051.8 |
 | vref_loop | 3632.1 |
 | vref_mirror | 2640.5 |
 | vref_pairs | 5527.5 |
+| vref_startup | 591.4 |
 | vref_top | 1191.0 |
 
-The arrays take 23619 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 26381 um² for the start-up, the 2.0 um between n-wells and the route.
+The arrays take 29262 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 20738 um² for the 2.0 um between n-wells and the route.
 
 ## 8. The paper's sizes
 

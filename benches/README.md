@@ -202,3 +202,240 @@ closed".
    1.697 mV.
 3. `signoff run signoff/arrays.toml -v` on the extracted layout gave 0.0445 from its 40 samples, 1.22 x the
    prediction. The same deck with seeds 41 to 440, run once with ngspice outside signoff, gave 0.0372 (1.02 x).
+
+## 3. iq
+
+The bench measures the quiescent current of the nanowatt voltage reference vref and the start-up's share of it.
+It runs one `op` at the conditions of row `iq`. The deck is `benches/iq.sp`, and signoff runs it as bench `iq` of
+`signoff/vref.toml`, which includes the specification `signoff/vref.limits.toml`.
+
+### 3.1 Parts
+
+The deck holds the following parts, as do the decks of sections 4 to 6.
+
+| part | nodes | what it does |
+|---|---|---|
+| `Xdut` | vdd, 0, vref | the cell vref, whose ports are vdd, vss and vref |
+| `Vsup` | vdd | puts `{vdd}` on vdd, and -i(Vsup) is the supply current Iq |
+| `Cload` | vref to 0 | `{cload}`, which the deck's `.param cload=0` sets to 0 |
+
+The cell is the schematic netlist `build/netlist/vref.spice`. The output drives only gates, at most 100 fF and no
+DC current, so the DC decks leave `cload` at 0. No deck sets `.ic` or `.nodeset`, and the start-up alone brings
+the operating point to the live state.
+
+The deck reads two start-up devices of the cell by their schematic names, as the following table gives.
+
+| device | drain | gate | source and body | what it does |
+|---|---|---|---|---|
+| MS1 | sense | vp | vdd | senses the loop on vp, and once locked carries the sense branch down through MS2 |
+| MS3 | a | sense | vdd | injects into a while sense is low, and once locked carries what it still injects |
+
+Each is one `sky130_fd_pr__pfet_g5v0d10v5` of W = 0.42 um and L = 8 um. MS2 is a stack of six
+`sky130_fd_pr__nfet_05v0_nvt` of W = 0.42 um and L = 20 um, with its gates on vss.
+
+### 3.2 Inputs
+
+signoff supplies the following inputs.
+
+| input | value |
+|---|---|
+| corner | tt, ss, ff |
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 5 V |
+| mismatch seed | none |
+| `[spice] options` | `gmin=1e-15 abstol=1e-16` |
+
+Branch currents are 5 pA to 2 nA, and ngspice's defaults (gmin 1e-12 S, abstol 1 pA) are not small beside them.
+The deck runs one `op` on one ngspice thread.
+
+### 3.3 Figures
+
+The deck prints each figure as a line "name = number", which signoff reads. The following table gives each figure
+and the row of `signoff/vref.limits.toml` that judges it.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `iq_na` | -i(Vsup), the supply current Iq | nA | `iq`, at most 20 |
+| `vref_v` | v(vref) | V | none |
+| `startup_pct` | (\|id(MS1)\| + \|id(MS3)\|) / Iq x 100 | % | none |
+
+`startup_pct` is the start-up's share of Iq once locked. No row judges it, and the hand analysis counts it under
+1 % of Iq (vref hand analysis, section 7.1). signoff renumbers the devices of an extracted netlist, so the probes
+on MS1 and MS3 find them on the schematic alone. Row `spotmatch:vref:share_extracted` of `signoff/pending` keeps
+that open until the share has a probe that survives extraction.
+
+`tests/test_vref_benches.py` runs the four decks with ngspice on a behavioural stand-in of the cell,
+`tests/cases/vref/vref_standin.sp`. It holds a B source that sets VREF from temperature and supply, a current
+source for Iq, and two diode-connected pfets in place of MS1 and MS3, each fed its own set current. On it the iq
+deck gives the known Iq and share. The share adds both pfets, whichever carries more, and a stand-in without them
+gives no `startup_pct`.
+
+`tests/test_vref_schematic.py` also runs the deck on the schematic netlist at tt, 27 C and 5 V, and compares
+`startup_pct` with a second ngspice run, in which the share is the current of a copy of MS2's stack alone, drain
+at 5 V, over Iq. The deck gives 0.406 % and the second run 0.408 %, and the test holds the share under 1 %.
+
+### 3.4 Alive guard
+
+The deck prints figures only if v(vref) is within 0.4 to 2.5 V and Iq is above 25.25 pA. The current bound is the
+hand analysis's, the geometric mean of the most current that a dead block draws, 10.7 pA, and the least that a
+live one draws, 59.5 pA (vref hand analysis, section 7.6). `analysis/sizing.toml` holds it as `bound_a` in
+`[alive]`, and `tests/test_vref_benches.py` holds every deck's bound to it within 0.1 %.
+
+A dead reference prints no figure, only the line "iq: no figure, the reference is not alive", so the row has no
+value and fails. The decks of sections 4 to 6 guard alike, each with its own name at the head of that line.
+
+On the stand-in, the tests put VREF and Iq at 0.9 and 1.1 times each bound on every deck, and figures come from the
+live side only. A garbled cell prints no figure on any deck, whether a port is missing, the cell is absent, or
+`vdd` is not set.
+
+### 3.5 Runs
+
+The figures of sections 3.5, 4.4, 5.4 and 6.4 come from one run of `signoff run signoff/vref.toml` with
+signoff 1.6c, on the schematic netlist. The cell has no layout yet, so each row was judged on the schematic
+alone, through its item ROW/schematic. Each row's extracted item fails and stands on `signoff/pending`. The four
+decks took 26 s in all on an 8-core machine.
+
+Row `iq` was met at all nine points. The following table gives the least and most of each figure.
+
+| figure | least | at | most | at |
+|---|---|---|---|---|
+| `iq_na` (nA) | 0.0666 | ss, -20 C | 15.46 | ff, 80 C |
+| `startup_pct` (%) | 0.284 | ss, -20 C | 0.668 | ff, 80 C |
+
+The worst point leaves 4.54 nA under the row, where the hand analysis predicted 15.4 nA (vref hand analysis,
+section 7.1). The least Iq is 2.6 times the alive bound.
+
+## 4. tc
+
+The bench measures the box temperature coefficient of vref over -20 to 80 C. It holds the parts of section 3.1
+and sweeps the temperature with `dc temp -20 80 2`, which gives 51 points. The deck is `benches/tc.sp`, and
+signoff runs it as bench `tc` of `signoff/vref.toml`.
+
+### 4.1 Inputs
+
+signoff supplies the inputs of section 3.2, except those of the following table.
+
+| input | value |
+|---|---|
+| temperature | 27 C from the corner, which the sweep replaces |
+| `{vdd}` | 3.3 and 5 V |
+
+### 4.2 Figures
+
+The deck first prints the sweep `vref_sweep`, v(vref) at each temperature, as ngspice's indexed table. The
+following table gives the figures that it prints after it, each as "name = number", and the rows that judge them.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `tc_ppm` | (max - min) / (mean x 100 C) x 1e6 of the sweep | ppm/C | `tc`, at most 200, and the stretch row `tc_100`, at most 100 |
+| `vref_min_v` | the least v(vref) of the sweep | V | none |
+| `vref_max_v` | the most v(vref) of the sweep | V | none |
+
+The box method takes the least and most wherever they fall, so a turn inside the range counts whole.
+
+On the stand-in the deck gives the known figure of a slope rising and falling, so a swapped least and most would
+show. It gives the box figure of a curve that turns at 40 C, as a cap and as a cup, where the least and most are
+not both at the ends. `tests/test_vref_schematic.py` recomputes `tc_ppm` in Python from the printed sweep of the
+schematic netlist at tt and 3.3 V, and holds the deck's figure to it within 0.1 %.
+
+### 4.3 Alive guard
+
+The guard of section 3.4 holds at every point of the sweep, on the least and most v(vref) and the least Iq. A
+reference dead at one end of the range prints no figure. On the stand-in, a VREF under 0.4 V at -20 C and one over
+2.5 V at 80 C each print none.
+
+### 4.4 Runs
+
+The run of section 3.5 gave the following `tc_ppm`, in ppm/C.
+
+| corner | 3.3 V | 5 V |
+|---|---|---|
+| tt | 63.5 | 65.0 |
+| ss | 95.7 | 99.1 |
+| ff | 115.9 | 112.9 |
+
+Row `tc` was met at all six points, the worst at ff and 3.3 V. The stretch row `tc_100` was missed at ff on both
+supplies, and stands on `signoff/pending`. The hand analysis's ngspice run of the core with ideal mirrors gave 63,
+94 and 116 ppm/C at 3.3 V (vref hand analysis, section 6).
+
+## 5. line
+
+The bench measures the line regulation of vref over a supply of 2.5 to 5.5 V. It holds the parts of section 3.1
+and sweeps Vsup with `dc Vsup 2.5 5.5 0.05`, which gives 61 points. The deck is `benches/line.sp`, and signoff
+runs it as bench `line` of `signoff/vref.toml`.
+
+### 5.1 Inputs
+
+signoff supplies the inputs of section 3.2, except those of the following table.
+
+| input | value |
+|---|---|
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 3.3 V from the corner, which the sweep replaces |
+
+### 5.2 Figures
+
+The deck first prints the sweep `vref_sweep`, v(vref) at each supply, as ngspice's indexed table. The following
+table gives the figures that it prints after it, each as "name = number", and the row that judges them.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `line_pct_v` | (max - min) / (mean x 3 V) x 100 of the sweep | %/V | `line`, at most 0.5 |
+| `vref_low_v` | v(vref) at 2.5 V | V | none |
+| `vref_high_v` | v(vref) at 5.5 V | V | none |
+
+`line_pct_v` is the spread over the whole range, not the slope between the end points, so a VREF that turns inside
+the range counts whole.
+
+On the stand-in the deck gives the known figure of a line of 2 mV/V, rising and falling.
+`tests/test_vref_schematic.py` recomputes `line_pct_v` in Python from the printed sweep of the schematic netlist at
+tt and 27 C. It holds the deck's figure to it within 0.1 %, and `vref_low_v` and `vref_high_v` to the sweep's first
+and last points.
+
+### 5.3 Alive guard
+
+The guard of section 3.4 holds at every point of the sweep, as in section 4.3. On the stand-in, a VREF of 0.404 V
+at 2.5 V still prints figures, and one of 0.354 V there prints none.
+
+### 5.4 Runs
+
+Row `line` was met at all nine points of the run of section 3.5, from 0.245 %/V at ff and -20 C to 0.293 %/V at ss
+and 80 C. The hand analysis's ngspice run of the core with its cascoded mirrors gave 0.245 and 0.292 %/V at the
+same two points (vref hand analysis, section 7.4).
+
+## 6. mc
+
+The bench gives VREF at the operating point for the mismatch row, one mismatch sample a run. It holds the parts of
+section 3.1 and runs one `op`. The deck is `benches/mc.sp`, and signoff runs it as bench `mc` of
+`signoff/vref.toml`.
+
+### 6.1 Inputs
+
+signoff supplies the inputs of section 3.2, except those of the following table.
+
+| input | value |
+|---|---|
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 3.3 V |
+| mismatch seed | 40 fixed seeds at each corner and temperature |
+
+### 6.2 Figures
+
+The deck prints one figure, as "name = number". The following table gives it and the row that judges it.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `vref_v` | v(vref) | V | `mismatch`, sigma/mean of 40 samples, at most 0.015 |
+
+On the stand-in the deck prints `vref_v` and nothing else.
+
+### 6.3 Alive guard
+
+The guard of section 3.4 holds on each sample. A dead sample prints no `vref_v`, and the row fails.
+
+### 6.4 Runs
+
+Row `mismatch` was met at all nine points of the run of section 3.5, 360 runs in all, from 0.0094 at ff and 80 C
+to 0.0106 at tt and -20 C. The hand analysis's Pelgrom sum predicted 0.0081 to 0.0088 over the same points (vref
+hand analysis, section 7.5). Forty samples give sigma to about 11 % at one standard error. At the two ends the run
+reads 1.13 and 1.20 times the prediction at its own point, within two standard errors.
