@@ -150,7 +150,7 @@ mode changes, one of budgets. Their findings follow.
        the four leaders run in ngspice as a core with ideal mirrors, and the TC per corner and supply. A 5 V
        pfet M1 won. ``tests/test_analysis.py``: ``test_worst_picks_the_greatest_in_either_order``. Run:
        ``signoff run signoff/vref.toml``, tc met on the schematic at every corner, worst 115.9 ppm/°C at ff,
-       3.3 V (``doc/vref_schematic.md``, sections 4 and 5).
+       3.3 V (vref schematic datasheet, sections 4 and 5).
    * - R12
      - At 2.5 V a self-biased pfet cascode adds its own VSG and 0.20 to 0.24 V of body effect. The diode branch
        needs 2.48 V at 10.8 pA, under 0.1 V of margin.
@@ -666,8 +666,24 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 12. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "The reference's arrays: eight specs typed from the sizing, signed
-off and extracted into the settling table; tracks only where units reach them", on 2026-12-24, with an empty
+``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing
+start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", on 2026-12-24, with an empty HOME,
+the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the
+clone. It was green in 10 min 50 s. Its results were as follows:
+
+- ``make netlist`` wrote ``build/netlist/vref.spice`` with xschem, which exited with 0;
+- ``make check-layout`` passed all 60 checks of the fifteen arrays;
+- 114 Rust tests passed and 1 was ignored;
+- 315 Python tests passed and 2 failed as strict xfails (M1 and M2);
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` on all fifteen arrays;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``, its iq, tc, line and mismatch rows met on the
+  schematic with the figures of the vref schematic datasheet (section 4), in 78 s for the spec check.
+
+It took 4 min 14 s more than the run below, 78 s of it in the reference's spec check. The rest was not traced to
+a step, since ``.ci/run`` prints no times.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "The reference's arrays: eight specs typed from the
+sizing, signed off and extracted into the settling table; tracks only where units reach them", on 2026-12-24, with an empty
 HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside
 the clone. It was green in 6 min 36 s. Its results were as follows:
 

@@ -100,10 +100,9 @@ The ring check expects a second ring exactly when one port of the subcircuit rea
 an n-tap ring in an n-well around the first, and tied to that port alone. Every n-tap ring must lie in n-well.
 
 A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
-every check of that array. `make views && make check-layout` in the CI run of the commit
-"The reference's arrays: eight specs typed from the sizing, signed off and extracted into the settling table;
-tracks only where units reach them" passed all 52 checks of the thirteen arrays. The first five gave these
-figures:
+every check of that array. `make views && make check-layout` in the CI run of the commit "The reference's
+schematic with cascodes and a loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set
+beside it" passed all 60 checks of the fifteen arrays. The first five gave these figures:
 
 | array | centroid, worst | ends | ring | counts |
 |---|---|---|---|---|
@@ -145,8 +144,8 @@ The hand analysis reads it into its settling table (section 4).
 ## 3. Sign-off figures
 
 The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-24, in the CI run on
-a clean clone of the commit "The reference's arrays: eight specs typed from the sizing, signed off and extracted into the settling table;
-tracks only where units reach them". Its verdict was `SIGNOFF PASS arrays`. Every
+a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing start-up, its DC benches
+iq, tc, line and mc, and the analysis set beside it". Its verdict was `SIGNOFF PASS arrays`. Every
 specification row was judged on the netlist extracted by Magic, capacitance only. The cells gave these figures:
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
@@ -268,8 +267,8 @@ MS1 turns it off, so every bench's operating point is the live one without `.ic`
 takes under 0.7 % of Iq at every corner.
 
 `signoff run signoff/vref.toml` runs the DC benches iq, tc, line and mc (`benches/README.md`) on the schematic at
-tt, ss and ff, and ends `SIGNOFF OPEN`, since the layout and the psrr and startup benches are not built. The rows
-gave these figures on the schematic:
+tt, ss and ff, and ends `SIGNOFF OPEN`, since the layout and the psrr and startup benches are not built. In the CI
+run of section 3 the rows gave these figures on the schematic:
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-# vref: the schematic
+# vref schematic datasheet
 
 ## 1. Circuit
 
@@ -57,7 +57,8 @@ not written yet.
 ## 4. Results on the schematic
 
 `signoff run signoff/vref.toml` (signoff 1.6c) ran the four DC benches on the schematic netlist and ended
-`SIGNOFF OPEN`. The cell has no layout yet, so each row was judged through its schematic item, and its extracted
+`SIGNOFF OPEN`, in the CI run on a clean clone of the commit "The reference's schematic with cascodes and a
+loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it" on 2026-12-24. The cell has no layout yet, so each row was judged through its schematic item, and its extracted
 item stays on `signoff/pending`. The rows gave these figures:
 
 | row | limit | worst on the schematic | where | least | status |
@@ -80,8 +81,8 @@ mismatch row's sigma/mean lay between 0.0094 and 0.0106 over the nine corners an
 sets each figure beside the one `analysis/sizing.toml` predicts. VREF is taken at 27 °C and 3.3 V, I_BIAS (M10's
 drain current) and Iq at 27 °C and 5 V, and the box TC over -20 to 80 °C at 3.3 V. The numerical TC is the
 analysis's own solution, and the ideal-mirror TC is the analysis's ngspice run of the core with ideal mirrors.
-A difference over 5 %, or over 30 ppm/°C for the TC, is marked in the last column. The run gave this table,
-which a test holds to a fresh run:
+A difference over 5 %, or over 30 ppm/°C for the TC, is marked in the last column. The table below comes from
+`make analysis-schematic` on 2026-12-24, and `test_doc_table_is_the_run` made it again in the same CI run:
 
 | quantity | corner | analysis | schematic | difference | past the bound |
 |---|---|---|---|---|---|
@@ -119,8 +120,8 @@ The mismatch row reads 0.0094 to 0.0106 against the Pelgrom sum's 0.0081 to 0.00
 cascodes, MCB, MCS and the start-up. Which of these carries the difference was not traced.
 
 The start-up's share is checked by a second run. MS2's stack alone, its drain at 5 V and the rest at 0 V, leaks
-the current that MS1 carries in the block, since sense sits within millivolts of vdd. The same run gave these
-shares at 27 °C and 5 V:
+the current that MS1 carries in the block, since sense sits within millivolts of vdd. `make analysis-schematic`
+gave these shares at 27 °C and 5 V:
 
 | corner | MS1 and MS3 in the block | MS2's stack alone |
 |---|---|---|
