@@ -208,23 +208,23 @@ def printed_sweep(stdout, name):
     return np.array([float(value) for value in values])
 
 
-def test_tc_from_the_printed_sweep(tmp_path):
-    run = bench_run(tmp_path, "tc", "tt", 3.3, 27)
+# Spread over mean and span, then the sweep's own ends or extremes
+@pytest.mark.parametrize(
+    "bench, name, points, span, scale, ends",
+    [
+        ("tc", "tc_ppm", 51, 100.0, 1e6, {"vref_min_v": np.min, "vref_max_v": np.max}),
+        ("line", "line_pct_v", 61, 3.0, 100.0, {"vref_low_v": lambda s: s[0], "vref_high_v": lambda s: s[-1]}),
+    ],
+    ids=["tc", "line"],
+)
+def test_figure_from_the_printed_sweep(tmp_path, bench, name, points, span, scale, ends):
+    run = bench_run(tmp_path, bench, "tt", 3.3, 27)
     sweep = printed_sweep(run.stdout, "vref_sweep")
-    assert len(sweep) == 51
-    tc = (sweep.max() - sweep.min()) / (sweep.mean() * 100) * 1e6
-    assert figure(run, "tc_ppm") == pytest.approx(tc, rel=1e-3)
-    assert figure(run, "vref_min_v") == pytest.approx(sweep.min(), rel=1e-5)
-
-
-def test_line_from_the_printed_sweep(tmp_path):
-    run = bench_run(tmp_path, "line", "tt", 3.3, 27)
-    sweep = printed_sweep(run.stdout, "vref_sweep")
-    assert len(sweep) == 61
-    line = (sweep.max() - sweep.min()) / (sweep.mean() * 3) * 100
-    assert figure(run, "line_pct_v") == pytest.approx(line, rel=1e-3)
-    assert figure(run, "vref_low_v") == pytest.approx(sweep[0], rel=1e-5)
-    assert figure(run, "vref_high_v") == pytest.approx(sweep[-1], rel=1e-5)
+    assert len(sweep) == points
+    spread = (sweep.max() - sweep.min()) / (sweep.mean() * span) * scale
+    assert figure(run, name) == pytest.approx(spread, rel=1e-3)
+    for end_name, pick in ends.items():
+        assert figure(run, end_name) == pytest.approx(pick(sweep), rel=1e-5)
 
 
 # The iq deck's share from MS1 and MS3 against MS2's stack alone, a second run of the same current
