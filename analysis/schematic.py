@@ -9,16 +9,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from analysis.__main__ import si
+from analysis.sizing import IQ_SUPPLY, TC_SUPPLY
 from analysis.sweep import SweepError, library
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "vref.spice"
 SIZING  = ROOT / "analysis" / "sizing.toml"
 CORNERS = ("tt", "ss", "ff")
-
-# Conditions of the analysis's figures
-TC_SUPPLY = 3.3
-IQ_SUPPLY = 5.0
 
 # Differences past these are explained in the document
 LIMIT_PCT = 5.0
@@ -138,13 +136,6 @@ def predicted(sizing=SIZING):
     if missing:
         raise SchematicError(f"{sizing}: no [predicted.{missing[0]}] (make analysis)")
     return {corner: table[corner] for corner in CORNERS}
-
-
-def si(value, unit):
-    for scale, prefix in ((1e-9, "n"), (1e-12, "p")):
-        if abs(value) >= scale:
-            return f"{value / scale:.3g} {prefix}{unit}"
-    return f"{value / 1e-15:.3g} f{unit}"
 
 
 # Rows of quantity, corner, predicted, simulated, difference, and whether the difference needs its reason

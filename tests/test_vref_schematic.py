@@ -2,18 +2,15 @@
 # test_vref_schematic.py: the reference's netlist, its sizes and its benches
 # --------------------------------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
 import tomllib
-from collections import Counter
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from test_mirror_bench import figure
+from test_mirror_bench import figure, run_deck
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "vref.spice"
@@ -185,9 +182,6 @@ def test_schematic_is_generated():
 # -- Benches on the schematic ----------------------------------------------------------------------
 
 def bench_run(tmp_path, bench, corner, vdd, temp):
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    lines = deck.splitlines(keepends=True)
-    end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
     cell = "\n".join([
         f".lib {schematic.library()} {corner}",
         ".options gmin=1e-15 abstol=1e-16",
@@ -196,10 +190,7 @@ def bench_run(tmp_path, bench, corner, vdd, temp):
         f".include {NETLIST}",
         "",
     ])
-    (tmp_path / "bench.sp").write_text("".join(lines[:end]) + cell + "".join(lines[end:]))
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))
-    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                          timeout=600)
+    return run_deck(tmp_path, cell, ROOT / "benches" / f"{bench}.sp")
 
 
 def printed_sweep(stdout, name):
