@@ -245,8 +245,10 @@ mirror doubled, cascodes and their bias sized for 4 VT". Section 5 sets them bes
 | line, numerical end-point and ngspice core whole range, worst | 0.201 and 0.292 %/V | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
-The settling table counts the arrays' extracted capacitance as well as the gates. Every node meets the tau
-limit of 3.8 ms, vp with the least room (3.74 ms, 14 fF left for its route). Seven nodes cannot slew within the
+The settling and area figures below come from `make analysis` on the commit "The reference's schematic with
+cascodes and a loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", with
+the start-up's two arrays extracted. The settling table counts the arrays' extracted capacitance as well as the
+gates. Every node meets the tau limit of 3.8 ms, vp with the least room (3.74 ms, 14 fF left for its route). Seven nodes cannot slew within the
 startup row's 19 ms on I_BIAS alone at ss, -20 °C, vref among them with M1's 132 fF well. The start-up has to
 pull them, and section 7.2 of the report gives the current each needs. The arrays take 29 262 um² of the area
 row's 50 000 um² (section 7.7 of the report). The numerical line reads 26 to 40 % under the
