@@ -16,7 +16,8 @@ PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
 .PHONY: all views arrays netlist schematic venv check-layout analysis analysis-check analysis-schematic specs
-.PHONY: capacitance capacitance-check signoff-arrays signoff-vref
+.PHONY: settling
+.PHONY: capacitance capacitance-check signoff-arrays signoff-vref crossings
 .PHONY: test test-rust test-python pending clean
 
 all: views signoff-arrays signoff-vref
@@ -76,6 +77,10 @@ analysis-check: $(VENV)/bin/python $(SPOTMATCH)
 analysis-schematic: netlist venv
 	$(PYTHON) -m analysis.schematic build/schematic
 
+# each slow node after the supply ramp, at ss, -20 C, the table of doc/vref_schematic.md
+settling: netlist venv
+	$(PYTHON) -m analysis.settling build/settling
+
 # the reference's array specs, typed out of analysis/sizing.toml
 specs: venv
 	$(PYTHON) -m analysis.specs arrays
@@ -102,6 +107,13 @@ signoff-arrays: views venv
 signoff-vref: views venv
 	signoff run signoff/vref.toml | tee build/signoff-vref.txt
 	tail -n 1 build/signoff-vref.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+# -- Crossings -------------------------------------------------------------------------------------
+
+# shortest benches at the crossings
+crossings: views
+	signoff run signoff/crossings.toml | tee build/signoff-crossings.txt
+	tail -n 1 build/signoff-crossings.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 # -- Tests -----------------------------------------------------------------------------------------
 

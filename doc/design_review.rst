@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 12).
+       nstack12 matched 30 devices, 15 chains of two (section 13).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 12).
+       nmirror1234 (section 13).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 12).
+       DRC-clean and LVS-clean (section 13).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 12).
+       through ``lvs`` (section 13).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 12).
+       not a catch (V1, section 13).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -109,15 +109,16 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - The top level places exactly the arrays of ``layout/vref_map.toml``. ``make views`` empties
        ``build/arrays`` before spotmatch runs.
-     - Makefile target ``arrays`` removes ``build/arrays`` first. The map and the fault are not built yet
-       (``spotmatch:vref:layout``, ``spotmatch:vref:faults:startup_removed``).
+     - Makefile target ``arrays`` removes ``build/arrays`` first. The startup_removed patch deletes the
+       start-up's two array specs and their map rows, and its copy builds with ``make views``. The top level
+       that places from the map is not built (``spotmatch:vref:layout``).
    * - R8
      - ``.ci/run`` with an empty HOME. ``cargo`` is rustup's proxy and found no toolchain, so CI failed at its
        first step.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 12).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 13).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -138,8 +139,12 @@ mode changes, one of budgets. Their findings follow.
      - Every high-impedance node has tau at most 3.8 ms at ss, -20 °C, or the start-up brings it within 10 %
        before it lets go. Units of about 20 um² of gate where a node carries many.
      - ``analysis/report.md``, table of section 7.2: tau of every high-impedance node at ss, -20 °C. The sizing
-       keeps only designs whose every tau meets 3.8 ms, and the mirror takes 2.5/8 units for it. The startup
-       row is not built (``spotmatch:vref:spec:startup``).
+       keeps only designs whose every tau meets 3.8 ms, and the mirror takes 2.5/8 units for it. Run: ``signoff
+       run signoff/vref.toml``, startup met at every corner, temperature and load, worst 0.146 % at ss, -20 °C,
+       100 fF. ``make settling`` with the arrays' extracted capacitance: the loop's tails settle with 5.0 to
+       7.0 ms, past 3.8 ms, and the start-up lets go 0.53 ms after the ramp with vc, a and g2 to g6 still
+       outside 10 % of their swings. Every node but x still settles by 14.7 ms (vref schematic datasheet,
+       section 7). The slow mode stays open (``spotmatch:vref:settling:tail``).
    * - R11
      - An nfet M1 at a native-set bias current, sized for zero TC at tt alone, leaves at least 15.6 mV of box at
        ss, about 250 ppm/°C at 0.63 V.
@@ -191,8 +196,11 @@ One case was filed after the first array landed.
      - The output drives gates only, at most 100 fF and no DC current. The startup row is held unloaded and at
        100 fF. Every reference deck carries ``.param cload=0`` and ``Cload vref 0 {cload}``, and the datasheet
        states the load.
-     - The locked limits copy holds the startup row at ``cload`` 0 and 1e-13 F (``signoff lock`` passes). No
-       reference bench exists yet (``spotmatch:vref:load``).
+     - The locked limits copy holds the startup row at ``cload`` 0 and 1e-13 F (``signoff lock`` passes).
+       ``tests/test_vref_benches.py``: ``test_deck_expects_the_cell`` (``.param cload=0`` and ``Cload`` in all
+       six decks). Run: ``signoff run signoff/vref.toml``, startup met at both loads, every corner and
+       temperature, worst 0.146 % at 100 fF (ss, -20 °C). ``make settling``: 0.33 % at 100 fF with the arrays'
+       extracted capacitance.
 
 4. Review of the plan's changes
 ===============================
@@ -216,8 +224,11 @@ while the schematic's work was written up.
      - For every high-impedance node at ss, -20 °C, t_lock + C dV / I + 4.6 tau is at most 19 ms with the
        100 fF load counted, or the start-up precharges the node.
      - ``analysis/report.md``, table of section 7.2: slew, tau and their sum per node, and the start-up
-       current that each slow node needs. Six nodes need it (``spotmatch:analysis:slew``). The startup row is
-       not built (``spotmatch:vref:spec:startup``).
+       current that each slow node needs. ``analysis/settling.py`` (``make settling``) measures slew, tail tau
+       and settling of each node on the startup ramp at ss, -20 °C, both loads, with and without the arrays'
+       extracted capacitance. ``tests/test_settling.py``: ``test_settling_just_past_and_just_under_the_budget``
+       and the tests beside it, and ``test_doc_tables_are_the_run``. Run: every node but x within 1 % of its
+       swing by 14.7 ms after the ramp. x takes 28.7 ms (``spotmatch:vref:settling:x``).
    * - T2
      - A native M9 near 1/20 passes 5.8 nA at ff, 80 °C at 50 mV of VGS, about 70 nA over 12 branch units
        against the 20 nA of the iq row.
@@ -228,8 +239,8 @@ while the schematic's work was written up.
        16 nA, and Iq per corner and temperature. M9 is a stack of two native 1/20 units, with a model bin.
        ``tests/test_analysis.py``: ``test_loop_band_holds_its_edges_in_either_order``,
        ``test_loop_current_against_the_loop_alone_in_ngspice``. Run: ``signoff run signoff/vref.toml``, iq met
-       on the schematic, worst 15.46 nA at ff, 80 °C, 5 V. The fault is not written
-       (``spotmatch:vref:faults:ibias_widened``).
+       on the schematic, worst 15.46 nA at ff, 80 °C, 5 V. ``signoff run signoff/vref.toml --only faults``:
+       ibias_widened caught by ``spec:iq/schematic``, 63.6 nA at ff, 80 °C, 5 V.
    * - T3
      - A stacked device drawn in xschem with ``mult = 2`` is two devices and one inner net, while its layout is
        two chains. LVS fails every stacked device.
@@ -246,7 +257,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 12). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 13). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -265,9 +276,11 @@ while the schematic's work was written up.
      - The start-up senses the loop and injects while its current is absent. No bench sets ``.ic`` or
        ``.nodeset``. The startup transient from 0 V is the proof, and startup_removed is judged there.
      - ``tests/test_vref_benches.py``: ``test_deck_expects_the_cell`` (no ``.ic`` or ``.nodeset`` in any deck).
-       Run: ``signoff run signoff/vref.toml``, every operating point of the four decks live at every corner, with
-       the start-up's share 0.28 to 0.67 % of Iq. The transient and the fault are not built
-       (``spotmatch:vref:spec:startup``, ``spotmatch:vref:faults:startup_removed``).
+       ``tests/test_vref_dynamic.py``: ``test_startup_never_starts`` (live at the operating point, dead after
+       the ramp, 100 %). Run: ``signoff run signoff/vref.toml``, startup met at every corner, temperature and
+       load, with the start-up's share 0.28 to 0.67 % of Iq once locked. ``signoff run signoff/vref.toml
+       --only faults``: startup_removed caught by ``spec:startup/schematic``, all 18 points over 1 %, worst
+       96.4 %, while its operating points stayed live.
 
 5. Findings on the first array
 ==============================
@@ -342,7 +355,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 12).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 13).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -461,7 +474,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 12).
+       Run: LVS of nstack12 (section 13).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -493,7 +506,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 12).
+     - Run: ``signoff run signoff/arrays.toml`` (section 13).
 
 9. Findings of the layout step's review
 ======================================
@@ -615,9 +628,8 @@ benches and their tests were written.
      - serious
      - MS1 senses vp against the native leak MS2, and MS3 injects into a while sense is low. MS4 holds sense
        low on the ramp. Its share once locked is MS2's leakage.
-     - Run: ``signoff run signoff/vref.toml``, share 0.28 to 0.67 % at 5 V. ``tests/test_vref_schematic.py``:
-       ``test_startup_share_against_the_stack_alone``. The transient is not built
-       (``spotmatch:vref:spec:startup``).
+     - Run: ``signoff run signoff/vref.toml``, share 0.28 to 0.67 % at 5 V, and startup met at every corner,
+       temperature and load. ``tests/test_vref_schematic.py``: ``test_startup_share_against_the_stack_alone``.
    * - S3
      - The iq deck finds MS1 and MS3 by their schematic names. signoff renumbers devices in an extracted
        netlist, so after layout the share would have no probe.
@@ -632,7 +644,71 @@ benches and their tests were written.
      - The stand-in's kp is 1e-10, which puts the overdrive near 1 V.
      - ``tests/test_vref_benches.py``: ``test_iq_known_current``, ``test_iq_share_both_pfets``.
 
-11. Listed misses
+11. Findings on the dynamic benches
+===================================
+
+The psrr and startup benches, their tests, the settling study, the faults and the crossings gave the findings
+below. D1 and D2 were found by the startup deck's tests on a programmed stand-in, D3 and D4 by the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - The startup deck's ``max`` and ``min`` window opens at the first step past 20 ms. A tail through 1.01 %
+       at 20 ms, decaying with 2 ms, read 0.9975 % and passed.
+     - serious
+     - The error at 20 ms itself, found by interpolation, joins the window's two ends in the worst.
+     - ``tests/test_vref_dynamic.py``: ``test_startup_decaying_tail_past_the_row``.
+   * - D2
+     - A transient that stopped at 30 ms with "Timestep too small" still printed a passing figure from the part
+       it ran, although ngspice exited with 1.
+     - serious
+     - The deck prints no figure unless the transient reached 40 ms.
+     - ``tests/test_vref_dynamic.py``: ``test_startup_aborted_run_gives_no_figure``.
+   * - D3
+     - At the crossing sf, 80 °C the block draws 22.3 nA at 5 V and 23.3 nA at 5.5 V, over the iq row's 20 nA.
+       The kit's sf corner runs the 5 V nfet faster than ff does at 80 °C, and I_BIAS rises to 3.15 nA against
+       2.19 nA at ff.
+     - serious
+     - None yet. The spread of the block's current over the crossings is about 900 to 1, from 26.2 pA at fs,
+       -20 °C, 2.5 V. A lower I_BIAS would put that crossing under the alive bound (D4), so the mend is a
+       sizing held over all five process corners at once, a change of the analysis.
+     - Run: ``make crossings`` (vref crossings, section 3). ``vref-crossings:spec:iq/schematic``.
+   * - D4
+     - The alive bound, 25.25 pA, was set between dead and live currents at tt, ss and ff. At fs, -20 °C, 2.5 V
+       the live block draws 26.2 pA, 4 % over it, and no dead current at sf or fs was computed.
+     - minor
+     - None yet. The analysis's alive table needs the sf and fs corners.
+     - ``spotmatch:vref:alive_skewed``.
+   * - D5
+     - The start-up overshoots x to 0.147 V from its final value. x returns within 1 % of its 26 mV swing only
+       28.7 ms after the ramp, at ss, -20 °C with the arrays' capacitance, against 19 ms. vref's own error is
+       0.33 % there.
+     - minor
+     - None yet. The band of x is 0.26 mV, about 1.4 % of I_BIAS, the strictest of the nine nodes.
+     - Run: ``make settling`` (vref schematic datasheet, section 7). ``spotmatch:vref:settling:x``.
+   * - D6
+     - The schematic's netlist carries no wiring capacitance, so its startup row reads 0.146 % at ss, -20 °C,
+       100 fF, and the arrays' extracted capacitance raises it to 0.33 %.
+     - minor
+     - ``make settling`` adds the arrays' capacitance inside the cell, with the wiring to the supplies once on
+       vss and once on vdd. The route's capacitance comes with the top level.
+     - ``tests/test_settling.py``: ``test_each_coupling_is_written_once_and_the_supply_share_goes_to_its_side``,
+       ``test_the_capacitors_go_inside_the_cell``, ``test_doc_tables_are_the_run``.
+   * - D7
+     - ibias_widened is caught at 80 °C alone. At 27 °C the widened M9 reads 15.0 nA at ff, under the row.
+     - minor
+     - None. The row holds 80 °C, where the budget is used. A widening under about 1.29 times would pass the
+       row, as the design's margin allows.
+     - Run: ``signoff run signoff/vref.toml --only faults`` (vref schematic datasheet, section 8).
+
+12. Listed misses
 =================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -663,7 +739,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
        ``spotmatch:benches:pmirror1234:g_to_output_leak``.
 
-12. Runs
+13. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------
-# test_vref_benches.py: the reference's DC decks on stand-in cells
+# test_vref_benches.py: the reference's decks on stand-in cells
 # --------------------------------------------------------------------------------------------------
 
 import re
@@ -14,7 +14,7 @@ from test_mirror_bench import MissingFigure, figure, figures, run_deck
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES   = Path(__file__).resolve().parent / "cases" / "vref"
-DECKS   = ("iq", "tc", "line", "mc")
+DECKS   = ("iq", "tc", "line", "mc", "psrr", "startup")
 
 # Guard bounds of every deck
 VREF_LOW  = 0.4       # V
@@ -130,7 +130,9 @@ GUARD_IDS = ["vref_low_0.9", "vref_low_1.1", "vref_high_0.9", "vref_high_1.1", "
 @pytest.mark.parametrize("bench", DECKS)
 @pytest.mark.parametrize("params, alive", GUARD_CASES, ids=GUARD_IDS)
 def test_alive_guard(tmp_path, bench, params, alive):
-    out = run(tmp_path, bench, stand_in(**params))
+    # psrr's figure is in dB, so its stand-in needs an output that moves with the supply
+    line = {"line": 1e-3} if bench == "psrr" else {}
+    out = run(tmp_path, bench, stand_in(**params, **line))
     if alive:
         assert figures(out.stdout), out.stdout
     else:

@@ -268,17 +268,26 @@ The start-up senses the loop. While no current flows MS3 injects into the loop, 
 MS1 turns it off, so every bench's operating point is the live one without `.ic` or `.nodeset`. Once locked it
 takes under 0.7 % of Iq at every corner.
 
-`signoff run signoff/vref.toml` runs the DC benches iq, tc, line and mc (`benches/README.md`) on the schematic at
-tt, ss and ff, and ends `SIGNOFF OPEN`, since the layout and the psrr and startup benches are not built. In the CI
-run of section 3 the rows gave these figures on the schematic:
+`signoff run signoff/vref.toml` runs the benches iq, tc, line, mc, psrr and startup (`benches/README.md`) on the
+schematic at tt, ss and ff, and the two planted circuit faults, ibias_widened and startup_removed, both caught. It
+ends `SIGNOFF OPEN`, since the layout is not built. In the CI run of section 3 the rows gave these figures on the
+schematic:
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
 | iq | at most 20 nA | 15.46 nA | ff, 80 °C, 5 V |
 | tc | at most 200 ppm/°C | 115.9 ppm/°C | ff, 3.3 V |
 | line | at most 0.5 %/V | 0.293 %/V | ss, 80 °C |
+| psrr | at most -40 dB | -43.66 dB | ss, -20 °C, 5 V |
+| startup | at most 1 % | 0.146 % | ss, -20 °C, 100 fF |
 | mismatch | sigma/mean at most 0.015 | 0.0106 | tt, -20 °C |
 | tc_100 (stretch) | at most 100 ppm/°C | 115.9 ppm/°C, missed | ff, 3.3 V |
+
+`make settling` runs the startup ramp at ss, -20 °C with the arrays' extracted capacitance and times each slow
+node, and `make crossings` runs iq, line and startup once at the crossings of process, supply and temperature
+(`signoff/crossings.toml`, outside CI). The settling study is in the schematic's datasheet, section 7, and the
+crossings in `doc/vref_crossings.md`. Node x settles late, and iq misses at sf, 80 °C; both stay on
+`signoff/pending`.
 
 ## 6. Use
 
@@ -294,6 +303,8 @@ The commands below are run from the repository's root:
     make schematic           # the reference's xschem sheet from analysis/sizing.toml
     make netlist             # build/netlist/vref.spice from the sheet, with xschem
     make analysis-schematic  # the analysis's figures against the schematic, in build/schematic
+    make settling            # each slow node after the supply ramp at ss, -20 C, in build/settling
+    make crossings           # iq, line and startup at the crossings, outside CI (signoff/crossings.toml)
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of

@@ -211,7 +211,8 @@ It runs one `op` at the conditions of row `iq`. The deck is `benches/iq.sp`, and
 
 ### 3.1 Parts
 
-The deck holds the following parts, as do the decks of sections 4 to 6.
+The deck holds the following parts, as do the decks of sections 4 to 8, where psrr and startup give Vsup an AC
+value or a ramp beside its DC one.
 
 | part | nodes | what it does |
 |---|---|---|
@@ -282,7 +283,7 @@ live one draws, 59.5 pA (vref hand analysis, section 7.6). `analysis/sizing.toml
 `[alive]`, and `tests/test_vref_benches.py` holds every deck's bound to it within 0.1 %.
 
 A dead reference prints no figure, only the line "iq: no figure, the reference is not alive", so the row has no
-value and fails. The decks of sections 4 to 6 guard alike, each with its own name at the head of that line.
+value and fails. The decks of sections 4 to 8 guard alike, each with its own name at the head of that line.
 
 On the stand-in, the tests put VREF and Iq at 0.9 and 1.1 times each bound on every deck, and figures come from the
 live side only. A garbled cell prints no figure on any deck, whether a port is missing, the cell is absent, or
@@ -441,3 +442,95 @@ Row `mismatch` was met at all nine points of the run of section 3.5, 360 runs in
 to 0.0106 at tt and -20 C. The hand analysis's Pelgrom sum predicted 0.0081 to 0.0088 over the same points (vref
 hand analysis, section 7.5). Forty samples give sigma to about 11 % at one standard error. At the two ends the run
 reads 1.13 and 1.20 times the prediction at its own point, within two standard errors.
+
+## 7. psrr
+
+The bench measures the supply rejection of vref. It holds the parts of section 3.1, with an AC source of 1 V on
+Vsup beside its DC value, runs one `op` for the guard and then `ac dec 10 1 10meg`. The deck is `benches/psrr.sp`,
+and signoff runs it as bench `psrr` of `signoff/vref.toml`.
+
+### 7.1 Inputs
+
+signoff supplies the inputs of section 3.2, except those of the following table.
+
+| input | value |
+|---|---|
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 3.3 and 5 V |
+
+### 7.2 Figures
+
+The deck prints each figure as "name = number". The following table gives each figure and the row that judges it.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `psrr_10hz_db` | vdb(vref) at 10 Hz, the output per volt of supply | dB | `psrr`, at most -40 |
+| `psrr_1khz_db` | vdb(vref) at 1 kHz | dB | none |
+| `psrr_1mhz_db` | vdb(vref) at 1 MHz | dB | none |
+
+The figure is a magnitude, so an output that moves against the supply reads as one that moves with it.
+
+`tests/test_vref_dynamic.py` runs the deck on the stand-in of section 3.3, whose output moves by a set line of V/V
+at every frequency. With 0.009 and 0.011 V/V all three figures equal 20 log10 of the line, -40.92 dB and
+-39.17 dB, within 1e-4 dB. On the schematic netlist at tt, 27 C and 3.3 V the test runs a second simulation
+(`tests/cases/vref/psrr_ripple.sp`), a 10 mV, 10 Hz ripple on the supply in a transient of 0.3 s. A least-squares
+fit of offset, drift, sine and cosine over its last two periods gives the output's amplitude over the ripple's,
+and the test holds the deck's figure to it within 1 dB. Both read -60.61 dB. A copy of the deck with an AC source
+of 2 V read -54.59 dB, and one with output and supply swapped +60.61 dB, so either fails the test.
+
+### 7.3 Alive guard
+
+The guard of section 3.4 holds at the operating point, before the AC run.
+
+### 7.4 Runs
+
+Row `psrr` was met at all eighteen points of the run of section 3.5, from -61.36 dB at ff, 80 C and 3.3 V to
+-43.66 dB at ss, -20 C and 5 V. The vref schematic datasheet, section 6, gives the figures at each point.
+
+## 8. startup
+
+The bench measures how closely vref has settled 20 ms after the supply comes up. Vsup carries `dc {vdd}` and
+`pwl(0 0 1m {vdd})`: the `op` takes the DC value, the held supply, and gives the reference value and the guard's
+figures, and the transient starts from the ramp's 0 V. The deck then runs `tran 20u 40m 0 50u`. It sets no `.ic`
+or `.nodeset`, so only the start-up brings the loop up. The deck is `benches/startup.sp`, and signoff runs it as
+bench `startup` of `signoff/vref.toml`.
+
+### 8.1 Inputs
+
+signoff supplies the inputs of section 3.2, except those of the following table.
+
+| input | value |
+|---|---|
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 3.3 V |
+| `{cload}` | 0 and 1e-13 F |
+
+### 8.2 Figures
+
+The deck prints each figure as "name = number". The following table gives each figure and the row that judges it.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `settle_err_pct` | the largest of \|v(vref) - VREF_dc\| over 20 to 40 ms, over VREF_dc, x 100 | % | `startup`, at most 1 |
+| `vref_dc_v` | VREF_dc, v(vref) at the operating point with the supply held | V | none |
+
+The worst takes three values: the window's `max` and `min`, and v(vref) at 20 ms, found by interpolation, since the
+window opens at the first step past 20 ms. The transient's values are read from its own plot, and VREF_dc from the
+`op`'s plot as `op1.vref_dc`. A transient that stops short of 40 ms prints no figure.
+
+`tests/test_vref_dynamic.py` runs the deck on a second stand-in, `tests/cases/vref/vref_startup_standin.sp`, whose
+output after the ramp carries an error that the test programs in time. An error of 1.01 % held across 20 ms reads
+1.01 and fails the row, one of 0.99 % reads 0.99 and passes, each high and low. A tail through 1.01 % at 20 ms,
+decaying with 2 ms, reads 1.01. Bumps after 20 ms are seen whichever sense is the larger. A stand-in live at the
+operating point and dead after the ramp reads 100 %, and one whose transient stops at 30 ms prints nothing.
+
+### 8.3 Alive guard
+
+The guard of section 3.4 holds at the operating point, before the transient. A reference that is live there and
+does not come up in the transient prints a large figure, and the row fails on it.
+
+### 8.4 Runs
+
+Row `startup` was met at all eighteen points of the run of section 3.5, worst 0.146 % at ss, -20 C and 100 fF. At
+27 and 80 C every corner read under 0.001 %. The vref schematic datasheet, section 7, gives each point and the
+settling of every slow node with the arrays' extracted capacitance.

@@ -51,25 +51,24 @@ over the corners.
 
 Two other start-ups were tried in ngspice and dropped. A sensor on vc lagged behind vc on the supply ramp. A sensor
 on vp that drove an inverter and nfet injectors needed more capacitance than the floorplan holds, and unloaded at
-ss, -20 °C it drove vref up to vdd. The transient from a 0 V supply is judged by the startup row, whose bench is
-not written yet.
+ss, -20 °C it drove vref up to vdd. The transient from a 0 V supply is judged by the startup row (section 7).
 
 ## 4. Results on the schematic
 
-`signoff run signoff/vref.toml` (signoff 1.6c) ran the four DC benches on the schematic netlist and ended
-`SIGNOFF OPEN`, in the CI run on a clean clone of the commit "The reference's schematic with cascodes and a
-loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it" on 2026-12-24. The cell has no layout yet, so each row was judged through its schematic item, and its extracted
-item stays on `signoff/pending`. The rows gave these figures:
+`signoff run signoff/vref.toml` (signoff 1.6c) ran the six benches on the schematic netlist and ended `SIGNOFF
+OPEN`, in the CI run on a clean clone of the commit "The reference's dynamic benches psrr and startup, the
+settling study, both circuit faults and the crossings". The cell has no layout yet, so each row was judged
+through its schematic item, and its extracted item stays on `signoff/pending`. The rows gave these figures:
 
 | row | limit | worst on the schematic | where | least | status |
 |---|---|---|---|---|---|
 | iq | at most 20 nA | 15.46 nA | ff, 80 °C, 5 V | 0.0666 nA | met on the schematic |
 | tc | at most 200 ppm/°C | 115.9 ppm/°C | ff, 3.3 V | 63.5 ppm/°C | met on the schematic |
 | line | at most 0.5 %/V | 0.293 %/V | ss, 80 °C | 0.245 %/V | met on the schematic |
+| psrr | at most -40 dB | -43.66 dB | ss, -20 °C, 5 V | -61.36 dB | met on the schematic |
+| startup | at most 1 % | 0.146 % | ss, -20 °C, 100 fF | 0.000001 % | met on the schematic |
 | mismatch | sigma/mean at most 0.015 | 0.0106 | tt, -20 °C, 3.3 V | 0.0094 | met on the schematic |
 | tc_100 (stretch) | at most 100 ppm/°C | 115.9 ppm/°C | ff, 3.3 V | 63.5 ppm/°C | missed on the schematic |
-| psrr | at most -40 dB | none | | | no bench |
-| startup | at most 1 % | none | | | no bench |
 | area (stretch) | under 50 000 um² | none | | | no layout |
 
 The TC was 63.5, 95.7 and 115.9 ppm/°C at tt, ss and ff at 3.3 V, and 65.0, 99.1 and 112.9 ppm/°C at 5 V. The
@@ -129,12 +128,127 @@ gave these shares at 27 °C and 5 V:
 | ss | 0.312 % | 0.315 % |
 | ff | 0.514 % | 0.515 % |
 
-## 6. Open items
+## 6. Supply rejection
+
+The psrr bench (`benches/psrr.sp`) puts an AC source of 1 V on the supply and reads the output in dB. The row is
+held at 10 Hz, and 1 kHz and 1 MHz are printed for this datasheet. `signoff sim signoff/vref.toml psrr
+--schematic` on the working tree of the same commit gave the following figures, unloaded:
+
+| corner | temperature (°C) | 10 Hz, 3.3 V (dB) | 10 Hz, 5 V (dB) | 1 kHz, 3.3 V (dB) | 1 kHz, 5 V (dB) | 1 MHz, 3.3 V (dB) | 1 MHz, 5 V (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 | -51.5 | -46.4 | -26.4 | -26.8 | -26.8 | -27.5 |
+| tt | 27 | -60.6 | -46.8 | -36.8 | -37.4 | -27.1 | -27.9 |
+| tt | 80 | -61.2 | -46.3 | -45.4 | -43.8 | -27.8 | -28.7 |
+| ss | -20 | -44.7 | -43.7 | -26.6 | -27.1 | -26.5 | -27.3 |
+| ss | 27 | -59.3 | -46.2 | -32.4 | -33.2 | -26.8 | -27.6 |
+| ss | 80 | -60.9 | -45.7 | -41.5 | -41.3 | -27.3 | -28.1 |
+| ff | -20 | -57.5 | -47.7 | -28.9 | -29.6 | -27.1 | -27.8 |
+| ff | 27 | -61.2 | -47.4 | -40.6 | -40.9 | -27.5 | -28.2 |
+| ff | 80 | -61.4 | -46.7 | -49.4 | -45.5 | -28.7 | -29.6 |
+
+Warm, the figure at 10 Hz is the DC slope of VREF against the supply. That slope is 0.87 mV/V at 3.3 V and
+rises to 4.6 mV/V at 5 V and 7.8 mV/V at 5.5 V (tt, 27 °C, DC sweep), the upturn that also sets the line row near
+its top end, where M8's substrate current grows (vref hand analysis, section 7.4). Cold, the loop is slow enough
+that the figure already climbs at 10 Hz. At ss, -20 °C and 3.3 V it reads -60.6 dB at 0.01 Hz and -44.7 dB at
+10 Hz, which makes that corner the worst at both supplies. Above a few hundred hertz the figure flattens near
+-27 dB.
+
+`tests/test_vref_dynamic.py` checks the AC figure against a second simulation: a 10 mV, 10 Hz ripple on the
+supply in a transient at tt, 27 °C and 3.3 V, whose output amplitude over the ripple's is fitted over two periods.
+Both gave -60.61 dB, and the test holds them within 1 dB, which catches a factor of 2 (6 dB) and a swapped sense
+(+60.6 dB).
+
+## 7. Start-up and settling
+
+The startup bench (`benches/startup.sp`) ramps the supply from 0 V to 3.3 V in 1 ms and holds it. Its figure is
+the largest error of vref from 20 ms to 40 ms against the DC operating point at the held supply, in % of that
+value. The operating point is a separate `op` on the source's DC value, and the transient starts from the ramp's
+0 V with no `.ic` or `.nodeset`. The row is held unloaded and at 100 fF. At every corner and temperature the
+start-up brought the reference up, and the run of section 4 gave these errors in %:
+
+| corner | -20 °C, 0 fF | -20 °C, 100 fF | 27 °C, 0 fF | 27 °C, 100 fF | 80 °C, 0 fF | 80 °C, 100 fF |
+|---|---|---|---|---|---|---|
+| tt | 0.004 | 0.005 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| ss | 0.131 | 0.146 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| ff | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+
+The schematic's netlist holds the devices' own capacitance and none of the arrays' wiring. `make settling`
+(`analysis/settling.py`) therefore runs the same ramp at ss, -20 °C with the arrays' extracted capacitance added
+inside the cell (vref hand analysis, section 7.2), coupling between nets where the extraction puts it and each
+node's n-well to the substrate. The extraction lumps the wiring to vdd, vss and the substrate together, so that
+share goes once to vss and once to vdd, and the worse of the two counts. For every high-impedance node the study
+times three things from the ramp's end: the slew, until the node is within 10 % of the swing the analysis gives
+it (dV, from dead to live), the settling, until it stays within 1 % of dV, and the final time constant, taken
+from the tail of its own swing between 10 % and 1 %. Each cell gives the later of the two loads. `make settling`
+on the working tree of the commit of section 4 gave this table, and `tests/test_settling.py` made it again in the
+same CI run:
+
+| node | analysis: dV (V) | analysis: slew + 4.6 tau (ms) | pull named | tail tau (ms) | settled, schematic (ms) | settled, arrays, supply share on vss (ms) | settled, arrays, supply share on vdd (ms) | within 19 ms |
+|---|---|---|---|---|---|---|---|---|
+| vp | 0.767 | 90.61 | 350 pA | 6.91 | 8.31 | 10.66 | 10.68 | yes |
+| vc | 0.891 | 72.89 | 97.7 pA | 5.04 | 10.36 | 13.76 | 13.78 | yes |
+| a | 0.527 | 64.72 | 121 pA | 6.12 | 11.51 | 14.64 | 14.68 | yes |
+| x | 0.026 | 2.25 | yes | 5.82 | 22.51 | 28.61 | 28.67 | no |
+| g2 | 0.615 | 43.94 | 30.9 pA | 6.69 | 9.56 | 12.81 | 12.82 | yes |
+| g4 | 0.588 | 56.74 | 59 pA | 6.75 | 10.36 | 13.46 | 13.52 | yes |
+| g6 | 0.561 | 55.83 | 59.7 pA | 6.80 | 10.96 | 14.01 | 14.07 | yes |
+| vref | 0.890 | 30.83 | 16 pA | 7.01 | 7.71 | 10.81 | 10.82 | yes |
+| n3 | 0.060 | 5.46 | yes | 6.21 | 10.26 | 7.79 | 7.83 | yes |
+
+The start-up lets go within 0.53 ms of the ramp's end, as the next table gives. Its last column is the startup
+row's figure under each case.
+
+| case | cload (fF) | start-up lets go (ms after the ramp) | last node settled | at (ms) | vref's error from 20 ms on (%) |
+|---|---|---|---|---|---|
+| schematic | 0 | 0.21 | x | 22.51 | 0.131 |
+| schematic | 100 | 0.21 | x | 22.51 | 0.146 |
+| arrays, supply share on vss | 0 | 0.49 | x | 28.59 | 0.297 |
+| arrays, supply share on vss | 100 | 0.46 | x | 28.61 | 0.327 |
+| arrays, supply share on vdd | 0 | 0.53 | x | 28.63 | 0.299 |
+| arrays, supply share on vdd | 100 | 0.52 | x | 28.67 | 0.328 |
+
+With the arrays' capacitance the startup row reads 0.33 % at 100 fF against 0.146 % on the schematic, with a
+margin of three to one. Every node but x is within 1 % of its swing by 14.7 ms after the ramp, inside the 19 ms
+that the row leaves. The start-up's pull is what does it. The analysis's column, on I_BIAS alone, gives 31 to
+91 ms for the seven slow nodes.
+
+Node x misses. The start-up overshoots it to 0.147 V from its final value, and it returns within 1 % of its
+26 mV swing only 28.7 ms after the ramp. Its band is the strictest of all, since 0.26 mV on x is about 1.4 % of
+I_BIAS at n = 19 mV. It stays on `signoff/pending` (`spotmatch:vref:settling:x`).
+
+The tails settle with time constants of 5.0 to 7.0 ms, close together as one slow mode of the loop would make
+them, where the analysis gives each node 0.4 to 3.7 ms on its own capacitance and current. The nodes settle in
+time regardless, since the start-up leaves them close. The slow mode stays on `signoff/pending`
+(`spotmatch:vref:settling:tail`), since the top level's route adds to it.
+
+## 8. Planted faults
+
+Two circuit faults are patches in `tests/cases/faults/`, listed in `signoff/vref.toml` with `build = "make views"`.
+signoff plants each in a copy of the project and judges one row on its schematic item. `signoff run
+signoff/vref.toml --only faults -j 2` ran both and caught both, as the table gives:
+
+| fault | what it changes | row | caught by |
+|---|---|---|---|
+| ibias_widened | M9 four times wider: four chains in the sizing, the array spec, the map and the schematic | iq | 63.6 nA at ff, 80 °C, 5 V, and 3 of the 9 points over 20 nA |
+| startup_removed | MS1 to MS4 removed from the sizing, the map, the array specs and the schematic | startup | 96.4 % at ss, 80 °C, 100 fF, and all 18 points over 1 % |
+
+The widened M9 fails only at 80 °C. At 27 °C the iq row still reads 15.0 nA at ff, so the fault is caught by the
+hot corner alone. Without the start-up every transient stays dead after the ramp. The operating points still land
+live, since no bench sets `.ic` or `.nodeset`, which is why the transient and not a DC row judges the start-up.
+
+## 9. Crossings
+
+The iq, line and startup benches ran once outside CI at the crossings of process, supply and temperature (`make
+crossings`, "vref crossings"). The reference stayed alive at all twelve. Line and startup were met, worst 0.392 %/V
+at fs, 80 °C and 0.916 % at fs, -20 °C, 2.5 V, 100 fF. Iq missed at sf, 80 °C, with 20.9 nA at 2.5 V and 23.3 nA
+at 5.5 V.
+
+## 10. Open items
 
 The items below stay on `signoff/pending`:
-- the psrr and startup rows, whose benches are not written yet, and the faults ibias_widened and startup_removed;
 - every row on the extracted netlist, since the top level is not drawn (`spotmatch:vref:layout`);
 - the stretch row tc_100, missed at ff by 15.9 ppm/°C;
 - the start-up's share after extraction, since the iq bench finds MS1 and MS3 by their schematic names
   (`spotmatch:vref:share_extracted`);
-- the settling of the seven slow nodes, which the startup bench has to show.
+- the settling of node x and the loop's slow mode (section 7);
+- iq at sf, 80 °C, and the alive bound's margin at fs, -20 °C (section 9).

@@ -1,0 +1,84 @@
+# vref crossings
+
+## 1. Crossings
+
+The reference's rows are signed off at tt, ss and ff at 3.3 V and 27 °C, with supply and temperature moved one at a
+time. The crossings move process, supply and temperature together, to the ends that the ranges allow. Each runs the
+three shortest benches of the reference, iq, line and startup, once and outside CI. `signoff/crossings.toml` holds
+them as twelve corners of the configuration `vref-crossings`, with these conditions:
+
+| process | temperature (°C) | supply (V) |
+|---|---|---|
+| ss | -20 | 2.5 and 5.5 |
+| ff | 80 | 2.5 and 5.5 |
+| sf | -20 and 80 | 2.5 and 5.5 |
+| fs | -20 and 80 | 2.5 and 5.5 |
+
+The rows keep the specification's limits. Iq is at most 20 nA, line regulation at most 0.5 %/V and the start-up
+error at most 1 %. Each is held at the crossing's own supply and temperature, and startup both unloaded and at
+100 fF. The line bench sweeps the supply from 2.5 to 5.5 V at every crossing, so its figure is the same at both
+supplies of one process and temperature. The configuration also carries tt at 3.3 V and 27 °C, which signoff needs
+for an analog block and no row uses.
+
+## 2. Run
+
+The run used the working tree on the commit "README: the settling and area figures name the analysis run that made
+them", on the schematic netlist build/netlist/vref.spice. The startup bench, benches/startup.sp, is not committed
+yet, and the run took it as it stands in the tree. `date` gave Fri Dec 25 00:06:35 UTC 2026 at its start. The
+command was
+
+    signoff run -j 2 signoff/crossings.toml
+
+which is `make crossings` held to two simulations at a time. signoff 1.6c ran 48 simulations in 21 s. It ended
+`SIGNOFF FAIL`, since iq misses on the schematic and the block has no layout for its extracted items.
+
+## 3. Results
+
+The reference stayed alive at every crossing. Every run passed its alive guard and printed its figure. The table
+gives the output at the iq bench's operating point, the three figures, and the rows that each crossing misses.
+Startup errors under 0.001 % are given as such.
+
+| process | temp (°C) | vdd (V) | vref (V) | iq (nA) | line (%/V) | startup, 0 F (%) | startup, 100 fF (%) | status |
+|---|---|---|---|---|---|---|---|---|
+| ss | -20 | 2.5 | 0.8894 | 0.0601 | 0.277 | 0.139 | 0.155 | met |
+| ss | -20 | 5.5 | 0.8968 | 0.0725 | 0.277 | 0.070 | 0.078 | met |
+| ff | 80 | 2.5 | 0.8821 | 14.4 | 0.271 | < 0.001 | < 0.001 | met |
+| ff | 80 | 5.5 | 0.8893 | 16.3 | 0.271 | < 0.001 | < 0.001 | met |
+| sf | -20 | 2.5 | 1.0422 | 0.823 | 0.186 | < 0.001 | < 0.001 | met |
+| sf | -20 | 5.5 | 1.0480 | 0.957 | 0.186 | < 0.001 | < 0.001 | met |
+| sf | 80 | 2.5 | 1.0257 | 20.9 | 0.210 | < 0.001 | < 0.001 | iq missed |
+| sf | 80 | 5.5 | 1.0322 | 23.3 | 0.210 | < 0.001 | < 0.001 | iq missed |
+| fs | -20 | 2.5 | 0.7359 | 0.0262 | 0.391 | 0.813 | 0.916 | met |
+| fs | -20 | 5.5 | 0.7445 | 0.0327 | 0.391 | 0.479 | 0.547 | met |
+| fs | 80 | 2.5 | 0.7463 | 3.16 | 0.392 | < 0.001 | < 0.001 | met |
+| fs | 80 | 5.5 | 0.7551 | 3.67 | 0.392 | < 0.001 | < 0.001 | met |
+
+Each row's status against its limit is this:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| iq | at most 20 nA | 23.30 nA | sf, 80 °C, 5.5 V | missed on the schematic at 2 of 12 crossings |
+| line | at most 0.5 %/V | 0.392 %/V | fs, 80 °C | met on the schematic |
+| startup | at most 1 % | 0.916 % | fs, -20 °C, 2.5 V, 100 fF | met on the schematic |
+
+The output moves with the skew of process. It is 0.736 to 0.755 V at fs and 1.026 to 1.048 V at sf, against 0.882
+to 0.897 V at ss and ff.
+
+## 4. Worst crossings
+
+The iq row is worst at sf, 80 °C and 5.5 V, where the block draws 23.30 nA, 3.30 nA over its limit. It misses at
+2.5 V too, with 20.94 nA, and `signoff sim` of the iq bench at the row's own 5 V gave 22.25 nA there.
+
+The line row is worst at fs, 80 °C, with 0.392 %/V against 0.5 %/V.
+
+The startup row is worst at fs, -20 °C and 2.5 V, with 0.916 % at 100 fF and 0.813 % unloaded, against 1 %. There
+the output comes down from above and is still settling at 20 ms. It reads 0.7426 V at 20 ms and 0.7372 V at 40 ms,
+against 0.7359 V at the operating point.
+
+## 5. Open items
+
+- iq at sf, 80 °C misses its limit at both supplies.
+- At fs, -20 °C and 2.5 V the block draws 26.2 pA, 4 % over the 25.25 pA with which the benches' alive guard tells
+  a live block from a dead one. The guard's bound lies between the 59.5 pA that a live block draws at ss, -20 °C
+  and 2.5 V and the 10.7 pA of a dead one, both taken at tt, ss and ff, and no skewed corner was part of it.
+- Every row stands on the schematic alone until the block has a layout.
