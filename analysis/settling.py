@@ -82,15 +82,15 @@ def with_capacitors(netlist_text, lines):
 
 # -- Deck ------------------------------------------------------------------------------------------
 
-def deck(netlist, load):
+def deck(netlist, load, corner=CORNER, supply=SUPPLY):
     saves = " ".join([f"x1.{node}" if node != "vref" else "vref" for node in NODES] + [INJECT])
     return "\n".join([
-        f"* settling {CORNER}, {TEMP} C, cload {load:g}: each node after a {RAMP * 1e3:g} ms supply ramp",
-        f".lib {library()} {CORNER}",
+        f"* settling {corner}, {TEMP} C, cload {load:g}: each node after a {RAMP * 1e3:g} ms supply ramp",
+        f".lib {library()} {corner}",
         ".option gmin=1e-15 abstol=1e-16",
         f".include {netlist}",
         "X1    vdd 0 vref vref",
-        f"Vsup  vdd 0 dc {SUPPLY} pwl(0 0 {RAMP:g} {SUPPLY})",
+        f"Vsup  vdd 0 dc {supply:g} pwl(0 0 {RAMP:g} {supply:g})",
         f"Cload vref 0 {load:g}",
         ".control",
         "set num_threads=1",
@@ -120,7 +120,7 @@ def trace(raw, node):
         raise SettlingError(f"no trace {name}") from error
 
 
-def simulate(folder, load, side, swings, netlist=NETLIST, stored=None):
+def simulate(folder, load, side, swings, netlist=NETLIST, stored=None, corner=CORNER, supply=SUPPLY):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SettlingError(f"{netlist}: no such netlist (make netlist)")
@@ -131,7 +131,7 @@ def simulate(folder, load, side, swings, netlist=NETLIST, stored=None):
         text = with_capacitors(text, capacitors(stored if stored is not None else capacitance.load(), side))
     (folder / "vref.spice").write_text(text)
     path = folder / "settling.sp"
-    path.write_text(deck(folder / "vref.spice", load))
+    path.write_text(deck(folder / "vref.spice", load, corner, supply))
     for raw in ("op.raw", "tran.raw"):
         (folder / raw).unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -283,7 +283,7 @@ def lock_table(runs):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, report=REPORT, netlist=NETLIST):
+def run(folder, report=REPORT, netlist=NETLIST, corner=CORNER, supply=SUPPLY):
     analysis = analysis_rows(report)
     swings = {node: row["dv"] for node, row in analysis.items()}
     stored = capacitance.load()
@@ -291,7 +291,8 @@ def run(folder, report=REPORT, netlist=NETLIST):
 
     def one(job):
         number, side, load = job
-        return simulate(Path(folder) / f"case{number}_{load * 1e15:g}fF", load, side, swings, netlist, stored)
+        return simulate(Path(folder) / f"case{number}_{load * 1e15:g}fF", load, side, swings, netlist, stored,
+                        corner, supply)
 
     with ThreadPoolExecutor(workers()) as pool:
         measured = list(pool.map(one, jobs))
@@ -299,14 +300,16 @@ def run(folder, report=REPORT, netlist=NETLIST):
     return analysis, {(cases[number], load): result for (number, _, load), result in zip(jobs, measured)}
 
 
+# A crossing's corner and supply may follow the folder; the analysis's swings stay those of ss
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python -m analysis.settling FOLDER", file=sys.stderr)
+    if len(argv) not in (1, 3):
+        print("usage: python -m analysis.settling FOLDER [CORNER SUPPLY]", file=sys.stderr)
         return 2
     folder = Path(argv[0])
     try:
-        analysis, runs = run(folder)
-    except (SettlingError, SweepError, capacitance.ExtractionError, OSError) as error:
+        corner, supply = (argv[1], float(argv[2])) if len(argv) == 3 else (CORNER, SUPPLY)
+        analysis, runs = run(folder, corner=corner, supply=supply)
+    except (SettlingError, SweepError, capacitance.ExtractionError, OSError, ValueError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     out = folder / "table.md"

@@ -648,7 +648,7 @@ benches and their tests were written.
 ===================================
 
 The psrr and startup benches, their tests, the settling study, the faults and the crossings gave the findings
-below. D1 and D2 were found by the startup deck's tests on a programmed stand-in, D3 and D4 by the crossings.
+below. D1 and D2 were found by the startup deck's tests on a programmed stand-in, D3, D4 and D8 by the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -707,6 +707,13 @@ below. D1 and D2 were found by the startup deck's tests on a programmed stand-in
      - None. The row holds 80 °C, where the budget is used. A widening under about 1.29 times would pass the
        row, as the design's margin allows.
      - Run: ``signoff run signoff/vref.toml --only faults`` (vref schematic datasheet, section 8).
+   * - D8
+     - At the crossing fs, -20 °C, 2.5 V the startup row reads 0.917 % on the schematic, and 1.64 to 1.67 % at
+       100 fF once the settling study adds the arrays' extracted capacitance. The block draws 26.2 pA there.
+     - serious
+     - None yet, for the reason of D3. More current there from the same bias raises Iq at sf, 80 °C.
+     - Run: ``python -m analysis.settling build/settling_fs fs 2.5`` (vref crossings, section 5).
+       ``spotmatch:vref:crossing_fs``.
 
 12. Listed misses
 =================
@@ -742,7 +749,24 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 13. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing
+``.ci/run`` ran on a clean clone of the commit "The reference's dynamic benches psrr and startup, the settling
+study, both circuit faults and the crossings", on 2026-12-25, with an empty HOME, the machine's rustup folder as
+``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in
+12 min 32 s. Its results were as follows:
+
+- ``make check-layout`` passed all 60 checks of the fifteen arrays;
+- 114 Rust tests passed and 1 was ignored;
+- 369 Python tests passed and 2 failed as strict xfails (M1 and M2), among them the psrr ripple and the
+  settling tables of the vref schematic datasheet run again;
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays`` on all fifteen arrays;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``, its iq, tc, line, psrr, startup and mismatch
+  rows met on the schematic, in 96 s for the spec check, and its faults check caught ibias_widened and
+  startup_removed in 15 s.
+
+It took 1 min 42 s more than the run below, 18 s of it in the reference's spec check, which gained the psrr and
+startup benches. The rest was not traced to a step.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing
 start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", on 2026-12-24, with an empty HOME,
 the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the
 clone. It was green in 10 min 50 s. Its results were as follows:

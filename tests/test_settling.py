@@ -183,3 +183,10 @@ def test_doc_tables_are_the_run(tmp_path):
     analysis, runs = settling.run(tmp_path)
     assert doc_table("| node | analysis: dV (V) |") == settling.table(analysis, runs)
     assert doc_table("| case | cload (fF) |") == settling.lock_table(runs)
+
+
+def test_a_garbled_command_line_fails(capsys):
+    assert settling.main([]) == 2
+    assert settling.main(["build/none", "fs"]) == 2
+    assert settling.main(["build/none", "fs", "2,5"]) == 1
+    assert "2,5" in capsys.readouterr().err

@@ -143,9 +143,9 @@ The hand analysis reads it into its settling table (section 4).
 
 ## 3. Sign-off figures
 
-The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-24, in the CI run on
-a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing start-up, its DC benches
-iq, tc, line and mc, and the analysis set beside it". Its verdict was `SIGNOFF PASS arrays`. Every
+The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-25, in the CI run on
+a clean clone of the commit "The reference's dynamic benches psrr and startup, the settling study, both circuit
+faults and the crossings". Its verdict was `SIGNOFF PASS arrays`. Every
 specification row was judged on the netlist extracted by Magic, capacitance only. The cells gave these figures:
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |

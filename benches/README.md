@@ -291,12 +291,13 @@ live side only. A garbled cell prints no figure on any deck, whether a port is m
 
 ### 3.5 Runs
 
-The figures of sections 3.5, 4.4, 5.4 and 6.4 come from `signoff run signoff/vref.toml` with signoff 1.6c, on
-the schematic netlist, in the CI run on a clean clone of the commit "The reference's schematic with cascodes and a
-loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it". The cell has no
-layout yet, so each row was judged on the schematic alone, through its item ROW/schematic. Each row's extracted
-item fails and stands on `signoff/pending`. The four decks took 78 s in all on 2 cores, and 26 s on 8 cores in a
-run of the same netlist before the commit, which gave the same figures.
+The figures of sections 3.5, 4.4, 5.4, 6.4, 7.4 and 8.4 come from `signoff run signoff/vref.toml` with signoff
+1.6c, on the schematic netlist, in the CI run on a clean clone of the commit "The reference's dynamic benches psrr
+and startup, the settling study, both circuit faults and the crossings". The cell has no layout yet, so each row
+was judged on the schematic alone, through its item ROW/schematic. Each row's extracted item fails and stands on
+`signoff/pending`. The six decks took 96 s in all on 2 cores. The DC decks' figures equal those of the CI run on
+the commit "The reference's schematic with cascodes and a loop-sensing start-up, its DC benches iq, tc, line and
+mc, and the analysis set beside it", where the four took 78 s.
 
 Row `iq` was met at all nine points. The following table gives the least and most of each figure.
 

@@ -239,9 +239,10 @@ live, since no bench sets `.ic` or `.nodeset`, which is why the transient and no
 ## 9. Crossings
 
 The iq, line and startup benches ran once outside CI at the crossings of process, supply and temperature (`make
-crossings`, "vref crossings"). The reference stayed alive at all twelve. Line and startup were met, worst 0.392 %/V
-at fs, 80 °C and 0.916 % at fs, -20 °C, 2.5 V, 100 fF. Iq missed at sf, 80 °C, with 20.9 nA at 2.5 V and 23.3 nA
-at 5.5 V.
+crossings`, vref crossings, section 3). The reference stayed alive at all twelve. Line and startup were met on the
+schematic, worst 0.392 %/V at fs, 80 °C and 0.917 % at fs, -20 °C, 2.5 V, 100 fF. Iq missed at sf, 80 °C, with
+20.9 nA at 2.5 V and 23.3 nA at 5.5 V. The settling study of section 7, run at fs, -20 °C and 2.5 V, puts the
+startup row at 1.67 % once the arrays' capacitance is added (vref crossings, section 5).
 
 ## 10. Open items
 
@@ -251,4 +252,5 @@ The items below stay on `signoff/pending`:
 - the start-up's share after extraction, since the iq bench finds MS1 and MS3 by their schematic names
   (`spotmatch:vref:share_extracted`);
 - the settling of node x and the loop's slow mode (section 7);
-- iq at sf, 80 °C, and the alive bound's margin at fs, -20 °C (section 9).
+- iq at sf, 80 °C, startup at fs, -20 °C with the arrays' capacitance, and the alive bound's margin at fs,
+  -20 °C (section 9).
