@@ -111,16 +111,21 @@ def simulate(corner, folder, leak, netlist=NETLIST):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{corner}.sp"
     path.write_text(deck(corner, leak, Path(netlist).resolve()))
+    return parse(batch(path, SchematicError).stdout)
+
+
+# One ngspice run in the deck's folder, its log beside it; `error` is raised on any failure
+def batch(path, error):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
-                             timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SchematicError(f"{path}: ngspice did not finish ({error})") from error
-    (folder / f"{corner}.log").write_text(run.stdout + run.stderr)
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True,
+                             text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as failure:
+        raise error(f"{path}: ngspice did not finish ({failure})") from failure
+    path.with_suffix(".log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise SchematicError(f"{path}: ngspice exited with {run.returncode}")
-    return parse(run.stdout)
+        raise error(f"{path}: ngspice exited with {run.returncode}")
+    return run
 
 
 # -- Table -----------------------------------------------------------------------------------------

@@ -3,9 +3,7 @@
 # --------------------------------------------------------------------------------------------------
 
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +12,7 @@ import numpy as np
 from spicelib import RawRead
 
 from analysis import capacitance
+from analysis.schematic import batch
 from analysis.sweep import SweepError, library, workers
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -134,15 +133,7 @@ def simulate(folder, load, side, swings, netlist=NETLIST, stored=None, corner=CO
     path.write_text(deck(folder / "vref.spice", load, corner, supply))
     for raw in ("op.raw", "tran.raw"):
         (folder / raw).unlink(missing_ok=True)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
-                             timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SettlingError(f"{path}: ngspice did not finish ({error})") from error
-    (folder / "settling.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SettlingError(f"{path}: ngspice exited with {run.returncode}")
+    run = batch(path, SettlingError)
     found = re.search(r"^ibias_a\s+=\s+(\S+)\s*$", run.stdout, re.M)
     if not found:
         raise SettlingError(f"{path}: ngspice printed no ibias_a")
