@@ -16,8 +16,7 @@ PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
 .PHONY: all views arrays netlist schematic venv check-layout analysis analysis-check analysis-schematic specs
-.PHONY: settling
-.PHONY: capacitance capacitance-check signoff-arrays signoff-vref crossings
+.PHONY: capacitance capacitance-check settling signoff-arrays signoff-vref crossings
 .PHONY: test test-rust test-python pending clean
 
 all: views signoff-arrays signoff-vref

@@ -211,7 +211,8 @@ def within(row):
 
 # -- Analysis's table ------------------------------------------------------------------------------
 
-# Node, slew and 4.6 tau on I_BIAS alone, and the start-up current named, from section 7.2 of the report
+# Each node's swing, slew and 4.6 tau on I_BIAS alone, and the start-up current named, from section 7.2
+# of the report
 def analysis_rows(report=REPORT):
     try:
         text = Path(report).read_text()
@@ -226,9 +227,7 @@ def analysis_rows(report=REPORT):
         if len(cells) != 16 or cells[0] not in NODES:
             continue
         try:
-            found[cells[0]] = {"c": float(cells[8]), "dv": float(cells[9]), "slew": float(cells[11]),
-                               "tau": float(cells[12]),
-                               "total": float(cells[13]), "pull": cells[14]}
+            found[cells[0]] = {"dv": float(cells[9]), "total": float(cells[13]), "pull": cells[14]}
         except ValueError as error:
             raise SettlingError(f"{report}: unparsed row '{line.strip()}'") from error
     missing = [node for node in NODES if node not in found]
