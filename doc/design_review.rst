@@ -142,9 +142,9 @@ mode changes, one of budgets. Their findings follow.
        keeps only designs whose every tau meets 3.8 ms, and the mirror takes 2.5/8 units for it. Run: ``signoff
        run signoff/vref.toml``, startup met at every corner, temperature and load, worst 0.146 % at ss, -20 °C,
        100 fF. ``make settling`` with the arrays' extracted capacitance: the loop's tails settle with 5.0 to
-       7.0 ms, past 3.8 ms, and the start-up lets go 0.53 ms after the ramp with vc, a and g2 to g6 still
-       outside 10 % of their swings. Every node but x still settles by 14.7 ms (vref schematic datasheet,
-       section 7). The slow mode stays open (``spotmatch:vref:settling:tail``).
+       7.0 ms, past 3.8 ms, and the start-up lets go by 0.53 ms after the ramp with eight of the nine nodes
+       still outside 10 % of their swings. Every node but x still settles by 14.7 ms (vref schematic
+       datasheet, section 7). The slow mode stays open (``spotmatch:vref:settling:tail``).
    * - R11
      - An nfet M1 at a native-set bias current, sized for zero TC at tt alone, leaves at least 15.6 mV of box at
        ss, about 250 ppm/°C at 0.63 V.
@@ -766,10 +766,10 @@ study, both circuit faults and the crossings", on 2026-12-25, with an empty HOME
 It took 1 min 42 s more than the run below, 18 s of it in the reference's spec check, which gained the psrr and
 startup benches. The rest was not traced to a step.
 
-Before it, ``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a loop-sensing
-start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", on 2026-12-24, with an empty HOME,
-the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the
-clone. It was green in 10 min 50 s. Its results were as follows:
+Before it, ``.ci/run`` ran on a clean clone of the commit "The reference's schematic with cascodes and a
+loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", on 2026-12-24, with an
+empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder
+beside the clone. It was green in 10 min 50 s. Its results were as follows:
 
 - ``make netlist`` wrote ``build/netlist/vref.spice`` with xschem, which exited with 0;
 - ``make check-layout`` passed all 60 checks of the fifteen arrays;

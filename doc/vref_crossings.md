@@ -90,9 +90,10 @@ that the analysis gives at ss. The startup row's figure under each case was this
 | arrays, supply share on vdd | 1.512 | 1.666 |
 
 With the arrays' capacitance the row misses, by up to 0.67 points. The start-up then lets go 2.1 to 2.3 ms after
-the ramp, and the nodes come within 1 % of their swings 12.7 to 29.9 ms after it, x not at all by 40 ms. The row is held at tt, ss and ff, where it
-is met, so the miss is a crossing's. It stands on `signoff/pending` (`spotmatch:vref:crossing_fs`) beside
-the iq miss at sf, 80 °C, since both come from the block's current spread over the crossings, about 900 to 1.
+the ramp, and the nodes come within 1 % of their swings 12.7 to 29.9 ms after it, x not at all by 40 ms. The row
+is held at tt, ss and ff, where it is met, so the miss is a crossing's. It stands on `signoff/pending`
+(`spotmatch:vref:crossing_fs`) beside the iq miss at sf, 80 °C, since both come from the block's current spread
+over the crossings, about 900 to 1.
 
 ## 6. Open items
 
