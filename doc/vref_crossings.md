@@ -66,9 +66,11 @@ to 0.897 V at ss and ff.
 ## 4. Worst crossings
 
 The iq row is worst at sf, 80 °C and 5.5 V, where the block draws 23.30 nA, 3.30 nA over its limit. It misses at
-2.5 V too, with 20.94 nA, and `signoff sim` of the iq bench at the row's own 5 V gave 22.25 nA there. The kit's sf
-corner runs the 5 V nfet faster than its ff corner does at 80 °C: at 1 nA a lone 2.5/20 diode needs 0.486 V of
-VGS at sf and 0.510 V at ff, and the block's I_BIAS is 3.15 nA against 2.19 nA.
+2.5 V too, with 20.94 nA. `signoff sim signoff/crossings.toml iq --corner sf_hot_5v5 --at vdd=5.0`, on the working
+tree of the commit of section 2 before its startup deck was committed, gave 22.25 nA at the row's own 5 V. The
+kit's sf corner runs the 5 V nfet faster than its ff corner does at 80 °C. A one-off ngspice deck, not kept, ran
+the schematic at 80 °C and 5 V at ff and sf beside a lone 2.5/20 diode fed 1 nA. The diode needed 0.486 V of VGS
+at sf and 0.510 V at ff, and the block's I_BIAS was 3.15 nA against 2.19 nA.
 
 The line row is worst at fs, 80 °C, with 0.392 %/V against 0.5 %/V.
 

@@ -146,12 +146,12 @@ held at 10 Hz, and 1 kHz and 1 MHz are printed for this datasheet. `signoff sim 
 | ff | 27 | -61.2 | -47.4 | -40.6 | -40.9 | -27.5 | -28.2 |
 | ff | 80 | -61.4 | -46.7 | -49.4 | -45.5 | -28.7 | -29.6 |
 
-Warm, the figure at 10 Hz is the DC slope of VREF against the supply. That slope is 0.87 mV/V at 3.3 V and
-rises to 4.6 mV/V at 5 V and 7.8 mV/V at 5.5 V (tt, 27 °C, DC sweep), the upturn that also sets the line row near
-its top end, where M8's substrate current grows (vref hand analysis, section 7.4). Cold, the loop is slow enough
-that the figure already climbs at 10 Hz. At ss, -20 °C and 3.3 V it reads -60.6 dB at 0.01 Hz and -44.7 dB at
-10 Hz, which makes that corner the worst at both supplies. Above a few hundred hertz the figure flattens near
--27 dB.
+Warm, the figure at 10 Hz is the DC slope of VREF against the supply. Two one-off ngspice decks on the same
+netlist, not kept, show it. A DC sweep at tt, 27 °C gave a slope of 0.87 mV/V at 3.3 V, rising to 4.6 mV/V at 5 V
+and 7.8 mV/V at 5.5 V, the upturn that also sets the line row near its top end, where M8's substrate current grows
+(vref hand analysis, section 7.4). Cold, the loop is slow enough that the figure already climbs at 10 Hz. An AC
+sweep at ss, -20 °C and 3.3 V read -60.6 dB at 0.01 Hz and -44.7 dB at 10 Hz, which makes that corner the worst at
+both supplies. Above a few hundred hertz the figure flattens near -27 dB.
 
 `tests/test_vref_dynamic.py` checks the AC figure against a second simulation: a 10 mV, 10 Hz ripple on the
 supply in a transient at tt, 27 °C and 3.3 V, whose output amplitude over the ripple's is fitted over two periods.
