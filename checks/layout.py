@@ -21,10 +21,18 @@ LI1_LABEL  = (67, 5)
 MCON       = (67, 44)
 MET1       = (68, 20)
 MET1_LABEL = (68, 5)
+VIA1       = (68, 44)
+MET2       = (69, 20)
 NSDM       = (93, 44)
 PSDM       = (94, 20)
 
 CHECKS = ("centroid", "ends", "ring", "counts")
+
+# The tiler's clearance from the body ring's hole to the units and trunks, in nm. It keeps nsd.1 (0.38 um) and
+# hvntm's 0.185 um inside the ring with room, so a ring drawn nearer than this is a ring moved.
+RING_CLEARANCE = 600
+
+PIN_LAYERS = {"met1": MET1, "met2": MET2}
 
 
 class LayoutError(Exception):
@@ -168,6 +176,61 @@ class Subcircuit:
         self.models.add(model)
 
 
+# -- Reading the LEF -------------------------------------------------------------------------------
+
+# Pins of one macro as {net: [(layer, box in database units)]}; only the PIN blocks are read
+def read_pins(lef, name, dbu):
+    try:
+        text = Path(lef).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"unreadable LEF {lef}: {error}") from None
+
+    pins, macro, pin, layer = {}, None, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if pin is None:
+            if keyword == "MACRO" and len(words) == 2:
+                macro = words[1]
+            elif keyword == "PIN" and len(words) == 2:
+                pin, layer = words[1], None
+                if pin in pins:
+                    raise LayoutError(f"{lef}:{number}: pin {pin} named twice")
+                pins[pin] = []
+            continue
+        if keyword in ("DIRECTION", "USE", "PORT", "SHAPE"):
+            continue
+        if keyword == "LAYER" and len(words) == 2:
+            if words[1] not in PIN_LAYERS:
+                raise LayoutError(f"{lef}:{number}: pin {pin} on layer {words[1]}: expected met1 or met2")
+            layer = words[1]
+        elif keyword == "RECT" and len(words) == 5 and layer is not None:
+            try:
+                x0, y0, x1, y1 = (round(float(word) / dbu) for word in words[1:])
+            except ValueError:
+                raise LayoutError(f"{lef}:{number}: unparsed RECT: {line.strip()}") from None
+            if x1 <= x0 or y1 <= y0:
+                raise LayoutError(f"{lef}:{number}: empty RECT of pin {pin}")
+            pins[pin].append((layer, db.Box(x0, y0, x1, y1)))
+        elif keyword == "END" and len(words) == 1:
+            layer = None
+        elif keyword == "END" and words[1:] == [pin]:
+            if not pins[pin]:
+                raise LayoutError(f"{lef}:{number}: pin {pin} has no RECT")
+            pin = None
+        else:
+            raise LayoutError(f"{lef}:{number}: unparsed line in pin {pin}: {line.strip()}")
+    if pin is not None:
+        raise LayoutError(f"{lef}: pin {pin} has no END")
+    if macro != name:
+        raise LayoutError(f"{lef}: macro {macro}, expected {name}")
+    if not pins:
+        raise LayoutError(f"{lef}: macro {name} names no pins")
+    return pins
+
+
 # -- Slot grid -------------------------------------------------------------------------------------
 
 def pitch(starts, axis):
@@ -283,15 +346,18 @@ def check_ends(array):
 
 def reached(array, start):
     tap, licon, li1 = array.flat(TAP), array.flat(LICON), array.flat(LI1)
-    mcon, met1 = array.flat(MCON), array.flat(MET1)
-    seen = {"tap": start, "licon": db.Region(), "li1": db.Region(), "mcon": db.Region(), "met1": db.Region()}
+    mcon, met1, via1, met2 = array.flat(MCON), array.flat(MET1), array.flat(VIA1), array.flat(MET2)
+    seen = {key: db.Region() for key in ("licon", "li1", "mcon", "met1", "via1", "met2")}
+    seen["tap"] = start
     while True:
         grown = {
             "tap":   seen["tap"] + tap.interacting(seen["licon"]),
             "licon": licon.overlapping(seen["tap"] + seen["li1"]),
             "li1":   li1.overlapping(seen["licon"] + seen["mcon"]),
             "mcon":  mcon.overlapping(seen["li1"] + seen["met1"]),
-            "met1":  met1.overlapping(seen["mcon"]),
+            "met1":  met1.overlapping(seen["mcon"] + seen["via1"]),
+            "via1":  via1.overlapping(seen["met1"] + seen["met2"]),
+            "met2":  met2.overlapping(seen["via1"]),
         }
         grown = {key: region.merged() for key, region in grown.items()}
         if all(grown[key].count() == seen[key].count() for key in seen):
@@ -306,18 +372,35 @@ def ring_kind(array, ring):
     raise LayoutError("a tap ring is not wholly under one implant")
 
 
-def ring_nets(array, ring):
+def ring_ties(array, ring, pins):
     net_of = reached(array, ring)
-    found = set()
+    labels = set()
     for layer, key in ((LI1_LABEL, "li1"), (MET1_LABEL, "met1")):
         for text, position in array.labels(layer):
             spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             if not spot.interacting(net_of[key]).is_empty():
-                found.add(text)
-    return found
+                labels.add(text)
+    tied = {net for net, shapes in pins.items()
+            if any(not net_of[layer].interacting(db.Region(box)).is_empty() for layer, box in shapes)}
+    return tied, labels
 
 
-def check_ring(array, subcircuit):
+# Gaps from the hole's sides to the units and the trunks inside it, left, bottom, right and top
+def hole_gaps(array, hole, pins):
+    content = db.Region()
+    for unit in array.units:
+        content.insert(unit.box)
+    for shapes in pins.values():
+        for _, box in shapes:
+            if (db.Region(box) - hole).is_empty():
+                content.insert(box)
+    outer, inner = hole.bbox(), content.bbox()
+    gaps = (inner.left - outer.left, inner.bottom - outer.bottom, outer.right - inner.right, outer.top - inner.top)
+    near = content - hole.sized(-RING_CLEARANCE)
+    return gaps, near.is_empty()
+
+
+def check_ring(array, subcircuit, pins):
     if len(subcircuit.bulks) != 1:
         return False, f"bulk nets {sorted(subcircuit.bulks)}: expected one"
     net = next(iter(subcircuit.bulks))
@@ -365,24 +448,39 @@ def check_ring(array, subcircuit):
         if kind == "ntap" and not (region - array.flat(NWELL)).is_empty():
             return False, "an ntap ring lies partly outside the n-well"
 
-    # Tied: the inner ring to the bulk net alone, the outer ring to another port alone
-    found = ring_nets(array, regions[0])
-    if found - {net}:
-        return False, f"the ring reaches labels {sorted(found - {net})} of other nets"
-    if net not in found:
-        return False, f"no label {net} on metal that the ring reaches"
-    detail = f"closed {kinds[0]} ring, one hole holding {len(array.units)} units, tied to {net}"
+    # Hole: the tiler's clearance on every side
+    gaps, clear = hole_gaps(array, holes[0], pins)
+    for side, gap in zip(("left", "bottom", "right", "top"), gaps):
+        if gap < RING_CLEARANCE:
+            return False, (f"the ring's hole is {float(array.um(gap)):.3f} um from the units on the {side}: "
+                           f"the tiler keeps {float(array.um(RING_CLEARANCE)):.3f} um")
+    if not clear:
+        return False, f"a part of the ring comes within {float(array.um(RING_CLEARANCE)):.3f} um of the units"
+
+    # Tied: the inner ring by its metal to the bulk net's pin alone, the outer ring to another port's pin alone
+    if net not in pins:
+        raise LayoutError(f"the LEF names no pin {net}, the ring's net")
+    tied, labels = ring_ties(array, regions[0], pins)
+    if tied - {net}:
+        return False, f"the ring reaches pins {sorted(tied - {net})} of other nets"
+    if labels - {net}:
+        return False, f"the ring reaches labels {sorted(labels - {net})} of other nets"
+    if net not in tied:
+        return False, f"the ring reaches no pin {net}: not strapped to its net's trunk"
+    detail = f"closed {kinds[0]} ring, one hole holding {len(array.units)} units, tied to pin {net}"
     if len(rings) == 1:
         return True, detail
-    found = ring_nets(array, regions[1])
-    if len(found) != 1:
-        return False, f"the outer ring reaches labels {sorted(found)}: expected one net"
-    outer = next(iter(found))
+    tied, labels = ring_ties(array, regions[1], pins)
+    if len(tied) != 1:
+        return False, f"the outer ring reaches pins {sorted(tied)}: expected one net"
+    outer = next(iter(tied))
     if outer == net:
         return False, f"the outer ring is tied to {net}, the inner ring's net"
     if outer != spare[0]:
         return False, f"the outer ring is tied to {outer}, not to {spare[0]}, the port that no unit reaches"
-    return True, f"{detail}; closed ntap ring around it in an n-well, tied to {outer}"
+    if labels - {outer}:
+        return False, f"the outer ring reaches labels {sorted(labels - {outer})} of other nets"
+    return True, f"{detail}; closed ntap ring around it in an n-well, tied to pin {outer}"
 
 
 # -- Unit counts -----------------------------------------------------------------------------------
@@ -411,10 +509,13 @@ def judge(folder, name):
     except LayoutError as error:
         return [(name, check, False, str(error)) for check in CHECKS]
 
+    def pins():
+        return read_pins(folder / f"{name}.lef", name, array.layout.dbu)
+
     results = []
     for check, run in (("centroid", lambda: check_centroid(array)),
                        ("ends",     lambda: check_ends(array)),
-                       ("ring",     lambda: check_ring(array, subcircuit)),
+                       ("ring",     lambda: check_ring(array, subcircuit, pins())),
                        ("counts",   lambda: check_counts(array, subcircuit))):
         try:
             passed, detail = run()
@@ -433,7 +534,8 @@ def main(arguments):
         print(f"check-layout: FAIL, no folder {folder}")
         return 1
 
-    names = sorted({p.stem for p in folder.glob("*.gds")} | {p.stem for p in folder.glob("*.spice")})
+    names = sorted({p.stem for p in folder.glob("*.gds")} | {p.stem for p in folder.glob("*.spice")}
+                   | {p.stem for p in folder.glob("*.lef")})
     if not names:
         print(f"check-layout: FAIL, no arrays in {folder}")
         return 1

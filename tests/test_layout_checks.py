@@ -40,8 +40,8 @@ def unit_cell(layout, device, shift=(0, 0)):
     return cell
 
 
-# A ring 0.3 um wide whose outer edge lies `reach` outside the 4 x 4 slots
-def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM, reach=600, well=False):
+# A ring 0.3 um wide whose outer edge lies `reach` outside the 4 x 4 slots: its hole keeps the tiler's 0.6 um
+def ring(layout, top, gap=0, licon=True, label="vss", label_spot=None, implant=checks.PSDM, reach=900, well=False):
     def shapes(pair):
         return top.shapes(layout.layer(*pair))
 
@@ -91,6 +91,22 @@ def draw(folder, grid=GRID, shifts=None, extra=None, ring_options=None, name=NAM
     if extra:
         extra(layout, top, cells)
     layout.write(str(folder / f"{name}.gds"))
+    lef(folder, top, name)
+
+
+# Each met1 label of the top cell becomes a pin 0.1 um square under it, as the compiler pins its trunks
+def lef(folder, top, name=NAME):
+    spots = {}
+    layout = top.layout()
+    for shape in top.shapes(layout.layer(*checks.MET1_LABEL)).each():
+        spots.setdefault(shape.text_string, []).append((shape.text_pos.x / 1000, shape.text_pos.y / 1000))
+    text = ["VERSION 5.8 ;", f"MACRO {name}"]
+    for net, places in spots.items():
+        text += [f"    PIN {net}", "        PORT", "            LAYER met1 ;"]
+        text += [f"                RECT {x - 0.05:.3f} {y - 0.05:.3f} {x + 0.05:.3f} {y + 0.05:.3f} ;" for x, y in places]
+        text += ["        END", f"    END {net}"]
+    text += [f"END {name}", "END LIBRARY"]
+    (folder / f"{name}.lef").write_text("\n".join(text) + "\n")
 
 
 def spice(folder, counts=None, name=NAME, bulk="vss", model=MODEL, lines=None, ports=()):
@@ -205,7 +221,7 @@ def test_an_empty_slot_fails(folder):
 
 def test_a_closed_and_tied_ring_passes(folder):
     draw(folder)
-    assert results(folder)["ring"] == (True, "closed ptap ring, one hole holding 16 units, tied to vss")
+    assert results(folder)["ring"] == (True, "closed ptap ring, one hole holding 16 units, tied to pin vss")
 
 
 def test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails(folder):
@@ -213,24 +229,89 @@ def test_a_one_grid_tap_gap_under_unbroken_li1_and_met1_fails(folder):
     assert failure(folder, "ring") == "no tap region with a hole: no closed ring"
 
 
+UNTIED = "the ring reaches no pin vss: not strapped to its net's trunk"
+
+
 def test_metal_over_the_tap_without_contacts_proves_nothing(folder):
     draw(folder, ring_options={"licon": False})
-    detail = failure(folder, "ring")
-    assert detail == "no label vss on metal that the ring reaches"
+    assert failure(folder, "ring") == UNTIED
 
 
-def test_a_ring_whose_metal_reaches_no_label_of_its_net_fails(folder):
+def test_a_ring_whose_metal_reaches_no_pin_of_its_net_fails(folder):
     def island(layout, top, cells):
         top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2000, 0, -1500, 500))
     draw(folder, ring_options={"label_spot": (-1750, 250)}, extra=island)
-    detail = failure(folder, "ring")
-    assert detail == "no label vss on metal that the ring reaches"
+    assert failure(folder, "ring") == UNTIED
 
 
-def test_a_label_of_another_net_on_the_ring_fails(folder):
+# The ring keeps a vss label of its own, but the pin lies on a trunk that no metal of the ring reaches
+def test_a_label_on_the_ring_without_a_strap_to_the_pin_fails(folder):
+    def trunk(layout, top, cells):
+        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2000, 0, -1500, 500))
+    draw(folder, extra=trunk)
+    (folder / f"{NAME}.lef").write_text((folder / f"{NAME}.lef").read_text().replace(
+        "RECT -0.800 1.950 -0.700 2.050", "RECT -2.000 0.000 -1.500 0.500"))
+    assert failure(folder, "ring") == UNTIED
+
+
+def island(net):
+    def edit(layout, top, cells):
+        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2000, 0, -1500, 500))
+        top.shapes(layout.layer(*checks.MET1_LABEL)).insert(db.Text(net, db.Trans(db.Vector(-1750, 250))))
+    return edit
+
+
+def test_a_pin_of_another_net_on_the_ring_fails(folder):
+    draw(folder, ring_options={"label": "vdd"}, extra=island("vss"))
+    assert failure(folder, "ring") == "the ring reaches pins ['vdd'] of other nets"
+
+
+def test_a_lef_without_the_ring_net_pin_fails(folder):
     draw(folder, ring_options={"label": "vdd"})
-    detail = failure(folder, "ring")
-    assert "labels ['vdd'] of other nets" in detail
+    assert failure(folder, "ring") == "the LEF names no pin vss, the ring's net"
+
+
+def test_a_met2_strap_to_another_net_fails(folder):
+    def strap(layout, top, cells):
+        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2400, 0, -2100, 500))
+        top.shapes(layout.layer(*checks.MET1_LABEL)).insert(db.Text("g", db.Trans(db.Vector(-2250, 250))))
+        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-2300, 200, -2150, 350))
+        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-850, 200, -700, 350))
+        top.shapes(layout.layer(*checks.MET2)).insert(db.Box(-2350, 150, -650, 400))
+    draw(folder, extra=strap)
+    assert failure(folder, "ring") == "the ring reaches pins ['g'] of other nets"
+
+
+def test_a_met2_strap_to_the_pin_ties_the_ring(folder):
+    def strap(layout, top, cells):
+        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2400, 0, -2100, 500))
+        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-2300, 200, -2150, 350))
+        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-850, 200, -700, 350))
+        top.shapes(layout.layer(*checks.MET2)).insert(db.Box(-2350, 150, -650, 400))
+    draw(folder, extra=strap)
+    (folder / f"{NAME}.lef").write_text((folder / f"{NAME}.lef").read_text().replace(
+        "RECT -0.800 1.950 -0.700 2.050", "RECT -2.400 0.000 -2.100 0.500"))
+    assert results(folder)["ring"][0]
+
+
+# -- Hole clearance --------------------------------------------------------------------------------
+
+def test_a_hole_at_the_tiler_clearance_passes(folder):
+    draw(folder, ring_options={"reach": 900})
+    assert results(folder)["ring"][0]
+
+
+def test_a_hole_5_nm_short_of_the_tiler_clearance_fails(folder):
+    draw(folder, ring_options={"reach": 895})
+    assert failure(folder, "ring") == "the ring's hole is 0.595 um from the units on the left: the tiler keeps 0.600 um"
+
+
+def test_a_tooth_of_the_ring_into_the_hole_fails(folder):
+    def tooth(layout, top, cells):
+        top.shapes(layout.layer(*checks.TAP)).insert(db.Box(-650, 1000, -300, 1100))
+        top.shapes(layout.layer(*checks.PSDM)).insert(db.Box(-650, 900, -200, 1200))
+    draw(folder, extra=tooth)
+    assert failure(folder, "ring") == "a part of the ring comes within 0.600 um of the units"
 
 
 def test_a_unit_outside_the_hole_fails(folder):
@@ -259,7 +340,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
 def well(layout, top, cells):
-    top.shapes(layout.layer(*checks.NWELL)).insert(db.Box(-800, -800, 4 * PITCH[0] + 800, 4 * PITCH[1] + 800))
+    top.shapes(layout.layer(*checks.NWELL)).insert(db.Box(-1200, -1200, 4 * PITCH[0] + 1200, 4 * PITCH[1] + 1200))
 
 
 @pytest.fixture
@@ -270,7 +351,7 @@ def pfolder(tmp_path):
 
 def test_a_closed_ntap_ring_in_its_well_passes(pfolder):
     draw(pfolder, ring_options={"implant": checks.NSDM, "label": "vdd"}, extra=well)
-    assert results(pfolder)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to vdd")
+    assert results(pfolder)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to pin vdd")
 
 
 def test_a_tap_gap_in_an_ntap_ring_fails(pfolder):
@@ -287,13 +368,16 @@ def test_an_ntap_ring_outside_its_well_fails(pfolder):
 def test_an_ntap_ring_on_a_net_other_than_vdd_passes(tmp_path):
     spice(tmp_path, bulk="vref", model=PFET)
     draw(tmp_path, ring_options={"implant": checks.NSDM, "label": "vref"}, extra=well)
-    assert results(tmp_path)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to vref")
+    assert results(tmp_path)["ring"] == (True, "closed ntap ring, one hole holding 16 units, tied to pin vref")
 
 
 def test_an_ntap_ring_on_vdd_around_a_body_on_vref_fails(tmp_path):
     spice(tmp_path, bulk="vref", model=PFET)
-    draw(tmp_path, ring_options={"implant": checks.NSDM, "label": "vdd"}, extra=well)
-    assert failure(tmp_path, "ring") == "the ring reaches labels ['vdd'] of other nets"
+    def elsewhere(layout, top, cells):
+        well(layout, top, cells)
+        island("vref")(layout, top, cells)
+    draw(tmp_path, ring_options={"implant": checks.NSDM, "label": "vdd"}, extra=elsewhere)
+    assert failure(tmp_path, "ring") == "the ring reaches pins ['vdd'] of other nets"
 
 
 def test_a_ptap_ring_around_pfets_fails(pfolder):
@@ -316,7 +400,8 @@ def double(**options):
 def test_a_ptap_ring_inside_an_ntap_ring_passes(dfolder):
     draw(dfolder, extra=double())
     assert results(dfolder)["ring"] == (
-        True, "closed ptap ring, one hole holding 16 units, tied to vss; closed ntap ring around it in an n-well, tied to vdd")
+        True, "closed ptap ring, one hole holding 16 units, tied to pin vss; closed ntap ring around it in an n-well, "
+              "tied to pin vdd")
 
 
 def test_a_tap_gap_in_the_outer_ring_fails(dfolder):
@@ -433,6 +518,40 @@ def test_a_subcircuit_without_its_end_fails(folder):
     path = folder / f"{NAME}.spice"
     path.write_text(path.read_text().replace(".ends\n", ""))
     all_fail(folder, "no complete .subckt")
+
+
+def test_a_missing_lef_fails_the_ring_check(folder):
+    draw(folder)
+    (folder / f"{NAME}.lef").unlink()
+    assert "unreadable LEF" in failure(folder, "ring")
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ("LAYER met1 ;", "LAYER met1 ;\n            SPACING 0.1 ;", "unparsed line in pin vss"),
+    ("RECT -0.800 1.950 -0.700 2.050 ;", "RECT -0.800 1.950 -0.700 ;", "unparsed line in pin vss"),
+    ("RECT -0.800 1.950 -0.700 2.050 ;", "RECT -0.800 1.950 -0.700 x ;", "unparsed RECT"),
+    ("RECT -0.800 1.950 -0.700 2.050 ;", "RECT -0.700 1.950 -0.800 2.050 ;", "empty RECT of pin vss"),
+    ("LAYER met1 ;", "LAYER li1 ;", "pin vss on layer li1"),
+    ("    END vss\n", "", "unparsed line in pin vss: END tarr"),
+    ("    END vss\nEND tarr\nEND LIBRARY\n", "", "pin vss has no END"),
+    ("MACRO tarr", "MACRO other", "macro other, expected tarr"),
+    ("                RECT -0.800 1.950 -0.700 2.050 ;\n", "", "pin vss has no RECT"),
+    ("    END vss\n", "    END vss\n    PIN vss\n        PORT\n        END\n    END vss\n", "pin vss named twice"),
+], ids=["spacing", "short_rect", "word_in_rect", "empty_rect", "li1", "macro_end_in_pin", "cut_short", "macro",
+                             "no_rect", "twice"])
+def test_a_garbled_lef_fails_the_ring_check(folder, old, new, said):
+    draw(folder)
+    path = folder / f"{NAME}.lef"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    assert said in failure(folder, "ring")
+    assert all(passed for check, (passed, _) in results(folder).items() if check != "ring")
+
+
+def test_a_lef_without_pins_fails_the_ring_check(folder):
+    draw(folder)
+    (folder / f"{NAME}.lef").write_text(f"VERSION 5.8 ;\nMACRO {NAME}\nEND {NAME}\n")
+    assert failure(folder, "ring").endswith("macro tarr names no pins")
 
 
 def test_an_empty_array_fails(folder):
@@ -599,14 +718,63 @@ def one_md_fewer(layout, top):
     next(i for i in top.each_inst() if i.cell.name == "nmirror1234__MD").delete()
 
 
-@pytest.mark.parametrize("edit, failing", [(gap_in_ring(0), {"ring": "no closed ring"}),
-                                           (no_top_licon,   {"ring": "no label vss"}),
-                                           (no_vss_label,   {"ring": "no label vss"}),
-                                           (one_md_fewer,   {"centroid": "off centroid: MD",
-                                                             "ends": "empty slot",
-                                                             "counts": "MD 3 in GDS, 4 in SPICE"})])
+def body_ring(layout, top):
+    tap = layout.layer(*checks.TAP)
+    rings = sorted((p for p in db.Region(top.shapes(tap)).merged().each() if p.holes()), key=lambda p: p.area())
+    return db.Polygon(list(rings[0].each_point_hole(0))).bbox(), rings[0].bbox()
+
+
+# The met1 strap from the ring's left side to the vss trunk: it crosses the hole's left edge inside its height
+def no_strap(layout, top):
+    hole, _ = body_ring(layout, top)
+    shapes = top.shapes(layout.layer(*checks.MET1))
+    straps = [s for s in shapes.each() if s.bbox().left < hole.left < s.bbox().right
+              and hole.bottom < s.bbox().bottom and s.bbox().top < hole.top]
+    assert len(straps) == 1
+    shapes.erase(straps[0])
+
+
+# Tap, contacts, metal and implant of the ring's right side moved left; the top and bottom sides keep it closed
+def right_side_in(distance):
+    def edit(layout, top):
+        hole, ring = body_ring(layout, top)
+        moved = 0
+        for pair in (checks.TAP, checks.LICON, checks.LI1, checks.MCON, checks.MET1, checks.PSDM):
+            shapes = top.shapes(layout.layer(*pair))
+            for shape in list(shapes.each()):
+                box = shape.bbox()
+                if box.left >= hole.right - 200 and box.right <= ring.right + 200 and hole.bottom <= box.bottom:
+                    shapes.transform(shape, db.Trans(db.Vector(-distance, 0)))
+                    moved += 1
+        assert moved > 4
+    return edit
+
+
+# A met2 strap from the ring over the trunks to g's trunk, with a via at each end
+def strap_to_g(layout, top):
+    _, ring = body_ring(layout, top)
+    pin = checks.read_pins(BUILT / "nmirror1234.lef", "nmirror1234", layout.dbu)["g"][0][1]
+    y = pin.top - 1000
+    via = lambda x: db.Box(x, y, x + 150, y + 150)
+    top.shapes(layout.layer(*checks.VIA1)).insert(via(ring.left + 130))
+    top.shapes(layout.layer(*checks.VIA1)).insert(via(pin.left + 70))
+    top.shapes(layout.layer(*checks.MET2)).insert(db.Box(ring.left + 75, y - 55, pin.right, y + 205))
+
+
+@pytest.mark.parametrize("edit, failing", [
+    (gap_in_ring(0),        {"ring": "no closed ring"}),
+    (no_top_licon,          {"ring": "the ring reaches no pin vss"}),
+    (no_vss_label,          {}),
+    (no_strap,              {"ring": "the ring reaches no pin vss: not strapped to its net's trunk"}),
+    (right_side_in(500),    {"ring": "the ring's hole is 0.100 um from the units on the right"}),
+    (right_side_in(5),      {"ring": "the ring's hole is 0.595 um from the units on the right"}),
+    (strap_to_g,            {"ring": "the ring reaches pins ['g'] of other nets"}),
+    (one_md_fewer,          {"centroid": "off centroid: MD", "ends": "empty slot", "counts": "MD 3 in GDS, 4 in SPICE"}),
+], ids=["gap", "no_licon", "no_vss_label", "no_strap", "right_side_in_500nm", "right_side_in_5nm", "strap_to_g",
+        "one_md_fewer"])
 def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
     shutil.copy(BUILT / "nmirror1234.spice", tmp_path)
+    shutil.copy(BUILT / "nmirror1234.lef", tmp_path)
     drawn = db.Layout()
     drawn.read(str(BUILT / "nmirror1234.gds"))
     edit(drawn, drawn.top_cell())
@@ -616,6 +784,13 @@ def test_an_edit_of_the_built_array_fails_its_check(tmp_path, edit, failing):
             assert not passed and failing[check] in detail, (check, detail)
         else:
             assert passed, (check, detail)
+
+
+def test_the_built_array_copied_whole_passes(tmp_path):
+    for suffix in ("gds", "spice", "lef"):
+        shutil.copy(BUILT / f"nmirror1234.{suffix}", tmp_path)
+    for _, check, passed, detail in checks.judge(tmp_path, "nmirror1234"):
+        assert passed, (check, detail)
 
 
 # -- The other built arrays ------------------------------------------------------------------------
@@ -642,6 +817,7 @@ def test_the_lef_size_holds_everything_drawn(name):
 
 def edited(tmp_path, name, edit):
     shutil.copy(BUILT / f"{name}.spice", tmp_path)
+    shutil.copy(BUILT / f"{name}.lef", tmp_path)
     drawn = db.Layout()
     drawn.read(str(BUILT / f"{name}.gds"))
     edit(drawn, drawn.top_cell())
@@ -671,7 +847,7 @@ def relabel(old, new):
     ("native_pair_double", gap_in_ring(0),        "1 closed tap rings: expected 2, as port vdd reaches no unit"),
     ("native_pair_double", gap_in_ring(1),        "1 closed tap rings: expected 2, as port vdd reaches no unit"),
     ("native_pair_double", no_nwell,              "an ntap ring lies partly outside the n-well"),
-    ("native_pair_double", relabel("vdd", "vss"), "the outer ring is tied to vss, the inner ring's net"),
+    ("native_pair_double", relabel("vdd", "vss"), "the outer ring reaches labels ['vss'] of other nets"),
     ("vref_top",           relabel("vref", "vdd"), "the ring reaches labels ['vdd'] of other nets"),
     ("vref_top",           no_nwell,              "an ntap ring lies partly outside the n-well"),
 ])
