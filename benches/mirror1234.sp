@@ -1,4 +1,4 @@
-* mirror1234.sp: current ratios of nmirror1234 at matched VDS
+* mirror1234.sp: current ratios of nmirror1234 at matched and unequal VDS
 *---------------------------------------------------------------------------------------------------
 
 *---------------------------------------------------------------------------------------------------
@@ -98,6 +98,62 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vg_0)
   let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)
   print mvt_mv
+
+  * Ratios at VDS unlike the diode's
+  * Iin returns to 1 nA from the last step above. Each E source goes to gain 0, so o_kf sits at
+  * 0 V and Vo_k, from o_kf to o_k, holds o_k at minus its dc value. Each side keeps the signed
+  * error of the unit that is off most.
+  alter Iin dc = 1n
+  alter Eo2 gain = 0
+  alter Eo3 gain = 0
+  alter Eo4 gain = 0
+
+  * Outputs at 0.5 V
+  alter Vo2 dc = -0.5
+  alter Vo3 dc = -0.5
+  alter Vo4 dc = -0.5
+  op
+  let ima_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * ima_vds) - 1
+  let error3 = i(Vo3) / (3 * ima_vds) - 1
+  let error4 = i(Vo4) / (4 * ima_vds) - 1
+  let worst = error2
+  if abs(error3) > abs(worst)
+    let worst = error3
+  end
+  if abs(error4) > abs(worst)
+    let worst = error4
+  end
+  set low = "$&worst"
+
+  * Outputs at 4.5 V
+  alter Vo2 dc = -4.5
+  alter Vo3 dc = -4.5
+  alter Vo4 dc = -4.5
+  op
+  let ima_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * ima_vds) - 1
+  let error3 = i(Vo3) / (3 * ima_vds) - 1
+  let error4 = i(Vo4) / (4 * ima_vds) - 1
+  let worst = error2
+  if abs(error3) > abs(worst)
+    let worst = error3
+  end
+  if abs(error4) > abs(worst)
+    let worst = error4
+  end
+
+  * Figures at VDS 0.5 and 4.5 V
+  * An op that fails leaves its side's vectors unset, and ngspice goes on. The worst is
+  * max(|low|, |high|) in one expression, so that a failed side leaves no figure to judge.
+  let ratio_vds_low_pct = $low * 100
+  let ratio_vds_high_pct = worst * 100
+  let low_pct = abs(ratio_vds_low_pct)
+  let high_pct = abs(ratio_vds_high_pct)
+  let ratio_vds_pct = (low_pct + high_pct + abs(low_pct - high_pct)) / 2
+  print ratio_vds_low_pct
+  print ratio_vds_high_pct
+  print ratio_vds_pct
 else
   echo "mirror1234: no figure, the mirror is not alive: v(g) $&vg V, I_MA $&ima A"
 end

@@ -1,4 +1,4 @@
-* pmirror1234.sp: current ratios of pmirror1234 at matched VSD
+* pmirror1234.sp: current ratios of pmirror1234 at matched and unequal VSD
 *---------------------------------------------------------------------------------------------------
 
 *---------------------------------------------------------------------------------------------------
@@ -94,6 +94,65 @@ if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vsg_0)
   let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)
   print mvt_mv
+
+  * Ratios at VSD unlike the diode's
+  * Iin returns to 1 nA from the last step above. Each E source goes to gain 0, so o_kf sits at
+  * 0 V and Vo_k, from o_k to o_kf, holds o_k at its dc value. At VSD 4.5 V and vdd 3.3 V the
+  * outputs sit 1.2 V below node 0, which is harmless here: the cell has no DC path to node 0, so
+  * each unit sees only its VSD. Each side keeps the signed error of the unit that is off most.
+  alter Iin dc = 1n
+  alter Eo2 gain = 0
+  alter Eo3 gain = 0
+  alter Eo4 gain = 0
+
+  * Outputs at VSD 0.5 V
+  let drain = v(vdd) - 0.5
+  alter Vo2 dc = $&drain
+  alter Vo3 dc = $&drain
+  alter Vo4 dc = $&drain
+  op
+  let ima_vsd = -i(Vsup) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * ima_vsd) - 1
+  let error3 = i(Vo3) / (3 * ima_vsd) - 1
+  let error4 = i(Vo4) / (4 * ima_vsd) - 1
+  let worst = error2
+  if abs(error3) > abs(worst)
+    let worst = error3
+  end
+  if abs(error4) > abs(worst)
+    let worst = error4
+  end
+  set low = "$&worst"
+
+  * Outputs at VSD 4.5 V
+  let drain = v(vdd) - 4.5
+  alter Vo2 dc = $&drain
+  alter Vo3 dc = $&drain
+  alter Vo4 dc = $&drain
+  op
+  let ima_vsd = -i(Vsup) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * ima_vsd) - 1
+  let error3 = i(Vo3) / (3 * ima_vsd) - 1
+  let error4 = i(Vo4) / (4 * ima_vsd) - 1
+  let worst = error2
+  if abs(error3) > abs(worst)
+    let worst = error3
+  end
+  if abs(error4) > abs(worst)
+    let worst = error4
+  end
+
+  * Figures at VSD 0.5 and 4.5 V
+  * An op that fails leaves its side's vectors unset, and ngspice goes on. The worst is
+  * max(|low|, |high|) in one expression, so that a failed side leaves no figure to judge.
+  let ratio_vsd_low_pct = $low * 100
+  let ratio_vsd_high_pct = worst * 100
+  let low_pct = abs(ratio_vsd_low_pct)
+  let high_pct = abs(ratio_vsd_high_pct)
+  let ratio_vsd_pct = (low_pct + high_pct + abs(low_pct - high_pct)) / 2
+  print ratio_vsd_low_pct
+  print ratio_vsd_high_pct
+  print ratio_vsd_pct
 else
   echo "pmirror1234: no figure, the mirror is not alive: VSG $&vsg V, I_MA $&ima A"
 end

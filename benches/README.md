@@ -6,8 +6,8 @@ the models, the temperature, the seed, `{vdd}` and the cells' netlists, and a de
 ## 1. mirror1234
 
 The bench measures the current ratios of the 1:2:3:4 nfet mirror nmirror1234. It drives 1 nA into the diode MA and
-holds every output at the diode's VDS. The deck is `benches/mirror1234.sp`, and signoff runs it as bench
-`mirror1234` of `signoff/arrays.toml`.
+holds every output at the diode's VDS, then at 0.5 V and at 4.5 V. The deck is `benches/mirror1234.sp`, and
+signoff runs it as bench `mirror1234` of `signoff/arrays.toml`.
 
 ### 1.1 Parts
 
@@ -18,8 +18,8 @@ The deck holds the following parts.
 | `Xdut` | g, o2, o3, o4, vss | the array compiler's subcircuit nmirror1234 |
 | `Vsup` | vdd | puts `{vdd}` on vdd |
 | `Iin` | vdd into g | 1 nA into the diode |
-| `Eo2`, `Eo3`, `Eo4` | o2f, o3f, o4f | hold o2, o3 and o4 at v(g), so every unit has the diode's VDS |
-| `Vo2`, `Vo3`, `Vo4` | o2f to o2, o3f to o3, o4f to o4 | 0 V in series with each output, whose currents are I_MB, I_MC and I_MD |
+| `Eo2`, `Eo3`, `Eo4` | o2f, o3f, o4f | hold o2, o3 and o4 at v(g), so every unit has the diode's VDS, and at gain 0 hold o2f, o3f and o4f at 0 V |
+| `Vo2`, `Vo3`, `Vo4` | o2f to o2, o3f to o3, o4f to o4 | 0 V in series with each output, whose currents are I_MB, I_MC and I_MD, and later -0.5 V and -4.5 V, which put the outputs at 0.5 V and 4.5 V |
 | `Vss` | vss | holds vss at 0 V, and I_MA = i(Vss) - I_MB - I_MC - I_MD |
 
 The cell holds four devices and its dummies, as the following table gives.
@@ -47,7 +47,8 @@ signoff supplies the following inputs.
 | mismatch seed | as the run sets it |
 | `[spice] options` | `gmin=1e-15 abstol=1e-16` |
 
-The deck runs one `op` for the figures and three more after them for `mvt_mv`, on one ngspice thread.
+The deck runs one `op` for the figures at matched VDS, three more for `mvt_mv` and two for the figures at 0.5 V and
+4.5 V, on one ngspice thread.
 
 ### 1.3 Figures
 
@@ -62,18 +63,28 @@ and the row of `signoff/arrays.toml` that judges it.
 | `ratio_d` | I_MD / (4 I_MA) | 1 | `ratio_d_mismatch`, sigma/mean of 40 samples, at most 0.0288 |
 | `vg_v` | v(g) | V | none |
 | `mvt_mv` | m VT = ID / gm of a unit at fixed VDS, at 1 nA | mV | none |
+| `ratio_vds_low_pct` | I_k / (k I_MA) - 1 of the largest magnitude over MB, MC, MD, with its sign, x 100, outputs at 0.5 V | % | none |
+| `ratio_vds_high_pct` | the same with the outputs at 4.5 V | % | none |
+| `ratio_vds_pct` | the larger magnitude of the two | % | `ratio_vds`, at most 11.9 |
 
 The diode's dVGS / d ln I over Iin = 0.95 to 1.05 nA gives ID / (gm + gds). The deck takes gds / ID apart, from
 MD's current with o4 moved up by 5 % of v(g). Then mvt_mv = 1000 / ((gm + gds) / ID - gds / ID).
 
+For the last two operating points the deck sets Iin back to 1 nA, drops Eo2 to Eo4 to gain 0 and sets Vo2 to Vo4,
+so that every output sits at 0.5 V and then at 4.5 V while the diode keeps its own VDS. Each side keeps its sign,
+so a current that rises with VDS reads negative at 0.5 V and positive at 4.5 V. If either operating point fails,
+ngspice goes on without its vectors, and `ratio_vds_pct` is not printed.
+
 On a schematic all units are identical at equal VDS, so `ratio_err_pct` is ngspice's numeric residue, under
-1e-5 % (run 3). The row judges the extracted layout.
+1e-5 % (run 3). The row judges the extracted layout. Away from the diode's VDS the units' output conductance
+shows, and so does any leak between g and an output, which `ratio_vds_pct` reads (section 1.7).
 
 ### 1.4 Alive guard
 
-The deck prints figures only if v(g) is within 0.2 to 2.5 V and I_MA is within 1 % of 1 nA. A live mirror has
-v(g) of 0.510 to 0.741 V over tt, ss, ff and -20 to 80 C (run 3). Outside the guard the deck prints a line without
-" = ", the rows have no value, and so they fail.
+The deck prints figures only if v(g) is within 0.2 to 2.5 V and I_MA is within 1 % of 1 nA at matched VDS. The
+guard covers the figures at 0.5 V and 4.5 V too. A live mirror has v(g) of 0.510 to 0.741 V over tt, ss, ff and
+-20 to 80 C (run 3). Outside the guard the deck prints a line without " = ", the rows have no value, and so they
+fail.
 
 ### 1.5 Pelgrom prediction
 
@@ -129,12 +140,54 @@ the project's root.
 4. `signoff sim signoff/arrays.toml mirror1234 --corner tt --schematic --samples 300 -j 3` gave `ratio_d`
    sigma/mean 0.02321, 1.006 x the prediction.
 
+### 1.7 Ratios at other drain voltages
+
+The bar of `ratio_vds` comes from the units' output conductance, in the following steps.
+
+1. A unit's current moves with its drain by d ln ID / dVDS = gds / ID. The deck reads it near v(g) as
+   `gds_per_id`, from MD's current with o4 raised by 5 % of v(g).
+2. To first order a unit held at V carries ID x (1 + gds / ID x (V - v(g))), and its ratio error is
+   gds / ID x (V - v(g)).
+3. Over tt, ss, ff and -20 to 80 C, gds / ID runs from 0.01821 /V (ss, -20 C) to 0.02380 /V (ff, 80 C).
+4. The largest prediction is at ff, 80 C. There v(g) = 0.510 V, so the outputs at 4.5 V sit 3.990 V above the
+   diode's VDS, and 0.02380 /V x 3.990 V = 0.09496, an error of 9.496 %. At 0.5 V the largest is -0.44 %, at ss,
+   -20 C.
+5. The row's bar is 1.25 x 9.496 % = 11.87 %, which is 11.9 % to 3 significant figures.
+
+The kit's gds / ID is not constant over the drain's range. A one-off DC sweep of o4 at tt, 27 C gave 0.0198 /V at
+v(g), about 0.0100 /V at 2 V and 0.031 /V at 4.5 V, so the first-order prediction lies 1.1 to 1.7 times over the
+figures at 4.5 V. At 0.5 V the figures lie up to 1.2 times over the prediction, all of them under 0.6 %.
+
+`signoff run signoff/arrays.toml --only spec -j 2 -v` with signoff 1.6c, on the extracted layout, met the row at
+all nine points and gave the figures of the following table. Its prediction column takes `gds_per_id` at the same
+point, printed by a copy of the deck on the same netlists.
+
+| corner | temp (C) | vg_v (V) | ratio_vds_low_pct (%) | ratio_vds_high_pct (%) | prediction at 4.5 V (%) |
+|---|---|---|---|---|---|
+| tt | -20 | 0.720 | -0.497 | 6.144 | 7.06 |
+| tt | 27 | 0.630 | -0.294 | 5.722 | 7.46 |
+| tt | 80 | 0.532 | -0.078 | 5.443 | 8.87 |
+| ss | -20 | 0.741 | -0.536 | 6.102 | 6.85 |
+| ss | 27 | 0.651 | -0.335 | 5.679 | 7.15 |
+| ss | 80 | 0.554 | -0.126 | 5.392 | 8.37 |
+| ff | -20 | 0.699 | -0.456 | 6.188 | 7.26 |
+| ff | 27 | 0.608 | -0.251 | 5.767 | 7.80 |
+| ff | 80 | 0.510 | -0.026 | 5.497 | 9.50 |
+
+`ratio_vds_pct` is the 4.5 V figure at every point, at most 6.188 % at ff, -20 C, 52 % of the bar.
+
+`tests/test_mirror_bench.py` gives the stand-in's outputs a programmed gds / ID, and the deck reads the hand
+values at both voltages. On the schematic netlist at tt, 27 C the deck gives -0.2939 % and 5.722 %, under 1e-4 %
+from one unit of the kit's device whose gate sits on a 1 nA diode and whose drain is at 0.5 V and 4.5 V. A 1 Mohm
+leak from g to o2 on the stand-in reads -30.9 % at 0.5 V and 920 % at 4.5 V, and fails the row, where
+`ratio_err_pct` reads 6e-12 %.
+
 ## 2. pmirror1234
 
 The bench measures the current ratios of the 1:2:3:4 pfet mirror pmirror1234, as the first bench does for the
-nfet mirror. It draws 1 nA out of the diode MA and holds every output at the diode's VSD. The deck is
-`benches/pmirror1234.sp`, and signoff runs it as bench `pmirror1234` of `signoff/arrays.toml` with the inputs of
-section 1.2.
+nfet mirror. It draws 1 nA out of the diode MA and holds every output at the diode's VSD, then at VSD 0.5 V and
+4.5 V. The deck is `benches/pmirror1234.sp`, and signoff runs it as bench `pmirror1234` of `signoff/arrays.toml`
+with the inputs of section 1.2.
 
 ### 2.1 Parts
 
@@ -145,8 +198,8 @@ The deck holds the following parts.
 | `Xdut` | g, o2, o3, o4, vdd | the array compiler's subcircuit pmirror1234 |
 | `Vsup` | vdd | puts `{vdd}` on vdd, and carries every unit's current |
 | `Iin` | g to node 0 | 1 nA out of the diode |
-| `Eo2`, `Eo3`, `Eo4` | o2f, o3f, o4f | hold o2f, o3f and o4f at v(g) |
-| `Vo2`, `Vo3`, `Vo4` | o2 to o2f, o3 to o3f, o4 to o4f | 0 V in series with each output, whose currents are I_MB, I_MC and I_MD |
+| `Eo2`, `Eo3`, `Eo4` | o2f, o3f, o4f | hold o2f, o3f and o4f at v(g), and at gain 0 at 0 V |
+| `Vo2`, `Vo3`, `Vo4` | o2 to o2f, o3 to o3f, o4 to o4f | 0 V in series with each output, whose currents are I_MB, I_MC and I_MD, and later v(vdd) - 0.5 V and v(vdd) - 4.5 V, which put the outputs at VSD 0.5 V and 4.5 V |
 
 I_MA is read as -i(Vsup) less the three outputs, so an operating point whose currents do not balance fails the
 guard. The units are `sky130_fd_pr__pfet_g5v0d10v5` of W = 2.5 um and L = 20 um, one line a unit, with 18
@@ -159,10 +212,15 @@ by row `pmirror_ratio_err` (at most 0.5 %) and `ratio_d` by `pmirror_ratio_d_mis
 samples, at most 0.0456). For gds / ID the deck lowers MD's drain by 5 % of VSG through Vo4, which raises MD's VSD
 by that much. The guard passes when VSG lies within 0.2 to 2.5 V and I_MA within 1 % of 1 nA.
 
+The figures at other drain voltages are `ratio_vsd_low_pct`, `ratio_vsd_high_pct` and `ratio_vsd_pct`, defined as
+those of section 1.3 with VSD 0.5 V and 4.5 V in place of VDS. Row `pmirror_ratio_vsd` holds `ratio_vsd_pct` at
+most 46.8 %. At VSD 4.5 V the outputs sit at 3.3 - 4.5 = -1.2 V, below node 0. The cell has no DC path to node 0,
+so each unit sees only its VSD, and the simulation needs no higher supply.
+
 `tests/test_pmirror_bench.py` runs the deck on a stand-in of a resistor and controlled sources. The resistor's
 I / V slope gives m VT equal to VSG, and a resistor from vdd to o4 adds an output conductance. The deck's
 `mvt_mv` agrees with the hand calculation within 0.1 %, and a VSD step of the wrong sense would read about 15 %
-low.
+low. Controlled sources from vdd to each output give the stand-in a programmed gds / ID, as in the nfet bench.
 
 ### 2.3 Pelgrom prediction
 
@@ -202,6 +260,43 @@ closed".
    1.697 mV.
 3. `signoff run signoff/arrays.toml -v` on the extracted layout gave 0.0445 from its 40 samples, 1.22 x the
    prediction. The same deck with seeds 41 to 440, run once with ngspice outside signoff, gave 0.0372 (1.02 x).
+
+### 2.5 Ratios at other drain voltages
+
+The bar of `pmirror_ratio_vsd` follows the steps of section 1.7 with the pfet's numbers.
+
+1. Over tt, ss, ff and -20 to 80 C, the deck's `gds_per_id` runs from 0.0804 /V (ss, 80 C) to 0.1054 /V (ff,
+   -20 C), 5.5 to 5.7 times the nfet's at -20 C and 3.4 to 3.8 times at 80 C.
+2. The largest prediction is at ff, -20 C. There VSG = 0.9485 V, so the outputs at VSD 4.5 V sit 3.5515 V beyond
+   the diode's VSD, and 0.10542 /V x 3.5515 V = 0.3744, an error of 37.44 %. At VSD 0.5 V the largest is -5.49 %,
+   at ss, -20 C.
+3. The row's bar is 1.25 x 37.44 % = 46.80 %, which is 46.8 % to 3 significant figures.
+
+The kit's pfet keeps gds nearly constant over the drain's range, so ID rises almost linearly with VSD. A one-off DC
+sweep of o4 at tt, 27 C gave dI / dVSD of 0.092 to 0.098 times the diode's current a volt from VSG to 4.5 V, and the
+first-order prediction lies within 1 % of the figures at every point.
+
+The run of section 1.7 met the row at all nine points and gave the figures of the following table, with the
+prediction column taken as there.
+
+| corner | temp (C) | vsg_v (V) | ratio_vsd_low_pct (%) | ratio_vsd_high_pct (%) | prediction at 4.5 V (%) |
+|---|---|---|---|---|---|
+| tt | -20 | 0.988 | -5.150 | 37.10 | 36.80 |
+| tt | 27 | 0.895 | -3.653 | 33.32 | 33.09 |
+| tt | 80 | 0.789 | -2.358 | 30.12 | 30.00 |
+| ss | -20 | 1.027 | -5.533 | 36.48 | 36.17 |
+| ss | 27 | 0.934 | -3.997 | 32.79 | 32.55 |
+| ss | 80 | 0.829 | -2.669 | 29.66 | 29.50 |
+| ff | -20 | 0.949 | -4.763 | 37.73 | 37.44 |
+| ff | 27 | 0.855 | -3.304 | 33.86 | 33.65 |
+| ff | 80 | 0.749 | -2.043 | 30.58 | 30.49 |
+
+`ratio_vsd_pct` is the 4.5 V figure at every point, at most 37.73 % at ff, -20 C, 81 % of the bar. It is 5.5 to
+6.1 times the nfet's `ratio_vds_pct` at the same point.
+
+On the schematic netlist at tt, 27 C the deck gives -3.652 % and 33.32 %, within 0.001 % of one unit of the kit's
+device with its gate on a 1 nA diode and its drain 0.5 V and 4.5 V below vdd. A 1 Mohm leak from g to o2 on the
+stand-in reads -66.6 % at VSD 0.5 V and 599 % at 4.5 V, and fails the row, where `ratio_err_pct` reads 3e-12 %.
 
 ## 3. iq
 
