@@ -11,8 +11,8 @@ import numpy as np
 import sympy as sp
 
 from analysis import budgets, capacitance, relations, sizing, specs, startup, sweep
-from analysis.benches import run_core, run_loop, run_real_core
-from analysis.fit import read
+from analysis.benches import CORE_TEMPERATURES, run_core, run_loop, run_real_core
+from analysis.fit import RESIDUAL_LIMITS, read
 from analysis.kit import has_bin
 from analysis.model import Cascode, Design, Group, Kit, Solver, box_tc, build_tables
 from analysis.placement import Placer, PlacementError
@@ -341,22 +341,53 @@ def build_report(v):
 
     r.add("## 2. Device fits", "",
           "Equation (2) is fitted over one decade of drain current at a time, centred from 3.16 pA to 3.16 nA, at "
-          "VDS 0.5 V and VSB 0. VTH is the model's own threshold at that bias, so I0 absorbs the offset between it "
-          "and the subthreshold curve. One line over the whole range misses by up to 45 % on the 5 V nfet, whose m "
-          "changes with current. The table gives m and I0 at 100 pA and 1 nA and the worst residual of any window.",
-          "")
+          "VDS 0.5 V and VSB 0. VTH is the model's own threshold at that bias, taken with its sign, so I0 absorbs "
+          "the offset between it and the subthreshold curve. One line over the whole range misses by up to 45 % on "
+          "the 5 V nfet, whose m changes with current. The table gives m and I0 at 100 pA and 1 nA, the worst "
+          "residual of the fitted current over the swept points of any window, and the worst at a window's two "
+          "edges, where the sweep is interpolated in log current.", "")
     rows = []
     for corner in sizing.CORNERS:
         for (probe, temp), curve in sorted(fits[corner].items(), key=lambda item: (item[0][0].name, item[0][1])):
-            if probe.vsb != 0.0 or probe.vds != sweep.VDS:
-                continue
             m1, i1 = curve.parameters(1e-10)
             m2, i2 = curve.parameters(1e-9)
             rows.append((probe.device, f"{probe.w:g}/{probe.l:g}", corner, temp, f"{curve.vth:.3f}",
                          f"{float(m1):.3f}", f"{float(i1):.3g}", f"{float(m2):.3f}", f"{float(i2):.3g}",
-                         f"{curve.residual * 100:.1f}"))
+                         f"{curve.residual * 100:.1f}", f"{curve.edge * 100:.1f}"))
     r.table(["device", "W/L (um)", "corner", "T (°C)", "VTH (V)", "m at 100 pA", "I0 at 100 pA (A)",
-             "m at 1 nA", "I0 at 1 nA (A)", "residual (%)"], rows)
+             "m at 1 nA", "I0 at 1 nA (A)", "residual (%)", "at the edges (%)"], rows)
+
+    # native threshold over temperature
+    native = {(corner, probe.key, temp): curve for corner in sizing.CORNERS
+              for (probe, temp), curve in fits[corner].items() if probe.device == "nfet_05v0_nvt"}
+    units = sorted({key for _, key, _ in native})
+    room = [curve.vth for (_, _, temp), curve in native.items() if temp == 27]
+    slope = np.mean([(native[(corner, key, TEMPERATURES[0])].vth - native[(corner, key, TEMPERATURES[-1])].vth)
+                     / (TEMPERATURES[-1] - TEMPERATURES[0]) for corner in sizing.CORNERS for key in units])
+    below = [(curve.vth, corner, temp) for (corner, _, temp), curve in native.items() if curve.vth < 0]
+    lowest = min(below, default=None)
+    steps = [abs(math.log(native[(corner, key, high)].windows[k].i0 / native[(corner, key, low)].windows[k].i0))
+             for corner in sizing.CORNERS for key in units for low, high in zip(TEMPERATURES, TEMPERATURES[1:])
+             for k in range(len(native[(corner, key, low)].windows))]
+    text = (f"The native's threshold lies near zero at 27 °C, {min(room):.3f} to {max(room):.3f} V over the corners "
+            f"and units, and falls about {slope * 1e3:.1f} mV/K, so it passes below zero at the hot corners. ")
+    if lowest is not None:
+        text += (f"VTH keeps its sign there, below zero at {len(below)} of the {len(native)} points swept, and "
+                 f"lowest at {lowest[0]:.3f} V at {lowest[1]}, {lowest[2]} °C. ")
+    text += ("I0 runs smoothly over temperature with it, and changes by at most "
+             f"{(math.exp(max(steps)) - 1) * 100:.0f} % between neighbouring temperatures in any window.")
+    r.add(text, "")
+
+    # residual limits
+    worst = {}
+    for corner in sizing.CORNERS:
+        for (probe, _), curve in fits[corner].items():
+            worst[probe.key] = max(worst.get(probe.key, 0.0), curve.residual, curve.edge)
+    r.add("Each unit's fit is held to the residual below over every window, the window's two edges included, and the "
+          "analysis stops on a fit that misses it:", "")
+    r.table(["device", "W/L (um)", "residual held (%)", "worst over the corners (%)"],
+            [(key.split(":")[0], "/".join(key.split(":")[1:]), f"{RESIDUAL_LIMITS[key] * 100:g}",
+              f"{worst[key] * 100:.1f}") for key in sorted(worst)])
     r.add("The sizing does not solve the circuit on the fitted lines. It solves it on the swept curves "
           "themselves, read in log current, with body bias from 0 to 0.8 V (0.4 V for the native and pfet units) "
           "and a VGS shift against the (1 - exp(-VDS / VT)) term of equation (1) from 2 mV to 5.5 V of VDS.", "")
@@ -390,18 +421,20 @@ def build_report(v):
     kit_grid = kits["tt"]
     full = Solver(kit_grid, design, sizing.TC_SUPPLY).solve()
     full_slope = float(np.gradient(full.vref, kit_grid.temps)[budgets.at(kit_grid, 27)])
-    r.add("At tt and 27 °C the closed forms, the numerical solution and ngspice compare as below. The closed "
-          "forms leave out the body effect of the stacked devices and the VDS term of the devices that run under "
-          "4 VT, which the numerical solution keeps.", "")
     bench_current = v["benches"][v["chosen"]]["tt"]
     bench_k = int(np.argmin(np.abs(bench_current["temp"] - 26)))
+    bench_temp = float(bench_current["temp"][bench_k])
+    r.add("At tt the closed forms and the numerical solution at 27 °C compare with ngspice as below. The ngspice "
+          f"core steps its temperature by {CORE_TEMPERATURES[1] - CORE_TEMPERATURES[0]} °C, so its VREF is read at "
+          f"{bench_temp:.0f} °C. The closed forms leave out the body effect of the stacked devices and the VDS term "
+          "of the devices that run under 4 VT, which the numerical solution keeps.", "")
     r.table(["figure", "closed form", "numerical", "ngspice"], [
         ("I_BIAS, equation (4), each device its own m", si(closed_bias, "A"), si(current, "A"), "section 4"),
         ("I_BIAS, the paper's form", si(paper_bias, "A"), "", ""),
         ("I_BIAS, M8 without body effect", "", si(float(Solver(points["tt"], design, sizing.TC_SUPPLY, body=False)
                                                       .solve_loop()[0][k27]), "A"), ""),
         ("VREF, equation (5) at the numerical I_BIAS", f"{closed_vref:.4f} V", f"{float(model.vref[k27]):.4f} V",
-         f"{float(bench_current['vref'][bench_k]):.4f} V (26 °C)"),
+         f"{float(bench_current['vref'][bench_k]):.4f} V"),
         ("VREF, equation (6) at the paper's I_BIAS", f"{paper_vref:.4f} V", "", ""),
         ("dVREF/dT", f"{closed_slope * 1e6:.1f} uV/°C", f"{full_slope * 1e6:.1f} uV/°C", ""),
     ])

@@ -4,12 +4,12 @@
 
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from analysis.sweep import parse_name
+from analysis.sweep import VDS, parse_name
 
 K_Q          = 8.617333e-5
 CURRENT_LOW  = 1e-12
@@ -103,6 +103,7 @@ class Curve:
     temp:    float
     k:       float
     windows: list
+    edge:    float = math.nan
 
     @property
     def residual(self):
@@ -166,10 +167,88 @@ def fit_curve(rows, k, temp, name="curve"):
     return Curve(temp, k, windows)
 
 
+# -- Holding the fit -------------------------------------------------------------------------------
+
+# Most that a unit's fitted current departs from the swept one over any window, its two edges included
+RESIDUAL_LIMITS = {
+    "nfet_05v0_nvt:0.42:20":  0.07,
+    "nfet_05v0_nvt:1:20":     0.03,
+    "nfet_05v0_nvt:2.5:20":   0.02,
+    "nfet_g5v0d10v5:2.5:20":  0.07,
+    "pfet_g5v0d10v5:0.42:20": 0.12,
+    "pfet_g5v0d10v5:2.5:4":   0.02,
+    "pfet_g5v0d10v5:2.5:8":   0.03,
+    "pfet_g5v0d10v5:2.5:20":  0.05,
+    "pfet_g5v0d10v5:5:4":     0.02,
+}
+
+# widest step of the sweep across an edge, in decades of current
+EDGE_GAP = 0.25
+
+
+def residual_limit(probe):
+    if probe.key not in RESIDUAL_LIMITS:
+        raise FitError(f"{probe.key}: no residual limit for its fit")
+    return RESIDUAL_LIMITS[probe.key]
+
+
+def edge_vgs(vgs, ids, edge, where):
+    reached = np.flatnonzero(ids >= edge)
+    if len(reached) == 0 or reached[0] == 0:
+        raise FitError(f"{where}: no swept point on both sides of the edge {edge:.3g} A")
+    above = int(reached[0])
+    low, high = ids[above - 1], ids[above]
+    if low <= 0:
+        raise FitError(f"{where}: the swept current does not rise through the edge {edge:.3g} A")
+    if math.log10(high / low) > EDGE_GAP:
+        raise FitError(f"{where}: too few swept points about the edge {edge:.3g} A")
+    share = math.log(edge / low) / math.log(high / low)
+    return vgs[above - 1] + share * (vgs[above] - vgs[above - 1])
+
+
+# Each edge's VGS is read off the sweep, interpolated in log current between the two swept points about it,
+# and the fitted current there is set against the edge's. The worst error at an edge is returned.
+def hold_edges(curve, rows, limit, name="curve"):
+    if not (math.isfinite(limit) and limit > 0):
+        raise FitError(f"{name} at {curve.temp:g} C: no residual limit to hold")
+    if not curve.windows:
+        raise FitError(f"{name} at {curve.temp:g} C: no fitted window to hold")
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] < 2 or not np.all(np.isfinite(rows[:, :2])):
+        raise FitError(f"{name} at {curve.temp:g} C: not a number in the sweep")
+    vgs, ids = rows[:, 0], rows[:, 1]
+    if len(vgs) < 2 or np.any(np.diff(vgs) <= 0):
+        raise FitError(f"{name} at {curve.temp:g} C: VGS does not rise along the sweep")
+
+    # rising branch above leakage floor
+    floor = int(np.argmin(ids))
+    vgs, ids = vgs[floor + 1:], ids[floor + 1:]
+
+    worst = 0.0
+    for window in curve.windows:
+        where = f"{name} at {curve.temp:g} C, window around {window.center:.3g} A"
+        if window.residual > limit:
+            raise FitError(f"{where}: the fitted current misses the swept one by {window.residual * 100:.2f} % "
+                           f"inside the window, past {limit * 100:g} %")
+        for edge in (window.center / math.sqrt(10), window.center * math.sqrt(10)):
+            at = edge_vgs(vgs, ids, edge, where)
+            error = float(window.current(at, curve.k, curve.temp)) / edge - 1
+            if abs(error) > limit:
+                raise FitError(f"{where}: the fitted current misses the swept one by {error * 100:+.2f} % at "
+                               f"the edge {edge:.3g} A, past {limit * 100:g} %")
+            worst = max(worst, abs(error))
+    return worst
+
+
+# Fit only the curves at VSB 0 and VDS 0.5 V, since equation (2) stands for those and the sizing reads the others
+# as swept.
 def fit_sweep(sweep):
     fits = {}
     for (probe, temp), rows in sorted(sweep.curves.items(), key=lambda item: (item[0][0].name, item[0][1])):
-        fits[(probe, temp)] = fit_curve(rows, probe.w / probe.l, temp, probe.name)
+        if probe.vsb != 0.0 or probe.vds != VDS:
+            continue
+        curve = fit_curve(rows, probe.w / probe.l, temp, probe.name)
+        fits[(probe, temp)] = replace(curve, edge=hold_edges(curve, rows, residual_limit(probe), probe.name))
     return fits
 
 
@@ -182,7 +261,7 @@ def main(argv):
         for (probe, temp), curve in fit_sweep(sweep).items():
             cells = "  ".join(f"m {window.m:.3f} I0 {window.i0:.3e}" for window in curve.windows)
             print(f"{sweep.corner} {probe.name:32} {temp:4d}  VTH {curve.vth:.4f}  {cells}"
-                  f"  residual {curve.residual * 100:5.2f} %")
+                  f"  residual {curve.residual * 100:5.2f} %  at edges {curve.edge * 100:5.2f} %")
     return 0
 
 

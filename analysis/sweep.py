@@ -229,7 +229,9 @@ def run_corner(corner, folder, table=None):
         for index, probe in enumerate(table):
             sign = probe.polarity
             ids = raw.get_wave(f"i(vd{index})") * -sign
-            vth = abs(raw.get_wave(f"v(@m.x{index}.msky130_fd_pr__{probe.device}[vth])"))
+            # The model gives each threshold in the device's own polarity, a pfet's above zero. A native's
+            # falls below zero at the hot corners and keeps its sign here, so that I0 takes no offset from it.
+            vth = raw.get_wave(f"v(@m.x{index}.msky130_fd_pr__{probe.device}[vth])")
             for v, i, t in zip(vgs, ids, vth):
                 rows.append(f"{probe.name},{temp},{v:.4f},{i:.6e},{t:.6f}")
         dead.append(f"dead,{temp},{-raw.get_wave('i(vdead_pn)')[0]:.6e},{-raw.get_wave('i(vdead_p)')[0]:.6e}")

@@ -20,6 +20,8 @@ ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases" / "analysis"
 SIZING   = ROOT / "analysis" / "sizing.toml"
 REBUILT  = ROOT / "build" / "analysis" / "out" / "sizing.toml"
+REPORT   = ROOT / "analysis" / "report.md"
+SWEEPS   = ROOT / "build" / "analysis" / "sweeps"
 
 
 def curve_rows(vgs, ids, vth=0.8):
@@ -106,6 +108,116 @@ def test_swept_curve_refuses_a_current_that_does_not_rise():
     ids[len(ids) // 2] = ids[len(ids) // 2 - 2]
     with pytest.raises(model.ModelError, match="does not rise"):
         model.measured_vgs(curve_rows(vgs, ids), np.array([1e-10]), "test")
+
+
+# -- Fit held at the window edges ------------------------------------------------------------------
+
+NFET_LIMIT = fit.RESIDUAL_LIMITS["nfet_g5v0d10v5:2.5:20"]
+
+
+# an exact curve and its fit, the swept current near `edge` scaled so that the fit misses it by `error` there
+def missed_at(edge, error, step=0.005):
+    vgs, ids = exponential(step=step)
+    rows = curve_rows(vgs, ids, 0.5)
+    curve = fit.fit_curve(rows, 0.125, 27.0)
+    crossing = vgs[np.flatnonzero(ids >= edge)[0]]
+    near = np.abs(vgs - crossing) <= 4 * step
+    missed = rows.copy()
+    missed[near, 1] /= 1 + error
+    return curve, missed
+
+
+LOWER_EDGES = (10 ** -12.0, 10 ** -11.5)
+UPPER_EDGES = (10 ** -8.5, 10 ** -8.0)
+
+
+@pytest.mark.parametrize("edge", LOWER_EDGES + UPPER_EDGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_check_holds_just_inside_the_residual_and_fails_just_past(edge, sign):
+    curve, missed = missed_at(edge, sign * (NFET_LIMIT - 0.001))
+    assert fit.hold_edges(curve, missed, NFET_LIMIT, "nfet") == pytest.approx(NFET_LIMIT - 0.001, rel=1e-6)
+
+    curve, missed = missed_at(edge, sign * (NFET_LIMIT + 0.001))
+    center = edge * math.sqrt(10) if edge in LOWER_EDGES else edge / math.sqrt(10)
+    missed_by = re.escape(f"{sign * (NFET_LIMIT + 0.001) * 100:+.2f} % at the edge {edge:.3g} A")
+    with pytest.raises(fit.FitError, match=rf"nfet at 27 C, window around {center:.3g} A: .* {missed_by}"):
+        fit.hold_edges(curve, missed, NFET_LIMIT, "nfet")
+
+
+def test_edge_check_returns_the_worst_edge_in_either_order():
+    vgs, ids = exponential()
+    rows = curve_rows(vgs, ids, 0.5)
+    curve = fit.fit_curve(rows, 0.125, 27.0)
+    for low, high in ((0.01, 0.015), (0.015, 0.01)):
+        missed = rows.copy()
+        for edge, error in ((LOWER_EDGES[0], low), (UPPER_EDGES[-1], high)):
+            crossing = vgs[np.flatnonzero(ids >= edge)[0]]
+            missed[np.abs(vgs - crossing) <= 0.02, 1] /= 1 + error
+        assert fit.hold_edges(curve, missed, NFET_LIMIT) == pytest.approx(0.015, rel=1e-6)
+
+
+def test_edge_check_holds_the_residual_inside_the_window_too():
+    vgs, ids = exponential()
+    bowed = ids * np.exp(0.4 * (np.log(ids / 1e-10) / np.log(10)) ** 2 / 10)
+    rows = curve_rows(vgs, bowed, 0.5)
+    curve = fit.fit_curve(rows, 0.125, 27.0)
+    inside = curve.windows[0].residual
+    assert inside > 0.005
+    with pytest.raises(fit.FitError, match=r"window around 3.16e-12 A: .* inside the window, past"):
+        fit.hold_edges(curve, rows, inside - 0.001)
+
+
+# the exact curve with one step of `decades` across `edge`, a tenth of a decade of it below the edge
+def stepped_across(edge, decades):
+    vgs, ids = exponential()
+    low, high = edge * 10 ** -0.1, edge * 10 ** (decades - 0.1)
+    keep = (ids < low) | (ids > high)
+    ends = np.array([low, high])
+    ends_vgs = 0.5 + 1.5 * fit.thermal_voltage(27.0) * np.log(ends / (0.125 * 1e-7))
+    order = np.argsort(np.concatenate([vgs[keep], ends_vgs]))
+    return curve_rows(np.concatenate([vgs[keep], ends_vgs])[order], np.concatenate([ids[keep], ends])[order], 0.5)
+
+
+def test_edge_check_refuses_a_garbled_or_short_sweep():
+    vgs, ids = exponential()
+    rows = curve_rows(vgs, ids, 0.5)
+    curve = fit.fit_curve(rows, 0.125, 27.0)
+
+    # not a number beside an edge
+    garbled = rows.copy()
+    garbled[np.flatnonzero(ids >= 1e-12)[0], 1] = float("nan")
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.hold_edges(curve, garbled, NFET_LIMIT)
+
+    # the sweep stops short of the last upper edge
+    short = rows[ids < 0.99e-8]
+    with pytest.raises(fit.FitError, match=r"window around 3.16e-09 A: no swept point on both sides of the edge 1e-08"):
+        fit.hold_edges(curve, short, NFET_LIMIT)
+
+    # a step of just under and just over a quarter decade across an edge
+    fit.hold_edges(curve, stepped_across(1e-10, fit.EDGE_GAP - 0.001), NFET_LIMIT)
+    with pytest.raises(fit.FitError, match=r"window around 3.16e-11 A: too few swept points about the edge 1e-10 A"):
+        fit.hold_edges(curve, stepped_across(1e-10, fit.EDGE_GAP + 0.001), NFET_LIMIT)
+
+    # no window, no limit, or a unit without one
+    with pytest.raises(fit.FitError, match="no fitted window"):
+        fit.hold_edges(fit.Curve(27.0, 0.125, []), rows, NFET_LIMIT)
+    with pytest.raises(fit.FitError, match="no residual limit"):
+        fit.hold_edges(curve, rows, float("nan"))
+    with pytest.raises(fit.FitError, match="nokit_nfet:2.5:20: no residual limit"):
+        fit.residual_limit(sweep.Probe("nokit_nfet", 2.5, 20.0, 0.0))
+
+
+def test_fit_of_a_sweep_fails_on_a_curve_its_fit_misses():
+    name = "nfet_g5v0d10v5:2.5:20:0:0.5"
+    vgs, ids = exponential()
+    bent = np.where(ids > 3e-9, ids * (3e-9 / ids) ** 0.3, ids)
+    probe, low = sweep.parse_name(name), sweep.parse_name("nfet_g5v0d10v5:2.5:20:0:0.002")
+    fitted = fit.fit_sweep(fit.Sweep("tt", {(probe, 27): curve_rows(vgs, ids, 0.5), (low, 27): curve_rows(vgs, bent)},
+                                     {}))
+    assert list(fitted) == [(probe, 27)]
+    with pytest.raises(fit.FitError, match=rf"{name} at 27 C, window around"):
+        fit.fit_sweep(fit.Sweep("tt", {(probe, 27): curve_rows(vgs, bent, 0.5)}, {}))
 
 
 # -- Worst corner, box TC, loop choice -------------------------------------------------------------
@@ -369,6 +481,49 @@ def test_fitted_current_against_an_operating_point(tt_sweep, tmp_path, device):
     assert predicted == pytest.approx(measured, rel=0.02)
 
 
+# -- Fits of the analysis's sweeps -----------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built_fits():
+    sweeps = {}
+    for corner in sizing.CORNERS:
+        path = SWEEPS / f"{corner}.csv"
+        assert path.is_file(), f"{path} is missing: run make analysis-check"
+        sweeps[corner] = fit.read(path)
+    return sweeps, {corner: fit.fit_sweep(data) for corner, data in sweeps.items()}
+
+
+def test_built_fits_hold_their_residual_at_every_window_edge(built_fits):
+    sweeps, fits = built_fits
+    for corner, curves in fits.items():
+        assert {probe.key for probe, _ in curves} == set(fit.RESIDUAL_LIMITS), corner
+        for (probe, temp), curve in curves.items():
+            limit = fit.RESIDUAL_LIMITS[probe.key]
+            worst = fit.hold_edges(curve, sweeps[corner].curves[(probe, temp)], limit, probe.name)
+            assert worst == curve.edge <= limit, (corner, probe.name, temp)
+            assert curve.residual <= limit, (corner, probe.name, temp)
+
+
+# The native's threshold crosses zero between 27 and 80 C. Taken as its magnitude, it puts I0 up 4.4 times from
+# 55 to 80 C at ff. With its sign no step passes 7 %.
+NATIVE_I0_STEP = 1.15
+
+
+def test_native_threshold_keeps_its_sign_and_i0_runs_smoothly(built_fits):
+    _, fits = built_fits
+    for w in (1.0, 2.5):
+        probe = sweep.Probe("nfet_05v0_nvt", w, 20.0, 0.0)
+        assert fits["ff"][(probe, 80)].vth < -0.02, w
+        assert fits["ff"][(probe, -20)].vth > 0.05, w
+    for corner in sizing.CORNERS:
+        for w in (0.42, 1.0, 2.5):
+            probe = sweep.Probe("nfet_05v0_nvt", w, 20.0, 0.0)
+            for low, high in zip(sweep.TEMPERATURES, sweep.TEMPERATURES[1:]):
+                for cold, hot in zip(fits[corner][(probe, low)].windows, fits[corner][(probe, high)].windows):
+                    step = hot.i0 / cold.i0
+                    assert 1 / NATIVE_I0_STEP < step < NATIVE_I0_STEP, (corner, w, low, high, cold.center)
+
+
 def committed_design():
     data = tomllib.loads(SIZING.read_text())["group"]
 
@@ -468,6 +623,12 @@ def test_rebuilt_predictions_match_the_committed_ones():
     assert set(rebuilt) == set(committed)
     for key, value in committed.items():
         assert rebuilt[key] == pytest.approx(value, rel=1e-3), key
+
+
+def test_rebuilt_report_matches_the_committed_one():
+    rebuilt = REBUILT.with_name("report.md")
+    assert rebuilt.is_file(), f"{rebuilt} is missing: run make analysis-check"
+    assert rebuilt.read_text() == REPORT.read_text()
 
 
 # -- Headroom and line against ngspice -------------------------------------------------------------
