@@ -171,6 +171,11 @@ pub fn pitches(spec: &Spec) -> (i64, i64) {
     (pitch_x, pitch_y)
 }
 
+/// Met2 tracks above each row's units, one a net that a unit reaches, and their pitch in nm
+pub fn tracks(spec: &Spec) -> (usize, i64) {
+    (track_nets(spec).len(), TRACK_PITCH)
+}
+
 /// Refuses a unit too short for the tiler, before anything is drawn or placed
 pub fn drawable(spec: &Spec) -> Result<(), String> {
     let span = diffusion_length(spec) - 2 * SD;

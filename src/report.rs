@@ -4,7 +4,7 @@
 
 use std::fmt::Write;
 
-use crate::draw::Layout;
+use crate::draw::{self, Layout};
 use crate::place::{centroid_offsets, letter, Grid, Slot};
 use crate::spec::Spec;
 
@@ -68,11 +68,15 @@ pub fn grid_and_centroids(spec: &Spec, grid: &Grid, (pitch_x, pitch_y): (i64, i6
     // Slot grid
     writeln!(out, "## 1. Slot grid\n").unwrap();
     let legend: Vec<String> = spec.devices.iter().enumerate().map(|(i, d)| format!("{} is {d}", letter(i))).collect();
+    let (tracks, track_pitch) = draw::tracks(spec);
     writeln!(
         out,
         "The grid shows the top row first. {}, and a dot is a dummy. The slot pitch is {pitch_x:.3} um in x and \
-         {pitch_y:.3} um in y.\n",
-        legend.join(", ")
+         {pitch_y:.3} um in y. The y pitch holds the unit's {:.3} um width and one met2 track for each of the \
+         array's {tracks} nets that reach a unit, {:.3} um apart, so a spec with more nets has taller slots.\n",
+        legend.join(", "),
+        spec.w,
+        track_pitch as f64 / 1000.0
     )
     .unwrap();
     writeln!(out, "```\n{}```\n", grid.letters(&spec.devices)).unwrap();

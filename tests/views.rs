@@ -145,6 +145,22 @@ fn the_report_holds_the_grid_offsets_counts_and_area() {
     assert!(text.contains(&format!("| area | {area:.1} um² |")), "{text}");
 }
 
+// Five nets (g, o2, o3, o4, vss) give 0.3 + 2.5 + 0.9 + 5 x 0.5 + 0.1 = 6.300 um; a sixth net adds one track
+#[test]
+fn the_report_says_why_the_y_pitch_follows_the_nets() {
+    let (spec, grid, layout) = drawn(&base());
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    assert!(text.contains("The slot pitch is 20.880 um in x and 6.300 um in y. The y pitch holds the unit's \
+                           2.500 um width and one met2 track for each of the array's 5 nets that reach a unit, \
+                           0.500 um apart"), "{text}");
+
+    let more = base().replace(r#"MD = { d = "o4", g = "g", s = "vss" }"#, r#"MD = { d = "o4", g = "g", s = "o5" }"#);
+    let (spec, grid, wider) = drawn(&more);
+    let text = report::report(&spec, &grid, &wider, "arrays/m1234.toml");
+    assert_eq!(wider.pitch_y - layout.pitch_y, 500);
+    assert!(text.contains("6.800 um in y") && text.contains("the array's 6 nets"), "{text}");
+}
+
 #[test]
 fn the_report_gives_the_n_well_to_outline_distance() {
     let (spec, grid, layout) = drawn(&base());
