@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 13).
+       nstack12 matched 30 devices, 15 chains of two (section 14).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 13).
+       nmirror1234 (section 14).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 13).
+       DRC-clean and LVS-clean (section 14).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 13).
+       through ``lvs`` (section 14).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 13).
+       not a catch (V1, section 14).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -118,7 +118,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 13).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 14).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -257,7 +257,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 13). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 14). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -355,7 +355,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 13).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 14).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -474,7 +474,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 13).
+       Run: LVS of nstack12 (section 14).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -506,7 +506,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 13).
+     - Run: ``signoff run signoff/arrays.toml`` (section 14).
 
 9. Findings of the layout step's review
 ======================================
@@ -715,11 +715,103 @@ below. D1 and D2 were found by the startup deck's tests on a programmed stand-in
      - Run: ``python -m analysis.settling build/settling_fs fs 2.5`` (vref crossings, section 5).
        ``spotmatch:vref:crossing_fs``.
 
-12. Listed misses
+12. Findings of the second review's repair
+==========================================
+
+A fresh clone, a random draw of 30 layout faults (seed 20261224) on three arrays, and a reading of the mirror
+bench and the analysis's fits gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - On a fresh clone with an empty HOME, ``make test`` stopped at the Python tests with "No module named
+       pytest", since only ``.ci/run`` exported the venv's Python. ``make check-layout`` ran the system
+       ``python3``, and the README listed five commands under "Two commands are run".
+     - serious
+     - Every Python step runs the venv's interpreter, which ``make`` and ``make test`` create from
+       ``requirements.txt``. The README's Use section begins with ``make`` and ``make test`` and gives the
+       other targets in a table.
+     - ``tests/test_readme.py``. Run: ``make`` and ``make test`` on a fresh clone with an empty HOME (section 14).
+   * - E2
+     - Three of the 30 faults survived, all one fault: the ring's met1 strap to the vss trunk removed. The
+       ring kept its own vss label, so the ring check called it tied, and DRC and LVS passed. Such a ring is
+       tied through the substrate alone.
+     - serious
+     - The ring check follows the ring's own shapes through licon, li1, mcon, met1, via1 and met2 to the LEF
+       pin of the body net. A label proves no tie, and a label or pin of another net on the ring fails.
+     - ``tests/test_layout_checks.py``: ``test_an_edit_of_the_built_array_fails_its_check`` (``no_strap``,
+       ``strap_to_g``, ``no_vss_label`` passing), ``test_a_label_on_the_ring_without_a_strap_to_the_pin_fails``,
+       ``test_a_met2_strap_to_another_net_fails``, ``test_the_built_array_copied_whole_passes``, and the LEF's
+       missing and garbled cases.
+   * - E3
+     - A ring moved 0.54 to 0.6 um inward passed the ring check and was caught by DRC alone.
+     - minor
+     - The ring's hole keeps the tiler's 0.6 um from the units and trunks on every side, and no part of the
+       ring comes nearer.
+     - ``tests/test_layout_checks.py``: ``right_side_in_500nm`` and ``right_side_in_5nm`` on nmirror1234,
+       ``test_a_hole_5_nm_short_of_the_tiler_clearance_fails``, ``test_a_tooth_of_the_ring_into_the_hole_fails``.
+   * - E4
+     - The mirror bench's ``ratio_err`` read 5.7e-06 %, ngspice's residue. Identical units at matched VDS
+       cannot differ, so the row could not fail, and a 1 MOhm leak from g to o2 passed it (M1, M2).
+     - serious
+     - Each mirror bench adds an operating point with every output at VDS (VSD for the pfet) 0.5 V and then
+       4.5 V and prints the signed worst error at each. Rows ``ratio_vds`` (11.9 %) and ``pmirror_ratio_vsd``
+       (46.8 %) take 1.25 times the first-order estimate from gds / ID at the worst corner. The matched rows
+       stay. The leak now reads -30.9 % and 920 % in the nfet bench.
+     - ``tests/test_mirror_bench.py`` and ``tests/test_pmirror_bench.py``: ``test_ratio_vds_by_hand``,
+       ``test_ratio_vds_row_limit``, ``test_worst_vds_is_picked``, ``test_ratio_vds_against_a_single_unit``,
+       ``test_failed_drain_op_gives_no_figure``, ``test_g_to_output_leak_is_flagged`` (and the ``vsd`` tests of
+       the pfet bench). Run: ``signoff run signoff/arrays.toml`` (benches README, sections 1.7 and 2.5).
+   * - E5
+     - The native's VTH at ff ran 0.029, 0.004 and 0.034 V at 27, 55 and 80 °C (2.5/20), and I0 at 100 pA
+       jumped 4.4 times at 80 °C. The sweep took the model's threshold as its magnitude, so a native threshold
+       that crosses zero going hot was flipped and I0 absorbed the error.
+     - minor
+     - The sweep keeps the threshold's sign. The native reads -0.004 and -0.034 V there, and I0 steps by under
+       7 % between neighbouring temperatures. ``sizing.toml`` is unchanged, since the sizing solves on the
+       swept curves.
+     - ``tests/test_analysis.py``: ``test_native_threshold_keeps_its_sign_and_i0_runs_smoothly``,
+       ``test_rebuilt_sizing_matches_the_committed_one``.
+   * - E6
+     - The fits' residuals reached 4.6 to 5.2 % on the 5 V nfet and 10 % on the 0.42/20 pfet, while the test
+       held 2 % at one window centre.
+     - minor
+     - Each unit's fit is held to a stated residual over every window and at both of its edges, and the
+       analysis stops on a fit that misses it. The analysis report, section 2, gives the residual held per unit.
+     - ``tests/test_analysis.py``: ``test_edge_check_holds_just_inside_the_residual_and_fails_just_past``,
+       ``test_edge_check_returns_the_worst_edge_in_either_order``,
+       ``test_edge_check_refuses_a_garbled_or_short_sweep``,
+       ``test_built_fits_hold_their_residual_at_every_window_edge``.
+   * - E7
+     - The analysis report quoted ngspice's VREF at 26 °C in a table introduced as 27 °C.
+     - minor
+     - The report says that ngspice's temperature steps by 2 °C, so its VREF is read at 26 °C.
+     - ``tests/test_analysis.py``: ``test_rebuilt_report_matches_the_committed_one``.
+   * - E8
+     - The refusal "device pfet_g5v0d10v5 is not drawn yet" named no line.
+     - minor
+     - The refusal went when the pfet was drawn. An unknown device names its file and line.
+     - ``tests/spec.rs``.
+   * - E9
+     - The placement report's y pitch changed between arrays of one unit size (6.3 and 6.8 um) without saying
+       why.
+     - minor
+     - The report says that the y pitch holds the unit's width and one met2 track for each net that reaches a
+       unit, 0.5 um apart.
+     - ``tests/views.rs``: ``the_report_says_why_the_y_pitch_follows_the_nets``.
+
+13. Listed misses
 =================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
-``signoff/pending``.
+``signoff/pending``. M1 and M2 were mended by E4, and their tests now pass. No listed miss stands open.
 
 .. list-table::
    :header-rows: 1
@@ -734,19 +826,16 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - The mirror bench holds each output at v(g). A 1 MOhm leak from g to o2 carries no current there and
        gives a ratio error of about 1e-12 %, so the ratio_err row passes.
      - minor
-     - None yet. Matched VDS is what keeps channel-length modulation out of the ratio. A second operating
-       point with the outputs away from v(g) would see the leak.
-     - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
-       ``spotmatch:benches:mirror1234:g_to_output_leak``.
+     - Mended by E4. The operating point with the outputs at 0.5 V and 4.5 V sees the leak.
+     - ``tests/test_mirror_bench.py``: ``test_g_to_output_leak_is_flagged``.
    * - M2
      - The pfet mirror bench holds each output at v(g) too, and a 1 MOhm leak from g to o2 passes its ratio
        row in the same way.
      - minor
-     - None yet, for the reason of M1.
-     - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged`` (strict xfail).
-       ``spotmatch:benches:pmirror1234:g_to_output_leak``.
+     - Mended by E4. The leak reads -66.6 % and 599 % in the pfet bench.
+     - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged``.
 
-13. Runs
+14. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "The reference's dynamic benches psrr and startup, the settling

@@ -86,20 +86,22 @@ its area.
 
 ### 2.4 Layout checks
 
-`make check-layout` reads every array in `build/arrays` from its GDS and, for the counts, its SPICE. It never
-reads the compiler's own data. The checks are these:
+`make check-layout` reads every array in `build/arrays` from its GDS, its SPICE for the counts and its LEF for
+the pins. It never reads the compiler's own data. The checks are these:
 
 | check | passes when |
 |---|---|
 | centroid | each device's centroid, from its units' gate areas (poly AND diffusion), lies within half a pitch of the centre of all gates, in x and in y |
 | ends | the units fill a full grid, and every row and column begins and ends with a dummy |
-| ring | each tap ring is closed on the tap layer alone with one hole, and lies wholly in one implant. The innermost holds every unit, is the body's kind (p-tap for nfets, n-tap for the pfet), and reaches a label of the body net, and of no other, through licon, li1, mcon and met1 |
+| ring | each tap ring is closed on the tap layer alone with one hole, and lies wholly in one implant. The innermost holds every unit 0.6 um or more from its hole, the tiler's clearance, on every side. It is the body's kind (p-tap for nfets, n-tap for the pfet), and its own shapes reach the LEF pin of the body net, and no pin or label of another net, through licon, li1, mcon, met1, via1 and met2 |
 | counts | each device's gates in the GDS equal its lines times `m` in the subcircuit |
 
 The ring check expects a second ring exactly when one port of the subcircuit reaches no unit. That ring must be
-an n-tap ring in an n-well around the first, and tied to that port alone. Every n-tap ring must lie in n-well.
+an n-tap ring in an n-well around the first, and tied to that port's pin alone. Every n-tap ring must lie in
+n-well. A label on the ring proves no tie, since a ring whose strap to the trunk is cut keeps its label and is
+then tied through the substrate alone.
 
-A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
+A missing or garbled LEF fails the ring check. A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
 every check of that array. `make views && make check-layout` in the CI run of the commit "The reference's
 schematic with cascodes and a loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set
 beside it" passed all 60 checks of the fifteen arrays. The first five gave these figures:
@@ -178,8 +180,10 @@ The mirror benches gave the rows below.
 | row | limit | figure | conditions |
 |---|---|---|---|
 | ratio_err | at most 0.5 % | 5.75e-06 % worst (ss, 27 °C) | nmirror1234, 1 nA into MA, outputs at v(g), tt, ss and ff at -20, 27 and 80 °C |
+| ratio_vds | at most 11.9 % | 6.188 % worst (ff, -20 °C) | nmirror1234, as ratio_err with the outputs at 0.5 V and then 4.5 V |
 | ratio_d_mismatch | at most 0.0288 | 0.0262 | nmirror1234, sigma/mean of I_MD / (4 I_MA), 40 fixed-seed samples at tt, 27 °C |
 | pmirror_ratio_err | at most 0.5 % | 6.0e-04 % worst (ff, -20 °C) | pmirror1234, as ratio_err with the outputs at the diode's VSD |
+| pmirror_ratio_vsd | at most 46.8 % | 37.73 % worst (ff, -20 °C) | pmirror1234, as ratio_vds with VSD 0.5 V and then 4.5 V |
 | pmirror_ratio_d_mismatch | at most 0.0456 | 0.0445 | pmirror1234, as ratio_d_mismatch |
 | faults | each caught | 2 of 2 caught | tiler_off_centroid by `make check-layout` ("off centroid"), netlister_three_units by lvs |
 
@@ -192,6 +196,9 @@ for the pfet (`benches/README.md`, sections 1.6 and 2.4).
 
 The ratio error of identical units at equal VDS is ngspice's numeric residue. The kit's models carry no
 layout-dependent term that the extracted netlist could feed, so the row stands for an array whose units differ.
+The rows at unequal drain voltages can fail: each limit is 1.25 times a first-order estimate from the units'
+gds / ID at the worst corner (`benches/README.md`, sections 1.7 and 2.5), and a leak between g and an output
+fails them. The pfet's ratio moves about six times as far as the nfet's over the same drain swing.
 The thirteen arrays without a bench are judged by DRC, LVS and the layout checks only, and signoff notes them as
 cells that no bench measured.
 
@@ -291,20 +298,31 @@ crossings in `doc/vref_crossings.md`. Node x settles late, and iq misses at sf, 
 
 ## 6. Use
 
-The commands below are run from the repository's root:
+A fresh clone needs two commands, run from the repository's root:
 
-    make                     # every view (build/arrays/*.spice, *.gds, *.lef, *.report.md), then the sign-off
-    make test                # every view, the layout checks, Rust and Python tests, the sign-off, the open list
-    make views               # every view and the reference's netlist, no sign-off (the faults' build)
-    make check-layout        # the layout checks on build/arrays as it stands
-    make analysis            # the hand analysis: analysis/sizing.toml and analysis/report.md
-    make specs               # the reference's array specs from analysis/sizing.toml
-    make capacitance         # the reference's arrays extracted into analysis/capacitance.toml
-    make schematic           # the reference's xschem sheet from analysis/sizing.toml
-    make netlist             # build/netlist/vref.spice from the sheet, with xschem
-    make analysis-schematic  # the analysis's figures against the schematic, in build/schematic
-    make settling            # each slow node after the supply ramp at ss, -20 C, in build/settling
-    make crossings           # iq, line and startup at the crossings, outside CI (signoff/crossings.toml)
+    make         # every view, then the sign-off of the arrays and of the reference
+    make test    # all that CI runs: views, layout checks, Rust and Python tests, sign-off, the open list
+
+Both work with an empty HOME once `RUSTUP_HOME` names the machine's rustup folder. The first run creates the
+venv `build/venv` from `requirements.txt` and lets cargo fetch the crates, and every Python step runs the venv's
+interpreter. `make test` prints `signoff/pending` after the two sign-off runs, so each verdict is the last line
+of its `signoff run`, just above the open list. `.ci/run` installs the Debian packages for make and patch, gives
+cargo a `CARGO_HOME` of its own and calls `make test`.
+
+The other targets are these:
+
+| target | what it does |
+|---|---|
+| `make views` | every view (`build/arrays/*.spice`, `*.gds`, `*.lef`, `*.report.md`) and the reference's netlist, no sign-off (the faults' build) |
+| `make check-layout` | the layout checks on `build/arrays` as it stands |
+| `make analysis` | the hand analysis, into `analysis/sizing.toml` and `analysis/report.md` |
+| `make specs` | the reference's array specs from `analysis/sizing.toml` |
+| `make capacitance` | the reference's arrays extracted into `analysis/capacitance.toml` |
+| `make schematic` | the reference's xschem sheet from `analysis/sizing.toml` |
+| `make netlist` | `build/netlist/vref.spice` from the sheet, with xschem |
+| `make analysis-schematic` | the analysis's figures against the schematic, in `build/schematic` |
+| `make settling` | each slow node after the supply ramp at ss, -20 °C, in `build/settling` |
+| `make crossings` | iq, line and startup at the crossings, outside CI (`signoff/crossings.toml`) |
 
 One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
 given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
@@ -312,9 +330,6 @@ them. Two specs whose cell names are equal, or equal but for case, are refused t
 SPEC.toml...` places each spec without drawing it and prints its slot grid and centroids as the placement report
 does. It refuses what build refuses, spec and placement alike, and writes nothing. `spotmatch --help` lists the
 commands.
-
-`.ci/run` installs what is missing and calls `make test`: a Python venv from `requirements.txt` under `build/`, a
-`CARGO_HOME` of its own, and the Debian packages for make and patch. It passes with an empty HOME.
 
 ## 7. Tools the project needs
 
