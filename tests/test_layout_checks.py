@@ -271,24 +271,25 @@ def test_a_lef_without_the_ring_net_pin_fails(folder):
     assert failure(folder, "ring") == "the LEF names no pin vss, the ring's net"
 
 
-def test_a_met2_strap_to_another_net_fails(folder):
-    def strap(layout, top, cells):
+# A met1 island left of the ring, joined to the ring's left side by met2 and two vias
+def met2_strap(label=None):
+    def edit(layout, top, cells):
         top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2400, 0, -2100, 500))
-        top.shapes(layout.layer(*checks.MET1_LABEL)).insert(db.Text("g", db.Trans(db.Vector(-2250, 250))))
-        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-2300, 200, -2150, 350))
-        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-850, 200, -700, 350))
+        if label:
+            top.shapes(layout.layer(*checks.MET1_LABEL)).insert(db.Text(label, db.Trans(db.Vector(-2250, 250))))
+        for x in (-2300, -850):
+            top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(x, 200, x + 150, 350))
         top.shapes(layout.layer(*checks.MET2)).insert(db.Box(-2350, 150, -650, 400))
-    draw(folder, extra=strap)
+    return edit
+
+
+def test_a_met2_strap_to_another_net_fails(folder):
+    draw(folder, extra=met2_strap("g"))
     assert failure(folder, "ring") == "the ring reaches pins ['g'] of other nets"
 
 
 def test_a_met2_strap_to_the_pin_ties_the_ring(folder):
-    def strap(layout, top, cells):
-        top.shapes(layout.layer(*checks.MET1)).insert(db.Box(-2400, 0, -2100, 500))
-        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-2300, 200, -2150, 350))
-        top.shapes(layout.layer(*checks.VIA1)).insert(db.Box(-850, 200, -700, 350))
-        top.shapes(layout.layer(*checks.MET2)).insert(db.Box(-2350, 150, -650, 400))
-    draw(folder, extra=strap)
+    draw(folder, extra=met2_strap())
     (folder / f"{NAME}.lef").write_text((folder / f"{NAME}.lef").read_text().replace(
         "RECT -0.800 1.950 -0.700 2.050", "RECT -2.400 0.000 -2.100 0.500"))
     assert results(folder)["ring"][0]
