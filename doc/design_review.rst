@@ -838,8 +838,25 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 14. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "The reference's dynamic benches psrr and startup, the settling
-study, both circuit faults and the crossings", on 2026-12-25, with an empty HOME, the machine's rustup folder as
+``.ci/run`` ran on a clean clone of the commit "README: make and make test first, targets in a table; review rows
+E1 to E9; listed misses closed", on 2026-12-25, with an empty HOME, the machine's rustup folder as
+``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in
+11 min 21 s. Its results were as follows:
+
+- ``make check-layout`` passed all 60 checks of the fifteen arrays, each ring tied by its metal to its net's
+  LEF pin;
+- 115 Rust tests passed and 1 was ignored;
+- 442 Python tests passed, and no xfail was left;
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, with ``ratio_vds`` at 6.188 % and
+  ``pmirror_ratio_vsd`` at 37.73 %, both worst at ff, -20 °C;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``, and its faults check caught both faults.
+
+Beside it, on cores 2 and 3, ``make`` and then ``make test`` ran on another fresh clone of the same commit with
+an empty HOME and the machine's rustup folder as ``RUSTUP_HOME``, as the README gives them. Both passed, in
+13 min 25 s together.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "The reference's dynamic benches psrr and startup, the
+settling study, both circuit faults and the crossings", on 2026-12-25, with an empty HOME, the machine's rustup folder as
 ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in
 12 min 32 s. Its results were as follows:
 

@@ -102,9 +102,9 @@ n-well. A label on the ring proves no tie, since a ring whose strap to the trunk
 then tied through the substrate alone.
 
 A missing or garbled LEF fails the ring check. A missing or garbled GDS or SPICE, an empty array, a cell not named `NAME__DEVICE` or an arrayed instance fails
-every check of that array. `make views && make check-layout` in the CI run of the commit "The reference's
-schematic with cascodes and a loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set
-beside it" passed all 60 checks of the fifteen arrays. The first five gave these figures:
+every check of that array. `make views && make check-layout` in the CI run of the commit "README: make and make
+test first, targets in a table; review rows E1 to E9; listed misses closed" passed all 60 checks of the fifteen
+arrays. The first five gave these figures:
 
 | array | centroid, worst | ends | ring | counts |
 |---|---|---|---|---|
@@ -146,8 +146,8 @@ The hand analysis reads it into its settling table (section 4).
 ## 3. Sign-off figures
 
 The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-25, in the CI run on
-a clean clone of the commit "The reference's dynamic benches psrr and startup, the settling study, both circuit
-faults and the crossings". Its verdict was `SIGNOFF PASS arrays`. Every
+a clean clone of the commit "README: make and make test first, targets in a table; review rows E1 to E9; listed
+misses closed". Its verdict was `SIGNOFF PASS arrays`. Every
 specification row was judged on the netlist extracted by Magic, capacitance only. The cells gave these figures:
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
