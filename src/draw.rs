@@ -27,8 +27,8 @@ impl Rect {
     pub fn grow(&self, d: i64) -> Rect {
         Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
     }
-    pub fn shifted(&self, dx: i64, dy: i64) -> Rect {
-        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    pub fn shifted(&self, shift_x: i64, shift_y: i64) -> Rect {
+        Rect::new(self.x0 + shift_x, self.y0 + shift_y, self.x1 + shift_x, self.y1 + shift_y)
     }
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
@@ -68,17 +68,17 @@ impl Cell {
     fn add(&mut self, layer: Layer, r: Rect) {
         self.rects.push((layer, r));
     }
-    fn shift(&mut self, dx: i64, dy: i64) {
+    fn shift(&mut self, shift_x: i64, shift_y: i64) {
         for (_, r) in &mut self.rects {
-            *r = r.shifted(dx, dy);
+            *r = r.shifted(shift_x, shift_y);
         }
         for i in &mut self.instances {
-            i.x += dx;
-            i.y += dy;
+            i.x += shift_x;
+            i.y += shift_y;
         }
         for l in &mut self.labels {
-            l.x += dx;
-            l.y += dy;
+            l.x += shift_x;
+            l.y += shift_y;
         }
     }
 }
@@ -105,7 +105,7 @@ impl Layout {
 // -- Tiler spacings -------------------------------------------------------------------------------
 
 // Each at or above the rules it serves
-const SD:                 i64 = 290;                             // source/drain, licon.5c + licon.1 + licon.11 and 5 nm
+const SOURCE_DRAIN:       i64 = 290;                             // source/drain, licon.5c + licon.1 + licon.11 and 5 nm
 const STACK_INNER:        i64 = 500;                             // diffusion between stacked gates, poly.2 and poly.7
 const UNIT_GAP:           i64 = DIFF_MV_SPACE;                   // between units' diffusions and their met1 stubs
 const DIFF_Y0:            i64 = 300;                             // diffusion above the slot edge, end cap and room
@@ -135,20 +135,20 @@ const _: () = assert!(RING_W + 2 * NWELL_ENC_NTAP_MV >= NWELL_WIDTH);
 const TAP_Y0: i64 = 800;
 
 // Least gate span, stack x L plus inner diffusions, that fits the source, body and gate stubs side by side
-// with m1.2 between them: 2 x (STUB_W + BULK_STUB_GAP + STUB_W + M1_SPACE + STUB_W/2) - 2 x SD, plus 10 nm
-// in hand, is 1.760 um. Shorter units are refused, not drawn.
+// with m1.2 between them: 2 x (STUB_W + BULK_STUB_GAP + STUB_W + M1_SPACE + STUB_W/2) - 2 x SOURCE_DRAIN,
+// plus 10 nm in hand, is 1.760 um. Shorter units are refused, not drawn.
 const MIN_GATE_SPAN: i64 = 1760;
 
 // -- Unit geometry --------------------------------------------------------------------------------
 
 /// Geometry shared by every unit of one array
 #[derive(Debug, Clone)]
-struct UnitGeom {
+struct UnitGeometry {
     w: i64,
     l: i64,
     stack: i64,
     /// diffusion length along x
-    dx: i64,
+    diffusion_length: i64,
     pitch_x: i64,
     pitch_y: i64,
 }
@@ -160,7 +160,7 @@ fn um_to_nm(v: f64) -> i64 {
 /// Diffusion length along x, nm
 fn diffusion_length(spec: &Spec) -> i64 {
     let stack = spec.stack as i64;
-    2 * SD + stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER
+    2 * SOURCE_DRAIN + stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER
 }
 
 /// Slot pitch in x and y, nm
@@ -178,7 +178,7 @@ pub fn tracks(spec: &Spec) -> (usize, i64) {
 
 /// Refuses a unit too short for the tiler, before anything is drawn or placed
 pub fn drawable(spec: &Spec) -> Result<(), String> {
-    let span = diffusion_length(spec) - 2 * SD;
+    let span = diffusion_length(spec) - 2 * SOURCE_DRAIN;
     if span < MIN_GATE_SPAN {
         return Err(format!(
             "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
@@ -188,14 +188,14 @@ pub fn drawable(spec: &Spec) -> Result<(), String> {
     Ok(())
 }
 
-impl UnitGeom {
-    fn new(spec: &Spec) -> UnitGeom {
+impl UnitGeometry {
+    fn new(spec: &Spec) -> UnitGeometry {
         let (pitch_x, pitch_y) = pitches(spec);
-        UnitGeom {
+        UnitGeometry {
             w: um_to_nm(spec.w),
             l: um_to_nm(spec.l),
             stack: spec.stack as i64,
-            dx: diffusion_length(spec),
+            diffusion_length: diffusion_length(spec),
             pitch_x,
             pitch_y,
         }
@@ -204,7 +204,7 @@ impl UnitGeom {
         UNIT_GAP / 2
     }
     fn diff_x1(&self) -> i64 {
-        self.diff_x0() + self.dx
+        self.diff_x0() + self.diffusion_length
     }
     fn diff_y1(&self) -> i64 {
         DIFF_Y0 + self.w
@@ -227,28 +227,28 @@ impl UnitGeom {
 // -- Unit cell ------------------------------------------------------------------------------------
 
 /// One unit cell; `tracks` holds the track of the source, gate, drain and body tap nets
-fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Cell {
+fn unit_cell(name: &str, g: &UnitGeometry, device: Device, tracks: [usize; 4]) -> Cell {
     let mut c = Cell::new(name);
-    let (dx0, dx1) = (g.diff_x0(), g.diff_x1());
-    let (dy0, dy1) = (DIFF_Y0, g.diff_y1());
+    let (diffusion_x0, diffusion_x1) = (g.diff_x0(), g.diff_x1());
+    let (diffusion_y0, diffusion_y1) = (DIFF_Y0, g.diff_y1());
 
     // Diffusion
-    c.add(DIFF, Rect::new(dx0, dy0, dx1, dy1));
+    c.add(DIFF, Rect::new(diffusion_x0, diffusion_y0, diffusion_x1, diffusion_y1));
 
     // Gate fingers and the poly bar joining them
-    let mut gx = dx0 + SD;
+    let mut gx = diffusion_x0 + SOURCE_DRAIN;
     let g_first = gx;
     for _ in 0..g.stack {
-        c.add(POLY, Rect::new(gx, dy0 - POLY_ENDCAP, gx + g.l, dy1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR));
+        c.add(POLY, Rect::new(gx, diffusion_y0 - POLY_ENDCAP, gx + g.l, diffusion_y1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR));
         gx += g.l + STACK_INNER;
     }
     let g_last = gx - STACK_INNER;
-    let bar = Rect::new(g_first, dy1 + BAR_Y0, g_last, dy1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR);
+    let bar = Rect::new(g_first, diffusion_y1 + BAR_Y0, g_last, diffusion_y1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR);
     c.add(POLY, bar);
 
     // Gate contact at the bar's centre
     let cx = snap_down((g_first + g_last) / 2 - LICON_W / 2);
-    let pl = Rect::square(cx, dy1 + PLICON_Y0, LICON_W);
+    let pl = Rect::square(cx, diffusion_y1 + PLICON_Y0, LICON_W);
     c.add(LICON, pl);
     c.add(NPC, pl.grow(NPC_ENC_LICON));
     c.add(LI, pl.grow(LI_ENC_LICON_DIR));
@@ -257,8 +257,8 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
     stub(&mut c, g, gate_stub_x0, pl.y0 - M1_ENC_MCON_DIR, tracks[1]);
 
     // Source and drain contacts
-    for (side, col_x0) in [(0usize, dx0 + DIFF_ENC_LICON_DIR), (2usize, dx1 - DIFF_ENC_LICON_DIR - LICON_W)] {
-        let ys = UnitGeom::column(dy0, dy1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
+    for (side, col_x0) in [(0usize, diffusion_x0 + DIFF_ENC_LICON_DIR), (2usize, diffusion_x1 - DIFF_ENC_LICON_DIR - LICON_W)] {
+        let ys = UnitGeometry::column(diffusion_y0, diffusion_y1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
         for &y in &ys {
             c.add(LICON, Rect::square(col_x0, y, LICON_W));
         }
@@ -269,7 +269,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
             ys[ys.len() - 1] + LICON_W + LI_ENC_LICON_DIR,
         );
         c.add(LI, li);
-        let ms = UnitGeom::column(li.y0, li.y1, MCON_W, MCON_SPACE, 0);
+        let ms = UnitGeometry::column(li.y0, li.y1, MCON_W, MCON_SPACE, 0);
         for &y in &ms {
             c.add(MCON, Rect::square(col_x0, y, MCON_W));
         }
@@ -278,14 +278,14 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
 
     // Body tap: a tap piece in each slot keeps every diffusion within about 1 um of a tap (LU.2 asks under
     // 15 um). It stays apart from the guard ring, whose tap must stay one region with one hole.
-    let tap = Rect::new(TAP_END, dy1 + TAP_Y0, g.pitch_x - TAP_END, dy1 + TAP_Y0 + RING_W);
+    let tap = Rect::new(TAP_END, diffusion_y1 + TAP_Y0, g.pitch_x - TAP_END, diffusion_y1 + TAP_Y0 + RING_W);
     c.add(TAP, tap);
     c.add(LI, tap);
     let off = (RING_W - LICON_W) / 2;
-    for x in UnitGeom::column(tap.x0, tap.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off) {
+    for x in UnitGeometry::column(tap.x0, tap.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off) {
         c.add(LICON, Rect::square(x, tap.y0 + off, LICON_W));
     }
-    let bulk_x0 = dx0 + STUB_W + BULK_STUB_GAP;
+    let bulk_x0 = diffusion_x0 + STUB_W + BULK_STUB_GAP;
     c.add(MCON, Rect::square(bulk_x0 + M1_ENC_MCON_DIR, tap.y0 + off, LICON_W));
     stub(&mut c, g, bulk_x0, tap.y0 + off - M1_ENC_MCON_DIR, tracks[3]);
 
@@ -312,7 +312,7 @@ fn unit_cell(name: &str, g: &UnitGeom, device: Device, tracks: [usize; 4]) -> Ce
 }
 
 /// met1 stub from (x0, y0) up to track t, with its via
-fn stub(c: &mut Cell, g: &UnitGeom, x0: i64, y0: i64, t: usize) {
+fn stub(c: &mut Cell, g: &UnitGeometry, x0: i64, y0: i64, t: usize) {
     let cy = g.track_cy(t);
     let via = Rect::square(x0 + (STUB_W - VIA_W) / 2, cy - VIA_W / 2, VIA_W);
     c.add(MET1, Rect::new(x0, y0, x0 + STUB_W, via.y1 + M1_ENC_VIA_DIR));
@@ -349,7 +349,7 @@ fn trunk_order(spec: &Spec) -> Vec<String> {
 pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     // Unit geometry
     let nets = track_nets(spec);
-    let g = UnitGeom::new(spec);
+    let g = UnitGeometry::new(spec);
     drawable(spec)?;
     let track_of = |net: &str| -> usize { nets.iter().position(|p| p == net).expect("every terminal net has a track") };
 
@@ -490,7 +490,7 @@ fn ring(c: &mut Cell, inner: Rect, outer: Rect, implant: Layer) {
 
     // Horizontal sides contacted end to end; vertical sides stop a contact pitch short of the corners
     let off = (RING_W - LICON_W) / 2;
-    let horiz = UnitGeom::column(outer.x0, outer.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
+    let horiz = UnitGeometry::column(outer.x0, outer.x1, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
     for &x in &horiz {
         for y in [outer.y0 + off, inner.y1 + off] {
             let r = Rect::square(x, y, LICON_W);
@@ -498,7 +498,7 @@ fn ring(c: &mut Cell, inner: Rect, outer: Rect, implant: Layer) {
             c.add(MCON, r);
         }
     }
-    let vert = UnitGeom::column(inner.y0 + off, inner.y1 - off, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
+    let vert = UnitGeometry::column(inner.y0 + off, inner.y1 - off, LICON_W, RING_CONTACT_PITCH - LICON_W, off);
     for &y in &vert {
         for x in [outer.x0 + off, inner.x1 + off] {
             let r = Rect::square(x, y, LICON_W);

@@ -48,21 +48,27 @@ fn load(path: &Path) -> Result<Spec, String> {
     })
 }
 
-/// Refuses a placement that leaves a centroid beyond half a pitch, which is no common-centroid array;
-/// pitches in nm
-fn hold_centroids(path: &Path, grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> Result<(), String> {
+/// Refuses a placement that leaves a centroid beyond half a pitch, which is no common-centroid array, at the
+/// line of the counts; pitches in nm
+fn hold_centroids(path: &Path, spec: &Spec, grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> Result<(), String> {
     let (pitch_x, pitch_y) = (pitch_x as f64 / 1000.0, pitch_y as f64 / 1000.0);
     for (device, (x, y)) in place::centroid_offsets(grid) {
         if !place::within_half_pitch(x * pitch_x, pitch_x) || !place::within_half_pitch(y * pitch_y, pitch_y) {
             return Err(format!(
-                "{}: no placement holds {device}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
+                "{}:{}: no placement holds {device}'s centroid within half a pitch: off by {:.3} um in x, {:.3} um in y",
                 path.display(),
+                spec.lines.counts,
                 x * pitch_x,
                 y * pitch_y
             ));
         }
     }
     Ok(())
+}
+
+/// Refuses a unit too short for the tiler, at the line of the unit
+fn drawable(path: &Path, spec: &Spec) -> Result<(), String> {
+    draw::drawable(spec).map_err(|e| format!("{}:{}: {e}", path.display(), spec.lines.unit))
 }
 
 /// Slots and pitches, e.g. "7 x 4 slots, pitch 20.880 x 6.300 um"; pitches in nm
@@ -74,12 +80,19 @@ fn summary(grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> String {
 /// Summary line, slot grid and centroids of one spec, placed and not drawn
 fn placement(path: &Path) -> Result<String, String> {
     let spec = load(path)?;
-    draw::drawable(&spec).map_err(|e| format!("{}: {e}", path.display()))?;
+    drawable(path, &spec)?;
     let grid = place::place(&spec);
     let pitches = draw::pitches(&spec);
-    hold_centroids(path, &grid, pitches)?;
+    hold_centroids(path, &spec, &grid, pitches)?;
     let sections = report::grid_and_centroids(&spec, &grid, pitches);
     Ok(format!("{}: {}\n\n{sections}", spec.name, summary(&grid, pitches)))
+}
+
+/// One refusal a line, each under the program's name
+fn say(refusal: &str) {
+    for line in refusal.lines() {
+        eprintln!("spotmatch: {line}");
+    }
 }
 
 fn place_and_print(specs: &[PathBuf]) -> ExitCode {
@@ -88,7 +101,7 @@ fn place_and_print(specs: &[PathBuf]) -> ExitCode {
         match placement(path) {
             Ok(text) => print!("{text}"),
             Err(e) => {
-                eprintln!("spotmatch: {e}");
+                say(&e);
                 refused = true;
             }
         }
@@ -121,10 +134,11 @@ fn make(path: &Path) -> Result<Array, String> {
 
     // Spec, placement and drawing
     let spec = load(path)?;
+    drawable(path, &spec)?;
     let grid = place::place(&spec);
-    let layout = draw::draw(&spec, &grid).map_err(|e| format!("{file}: {e}"))?;
+    let layout = draw::draw(&spec, &grid).map_err(|e| format!("{file}:{}: {e}", spec.lines.nets))?;
     let pitches = (layout.pitch_x, layout.pitch_y);
-    hold_centroids(path, &grid, pitches)?;
+    hold_centroids(path, &spec, &grid, pitches)?;
 
     // Views
     let gds = gds::bytes(&layout).map_err(|e| format!("{file}: {e}"))?;
@@ -193,7 +207,7 @@ fn build(specs: &[PathBuf], out: &Path) -> ExitCode {
     // Any failure writes nothing
     if !failures.is_empty() {
         for e in &failures {
-            eprintln!("spotmatch: {e}");
+            say(e);
         }
         eprintln!("spotmatch: nothing written");
         return ExitCode::FAILURE;

@@ -71,8 +71,8 @@ pub fn place(spec: &Spec) -> Grid {
     // Block shapes, best key first
     let mut best: Option<(Key, Vec<Vec<Option<usize>>>)> = None;
     for cols in 1..=n.max(1) {
-        let r0 = n.div_ceil(cols);
-        for rows in r0..=r0 + 2 {
+        let least_rows = n.div_ceil(cols);
+        for rows in least_rows..=least_rows + 2 {
             let spare = rows * cols - n;
             let width = (cols + 2 * depth) as f64 * slot_x;
             let height = (rows + 2 * depth) as f64 * slot_y;
@@ -145,20 +145,20 @@ struct Key {
 }
 
 impl Key {
-    fn better(&self, o: &Key) -> bool {
+    fn better(&self, other: &Key) -> bool {
         let a = (self.failing, self.unpaired);
-        let b = (o.failing, o.unpaired);
+        let b = (other.failing, other.unpaired);
         if a != b {
             return a < b;
         }
         // 1e-9 um absorbs rounding, so equal outlines fall through to the next field
-        if (self.side_um - o.side_um).abs() > 1e-9 {
-            return self.side_um < o.side_um;
+        if (self.side_um - other.side_um).abs() > 1e-9 {
+            return self.side_um < other.side_um;
         }
-        if (self.area_um2 - o.area_um2).abs() > 1e-9 {
-            return self.area_um2 < o.area_um2;
+        if (self.area_um2 - other.area_um2).abs() > 1e-9 {
+            return self.area_um2 < other.area_um2;
         }
-        (self.spare, self.cols) < (o.spare, o.cols)
+        (self.spare, self.cols) < (other.spare, other.cols)
     }
 }
 
@@ -169,7 +169,7 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
     let mut block = vec![vec![None; cols]; rows];
     let mirror = |r: usize, c: usize| (rows - 1 - r, cols - 1 - c);
     // Twice the offset from the centre, in pitches, exact in integers
-    let off2 = |r: usize, c: usize| (2 * c as i64 - (cols as i64 - 1), 2 * r as i64 - (rows as i64 - 1));
+    let twice_offset = |r: usize, c: usize| (2 * c as i64 - (cols as i64 - 1), 2 * r as i64 - (rows as i64 - 1));
 
     // Positions: the centre slot, if any, then each mirrored pair once, nearest the centre first. Nearest goes
     // by the larger of |x| and |y| first, as the centroid test is per axis; then distance; then row-major order.
@@ -182,7 +182,7 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
         }
     }
     pos.sort_by_key(|&(r, c)| {
-        let (x, y) = off2(r, c);
+        let (x, y) = twice_offset(r, c);
         (x.abs().max(y.abs()), x * x + y * y, r, c)
     });
 
@@ -195,9 +195,9 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
     while singles.peek().is_some() {
         let Some((r, c)) = next_pos.next() else { break };
         block[r][c] = singles.next();
-        let (mr, mc) = mirror(r, c);
-        if (mr, mc) != (r, c) {
-            block[mr][mc] = singles.next();
+        let (mirror_row, mirror_col) = mirror(r, c);
+        if (mirror_row, mirror_col) != (r, c) {
+            block[mirror_row][mirror_col] = singles.next();
         }
     }
     // Centre slot left over stays a dummy
@@ -218,15 +218,18 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
         for (i, p) in pairs.iter().enumerate() {
             credit[i] += *p as i64;
         }
-        let (mr, mc) = mirror(r, c);
+        let (mirror_row, mirror_col) = mirror(r, c);
         let touching = |i: usize| -> usize {
             let mut n = 0;
-            for (sr, sc) in [(r, c), (mr, mc)] {
-                for (dr, dc) in [(-1i64, 0i64), (1, 0), (0, -1), (0, 1)] {
-                    let (nr, nc) = (sr as i64 + dr, sc as i64 + dc);
-                    if nr >= 0 && nc >= 0 && (nr as usize) < rows && (nc as usize) < cols
-                        && block[nr as usize][nc as usize] == Some(i)
-                    {
+            for (slot_row, slot_col) in [(r, c), (mirror_row, mirror_col)] {
+                for (row_step, col_step) in [(-1i64, 0i64), (1, 0), (0, -1), (0, 1)] {
+                    let neighbour_row = slot_row as i64 + row_step;
+                    let neighbour_col = slot_col as i64 + col_step;
+                    let inside = neighbour_row >= 0
+                        && neighbour_col >= 0
+                        && (neighbour_row as usize) < rows
+                        && (neighbour_col as usize) < cols;
+                    if inside && block[neighbour_row as usize][neighbour_col as usize] == Some(i) {
                         n += 1;
                     }
                 }
@@ -240,7 +243,7 @@ fn assign(spec: &Spec, rows: usize, cols: usize) -> Vec<Vec<Option<usize>>> {
         credit[pick] -= total as i64;
         left[pick] -= 1;
         block[r][c] = Some(pick);
-        block[mr][mc] = Some(pick);
+        block[mirror_row][mirror_col] = Some(pick);
     }
     block
 }

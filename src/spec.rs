@@ -8,6 +8,7 @@ use std::ops::Range;
 use std::path::Path;
 
 use serde::de::{self, Deserialize, Deserializer, MapAccess, SeqAccess, Visitor};
+use serde_spanned::__unstable::{END_FIELD, NAME as SPAN_NAME, START_FIELD, VALUE_FIELD};
 use toml::Spanned;
 
 // -- Model ranges ---------------------------------------------------------------------------------
@@ -165,6 +166,15 @@ pub struct Spec {
     pub bulk: String,
     pub outer: Option<String>,
     pub nets: BTreeMap<String, Terminals>,
+    pub lines: Lines,
+}
+
+/// Lines of the keys that the drawing's and the placement's refusals name
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub struct Lines {
+    pub unit: usize,
+    pub counts: usize,
+    pub nets: usize,
 }
 
 impl Spec {
@@ -194,11 +204,17 @@ pub struct SpecError {
     pub file: String,
     pub line: usize,
     pub reason: String,
+    /// further refusals of the same spec, each with its line, in line order
+    pub also: Vec<(usize, String)>,
 }
 
 impl fmt::Display for SpecError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "{}:{}: {}", self.file, self.line, self.reason)
+        write!(f, "{}:{}: {}", self.file, self.line, self.reason)?;
+        for (line, reason) in &self.also {
+            write!(f, "\n{}:{line}: {reason}", self.file)?;
+        }
+        Ok(())
     }
 }
 
@@ -213,6 +229,7 @@ pub fn load(path: &Path) -> Result<Spec, SpecError> {
         file: file.clone(),
         line: 0,
         reason: format!("cannot read: {e}"),
+        also: Vec::new(),
     })?;
     parse(&text, &file)
 }
@@ -220,11 +237,11 @@ pub fn load(path: &Path) -> Result<Spec, SpecError> {
 /// Checks the spec `text`; `file` names it in refusals
 pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     let cx = Cx { text, file };
-    let root: Node = toml::from_str(text).map_err(|e| {
+    let root: Node = read_tree(text).map_err(|e| {
         let line = e.span().map_or(1, |s| cx.line(s.start));
         if e.message().contains("$__toml_private_datetime") {
             // serde names a TOML date-time by this private key
-            return cx.at(line, "a date-time value; no field of the spec takes one");
+            return cx.at(line, "a date-time value; no key of the spec takes one");
         }
         let msg: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
         cx.at(line, format!("not TOML: {}", msg.join("; ")))
@@ -237,9 +254,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     // Top-level keys
     let top = Tab { entries, line: 1, label: String::new() };
     top.only(&cx, &TOP_KEYS)?;
-    for key in TOP_KEYS.iter().filter(|k| **k != "outer") {
-        top.need(&cx, key)?;
-    }
+    missing_keys(&cx, entries)?;
 
     // Cell name and device
     let name_v = top.need(&cx, "name")?;
@@ -255,7 +270,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
 
     // Unit size
     let unit_v = top.need(&cx, "unit")?;
-    let unit = cx.table(unit_v, "unit", "unit")?;
+    let unit = cx.table(unit_v, "unit", "unit", "it takes keys w and l")?;
     unit.only(&cx, &["w", "l"])?;
     let w_v = unit.need(&cx, "w")?;
     let l_v = unit.need(&cx, "l")?;
@@ -298,7 +313,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     if fields.len() != devices.len() {
         return Err(cx.err(
             counts_v,
-            format!("counts '{counts_s}' has {} fields; devices has {}", fields.len(), devices.len()),
+            format!("counts '{counts_s}' gives {} counts; devices has {}", fields.len(), devices.len()),
         ));
     }
     let mut counts = Vec::new();
@@ -379,7 +394,8 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
 
     // Terminal nets
     let nets_v = top.need(&cx, "nets")?;
-    let nets_t = cx.table(nets_v, "nets", "[nets]")?;
+    let nets_wanted = format!("it takes a key for each device: {}", devices.join(", "));
+    let nets_t = cx.table(nets_v, "nets", "[nets]", &nets_wanted)?;
     let mut nets = BTreeMap::new();
     // Named nets with their spans, in document order
     let mut named: Vec<(String, &Spanned<Node>)> = vec![(bulk.clone(), bulk_v)];
@@ -392,7 +408,7 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
             return Err(cx.err(k, format!("[nets] entry '{dev}' is not a declared device")));
         }
         let label = format!("[nets] {dev}");
-        let t = cx.table(v, &label, &label)?;
+        let t = cx.table(v, &label, &label, "it takes keys d, g and s")?;
         t.only(&cx, &["d", "g", "s"])?;
         let mut term = |key: &str| -> Result<String, SpecError> {
             let tv = t.need(&cx, key)?;
@@ -407,7 +423,8 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     }
     for dev in &devices {
         if !nets.contains_key(dev) {
-            return Err(cx.at(cx.line_of(nets_v), format!("device '{dev}' has no [nets] entry")));
+            let reason = format!("missing key '{dev}' in [nets], the nets of that device");
+            return Err(cx.at(cx.line_of(nets_v), reason));
         }
     }
 
@@ -443,11 +460,108 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         }
     }
 
-    Ok(Spec { name, device, w, l, devices, counts, stack, dummy, guard, bulk, outer, nets })
+    let lines = Lines { unit: cx.line_of(unit_v), counts: cx.line_of(counts_v), nets: cx.line_of(nets_v) };
+    Ok(Spec { name, device, w, l, devices, counts, stack, dummy, guard, bulk, outer, nets, lines })
 }
 
 const TOP_KEYS: [&str; 11] =
     ["name", "device", "unit", "devices", "counts", "stack", "dummy", "guard", "bulk", "outer", "nets"];
+const UNIT_KEYS: [&str; 2] = ["w", "l"];
+const TERMINAL_KEYS: [&str; 3] = ["d", "g", "s"];
+
+// -- Missing keys ---------------------------------------------------------------------------------
+
+type Entries = [(Spanned<String>, Spanned<Node>)];
+
+fn entry<'n>(entries: &'n Entries, key: &str) -> Option<&'n Spanned<Node>> {
+    entries.iter().find(|(k, _)| k.get_ref() == key).map(|(_, v)| v)
+}
+
+/// "missing key 'a'", "missing keys 'a' and 'b'", "missing keys 'a', 'b' and 'c'", then `place`
+fn missing_reason(keys: &[String], place: &str) -> String {
+    let quoted: Vec<String> = keys.iter().map(|k| format!("'{k}'")).collect();
+    let list = match quoted.split_last() {
+        Some((last, [])) => return format!("missing key {last}{place}"),
+        Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+        None => String::new(),
+    };
+    format!("missing keys {list}{place}")
+}
+
+/// Refuses every missing key of the spec at once, each table's keys at that table's line. A top-level key
+/// belongs at the end of the top-level table.
+fn missing_keys(cx: &Cx, entries: &Entries) -> Result<(), SpecError> {
+    let mut found: Vec<(usize, String)> = Vec::new();
+    let absent = |table: &Entries, keys: &[&str]| -> Vec<String> {
+        keys.iter().filter(|k| entry(table, k).is_none()).map(|k| k.to_string()).collect()
+    };
+
+    // Top-level table; outer only with the double guard
+    let double = matches!(entry(entries, "guard").map(|v| v.get_ref()), Some(Node::Str(g)) if g == "double");
+    let wanted: Vec<&str> = TOP_KEYS.iter().copied().filter(|k| *k != "outer" || double).collect();
+    let top = absent(entries, &wanted);
+    if !top.is_empty() {
+        let outer = top.iter().any(|k| k == "outer");
+        let place = if outer { "; guard 'double' takes outer, the outer ring's net" } else { "" };
+        found.push((cx.top_end(entries), missing_reason(&top, place)));
+    }
+
+    // Unit
+    if let Some(unit) = entry(entries, "unit") {
+        if let Node::Table(table) = unit.get_ref() {
+            let keys = absent(table, &UNIT_KEYS);
+            if !keys.is_empty() {
+                found.push((cx.line_of(unit), missing_reason(&keys, " in unit")));
+            }
+        }
+    }
+
+    // Terminal nets of each entry, and an entry for each device. A device name that a later rule refuses
+    // (reserved, repeated or not an identifier) is left to that rule.
+    if let Some(nets) = entry(entries, "nets") {
+        if let Node::Table(table) = nets.get_ref() {
+            for (device, terminals) in table.iter() {
+                if let Node::Table(keys_given) = terminals.get_ref() {
+                    let keys = absent(keys_given, &TERMINAL_KEYS);
+                    if !keys.is_empty() {
+                        let place = format!(" in [nets] {}", device.get_ref());
+                        found.push((cx.line_of(terminals), missing_reason(&keys, &place)));
+                    }
+                }
+            }
+            let mut declared: Vec<String> = Vec::new();
+            if let Some(Node::Array(items)) = entry(entries, "devices").map(|v| v.get_ref()) {
+                for item in items {
+                    if let Node::Str(name) = item.get_ref() {
+                        let taken = declared.iter().any(|d| d.eq_ignore_ascii_case(name));
+                        if is_ident(name) && !name.eq_ignore_ascii_case("dummy") && !taken {
+                            declared.push(name.clone());
+                        }
+                    }
+                }
+            }
+            let keys: Vec<String> = declared.into_iter().filter(|d| entry(table, d).is_none()).collect();
+            if !keys.is_empty() {
+                let place = match keys.len() {
+                    1 => " in [nets], the nets of that device",
+                    _ => " in [nets], the nets of those devices",
+                };
+                found.push((cx.line_of(nets), missing_reason(&keys, place)));
+            }
+        }
+    }
+
+    found.sort_by_key(|(line, _)| *line);
+    let mut found = found.into_iter();
+    match found.next() {
+        None => Ok(()),
+        Some((line, reason)) => {
+            let mut e = cx.at(line, reason);
+            e.also = found.collect();
+            Err(e)
+        }
+    }
+}
 
 // -- TOML tree with spans -------------------------------------------------------------------------
 
@@ -461,51 +575,212 @@ enum Node {
     Table(Vec<(Spanned<String>, Spanned<Node>)>),
 }
 
-impl<'de> Deserialize<'de> for Node {
-    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<Node, D::Error> {
-        d.deserialize_any(NodeVisitor)
+/// Reads a document into a tree with a span on every key and value
+fn read_tree(text: &str) -> Result<Node, toml::de::Error> {
+    let root: Loose = toml::from_str(text)?;
+    Ok(resolve(LooseValue { loose: root, span: None }).into_inner())
+}
+
+// A table that a dotted header opens, such as nets in [nets.MA], reaches serde with no span on it or on its
+// key, and toml::Spanned refuses both ("expected a borrowed string"). The tree is read loose, spans where
+// toml gives them, and each missing span is then taken from what the table holds.
+
+enum Loose {
+    Str(String),
+    Int(i64),
+    Float(f64),
+    Bool,
+    Array(Vec<LooseValue>),
+    Table(Vec<(LooseKey, LooseValue)>),
+}
+
+struct LooseValue {
+    loose: Loose,
+    span: Option<Range<usize>>,
+}
+
+struct LooseKey {
+    name: String,
+    span: Option<Range<usize>>,
+}
+
+const SPAN_FIELDS: [&str; 3] = [START_FIELD, END_FIELD, VALUE_FIELD];
+
+/// Tree with every span filled: a table's own or the hull of its entries, a key's own or its value's
+fn resolve(value: LooseValue) -> Spanned<Node> {
+    let (node, held) = match value.loose {
+        Loose::Str(s) => (Node::Str(s), None),
+        Loose::Int(n) => (Node::Int(n), None),
+        Loose::Float(x) => (Node::Float(x), None),
+        Loose::Bool => (Node::Bool, None),
+        Loose::Array(items) => {
+            let items: Vec<Spanned<Node>> = items.into_iter().map(resolve).collect();
+            let hull = hull(items.iter().map(|i| i.span()));
+            (Node::Array(items), hull)
+        }
+        Loose::Table(entries) => {
+            let mut resolved = Vec::new();
+            for (key, value) in entries {
+                let value = resolve(value);
+                let key_span = key.span.unwrap_or_else(|| value.span());
+                resolved.push((Spanned::new(key_span, key.name), value));
+            }
+            let hull = hull(resolved.iter().flat_map(|(k, v)| [k.span(), v.span()]));
+            (Node::Table(resolved), hull)
+        }
+    };
+    Spanned::new(value.span.or(held).unwrap_or(0..0), node)
+}
+
+fn hull(spans: impl Iterator<Item = Range<usize>>) -> Option<Range<usize>> {
+    spans.reduce(|a, b| a.start.min(b.start)..a.end.max(b.end))
+}
+
+/// Reads the three fields of a spanned value, whose start key is already taken
+fn spanned_fields<'de, A: MapAccess<'de>, T: Deserialize<'de>>(map: &mut A) -> Result<(Range<usize>, T), A::Error> {
+    let start: usize = map.next_value()?;
+    expect_field(map, END_FIELD)?;
+    let end: usize = map.next_value()?;
+    expect_field(map, VALUE_FIELD)?;
+    let value: T = map.next_value()?;
+    Ok((start..end, value))
+}
+
+fn expect_field<'de, A: MapAccess<'de>>(map: &mut A, field: &str) -> Result<(), A::Error> {
+    match map.next_key::<String>()? {
+        Some(k) if k == field => Ok(()),
+        _ => Err(de::Error::custom(format!("a spanned value without {field}"))),
     }
 }
 
-struct NodeVisitor;
+/// Entries of a table after its first key
+fn table_rest<'de, A: MapAccess<'de>>(map: &mut A, mut entries: Vec<(LooseKey, LooseValue)>) -> Result<Loose, A::Error> {
+    while let Some(k) = map.next_key::<LooseKey>()? {
+        let v = map.next_value::<LooseValue>()?;
+        entries.push((k, v));
+    }
+    Ok(Loose::Table(entries))
+}
 
-impl<'de> Visitor<'de> for NodeVisitor {
-    type Value = Node;
+impl<'de> Deserialize<'de> for Loose {
+    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<Loose, D::Error> {
+        d.deserialize_any(LooseVisitor)
+    }
+}
+
+impl<'de> Deserialize<'de> for LooseValue {
+    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<LooseValue, D::Error> {
+        d.deserialize_struct(SPAN_NAME, &SPAN_FIELDS, LooseValueVisitor)
+    }
+}
+
+impl<'de> Deserialize<'de> for LooseKey {
+    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<LooseKey, D::Error> {
+        d.deserialize_struct(SPAN_NAME, &SPAN_FIELDS, LooseKeyVisitor)
+    }
+}
+
+struct LooseVisitor;
+
+impl<'de> Visitor<'de> for LooseVisitor {
+    type Value = Loose;
     fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
         f.write_str("a TOML value")
     }
-    fn visit_bool<E: de::Error>(self, _: bool) -> Result<Node, E> {
-        Ok(Node::Bool)
+    fn visit_bool<E: de::Error>(self, _: bool) -> Result<Loose, E> {
+        Ok(Loose::Bool)
     }
-    fn visit_i64<E: de::Error>(self, v: i64) -> Result<Node, E> {
-        Ok(Node::Int(v))
+    fn visit_i64<E: de::Error>(self, v: i64) -> Result<Loose, E> {
+        Ok(Loose::Int(v))
     }
-    fn visit_u64<E: de::Error>(self, v: u64) -> Result<Node, E> {
-        i64::try_from(v).map(Node::Int).map_err(|_| E::custom("integer out of range"))
+    fn visit_u64<E: de::Error>(self, v: u64) -> Result<Loose, E> {
+        i64::try_from(v).map(Loose::Int).map_err(|_| E::custom("integer out of range"))
     }
-    fn visit_f64<E: de::Error>(self, v: f64) -> Result<Node, E> {
-        Ok(Node::Float(v))
+    fn visit_f64<E: de::Error>(self, v: f64) -> Result<Loose, E> {
+        Ok(Loose::Float(v))
     }
-    fn visit_str<E: de::Error>(self, v: &str) -> Result<Node, E> {
-        Ok(Node::Str(v.to_string()))
+    fn visit_str<E: de::Error>(self, v: &str) -> Result<Loose, E> {
+        Ok(Loose::Str(v.to_string()))
     }
-    fn visit_string<E: de::Error>(self, v: String) -> Result<Node, E> {
-        Ok(Node::Str(v))
+    fn visit_string<E: de::Error>(self, v: String) -> Result<Loose, E> {
+        Ok(Loose::Str(v))
     }
-    fn visit_seq<A: SeqAccess<'de>>(self, mut seq: A) -> Result<Node, A::Error> {
+    fn visit_seq<A: SeqAccess<'de>>(self, mut seq: A) -> Result<Loose, A::Error> {
         let mut items = Vec::new();
-        while let Some(item) = seq.next_element::<Spanned<Node>>()? {
+        while let Some(item) = seq.next_element::<LooseValue>()? {
             items.push(item);
         }
-        Ok(Node::Array(items))
+        Ok(Loose::Array(items))
     }
-    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<Node, A::Error> {
-        let mut entries = Vec::new();
-        while let Some(k) = map.next_key::<Spanned<String>>()? {
-            let v = map.next_value::<Spanned<Node>>()?;
-            entries.push((k, v));
+    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<Loose, A::Error> {
+        table_rest(&mut map, Vec::new())
+    }
+}
+
+struct LooseValueVisitor;
+
+impl<'de> Visitor<'de> for LooseValueVisitor {
+    type Value = LooseValue;
+    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str("a TOML value")
+    }
+    fn visit_bool<E: de::Error>(self, v: bool) -> Result<LooseValue, E> {
+        LooseVisitor.visit_bool(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_i64<E: de::Error>(self, v: i64) -> Result<LooseValue, E> {
+        LooseVisitor.visit_i64(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_u64<E: de::Error>(self, v: u64) -> Result<LooseValue, E> {
+        LooseVisitor.visit_u64(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_f64<E: de::Error>(self, v: f64) -> Result<LooseValue, E> {
+        LooseVisitor.visit_f64(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_str<E: de::Error>(self, v: &str) -> Result<LooseValue, E> {
+        LooseVisitor.visit_str(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_string<E: de::Error>(self, v: String) -> Result<LooseValue, E> {
+        LooseVisitor.visit_string(v).map(|loose| LooseValue { loose, span: None })
+    }
+    fn visit_seq<A: SeqAccess<'de>>(self, seq: A) -> Result<LooseValue, A::Error> {
+        LooseVisitor.visit_seq(seq).map(|loose| LooseValue { loose, span: None })
+    }
+    // A spanned value opens with its start field; any other first key opens a table that has no span
+    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<LooseValue, A::Error> {
+        let Some(first) = map.next_key::<String>()? else {
+            return Ok(LooseValue { loose: Loose::Table(Vec::new()), span: None });
+        };
+        if first == START_FIELD {
+            let (span, loose) = spanned_fields::<A, Loose>(&mut map)?;
+            return Ok(LooseValue { loose, span: Some(span) });
         }
-        Ok(Node::Table(entries))
+        let value = map.next_value::<LooseValue>()?;
+        let entries = vec![(LooseKey { name: first, span: None }, value)];
+        Ok(LooseValue { loose: table_rest(&mut map, entries)?, span: None })
+    }
+}
+
+struct LooseKeyVisitor;
+
+impl<'de> Visitor<'de> for LooseKeyVisitor {
+    type Value = LooseKey;
+    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str("a TOML key")
+    }
+    fn visit_str<E: de::Error>(self, v: &str) -> Result<LooseKey, E> {
+        Ok(LooseKey { name: v.to_string(), span: None })
+    }
+    fn visit_string<E: de::Error>(self, v: String) -> Result<LooseKey, E> {
+        Ok(LooseKey { name: v, span: None })
+    }
+    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<LooseKey, A::Error> {
+        match map.next_key::<String>()? {
+            Some(k) if k == START_FIELD => {
+                let (span, name) = spanned_fields::<A, String>(&mut map)?;
+                Ok(LooseKey { name, span: Some(span) })
+            }
+            _ => Err(de::Error::custom("a key that is neither a string nor spanned")),
+        }
     }
 }
 
@@ -525,11 +800,27 @@ impl Cx<'_> {
     fn span_line(&self, span: Range<usize>) -> usize {
         self.line(span.start)
     }
+    /// Last line of the top-level table: its last entry's, or else the line above the first table header, or
+    /// else the file's last line
+    fn top_end(&self, entries: &Entries) -> usize {
+        let header = |v: &Spanned<Node>| {
+            let opens = self.text.get(v.span().start..).is_some_and(|t| t.starts_with('['));
+            matches!(v.get_ref(), Node::Table(_)) && opens
+        };
+        let (headers, own): (Vec<_>, Vec<_>) = entries.iter().map(|(_, v)| v).partition(|v| header(v));
+        let last_entry = own.iter().map(|v| self.line(v.span().end.saturating_sub(1))).max();
+        let first_header = headers.iter().map(|v| self.line_of(v)).min();
+        match (last_entry, first_header) {
+            (Some(line), _) => line,
+            (None, Some(line)) => (line - 1).max(1),
+            (None, None) => self.line(self.text.trim_end().len()),
+        }
+    }
     fn line_of<T>(&self, v: &Spanned<T>) -> usize {
         self.span_line(v.span())
     }
     fn at(&self, line: usize, reason: impl Into<String>) -> SpecError {
-        SpecError { file: self.file.to_string(), line, reason: reason.into() }
+        SpecError { file: self.file.to_string(), line, reason: reason.into(), also: Vec::new() }
     }
     fn err<T>(&self, v: &Spanned<T>, reason: impl Into<String>) -> SpecError {
         self.at(self.line_of(v), reason)
@@ -547,10 +838,11 @@ impl Cx<'_> {
             _ => Err(self.err(v, format!("{what} is not a number"))),
         }
     }
-    fn table<'n>(&self, v: &'n Spanned<Node>, what: &str, label: &str) -> Result<Tab<'n>, SpecError> {
+    fn table<'n>(&self, v: &'n Spanned<Node>, what: &str, label: &str, wanted: &str)
+        -> Result<Tab<'n>, SpecError> {
         match v.get_ref() {
             Node::Table(entries) => Ok(Tab { entries, line: self.line_of(v), label: label.to_string() }),
-            _ => Err(self.err(v, format!("{what} is not a table"))),
+            _ => Err(self.err(v, format!("{what} is not a table; {wanted}"))),
         }
     }
     fn ident(&self, v: &Spanned<Node>, what: &str, s: &str) -> Result<(), SpecError> {
@@ -597,8 +889,8 @@ impl<'n> Tab<'n> {
     fn need(&self, cx: &Cx, key: &str) -> Result<&'n Spanned<Node>, SpecError> {
         match self.get(key) {
             Some((_, v)) => Ok(v),
-            None if self.label.is_empty() => Err(cx.at(self.line, format!("missing field '{key}'"))),
-            None => Err(cx.at(self.line, format!("missing field '{key}' in {}", self.label))),
+            None if self.label.is_empty() => Err(cx.at(self.line, format!("missing key '{key}'"))),
+            None => Err(cx.at(self.line, format!("missing key '{key}' in {}", self.label))),
         }
     }
     fn only(&self, cx: &Cx, allowed: &[&str]) -> Result<(), SpecError> {

@@ -42,7 +42,7 @@ fn refused_specs_name_file_and_line_and_write_nothing() {
     let good = base();
     let cases = [
         ("garbled", good.replace("stack = 1", "stack = = 1"), ":10:"),
-        ("missing", good.replace("guard = \"ptap\"\n", ""), ":1:"),
+        ("missing", good.replace("guard = \"ptap\"\n", ""), ":12:"),
         ("device", good.replace("nfet_g5v0d10v5", "nokit_nfet"), ":6:"),
         ("counts", good.replace("1:2:3:4", "1:2:3"), ":9:"),
     ];
@@ -68,7 +68,7 @@ fn a_spec_the_tiler_cannot_draw_writes_nothing() {
 #[test]
 fn a_placement_off_centroid_is_refused() {
     let (code, err, out) = build_files("five", &[&case_path("specs/t5.toml")]);
-    assert!(code != Some(0) && err.contains("half a pitch"), "{err}");
+    assert!(code != Some(0) && err.contains("t5.toml:9: no placement holds"), "{err}");
     assert!(nothing_written(&out));
 }
 
@@ -86,7 +86,7 @@ fn every_failure_is_printed_and_nothing_written() {
     let (code, err, out) = build_files("failures", &[&good, &unknown, &undrawn, &absent]);
     assert_eq!(code, Some(1), "{err}");
     assert!(err.contains(&format!("{}:6: unknown device", unknown.display())), "{err}");
-    assert!(err.contains(&format!("{}: the unit's gates span 1.750 um", undrawn.display())), "{err}");
+    assert!(err.contains(&format!("{}:7: the unit's gates span 1.750 um", undrawn.display())), "{err}");
     assert!(err.contains(&format!("{}: cannot read", absent.display())), "{err}");
     assert!(!err.contains(&good.display().to_string()), "{err}");
     assert!(nothing_written(&out), "wrote files");
@@ -99,6 +99,20 @@ fn good_specs_are_all_written() {
     for f in ["m1234.spice", "m1234.gds", "st2.spice", "st2.gds"] {
         assert!(out.join(f).is_file(), "no {f}");
     }
+}
+
+#[test]
+fn a_spec_in_header_tables_builds_the_same_views() {
+    let (code, err, inline) = build_files("inline", &[&case_path("specs/m1234.toml")]);
+    assert_eq!(code, Some(0), "{err}");
+    let (code, err, headers) = build_files("headers", &[&case_path("specs/m1234_headers.toml")]);
+    assert_eq!(code, Some(0), "{err}");
+    for f in ["m1234.spice", "m1234.gds", "m1234.lef"] {
+        assert_eq!(std::fs::read(inline.join(f)).unwrap(), std::fs::read(headers.join(f)).unwrap(), "{f}");
+    }
+    // The report names its spec file
+    let report = |dir: &Path, file: &str| std::fs::read_to_string(dir.join("m1234.report.md")).unwrap().replace(file, "SPEC");
+    assert_eq!(report(&inline, "m1234.toml"), report(&headers, "m1234_headers.toml"));
 }
 
 // -- Cell names -----------------------------------------------------------------------------------

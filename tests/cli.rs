@@ -163,7 +163,8 @@ fn place_refuses_six_single_units() {
     assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
     assert!(stdout(&o).is_empty(), "{}", stdout(&o));
     let err = stderr(&o);
-    assert!(err.starts_with("spotmatch: ") && err.contains("six_singles.toml: "), "{err}");
+    // At the line of the counts
+    assert!(err.starts_with("spotmatch: ") && err.contains("six_singles.toml:9: "), "{err}");
     let refusal = "no placement holds M15's centroid within half a pitch: off by -10.440 um in x, -10.950 um in y";
     assert!(err.contains(refusal), "{err}");
     assert!(!err.contains("nothing written"), "{err}");
@@ -236,7 +237,28 @@ fn place_refuses_a_unit_the_tiler_cannot_draw() {
     std::fs::write(dir.join("justlong.toml"), good.replace("l = 20.0", "l = 1.76")).unwrap();
     let o = spotmatch(&["place", "short.toml"], Some(&dir));
     assert_eq!(o.status.code(), Some(1));
-    assert!(stderr(&o).contains("spotmatch: short.toml: the unit's gates span 1.750 um"), "{}", stderr(&o));
+    assert!(stderr(&o).contains("spotmatch: short.toml:7: the unit's gates span 1.750 um"), "{}", stderr(&o));
     let o = spotmatch(&["place", "justlong.toml"], Some(&dir));
     assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+}
+
+#[test]
+fn every_missing_key_is_printed_on_a_line_of_its_own() {
+    let dir = scratch("place-missing");
+    let text = common::base()
+        .replace("stack = 1\n", "")
+        .replace("unit = { w = 2.5, l = 20.0 }", "unit = { w = 2.5 }")
+        .replace(r#"MB = { d = "o2", g = "g", s = "vss" }"#, r#"MB = { d = "o2" }"#);
+    std::fs::write(dir.join("missing.toml"), text).unwrap();
+    let o = spotmatch(&["place", "missing.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(1));
+    let lines: Vec<String> = stderr(&o).lines().map(String::from).collect();
+    assert_eq!(
+        lines,
+        [
+            "spotmatch: missing.toml:7: missing key 'l' in unit",
+            "spotmatch: missing.toml:12: missing key 'stack'",
+            "spotmatch: missing.toml:15: missing keys 'g' and 's' in [nets] MB",
+        ]
+    );
 }

@@ -19,8 +19,8 @@ fn drawn() -> (Grid, Layout) {
 
 /// Lower-left corner of slot (row, col), from the top cell's instances, which run row by row
 fn slot(grid: &Grid, layout: &Layout, row: usize, col: usize) -> (i64, i64) {
-    let inst = &layout.top().instances[row * grid.cols + col];
-    (inst.x, inst.y)
+    let instance = &layout.top().instances[row * grid.cols + col];
+    (instance.x, instance.y)
 }
 
 /// The met2 tracks of `net` in each row, told apart by starting at the net's trunk

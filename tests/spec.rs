@@ -66,18 +66,101 @@ fn garbled_toml_refused_at_its_line() {
 }
 
 #[test]
-fn missing_top_field_refused_at_line_1() {
-    refused(&with(10, ""), 1, "missing field 'stack'");
+fn missing_top_key_refused_at_the_top_table_end() {
+    // stack removed, so bulk on line 12 ends the top-level table
+    let e = refused(&with(10, ""), 12, "missing key 'stack'");
+    assert_eq!(e.reason, "missing key 'stack'");
 }
 
 #[test]
-fn missing_unit_field_refused_at_unit_line() {
-    refused(&with(7, "unit = { w = 2.5 }"), 7, "missing field 'l' in unit");
+fn missing_unit_key_refused_at_unit_line() {
+    refused(&with(7, "unit = { w = 2.5 }"), 7, "missing key 'l' in unit");
 }
 
 #[test]
-fn missing_nets_field_refused_at_entry_line() {
-    refused(&with(16, r#"MB = { d = "o2", g = "g" }"#), 16, "missing field 's' in [nets] MB");
+fn missing_nets_key_refused_at_entry_line() {
+    refused(&with(16, r#"MB = { d = "o2", g = "g" }"#), 16, "missing key 's' in [nets] MB");
+}
+
+#[test]
+fn two_missing_top_keys_both_named() {
+    let text = base().replace("stack = 1\n", "").replace("bulk = \"vss\"\n", "");
+    let e = refused(&text, 11, "");
+    assert_eq!(e.reason, "missing keys 'stack' and 'bulk'");
+    assert!(e.also.is_empty(), "{e}");
+}
+
+#[test]
+fn missing_keys_of_three_tables_each_at_its_table_in_line_order() {
+    let text = base()
+        .replace(r#"MC = { d = "o3", g = "g", s = "vss" }"#, r#"MC = { g = "g" }"#)
+        .replace("unit = { w = 2.5, l = 20.0 }", "unit = {}")
+        .replace("dummy = \"ring\"\n", "");
+    let e = refused(&text, 7, "");
+    assert_eq!(e.reason, "missing keys 'w' and 'l' in unit");
+    let also = [(12, "missing key 'dummy'".to_string()), (16, "missing keys 'd' and 's' in [nets] MC".to_string())];
+    assert_eq!(e.also, also);
+    let shown = e.to_string();
+    assert_eq!(shown.lines().nth(2), Some(format!("{FILE}:16: missing keys 'd' and 's' in [nets] MC").as_str()));
+}
+
+#[test]
+fn missing_top_keys_of_a_file_without_headers_refused_at_its_last_entry() {
+    let text = base().replace("[nets]\n", "nets = { ").replace(" }\nM", " }, M").replace("stack = 1\n", "");
+    let text = text.trim_end().to_string() + " }\n";
+    let last = text.lines().count();
+    refused(&text, last, "missing key 'stack'");
+}
+
+#[test]
+fn missing_keys_of_header_tables_refused_at_their_headers() {
+    let text = base()
+        .replace("unit = { w = 2.5, l = 20.0 }\n", "")
+        .replace("[nets]\n", "[unit]\nw = 2.5\n\n[nets]\n")
+        .replace(r#"MD = { d = "o4", g = "g", s = "vss" }"#, "[nets.MD]\nd = \"o4\"\n");
+    // 13 [unit], 16 [nets], 20 [nets.MD]
+    let e = refused(&text, 13, "missing key 'l' in unit");
+    assert_eq!(e.also, [(20, "missing keys 'g' and 's' in [nets] MD".to_string())]);
+}
+
+#[test]
+fn an_empty_spec_names_every_key() {
+    let e = refused("", 1, "");
+    let all = "missing keys 'name', 'device', 'unit', 'devices', 'counts', 'stack', 'dummy', 'guard', 'bulk' and 'nets'";
+    assert_eq!(e.reason, all);
+}
+
+#[test]
+fn header_tables_read_as_inline_ones() {
+    let inline = spec::parse(&base(), FILE).unwrap();
+    let headers = spec::parse(&common::case("specs/m1234_headers.toml"), FILE).unwrap();
+    assert_eq!(headers.lines, spec::Lines { unit: 14, counts: 8, nets: 18 });
+    assert_eq!(spec::Spec { lines: inline.lines, ..headers }, inline);
+}
+
+#[test]
+fn wrong_shaped_tables_name_the_keys_they_take() {
+    refused(&with(7, "unit = 2.5"), 7, "unit is not a table; it takes keys w and l");
+    refused(&with(15, r#"MA = "g""#), 15, "[nets] MA is not a table; it takes keys d, g and s");
+    let text = base().replace("[nets]\n", "nets = 3\n").lines().filter(|l| !l.starts_with('M')).collect::<Vec<_>>().join("\n");
+    refused(&text, 14, "nets is not a table; it takes a key for each device: MA, MB, MC, MD");
+}
+
+#[test]
+fn no_refusal_says_field() {
+    let cases = [
+        with(10, ""),
+        with(7, "unit = { w = 2.5 }"),
+        with(16, r#"MB = { d = "o2" }"#),
+        with(9, r#"counts = "1:2:3""#),
+        with(9, "counts = 1979-05-27T07:32:00Z"),
+        with(18, ""),
+        String::new(),
+    ];
+    for text in cases {
+        let e = spec::parse(&text, FILE).expect_err("refused");
+        assert!(!e.to_string().contains("field"), "{e}");
+    }
 }
 
 #[test]
@@ -88,12 +171,12 @@ fn unknown_device_refused() {
 
 #[test]
 fn counts_with_fewer_fields_than_devices_refused() {
-    refused(&with(9, r#"counts = "1:2:3""#), 9, "has 3 fields; devices has 4");
+    refused(&with(9, r#"counts = "1:2:3""#), 9, "gives 3 counts; devices has 4");
 }
 
 #[test]
 fn counts_with_more_fields_than_devices_refused() {
-    refused(&with(9, r#"counts = "1:2:3:4:5""#), 9, "has 5 fields; devices has 4");
+    refused(&with(9, r#"counts = "1:2:3:4:5""#), 9, "gives 5 counts; devices has 4");
 }
 
 #[test]
@@ -130,7 +213,7 @@ fn nets_entry_for_undeclared_device_refused() {
 
 #[test]
 fn declared_device_without_nets_entry_refused() {
-    refused(&with(18, ""), 14, "device 'MD' has no [nets] entry");
+    refused(&with(18, ""), 14, "missing key 'MD' in [nets], the nets of that device");
 }
 
 #[test]
@@ -163,7 +246,7 @@ fn unknown_guard_refused() {
 
 #[test]
 fn double_guard_without_outer_refused() {
-    refused(&with(12, r#"guard = "double""#), 12, "requires outer");
+    refused(&with(12, r#"guard = "double""#), 13, "missing key 'outer'; guard 'double' takes outer, the outer ring's net");
 }
 
 #[test]

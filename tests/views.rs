@@ -91,10 +91,10 @@ fn the_lef_covers_every_other_piece_of_metal_with_obs() {
     let pins: Vec<Rect> = m.pins.iter().flat_map(|p| rects(&p.ports[0].layers[0].geometries)).collect();
     let obs_met1 = rects(&m.obs[1].geometries);
     assert!(obs_met1.iter().all(|r| !pins.contains(r)));
-    let inst = &layout.top().instances[0];
-    let cell = layout.cells.iter().find(|c| c.name == inst.cell).unwrap();
+    let instance = &layout.top().instances[0];
+    let cell = layout.cells.iter().find(|c| c.name == instance.cell).unwrap();
     let (_, stub) = cell.rects.iter().find(|(l, _)| l.name == "met1").unwrap();
-    assert!(obs_met1.contains(&stub.shifted(inst.x, inst.y)));
+    assert!(obs_met1.contains(&stub.shifted(instance.x, instance.y)));
 }
 
 #[test]
