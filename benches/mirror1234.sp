@@ -42,18 +42,18 @@ op
 let i2 = i(Vo2)
 let i3 = i(Vo3)
 let i4 = i(Vo4)
-let ima = i(Vss) - i2 - i3 - i4
+let current_ma = i(Vss) - i2 - i3 - i4
 let vg = v(g)
 
 * Alive guard
 * A dead or shorted mirror prints no figure. Live, v(g) is 0.51 to 0.74 V over tt, ss, ff and
 * -20 to 80 C, and g shorted to vss sits near 0 V.
-if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
+if vg > 0.2 and vg < 2.5 and abs(current_ma / 1e-9 - 1) < 0.01
 
   * Worst ratio error
-  let err2 = abs(i2 / (2 * ima) - 1)
-  let err3 = abs(i3 / (3 * ima) - 1)
-  let err4 = abs(i4 / (4 * ima) - 1)
+  let err2 = abs(i2 / (2 * current_ma) - 1)
+  let err3 = abs(i3 / (3 * current_ma) - 1)
+  let err4 = abs(i4 / (4 * current_ma) - 1)
   let errmax = err2
   if err3 > errmax
     let errmax = err3
@@ -64,9 +64,9 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
 
   * Figures
   let ratio_err_pct = errmax * 100
-  let ratio_b = i2 / (2 * ima)
-  let ratio_c = i3 / (3 * ima)
-  let ratio_d = i4 / (4 * ima)
+  let ratio_b = i2 / (2 * current_ma)
+  let ratio_c = i3 / (3 * current_ma)
+  let ratio_d = i4 / (4 * current_ma)
   let vg_v = vg
   print ratio_err_pct
   print ratio_b
@@ -94,10 +94,10 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   alter Iin dc = 0.95n
   op
 
-  let gmgds_per_id = ln(1.05 / 0.95) / ($vg_hi - v(g))
+  let gm_plus_gds_per_id = ln(1.05 / 0.95) / ($vg_hi - v(g))
   let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vg_0)
-  let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)
-  print mvt_mv
+  let m_vt_mv = 1000 / (gm_plus_gds_per_id - gds_per_id)
+  print m_vt_mv
 
   * Ratios at VDS unlike the diode's
   * Iin returns to 1 nA from the last step above. Each E source goes to gain 0, so o_kf sits at
@@ -113,10 +113,10 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   alter Vo3 dc = -0.5
   alter Vo4 dc = -0.5
   op
-  let ima_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
-  let error2 = i(Vo2) / (2 * ima_vds) - 1
-  let error3 = i(Vo3) / (3 * ima_vds) - 1
-  let error4 = i(Vo4) / (4 * ima_vds) - 1
+  let current_ma_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * current_ma_vds) - 1
+  let error3 = i(Vo3) / (3 * current_ma_vds) - 1
+  let error4 = i(Vo4) / (4 * current_ma_vds) - 1
   let worst = error2
   if abs(error3) > abs(worst)
     let worst = error3
@@ -131,10 +131,10 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   alter Vo3 dc = -4.5
   alter Vo4 dc = -4.5
   op
-  let ima_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
-  let error2 = i(Vo2) / (2 * ima_vds) - 1
-  let error3 = i(Vo3) / (3 * ima_vds) - 1
-  let error4 = i(Vo4) / (4 * ima_vds) - 1
+  let current_ma_vds = i(Vss) - i(Vo2) - i(Vo3) - i(Vo4)
+  let error2 = i(Vo2) / (2 * current_ma_vds) - 1
+  let error3 = i(Vo3) / (3 * current_ma_vds) - 1
+  let error4 = i(Vo4) / (4 * current_ma_vds) - 1
   let worst = error2
   if abs(error3) > abs(worst)
     let worst = error3
@@ -155,7 +155,7 @@ if vg > 0.2 and vg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   print ratio_vds_high_pct
   print ratio_vds_pct
 else
-  echo "mirror1234: no figure, the mirror is not alive: v(g) $&vg V, I_MA $&ima A"
+  echo "mirror1234: no figure, the mirror is not alive: v(g) $&vg V, I_MA $&current_ma A"
 end
 .endc
 

@@ -37,18 +37,18 @@ op
 let i2 = i(Vo2)
 let i3 = i(Vo3)
 let i4 = i(Vo4)
-let ima = -i(Vsup) - i2 - i3 - i4
+let current_ma = -i(Vsup) - i2 - i3 - i4
 let vsg = v(vdd) - v(g)
 
 * Alive guard
 * A dead or shorted mirror prints no figure. Live, the diode's VSG is about 0.9 V, and g shorted
 * to vdd gives 0 V.
-if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
+if vsg > 0.2 and vsg < 2.5 and abs(current_ma / 1e-9 - 1) < 0.01
 
   * Worst ratio error
-  let err2 = abs(i2 / (2 * ima) - 1)
-  let err3 = abs(i3 / (3 * ima) - 1)
-  let err4 = abs(i4 / (4 * ima) - 1)
+  let err2 = abs(i2 / (2 * current_ma) - 1)
+  let err3 = abs(i3 / (3 * current_ma) - 1)
+  let err4 = abs(i4 / (4 * current_ma) - 1)
   let errmax = err2
   if err3 > errmax
     let errmax = err3
@@ -59,9 +59,9 @@ if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
 
   * Figures
   let ratio_err_pct = errmax * 100
-  let ratio_b = i2 / (2 * ima)
-  let ratio_c = i3 / (3 * ima)
-  let ratio_d = i4 / (4 * ima)
+  let ratio_b = i2 / (2 * current_ma)
+  let ratio_c = i3 / (3 * current_ma)
+  let ratio_d = i4 / (4 * current_ma)
   let vsg_v = vsg
   print ratio_err_pct
   print ratio_b
@@ -90,10 +90,10 @@ if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   alter Iin dc = 0.95n
   op
 
-  let gmgds_per_id = ln(1.05 / 0.95) / ($vsg_hi - (v(vdd) - v(g)))
+  let gm_plus_gds_per_id = ln(1.05 / 0.95) / ($vsg_hi - (v(vdd) - v(g)))
   let gds_per_id = ln($i4_hi / $i4_0) / (0.05 * $vsg_0)
-  let mvt_mv = 1000 / (gmgds_per_id - gds_per_id)
-  print mvt_mv
+  let m_vt_mv = 1000 / (gm_plus_gds_per_id - gds_per_id)
+  print m_vt_mv
 
   * Ratios at VSD unlike the diode's
   * Iin returns to 1 nA from the last step above. Each E source goes to gain 0, so o_kf sits at
@@ -154,7 +154,7 @@ if vsg > 0.2 and vsg < 2.5 and abs(ima / 1e-9 - 1) < 0.01
   print ratio_vsd_high_pct
   print ratio_vsd_pct
 else
-  echo "pmirror1234: no figure, the mirror is not alive: VSG $&vsg V, I_MA $&ima A"
+  echo "pmirror1234: no figure, the mirror is not alive: VSG $&vsg V, I_MA $&current_ma A"
 end
 .endc
 

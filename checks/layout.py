@@ -64,19 +64,19 @@ class Array:
 
         self.units = []
         gates_of = {}
-        for inst in self.top.each_inst():
-            cell = inst.cell
+        for instance in self.top.each_inst():
+            cell = instance.cell
             prefix = f"{name}__"
             if not cell.name.startswith(prefix) or len(cell.name) == len(prefix):
                 raise LayoutError(f"unknown cell {cell.name} in {name}")
-            if inst.is_regular_array() or inst.is_complex():
+            if instance.is_regular_array() or instance.is_complex():
                 raise LayoutError(f"instance of {cell.name} is arrayed or not on the grid")
             if cell.name not in gates_of:
                 gates_of[cell.name] = self.region_of(cell, POLY) & self.region_of(cell, DIFF)
             if gates_of[cell.name].is_empty():
                 raise LayoutError(f"cell {cell.name} draws no gate")
-            gates = gates_of[cell.name].transformed(inst.trans)
-            self.units.append(Unit(cell.name[len(prefix):], inst.bbox(), gates))
+            gates = gates_of[cell.name].transformed(instance.trans)
+            self.units.append(Unit(cell.name[len(prefix):], instance.bbox(), gates))
         if not self.units:
             raise LayoutError(f"{name} places no units")
         if all(u.device == "dummy" for u in self.units):
@@ -91,7 +91,7 @@ class Array:
             return db.Region()
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
-    def flat(self, pair):
+    def layer_region(self, pair):
         return self.region_of(self.top, pair)
 
     def labels(self, pair):
@@ -345,8 +345,9 @@ def check_ends(array):
 # -- Guard ring ------------------------------------------------------------------------------------
 
 def reached(array, start):
-    tap, licon, li1 = array.flat(TAP), array.flat(LICON), array.flat(LI1)
-    mcon, met1, via1, met2 = array.flat(MCON), array.flat(MET1), array.flat(VIA1), array.flat(MET2)
+    tap, licon, li1 = array.layer_region(TAP), array.layer_region(LICON), array.layer_region(LI1)
+    mcon, met1 = array.layer_region(MCON), array.layer_region(MET1)
+    via1, met2 = array.layer_region(VIA1), array.layer_region(MET2)
     seen = {key: db.Region() for key in ("licon", "li1", "mcon", "met1", "via1", "met2")}
     seen["tap"] = start
     while True:
@@ -367,7 +368,7 @@ def reached(array, start):
 
 def ring_kind(array, ring):
     for kind, implant in (("ptap", PSDM), ("ntap", NSDM)):
-        if (ring - array.flat(implant)).is_empty():
+        if (ring - array.layer_region(implant)).is_empty():
             return kind
     raise LayoutError("a tap ring is not wholly under one implant")
 
@@ -417,7 +418,8 @@ def check_ring(array, subcircuit, pins):
         return False, f"ports {spare} reach no unit: at most one, the outer ring's net"
 
     # Closed rings, innermost first, each in the next one's hole
-    rings = sorted((p for p in array.flat(TAP).each() if p.holes() > 0), key=lambda p: p.area())
+    rings = sorted((p for p in array.layer_region(TAP).each() if p.holes() > 0),
+                   key=lambda p: p.area())
     if not rings:
         return False, "no tap region with a hole: no closed ring"
     if len(rings) != 1 + len(spare):
@@ -445,7 +447,7 @@ def check_ring(array, subcircuit, pins):
         if kinds != ["ptap", "ntap"]:
             return False, f"rings {kinds[0]} inside {kinds[1]}: a double guard is a ptap ring inside an ntap ring"
     for kind, region in zip(kinds, regions):
-        if kind == "ntap" and not (region - array.flat(NWELL)).is_empty():
+        if kind == "ntap" and not (region - array.layer_region(NWELL)).is_empty():
             return False, "an ntap ring lies partly outside the n-well"
 
     # Hole: the tiler's clearance on every side

@@ -131,7 +131,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_guard_bounds`` (each deck's bound equals the analysis's), ``test_alive_guard`` (0.9 and 1.1 times
        each bound, every deck), ``test_guard_over_the_sweep``. Run: ``signoff run signoff/vref.toml``, where
        every deck printed its figures at ss, -20 °C (least Iq 66.6 pA at 5 V). The mirror bench's own guard:
-       ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``, ``test_alive_guard_ima``.
+       ``tests/test_mirror_bench.py``: ``test_alive_guard_vg``, ``test_alive_guard_current_ma``.
    * - R10
      - Start-up at ss, -20 °C. A 10-unit mirror gate of 1.5 pF charged by 10.8 pA has tau = 6.3 ms and needs
        28 ms to come within 1 % of a 0.5 V step, and only 19 ms remain after the ramp.

@@ -183,9 +183,9 @@ def test_the_worst_device_is_reported_when_all_pass(folder, shifts, worst):
 
 def test_an_uneven_pitch_fails(folder):
     def shifted(layout, top, cells):
-        for inst in list(top.each_inst()):
-            if inst.trans.disp.x == 3 * PITCH[0]:
-                inst.transform(db.Trans(db.Vector(5, 0)))
+        for instance in list(top.each_inst()):
+            if instance.trans.disp.x == 3 * PITCH[0]:
+                instance.transform(db.Trans(db.Vector(5, 0)))
     draw(folder, extra=shifted)
     detail = failure(folder, "centroid")
     assert "not on one pitch" in detail

@@ -285,7 +285,7 @@ def test_alive_guard_vg(tmp_path, vg, alive):
     [(0.011e-9, False), (0.009e-9, True), (-0.011e-9, False), (-0.009e-9, True)],
     ids=["low1.1pct", "low0.9pct", "high1.1pct", "high0.9pct"],
 )
-def test_alive_guard_ima(tmp_path, leak, alive):
+def test_alive_guard_current_ma(tmp_path, leak, alive):
     run = run_deck(tmp_path, stand_in(leak=leak))
     if alive:
         # Outputs follow Ra's current, not Iin, so the ratios stay 1

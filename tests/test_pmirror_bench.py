@@ -110,14 +110,14 @@ def test_worst_is_picked(tmp_path, e, worst):
 # Ra is ohmic, so I = VSG / Ra and ID / gm = VSG. The deck's 5 % steps of Iin give
 # ln(1.05 / 0.95) / (0.1 VSG) for (gm + gds) / ID. Rd4 adds VSD / Rd4 to MD; the deck raises MD's
 # VSD by 5 % of VSG, so gds / ID = ln((4 I + 1.05 VSG / Rd4) / (4 I + VSG / Rd4)) / (0.05 VSG).
-# A step that lowered VSD instead would make gds / ID negative and mvt_mv about 15 % low.
-def test_mvt_matches_the_hand_calculation(tmp_path):
+# A step that lowered VSD instead would make gds / ID negative and m_vt_mv about 15 % low.
+def test_m_vt_matches_the_hand_calculation(tmp_path):
     vsg, rd4 = 0.9, 0.9 / (0.4 * IIN)
     run = run_deck(tmp_path, stand_in(vsg=vsg, rd4=rd4))
     gm_gds = math.log(1.05 / 0.95) / (0.1 * vsg)
     i4 = 4 * IIN
     gds = math.log((i4 + 1.05 * vsg / rd4) / (i4 + vsg / rd4)) / (0.05 * vsg)
-    assert figure(run, "mvt_mv") == pytest.approx(1000 / (gm_gds - gds), rel=1e-3)
+    assert figure(run, "m_vt_mv") == pytest.approx(1000 / (gm_gds - gds), rel=1e-3)
     assert figure(run, "ratio_d") == pytest.approx(1.1, abs=1e-6)
 
 
@@ -223,7 +223,7 @@ def test_alive_guard_vsg(tmp_path, vsg, alive):
     [(0.011e-9, False), (0.009e-9, True), (-0.011e-9, False), (-0.009e-9, True)],
     ids=["high1.1pct", "high0.9pct", "low1.1pct", "low0.9pct"],
 )
-def test_alive_guard_ima(tmp_path, leak, alive):
+def test_alive_guard_current_ma(tmp_path, leak, alive):
     run = run_deck(tmp_path, stand_in(leak=leak))
     if alive:
         assert figure(run, "ratio_err_pct") == pytest.approx(0.0, abs=1e-3)

@@ -47,7 +47,7 @@ signoff supplies the following inputs.
 | mismatch seed | as the run sets it |
 | `[spice] options` | `gmin=1e-15 abstol=1e-16` |
 
-The deck runs one `op` for the figures at matched VDS, three more for `mvt_mv` and two for the figures at 0.5 V and
+The deck runs one `op` for the figures at matched VDS, three more for `m_vt_mv` and two for the figures at 0.5 V and
 4.5 V, on one ngspice thread.
 
 ### 1.3 Figures
@@ -62,13 +62,13 @@ and the row of `signoff/arrays.toml` that judges it.
 | `ratio_c` | I_MC / (3 I_MA) | 1 | none |
 | `ratio_d` | I_MD / (4 I_MA) | 1 | `ratio_d_mismatch`, sigma/mean of 40 samples, at most 0.0288 |
 | `vg_v` | v(g) | V | none |
-| `mvt_mv` | m VT = ID / gm of a unit at fixed VDS, at 1 nA | mV | none |
+| `m_vt_mv` | m VT = ID / gm of a unit at fixed VDS, at 1 nA | mV | none |
 | `ratio_vds_low_pct` | I_k / (k I_MA) - 1 of the largest magnitude over MB, MC, MD, with its sign, x 100, outputs at 0.5 V | % | none |
 | `ratio_vds_high_pct` | the same with the outputs at 4.5 V | % | none |
 | `ratio_vds_pct` | the larger magnitude of the two | % | `ratio_vds`, at most 11.9 |
 
 The diode's dVGS / d ln I over Iin = 0.95 to 1.05 nA gives ID / (gm + gds). The deck takes gds / ID apart, from
-MD's current with o4 moved up by 5 % of v(g). Then mvt_mv = 1000 / ((gm + gds) / ID - gds / ID).
+MD's current with o4 moved up by 5 % of v(g). Then m_vt_mv = 1000 / ((gm + gds) / ID - gds / ID).
 
 For the last two operating points the deck sets Iin back to 1 nA, drops Eo2 to Eo4 to gain 0 and sets Vo2 to Vo4,
 so that every output sits at 0.5 V and then at 4.5 V while the diode keeps its own VDS. Each side keeps its sign,
@@ -102,7 +102,7 @@ The bar of `ratio_d_mismatch` comes from Pelgrom's prediction at tt, 27 C and 1 
 4. sigma(mean VTH of MD - VTH of MA) = sqrt(0.580^2 + 1.160^2) = 1.160 x sqrt(1.25) = 1.297 mV.
 5. In subthreshold, d ln(I_MD / I_MA) = -(mean dVTH of MD - dVTH of MA) / (m VT), with m VT = ID / gm at fixed
    VDS. The outputs' VDS follows v(g), so the diode's gds drops out.
-6. m VT = 56.20 mV at tt, 27 C, 1 nA and VDS = 0.630 V (`mvt_mv`, run 3). With VT = kT/q = 25.86 mV at
+6. m VT = 56.20 mV at tt, 27 C, 1 nA and VDS = 0.630 V (`m_vt_mv`, run 3). With VT = kT/q = 25.86 mV at
    300.15 K, m = 2.173. The effective m of about 1.84 near 27 C from a 100x current step at VDS = 2 V (the device
    table of the project's plan) is not the local slope at 1 nA and VDS = 0.630 V.
 7. The kit has no current-factor term for this device.
@@ -121,11 +121,11 @@ the project's root.
    9 values of 1.45e-07 to 3.29e-06 %. `ratio_d_mismatch` was 0.02584 (40 samples, tt, 27 C).
 2. `signoff sim signoff/arrays.toml mirror1234 --corner tt --schematic --samples 40 -j 3` gave `ratio_d`
    sigma/mean 0.02584, 1.12 x the prediction and under the bar 0.0288. Over the same 40 samples `vg_v` has sigma
-   1.33 mV against MA's 1.160 mV, so these seeds draw MA 15 % wide. `mvt_mv` ran from 56.197 to 56.209 mV.
+   1.33 mV against MA's 1.160 mV, so these seeds draw MA 15 % wide. `m_vt_mv` ran from 56.197 to 56.209 mV.
 3. `signoff sim signoff/arrays.toml mirror1234 --schematic --corner tt,ss,ff --at temp=-20,27,80 --samples 0 -j 3`
    gave the following figures.
 
-   | corner | temp (C) | ratio_err_pct (%) | vg_v (V) | mvt_mv (mV) |
+   | corner | temp (C) | ratio_err_pct (%) | vg_v (V) | m_vt_mv (mV) |
    |---|---|---|---|---|
    | tt | -20 | 2.45e-06 | 0.720 | 48.87 |
    | tt | 27 | 1.45e-07 | 0.630 | 56.20 |
@@ -219,7 +219,7 @@ so each unit sees only its VSD, and the simulation needs no higher supply.
 
 `tests/test_pmirror_bench.py` runs the deck on a stand-in of a resistor and controlled sources. The resistor's
 I / V slope gives m VT equal to VSG, and a resistor from vdd to o4 adds an output conductance. The deck's
-`mvt_mv` agrees with the hand calculation within 0.1 %, and a VSD step of the wrong sense would read about 15 %
+`m_vt_mv` agrees with the hand calculation within 0.1 %, and a VSD step of the wrong sense would read about 15 %
 low. Controlled sources from vdd to each output give the stand-in a programmed gds / ID, as in the nfet bench.
 
 ### 2.3 Pelgrom prediction
@@ -230,7 +230,7 @@ The bar of `pmirror_ratio_d_mismatch` follows the steps of section 1.5 with the 
    Its model file calls the value estimated. The tox term beside it is commented out.
 2. One 2.5/20 unit has sigma(VTH) = 12 mV / sqrt(50) = 1.697 mV.
 3. MD's four units average to 0.849 mV, and sigma(mean VTH of MD - VTH of MA) = 1.697 x sqrt(1.25) = 1.897 mV.
-4. m VT = 51.97 mV at tt, 27 C, 1 nA and VSG = 0.895 V (`mvt_mv`), so m = 2.010 at VT = 25.86 mV.
+4. m VT = 51.97 mV at tt, 27 C, 1 nA and VSG = 0.895 V (`m_vt_mv`), so m = 2.010 at VT = 25.86 mV.
 5. The prediction is 1.897 mV / 51.97 mV = 0.03651, and the bar is 1.25 x 0.03651 = 0.0456.
 
 ### 2.4 Runs
@@ -242,7 +242,7 @@ closed".
 1. `signoff sim signoff/arrays.toml pmirror1234 --schematic --corner tt,ss,ff --at temp=-20,27,80 --samples 0 -j 2`
    gave the following figures.
 
-   | corner | temp (C) | ratio_err_pct (%) | vsg_v (V) | mvt_mv (mV) |
+   | corner | temp (C) | ratio_err_pct (%) | vsg_v (V) | m_vt_mv (mV) |
    |---|---|---|---|---|
    | tt | -20 | 5.05e-04 | 0.988 | 44.36 |
    | tt | 27 | 4.55e-04 | 0.895 | 51.97 |
