@@ -16,8 +16,8 @@ PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
 .PHONY: all views arrays netlist schematic venv check-layout analysis analysis-check analysis-schematic specs
-.PHONY: capacitance capacitance-check settling signoff-arrays signoff-vref crossings
-.PHONY: test test-rust test-python pending clean
+.PHONY: capacitance capacitance-check settling signoff-arrays signoff-vref crossings array
+.PHONY: test test-rust test-python test-array pending clean
 
 all: views signoff-arrays signoff-vref
 
@@ -107,6 +107,20 @@ signoff-vref: views venv
 	signoff run signoff/vref.toml | tee build/signoff-vref.txt
 	tail -n 1 build/signoff-vref.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
+# -- One's own array ------------------------------------------------------------------------------
+
+# make array SPEC=my_pair.toml builds into build/own/my_pair, away from build/arrays, which make empties
+OWN := build/own/$(basename $(notdir $(SPEC)))
+
+array: $(SPOTMATCH) venv
+	@test -n "$(SPEC)" || { echo "make array: no spec; make array SPEC=my_pair.toml" >&2; exit 2; }
+	rm -rf $(OWN)
+	$(SPOTMATCH) build $(SPEC) -o $(OWN)
+	$(PYTHON) -m checks.layout $(OWN)
+	$(PYTHON) benches/own_array.py $(SPEC) $(OWN)
+	signoff run $(OWN)/signoff.toml | tee $(OWN)/signoff.txt
+	tail -n 1 $(OWN)/signoff.txt | grep -Eq '^SIGNOFF PASS '
+
 # -- Crossings -------------------------------------------------------------------------------------
 
 # shortest benches at the crossings
@@ -122,11 +136,15 @@ test-rust:
 test-python: views venv analysis-check capacitance-check
 	$(PYTHON) -m pytest -q tests
 
+# the README's spec, which no file of arrays/ holds
+test-array:
+	$(MAKE) --no-print-directory array SPEC=tests/cases/specs/pair3.toml
+
 pending:
 	@echo "== signoff/pending: what is open =="
 	@cat signoff/pending
 
-test: views check-layout test-rust test-python signoff-arrays signoff-vref pending
+test: views check-layout test-rust test-python test-array signoff-arrays signoff-vref pending
 
 clean:
 	rm -rf build target

@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 14).
+       nstack12 matched 30 devices, 15 chains of two (section 15).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 14).
+       nmirror1234 (section 15).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 14).
+       DRC-clean and LVS-clean (section 15).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 14).
+       through ``lvs`` (section 15).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 14).
+       not a catch (V1, section 15).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -118,7 +118,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 14).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 15).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -257,7 +257,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 14). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 15). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -355,7 +355,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 14).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 15).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -474,7 +474,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 14).
+       Run: LVS of nstack12 (section 15).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -506,7 +506,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 14).
+     - Run: ``signoff run signoff/arrays.toml`` (section 15).
 
 9. Findings of the layout step's review
 ======================================
@@ -738,7 +738,7 @@ bench and the analysis's fits gave the findings below.
      - Every Python step runs the venv's interpreter, which ``make`` and ``make test`` create from
        ``requirements.txt``. The README's Use section begins with ``make`` and ``make test`` and gives the
        other targets in a table.
-     - ``tests/test_readme.py``. Run: ``make`` and ``make test`` on a fresh clone with an empty HOME (section 14).
+     - ``tests/test_readme.py``. Run: ``make`` and ``make test`` on a fresh clone with an empty HOME (section 15).
    * - E2
      - Three of the 30 faults survived, all one fault: the ring's met1 strap to the vss trunk removed. The
        ring kept its own vss label, so the ring check called it tied, and DRC and LVS passed. Such a ring is
@@ -807,7 +807,107 @@ bench and the analysis's fits gave the findings below.
        unit, 0.5 um apart.
      - ``tests/views.rs``: ``the_report_says_why_the_y_pitch_follows_the_nets``.
 
-13. Listed misses
+13. Findings of the first designer's try
+========================================
+
+A fresh clone of the commit "Analysis: the start-up target's remedy and M1 sentences only where they hold" was
+tried as a new user would, with an empty HOME on two cores. A 1:4 pfet mirror and a 2:2 nfet pair of stack 3
+were written from the README alone, and five bad specs were tried. R1 to R8 came from that try. R9 and R10 came
+up while R1 to R8 were mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - The README named no key of the array spec and none of their values. The first spec took ten runs, each
+       mended from the refusal.
+     - serious
+     - README section 2.1 gives every key in a table (type, values, default, meaning), the model ranges and the
+       net rules, then one complete spec that uses every key, ``tests/cases/specs/pair3.toml``.
+     - ``tests/test_readme.py``: ``test_the_readme_spec_is_the_signed_off_case``,
+       ``test_the_readme_spec_builds``, ``test_the_table_names_every_key_of_the_spec_and_no_other``,
+       ``test_a_required_key_dropped_is_refused_by_name``, ``test_a_terminal_dropped_is_refused_by_name``.
+   * - R2
+     - The README did not say how to sign off one's own array. ``signoff/arrays.toml`` lists its cells by name,
+       so a scratch configuration had to be written from signoff's help.
+     - serious
+     - ``make array SPEC=FILE`` builds the spec into ``build/own/STEM``, runs the layout checks there, writes a
+       bench and a configuration with ``benches/own_array.py`` and requires ``SIGNOFF PASS``. signoff needs a
+       row that a bench measures, so the configuration holds ``unit_match``: each device's current per unit
+       within 0.5 % of one kit unit at the same bias. ``make test`` runs it on ``pair3``.
+     - ``tests/test_own_array.py``. Run: ``make test-array`` in ``.ci/run`` (section 15), ``SIGNOFF PASS
+       array-pair3``.
+   * - R3
+     - ``make`` emptied ``build/arrays``, where the README built a single array, so a designer's views there
+       went at the next ``make``.
+     - serious
+     - ``make array`` builds into ``build/own``, and ``make`` empties only ``build/arrays`` and
+       ``build/netlist``, the folders of what it builds itself.
+     - ``tests/test_readme.py``: ``test_make_empties_only_what_it_builds``,
+       ``test_a_removal_of_build_own_is_found``.
+   * - R4
+     - The README said the verdict is the last line, while ``make test`` prints ``signoff/pending`` after it.
+     - minor
+     - README section 6 gives the order of the three verdicts in ``make test``'s output and says that the open
+       list comes last.
+     - ``tests/test_readme.py``: ``test_the_verdicts_come_in_the_order_the_readme_gives``.
+   * - R5
+     - "missing field 'bulk'" was placed at line 1 and said "field" where every other refusal says "key", and
+       only the first missing key was named.
+     - minor
+     - Every missing key of the spec is named in one pass, each table's keys together at that table's line,
+       and a top-level key at the end of the top-level table. The refusals print a line each, in line order.
+       No refusal says "field", and the counts' refusal speaks of counts.
+     - ``tests/spec.rs``: ``missing_top_key_refused_at_the_top_table_end``, ``two_missing_top_keys_both_named``,
+       ``missing_keys_of_three_tables_each_at_its_table_in_line_order``,
+       ``missing_keys_of_header_tables_refused_at_their_headers``, ``an_empty_spec_names_every_key``,
+       ``no_refusal_says_field``. ``tests/cli.rs``: ``every_missing_key_is_printed_on_a_line_of_its_own``.
+   * - R6
+     - "unit is not a table" and "[nets] MA is not a table" did not name the keys wanted.
+     - minor
+     - Each wrong shape names what it takes: ``w`` and ``l``, ``d``, ``g`` and ``s``, or a key for each device.
+     - ``tests/spec.rs``: ``wrong_shaped_tables_name_the_keys_they_take``.
+   * - R7
+     - A unit too short to draw and a group that does not place named the file but no line.
+     - minor
+     - The first is refused at the line of ``unit`` and the second at the line of ``counts``, by ``build`` and
+       ``place`` alike.
+     - ``tests/build.rs``: ``every_failure_is_printed_and_nothing_written``,
+       ``a_placement_off_centroid_is_refused``. ``tests/cli.rs``: ``place_refuses_six_single_units``,
+       ``place_refuses_a_unit_the_tiler_cannot_draw``.
+   * - R8
+     - Short names stood where whole words were wanted: ``r0``, ``off2``, ``mr``, ``mc``, ``sr``, ``sc``,
+       ``dr``, ``dc``, ``nr``, ``nc`` and ``o`` in the placer, ``flat`` and ``inst`` in the layout checks,
+       ``SD``, ``UnitGeom`` and ``dx`` in the tiler, and ``ima``, ``mvt_mv`` and ``gmgds_per_id`` in the
+       mirror benches.
+     - minor
+     - Written out in whole words. The bench's printed figure is now ``m_vt_mv``, which no row binds.
+     - Run: every spec of ``arrays/`` and ``tests/cases/specs/`` built alone before and after, with the same
+       ``spice``, ``gds``, ``lef``, report and ``spotmatch place`` output byte for byte (section 15). The layout
+       checks printed the same output byte for byte.
+   * - R9
+     - A spec with a header table under a dotted name, such as ``[nets.MA]``, was refused with "not TOML:
+       invalid type: string "MA", expected a borrowed string". toml gives such a table and its key no span.
+     - minor
+     - The spec is read into a tree that takes spans where toml gives them and fills each missing one from what
+       the table holds. A header table reads as an inline one.
+     - ``tests/spec.rs``: ``header_tables_read_as_inline_ones``. ``tests/build.rs``:
+       ``a_spec_in_header_tables_builds_the_same_views`` (``tests/cases/specs/m1234_headers.toml``).
+   * - R10
+     - ``spotmatch build`` panicked ("every terminal net has a track") on a spec whose ``outer`` was a
+       device's terminal or the bulk net. ``spotmatch place`` accepted both.
+     - serious
+     - Both are refused at their line: a terminal on the outer ring's net, which no unit reaches, and an
+       ``outer`` equal to ``bulk``.
+     - ``tests/spec.rs``: ``a_terminal_on_the_outer_net_refused``, ``outer_on_the_bulk_net_refused``.
+
+14. Listed misses
 =================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -835,7 +935,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - Mended by E4. The leak reads -66.6 % and 599 % in the pfet bench.
      - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged``.
 
-14. Runs
+15. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "README: make and make test first, targets in a table; review rows

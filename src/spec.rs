@@ -387,6 +387,9 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         (Some((_, v)), _) => {
             let o = cx.string(v, "outer")?;
             cx.net(v, "outer", &o)?;
+            if o == bulk {
+                return Err(cx.err(v, format!("outer '{o}' is the bulk net; the outer ring takes a net of its own")));
+            }
             Some(o)
         }
         (None, _) => None,
@@ -415,6 +418,9 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
             let what = format!("{dev}.{key}");
             let n = cx.string(tv, &what)?;
             cx.net(tv, &what, &n)?;
+            if outer.as_ref() == Some(&n) {
+                return Err(cx.err(tv, format!("net '{n}' of {what} is the outer ring's net, which no unit reaches")));
+            }
             named.push((n.clone(), tv));
             Ok(n)
         };

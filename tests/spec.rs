@@ -263,6 +263,18 @@ fn double_guard_with_outer_accepted_and_outer_is_a_port() {
 }
 
 #[test]
+fn outer_on_the_bulk_net_refused() {
+    let text = guarded("nfet_g5v0d10v5", "double", Some("vss"));
+    refused(&text, 14, "outer 'vss' is the bulk net");
+}
+
+#[test]
+fn a_terminal_on_the_outer_net_refused() {
+    let text = guarded("nfet_g5v0d10v5", "double", Some("o4"));
+    refused(&text, 19, "net 'o4' of MD.d is the outer ring's net, which no unit reaches");
+}
+
+#[test]
 fn empty_net_name_refused() {
     refused(&with(16, r#"MB = { d = "", g = "g", s = "vss" }"#), 16, "empty");
 }

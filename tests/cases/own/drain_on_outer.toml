@@ -1,0 +1,17 @@
+# --------------------------------------------------------------------------------------------------
+# drain_on_outer.toml: MB's drain on the double guard's outer net
+# --------------------------------------------------------------------------------------------------
+
+name = "drain_on_outer"
+device = "nfet_g5v0d10v5"
+unit = { w = 2.5, l = 20.0 }
+devices = ["MA", "MB"]
+counts = "1:2"
+stack = 1
+dummy = "ring2"
+guard = "double"
+bulk = "vss"
+outer = "vdd"
+[nets]
+MA = { d = "g", g = "g", s = "vss" }
+MB = { d = "vdd", g = "g", s = "vss" }

@@ -18,7 +18,7 @@ item is on `signoff/pending`, and the work is not signed off. `make` and `make t
 
 Fifteen arrays are built and signed off. Five cover the three devices, a stack, a cross-quad pair, both dummy
 depths and all three guards, and the table below gives each one. The other ten are the reference's, typed out
-of its sizing (section 2.5).
+of its sizing (section 2.6).
 
 | array | device | unit W/L (um) | devices and units | stack | dummies | guard |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,63 @@ of its sizing (section 2.5).
 | nstack12 | nfet_g5v0d10v5 | 2.5 / 20 | MA 1, MB 2 | 2 | ring, depth 1 | p-tap ring on vss |
 | native_pair_double | nfet_05v0_nvt | 2.5 / 20 | MA 2, MB 2 | 1 | ring2, depth 2 | p-tap ring on vss inside an n-tap ring on vdd |
 
-### 2.1 Drawing
+### 2.1 The array spec
+
+An array is written as one TOML file, and the table below gives every key it takes. Every key is required but
+`outer`, which the double guard requires and every other guard refuses.
+
+| key | type | values | default | meaning |
+|---|---|---|---|---|
+| `name` | string | `[A-Za-z_][A-Za-z0-9_]*` | required | the cell's name in the subcircuit, the GDS and the LEF, and the prefix of its unit cells `NAME__DEVICE` |
+| `device` | string | `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `nfet_05v0_nvt` | required | the kit's transistor that every unit is |
+| `unit` | table | `{ w = W, l = L }` in um | required | width and length of one gate, on the 0.005 um grid and inside the device's model range |
+| `devices` | array of strings | names as for `name`, not `dummy` | required | the matched devices in order, lettered A, B, C in the placement report |
+| `counts` | string | positive integers joined by `:`, one a device | required | units of each device, 4096 at most in all |
+| `stack` | integer | 1 to 64 | required | gates in series in each unit |
+| `dummy` | string | `ring`, `ring2` | required | the dummy ring around the block, one or two slots deep |
+| `guard` | string | `ptap`, `ntap`, `double` | required | a p-tap ring (nfets), an n-tap ring in the pfet's n-well, or a p-tap ring inside an n-tap ring (nfets) |
+| `bulk` | string | a net name | required | the body net: the body, every dummy and the inner ring |
+| `outer` | string | a net name | none | the outer n-tap ring's net, with `guard = "double"` only |
+| `nets` | table | one key a device | required | the terminals of each device |
+| `nets.DEVICE` | table | `{ d = NET, g = NET, s = NET }` | required | drain, gate and source nets of every unit of that device |
+
+The model ranges are these. The 5 V nfet and pfet take W from 0.42 to 1010 um and L from 0.5 to 20.2 um, and
+the native nfet W from 0.42 to 101 um and L from 0.9 to 24.95 um. The tiler draws a unit only if its gates span
+1.76 um or more, stack times L plus 0.5 um between stacked gates. Net names follow the pattern of `name`, no two
+may differ only in case, and with a stack above 1 no net may take the form `DEVICE_UNIT_K` of the inner nets.
+Every net named becomes a port, in sorted order. A table may be written inline, as below, or under a header
+such as `[unit]` or `[nets.MA]`.
+
+The spec below uses every key. It is `tests/cases/specs/pair3.toml`, which `make test` builds and signs off
+(section 6), and a test holds this text to that file.
+
+```toml
+# --------------------------------------------------------------------------------------------------
+# pair3.toml: native pair of three-gate stacks in a double guard
+# --------------------------------------------------------------------------------------------------
+
+name = "pair3"
+device = "nfet_05v0_nvt"
+unit = { w = 1.0, l = 8.0 }
+devices = ["MA", "MB"]
+counts = "2:2"
+stack = 3
+dummy = "ring"
+guard = "double"
+bulk = "vss"
+outer = "vdd"
+
+[nets]
+MA = { d = "da", g = "ga", s = "tail" }
+MB = { d = "db", g = "gb", s = "tail" }
+```
+
+A refused spec names its file, the line and the reason. A missing key is named at the line of the table it
+belongs in, the end of the top-level table for a top-level key, and every missing key of the spec is named at
+once. A unit too short for the tiler is refused at the line of `unit`, and a spec whose centroids no block
+shape holds within half a pitch at the line of `counts`.
+
+### 2.2 Drawing
 
 Each unit is one diffusion strip with its gates across it, a body tap above it and met1 stubs up to a met2 track
 per net. A net's track runs only in the rows where a unit reaches it, from its trunk to the last slot that does,
@@ -48,7 +104,7 @@ A double guard adds an n-tap ring 0.8 um outside the body's p-tap ring, on an n-
 the 0.76 um that the rules ask from a 5 V n-tap to a p-tap. The outer ring's left side is the `outer` net's pin,
 and no unit reaches that net.
 
-### 2.2 Ports
+### 2.3 Ports
 
 The subcircuit's ports are in sorted order, as every array's are. The mirrors' ports are these:
 
@@ -63,7 +119,7 @@ The subcircuit's ports are in sorted order, as every array's are. The mirrors' p
 The pairs have drains da and db, gates ga and gb, a common source tail and the body vss. native_pair_double adds
 vdd, the outer ring. nstack12 has ports g, out and vss.
 
-### 2.3 Placement
+### 2.4 Placement
 
 The placements below come from the placement reports, top row first. Letters are devices in spec order, and a
 dot is a dummy. The mirrors share one grid of 7 rows and 4 columns, 20.880 x 6.300 um a slot.
@@ -84,7 +140,7 @@ block's shape by the larger side of its outline, so a pair of 20 um units stands
 units forms the cross-quad. `build/arrays/NAME.report.md` gives each grid with its offsets in um, its counts and
 its area.
 
-### 2.4 Layout checks
+### 2.5 Layout checks
 
 `make check-layout` reads every array in `build/arrays` from its GDS, its SPICE for the counts and its LEF for
 the pins. It never reads the compiler's own data. The checks are these:
@@ -118,7 +174,7 @@ The mirrors' offsets agree with a hand calculation from the slot grid. MA sits i
 it lies (1 - 1.5) x 20.880 = -10.440 um off, and MC in columns 2, 2 and 1 lies (5/3 - 1.5) x 20.880 = +3.480 um
 off. `tests/test_layout_checks.py` holds the check's figures and the report's to these values within 0.5 nm.
 
-### 2.5 The reference's arrays
+### 2.6 The reference's arrays
 
 `make specs` types one spec per group of `analysis/sizing.toml` into `arrays/vref_GROUP.toml`, with the
 reference's net names on the terminals. Each spec says that it is generated, and a test holds every committed
@@ -305,9 +361,13 @@ A fresh clone needs two commands, run from the repository's root:
 
 Both work with an empty HOME once `RUSTUP_HOME` names the machine's rustup folder. The first run creates the
 venv `build/venv` from `requirements.txt` and lets cargo fetch the crates, and every Python step runs the venv's
-interpreter. `make test` prints `signoff/pending` after the two sign-off runs, so each verdict is the last line
-of its `signoff run`, just above the open list. `.ci/run` installs the Debian packages for make and patch, gives
-cargo a `CARGO_HOME` of its own and calls `make test`.
+interpreter. `.ci/run` installs the Debian packages for make and patch, gives cargo a `CARGO_HOME` of its own and
+calls `make test`.
+
+`make test` runs three sign-offs, and each verdict is the last line of its own `signoff run`. They come in this
+order: `SIGNOFF PASS array-pair3` (the spec of section 2.1, by `make array`), then `SIGNOFF PASS arrays`, then
+`SIGNOFF OPEN vref`. The open list `signoff/pending` is printed last, under the line `== signoff/pending: what
+is open ==`, so the verdicts stand just above it. `grep '^SIGNOFF'` on the output gives all three.
 
 The other targets are these:
 
@@ -323,13 +383,30 @@ The other targets are these:
 | `make analysis-schematic` | the analysis's figures against the schematic, in `build/schematic` |
 | `make settling` | each slow node after the supply ramp at ss, -20 °C, in `build/settling` |
 | `make crossings` | iq, line and startup at the crossings, outside CI (`signoff/crossings.toml`) |
+| `make array SPEC=FILE` | one's own array, built into `build/own/STEM`, checked and signed off (section 6.1) |
 
-One array is built with `target/release/spotmatch build arrays/NAME.toml -o build/arrays`. Several specs may be
-given at once. A spec that is refused names its file, line and reason, and then nothing is written for any of
-them. Two specs whose cell names are equal, or equal but for case, are refused together. `spotmatch place
-SPEC.toml...` places each spec without drawing it and prints its slot grid and centroids as the placement report
-does. It refuses what build refuses, spec and placement alike, and writes nothing. `spotmatch --help` lists the
-commands.
+### 6.1 One's own array
+
+A designer's array is written as in section 2.1, placed, then built and signed off:
+
+    target/release/spotmatch place my_pair.toml    # slot grid and centroids, nothing written
+    make array SPEC=my_pair.toml                   # build, layout checks and sign-off into build/own/my_pair
+
+`spotmatch place` prints the grid and centroids as the placement report gives them, and refuses what build
+refuses, spec and placement alike. `make array` builds the spec into `build/own/STEM`, where STEM is the spec's
+file name without `.toml`, and runs the layout checks of section 2.5 on that folder. `benches/own_array.py` then
+writes a bench and a sign-off configuration into the same folder, and `signoff run` judges the array by DRC,
+LVS, its LEF, its extraction and one row. The row `unit_match` holds each device's current per unit within 0.5 %
+of one unit drawn from the kit's model at the same bias (`benches/README.md`, section 9). The target fails unless
+the last line is `SIGNOFF PASS array-NAME`, where NAME is the spec's `name`. The verdict and every item stand in
+`build/own/STEM/signoff.txt`, and signoff's logs in `build/signoff/array-NAME`.
+
+`make` empties `build/arrays` and `build/netlist` only, which hold what it builds from the repository's specs
+and sheet, so `build/own` survives it. `make clean` removes all of `build`.
+
+`target/release/spotmatch build SPEC.toml... -o FOLDER` writes the four views of each spec into FOLDER. A spec
+that is refused names its file, line and reason, and then nothing is written for any of them. Two specs whose
+cell names are equal, or equal but for case, are refused together. `spotmatch --help` lists the commands.
 
 ## 7. Tools the project needs
 

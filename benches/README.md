@@ -630,3 +630,149 @@ does not come up in the transient prints a large figure, and the row fails on it
 Row `startup` was met at all eighteen points of the run of section 3.5, worst 0.146 % at ss, -20 C and 100 fF. At
 27 and 80 C every corner read under 0.001 %. The vref schematic datasheet, section 7, gives each point and the
 settling of every slow node with the arrays' extracted capacitance.
+
+## 9. unit_match
+
+The bench measures the current per unit of every device of a designer's own array against one unit of the kit's
+model drawn beside the cell. Every unit sees |VGS| = |VDS| = 1.5 V, so identical units carry equal currents, and a
+unit of another size or model reads its current's difference. `benches/own_array.py` writes the deck and its
+sign-off configuration for any array that spotmatch builds, and signoff runs the deck as bench `unit_match` of that
+configuration.
+
+### 9.1 Writing the bench
+
+A designer builds the array spec and writes the bench beside the built views, from the project's root, as follows.
+
+    target/release/spotmatch build SPEC.toml -o build/own/STEM
+    build/venv/bin/python benches/own_array.py SPEC.toml build/own/STEM
+    signoff run build/own/STEM/signoff.toml
+
+The script reads the spec and the port order of the `.subckt` line of NAME.spice in the folder, where NAME is the
+spec's `name`. It writes two files into the folder, `unit_match.sp` and `signoff.toml`, each marked as written by
+the script and not to be edited. The configuration holds the corners of section 9.4, the cell's GDS, netlist and
+LEF with the ports in the `.subckt` line's order, the bench and one row. Its paths begin with the folder as given,
+relative to the project's root.
+
+The script refuses what it cannot serve with one line "own_array: FILE: reason" on stderr and exit status 1, and
+then writes neither file. It refuses a spec that is missing, is not TOML or lacks a key, a folder that is
+missing, and a NAME.spice that is missing, has no `.subckt` line of that name or has ports other than the spec's
+nets. Section 9.3 gives the specs that the bias cannot serve.
+
+### 9.2 Parts
+
+The deck holds the following parts.
+
+| part | nodes | what it does |
+|---|---|---|
+| `Xdut` | port_NET for each port | the array's subcircuit NAME, ports in its `.subckt` line's order |
+| `Vsupply` | supply | puts `{vdd}` on supply |
+| `Vport_NET` | port_NET from node 0 or from supply | one source a port, which carries the port's current and which `alter` moves between operating points |
+| `Xreference_0` to `Xreference_N` | reference_d down to reference_s, gates on reference_g, bodies on reference_b | one unit, `stack` gates in series of the spec's `w` and `l`, written as the netlist writes its units |
+| `Vreference_d`, `Vreference_g`, `Vreference_s`, `Vreference_b` | the reference unit's terminals | the bias of the unit under test, and I_unit = i(Vreference_d) |
+
+Each source of an nfet array stands on node 0. Each source of a pfet array stands on supply with an offset of 0 or
+-1.5 V, so the control section alters fixed numbers whatever `{vdd}` is. The deck's own nodes all begin with port_
+or reference_, so no port can clash with them, and a port named gnd is not ngspice's ground.
+
+### 9.3 Bias
+
+The deck runs one `op` for each device in spec order, with the ports of device k as the following table gives.
+
+| net | nfet_g5v0d10v5, nfet_05v0_nvt | pfet_g5v0d10v5 |
+|---|---|---|
+| k's gate and drain | 1.5 V | `{vdd}` - 1.5 V |
+| k's source, the bulk and every other port | 0 V | `{vdd}` |
+| outer, the n-tap ring of a double guard | `{vdd}` | none, as the pfet takes only an n-tap guard |
+
+The reference unit keeps the same bias throughout. The figure of k is |I_k / (n_k I_unit) - 1| x 100, where I_k is
+the current of k's drain port and n_k the units that carry it.
+
+Another device j whose drain is k's drain carries current into the same port. If its gate and source sit as k's
+under k's bias, the deck counts it with k in one op, sums their units and prints one figure, named after k, and j
+has no op of its own. Every device's bias is tried, and each set of devices is measured once, in spec order. A
+device whose own bias the table below refuses is still measured in a group that counts it, so a diode on the
+drain of a device with its own gate is counted with that device whichever comes first
+(`tests/cases/own/diode_first.toml` and `diode_second.toml`). A refusal stands when no group counts the device.
+
+The script refuses a spec whose bias cannot isolate a device, with a message that names the devices and nets. The
+following table gives the cases.
+
+| case | reason |
+|---|---|
+| k's drain or gate on the bulk net | the bulk stays at the sources' level |
+| k's drain, gate or source on the outer net | outer stays at `{vdd}` |
+| k's drain on its source | k has no VDS |
+| k's gate on its source | k has no VGS |
+| another device's source on k's drain | that device's current reaches k's drain port |
+| another device's drain on k's drain, at a bias other than k's and other than zero | that device's current reaches k's drain port, as a native device's does at VGS 0 |
+
+Gate currents are negligible beside the units' and need no rule.
+
+### 9.4 Inputs
+
+signoff supplies the following inputs.
+
+| input | value |
+|---|---|
+| corner | tt, ss, ff |
+| temperature | -20, 27 and 80 C |
+| `{vdd}` | 3.3 V |
+| mismatch seed | none |
+| `[spice] options` | `gmin=1e-15 abstol=1e-16`, as in `signoff/arrays.toml` |
+
+A unit of 64 pfet gates of W 0.42 um and L 20.2 um carries 1.6 nA at 1.5 V, and ngspice's defaults (gmin 1e-12 S,
+abstol 1 pA) are not small beside it. The deck runs one `op` for each device or group, on one ngspice thread.
+
+### 9.5 Figures
+
+The deck prints each figure as a line "name = number", which signoff reads, with the name in lower case as ngspice
+prints it. The following table gives each figure and the row of the written `signoff.toml` that judges it.
+
+| figure | definition | unit | row |
+|---|---|---|---|
+| `unit_error_pct_K` | \|I_K / (n_K I_unit) - 1\| x 100 of device or group K | % | none |
+| `unit_match_pct` | the largest `unit_error_pct_K` over the devices | % | `unit_match`, at most 0.5 |
+
+The row's bar is the 0.5 % of the mirrors' row `ratio_err` in `signoff/arrays.toml`. After each op the deck keeps
+the device's error in a variable. A failed op leaves its error unset, and the chain of steps that takes the worst
+stops there, so `unit_match_pct` is not printed and the row fails.
+
+### 9.6 Tests
+
+`tests/test_own_array.py` builds the arrays m1234, pfet_mirror, native_pair and st2 of `tests/cases/specs` with
+spotmatch and runs each written deck with ngspice at tt, 27 C. Identical units read 3.4e-10 %, 4.3e-10 %, 1.0e-11 %
+and 0 %, all under the test's 1e-3 %.
+
+For the second simulation the test widens one device's units in a copy of the built netlist. A separate ngspice
+run of one unit at the spec's W and one at the wider W, at the same bias, gives their current ratio r, and the deck
+must read (r - 1) x 100 within 1 % of it. The following table gives both.
+
+| array | device | W scale | deck (%) | second simulation (%) |
+|---|---|---|---|---|
+| m1234 | MB | 2 | 113.388 | 113.388 |
+| m1234 | MD | 1.5 | 55.9717 | 55.9717 |
+| pfet_mirror | MP2 | 2 | 98.6276 | 98.6276 |
+| st2 | MB | 1.5 | 54.5222 | 54.5222 |
+| native_pair | MN1 | 2 | 102.444 | 102.444 |
+| m1234 | MB | 1.0056 | 0.6031 | 0.6031 |
+| m1234 | MB | 1.0037 | 0.3985 | 0.3985 |
+
+The two agree within 4e-5 %, the six digits that ngspice prints. At a scale of 2 a deck that left out the units'
+count would read about 100 % more, and one of the wrong sense over 200 %. The last two rows lie either side of the
+row's bar, which the test reads from the written `signoff.toml`, and give both verdicts. In
+`tests/cases/own/shared_group.toml` MA (1 unit) and MC (2 units) share drain and gate, and with MC widened 2 times
+the group reads (1 + 2 r) / 3 - 1 = 75.592 %.
+
+The worst is picked with the device off most first (MA widened 2 %, MD 1 %) and last (the reverse). A cell with a
+port too few stops ngspice and prints no figure. A B source that fails one device's op leaves that device's figure
+and `unit_match_pct` unprinted, with that device in the middle and at the end. Each refusal of section 9.3 has a
+spec in `tests/cases/own`, and `signoff validate` accepts a written configuration.
+
+### 9.7 Runs
+
+`signoff run build/own/st2/signoff.toml -j 2` with signoff 1.6c, on st2 built from `tests/cases/specs/st2.toml`,
+ended "SIGNOFF PASS array-st2" in 4.1 to 5.5 s over three runs. It judged the row on the extracted layout and met
+it at all nine points, from 6.53e-07 % at ff, -20 C to 1.42e-05 % at ss, 80 C. The extracted units carry drain and
+source areas that the reference unit lacks, and their junction leakage gives the figure at 80 C. With the extracted
+areas on the reference unit a copy of the deck at ss, 80 C read 6.2e-10 %. pfet_mirror and native_pair, built and
+run alike, met the row at every point, at most 9.07e-07 % and 2.78e-07 %.
