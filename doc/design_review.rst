@@ -938,8 +938,35 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 15. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "README: make and make test first, targets in a table; review rows
-E1 to E9; listed misses closed", on 2026-12-25, with an empty HOME, the machine's rustup folder as
+``.ci/run`` ran on a clean clone of the commit "Own arrays: make array SPEC=FILE signs off a designer's spec in
+build/own with a unit_match bench; the README's spec table and complete spec; outer ring refusals; review rows R1
+to R10", on 2026-12-25, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1``
+and a copy of the shared folder beside the clone. It was green in 12 min 58 s. Its results were as follows:
+
+- ``make check-layout`` passed all 60 checks of the fifteen arrays;
+- 127 Rust tests passed and 1 was ignored;
+- 507 Python tests passed;
+- ``make test-array`` ended ``SIGNOFF PASS array-pair3``;
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, and its faults check caught both faults;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``, and its faults check caught both faults.
+
+Beside it, on cores 2 and 3, a 1:4 pfet mirror was typed from the README's key table alone (``pfet_g5v0d10v5``,
+units of 2 by 10 um, a dummy ring and an n-tap guard on vdd) and ``make array SPEC=pmirror14.toml`` ran on
+another fresh clone of the same commit with an empty HOME. It built the tool and the venv, passed the four layout
+checks and ended ``SIGNOFF PASS array-pmirror14`` on the first try, in 1 min 27 s.
+
+For R8, every spec of ``arrays/`` and ``tests/cases/specs/``, 27 in all, was built alone and placed with the
+binary of the commit "Review table and README: the CI run and the fresh clone's make and make test named" and
+with the binary of the commit above. Views, build output and ``spotmatch place`` output were the same byte for
+byte, except in two ways. The refusals of ``six_singles`` and ``t5`` gained the line of ``counts``, and
+``m1234_headers``, which the older binary refused as not TOML, now builds. The layout checks of both commits
+printed the same 125 lines on the views built.
+
+The CI run took 1 min 37 s more than the run below. Its Python tests grew by 65, among them the own-array bench
+tests, which run ngspice, and the difference was not traced further.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "README: make and make test first, targets in a table;
+review rows E1 to E9; listed misses closed", on 2026-12-25, with an empty HOME, the machine's rustup folder as
 ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in
 11 min 21 s. Its results were as follows:
 

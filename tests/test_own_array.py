@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from test_mirror_bench import MissingFigure, figure, figures
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "own_array.py"
 SPOTMATCH = ROOT / "target" / "release" / "spotmatch"
@@ -20,31 +22,6 @@ CASES = ROOT / "tests" / "cases" / "own"
 ARRAYS = ROOT / "signoff" / "arrays.toml"
 BIAS_V = 1.5  # V, the deck's |VGS| = |VDS|
 VDD = 3.3
-
-
-# -- Reading figures -------------------------------------------------------------------------------
-
-# Anchored at both ends, so ngspice's "Doing analysis at TEMP = 27.000000 ..." is no figure
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
-class MissingFigure(AssertionError):
-    pass
-
-
-def figures(stdout):
-    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, stdout.splitlines()) if m}
-
-
-# Absent is a failure, never 0
-def figure(run, name):
-    found = figures(run.stdout)
-    if name not in found:
-        raise MissingFigure(
-            f"no '{name} = number' line (rc {run.returncode})\n"
-            f"stdout:\n{run.stdout[-2000:]}\nstderr:\n{run.stderr[-2000:]}"
-        )
-    return found[name]
 
 
 # -- Building and writing --------------------------------------------------------------------------

@@ -14,11 +14,17 @@ SPOTMATCH = ROOT / "target" / "release" / "spotmatch"
 SPEC_CASE = ROOT / "tests" / "cases" / "specs" / "pair3.toml"
 
 
-def use_section():
+# Up to the next heading of the same depth or above
+def readme_section(heading, title):
+    depth = len(heading) - len(heading.lstrip("#"))
     text = (ROOT / "README.md").read_text()
-    found = re.search(r"^## \d+\. Use\n(.*?)^## ", text, re.M | re.S)
-    assert found, "the README has no Use section"
+    found = re.search(rf"^{heading}\n(.*?)^#{{2,{depth}}} ", text, re.M | re.S)
+    assert found, f"the README has no section {title}"
     return found.group(1)
+
+
+def use_section():
+    return readme_section(r"## \d+\. Use", "Use")
 
 
 def targets():
@@ -54,10 +60,7 @@ def test_a_target_the_makefile_lacks_is_found(section, missing):
 # -- The array spec --------------------------------------------------------------------------------
 
 def spec_section():
-    text = (ROOT / "README.md").read_text()
-    found = re.search(r"^### 2\.1 The array spec\n(.*?)^### ", text, re.M | re.S)
-    assert found, "the README has no section 2.1, The array spec"
-    return found.group(1)
+    return readme_section(r"### 2\.1 The array spec", "2.1, The array spec")
 
 
 def readme_spec():
