@@ -812,7 +812,7 @@ bench and the analysis's fits gave the findings below.
 
 A fresh clone of the commit "Analysis: the start-up target's remedy and M1 sentences only where they hold" was
 tried as a new user would, with an empty HOME on two cores. A 1:4 pfet mirror and a 2:2 nfet pair of stack 3
-were written from the README alone, and five bad specs were tried. R1 to R8 came from that try. R9 and R10 came
+were written from the README alone, and five bad specs were tried. R1 to R8 came from that try. R9 to R11 came
 up while R1 to R8 were mended.
 
 .. list-table::
@@ -895,8 +895,8 @@ up while R1 to R8 were mended.
      - A spec with a header table under a dotted name, such as ``[nets.MA]``, was refused with "not TOML:
        invalid type: string "MA", expected a borrowed string". toml gives such a table and its key no span.
      - minor
-     - The spec is read into a tree that takes spans where toml gives them and fills each missing one from what
-       the table holds. A header table reads as an inline one.
+     - The spec is read with toml_edit, which gives each header table the span of its header. A table opened
+       only by a dotted header takes the span of what it holds, and a header table reads as an inline one.
      - ``tests/spec.rs``: ``header_tables_read_as_inline_ones``. ``tests/build.rs``:
        ``a_spec_in_header_tables_builds_the_same_views`` (``tests/cases/specs/m1234_headers.toml``).
    * - R10
@@ -906,6 +906,15 @@ up while R1 to R8 were mended.
      - Both are refused at their line: a terminal on the outer ring's net, which no unit reaches, and an
        ``outer`` equal to ``bulk``.
      - ``tests/spec.rs``: ``a_terminal_on_the_outer_net_refused``, ``outer_on_the_bulk_net_refused``.
+   * - R11
+     - The first mend of R9 read the spec through toml's serde interface with spans filled by hand. It leaned on
+       a hidden interface of serde_spanned, and a date-time value came through as a table, so ``stack =
+       1979-05-27T07:32:00Z`` was refused as "stack is not an integer" instead of as a date-time.
+     - minor
+     - The tree is read from toml_edit's parsed document, the one toml itself reads, and a date-time is refused
+       at its line wherever it stands. The views and refusals of every spec of ``arrays/`` and
+       ``tests/cases/specs/`` stayed the same byte for byte (section 15).
+     - ``tests/spec.rs``: ``a_date_time_is_refused_as_one``, which fails on the first mend.
 
 14. Listed misses
 =================
@@ -961,6 +970,13 @@ with the binary of the commit above. Views, build output and ``spotmatch place``
 byte, except in two ways. The refusals of ``six_singles`` and ``t5`` gained the line of ``counts``, and
 ``m1234_headers``, which the older binary refused as not TOML, now builds. The layout checks of both commits
 printed the same 125 lines on the views built.
+
+For R11, the same 27 specs were built and placed again with the binary of the commit "Own-array tests read figures
+with the mirror test's readers; README section reader shared; review runs: the CI run, the designer's pfet mirror
+and the byte-identical views" and with the binary read through toml_edit. Everything was the same byte for byte,
+refusals included. Thirteen bad specs made from pair3 (an array of tables, dotted keys, a duplicate key, a
+garbled line, an empty file and the like) gave the same ``spotmatch place`` output with both, but for the
+date-time, which the newer binary names as one.
 
 The CI run took 1 min 37 s more than the run below. Its Python tests grew by 65, among them the own-array bench
 tests, which run ngspice, and the difference was not traced further.

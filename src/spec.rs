@@ -7,9 +7,8 @@ use std::fmt;
 use std::ops::Range;
 use std::path::Path;
 
-use serde::de::{self, Deserialize, Deserializer, MapAccess, SeqAccess, Visitor};
-use serde_spanned::__unstable::{END_FIELD, NAME as SPAN_NAME, START_FIELD, VALUE_FIELD};
 use toml::Spanned;
+use toml_edit::{ImDocument, InlineTable, Item, Key, Table, Value};
 
 // -- Model ranges ---------------------------------------------------------------------------------
 
@@ -237,19 +236,7 @@ pub fn load(path: &Path) -> Result<Spec, SpecError> {
 /// Checks the spec `text`; `file` names it in refusals
 pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     let cx = Cx { text, file };
-    let root: Node = read_tree(text).map_err(|e| {
-        let line = e.span().map_or(1, |s| cx.line(s.start));
-        if e.message().contains("$__toml_private_datetime") {
-            // serde names a TOML date-time by this private key
-            return cx.at(line, "a date-time value; no key of the spec takes one");
-        }
-        let msg: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
-        cx.at(line, format!("not TOML: {}", msg.join("; ")))
-    })?;
-    let entries = match &root {
-        Node::Table(t) => t,
-        _ => return Err(cx.at(1, "not TOML: the document is not a table")),
-    };
+    let entries = &read_tree(&cx, text)?;
 
     // Top-level keys
     let top = Tab { entries, line: 1, label: String::new() };
@@ -477,7 +464,7 @@ const TERMINAL_KEYS: [&str; 3] = ["d", "g", "s"];
 
 // -- Missing keys ---------------------------------------------------------------------------------
 
-type Entries = [(Spanned<String>, Spanned<Node>)];
+type Entries = [Entry];
 
 fn entry<'n>(entries: &'n Entries, key: &str) -> Option<&'n Spanned<Node>> {
     entries.iter().find(|(k, _)| k.get_ref() == key).map(|(_, v)| v)
@@ -578,216 +565,72 @@ enum Node {
     Float(f64),
     Bool,
     Array(Vec<Spanned<Node>>),
-    Table(Vec<(Spanned<String>, Spanned<Node>)>),
+    Table(Vec<Entry>),
 }
 
-/// Reads a document into a tree with a span on every key and value
-fn read_tree(text: &str) -> Result<Node, toml::de::Error> {
-    let root: Loose = toml::from_str(text)?;
-    Ok(resolve(LooseValue { loose: root, span: None }).into_inner())
+/// Key and value of a table, each with its span
+type Entry = (Spanned<String>, Spanned<Node>);
+
+/// Reads a document into the entries of its top-level table
+fn read_tree(cx: &Cx, text: &str) -> Result<Vec<Entry>, SpecError> {
+    let document = ImDocument::parse(text).map_err(|e| {
+        let line = e.span().map_or(1, |s| cx.line(s.start));
+        let msg: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+        cx.at(line, format!("not TOML: {}", msg.join("; ")))
+    })?;
+    table_entries(cx, document.as_table())
 }
 
-// A table that a dotted header opens, such as nets in [nets.MA], reaches serde with no span on it or on its
-// key, and toml::Spanned refuses both ("expected a borrowed string"). The tree is read loose, spans where
-// toml gives them, and each missing span is then taken from what the table holds.
-
-enum Loose {
-    Str(String),
-    Int(i64),
-    Float(f64),
-    Bool,
-    Array(Vec<LooseValue>),
-    Table(Vec<(LooseKey, LooseValue)>),
+fn table_entries(cx: &Cx, table: &Table) -> Result<Vec<Entry>, SpecError> {
+    table.iter().map(|(name, item)| Ok(keyed(name, table.key(name), item_node(cx, item)?))).collect()
 }
 
-struct LooseValue {
-    loose: Loose,
-    span: Option<Range<usize>>,
+fn inline_entries(cx: &Cx, table: &InlineTable) -> Result<Vec<Entry>, SpecError> {
+    table.iter().map(|(name, value)| Ok(keyed(name, table.key(name), value_node(cx, value)?))).collect()
 }
 
-struct LooseKey {
-    name: String,
-    span: Option<Range<usize>>,
+// A key without a span, such as nets in [nets.MA], takes its value's
+fn keyed(name: &str, key: Option<&Key>, value: Spanned<Node>) -> Entry {
+    let span = key.and_then(Key::span).unwrap_or_else(|| value.span());
+    (Spanned::new(span, name.to_string()), value)
 }
 
-const SPAN_FIELDS: [&str; 3] = [START_FIELD, END_FIELD, VALUE_FIELD];
-
-/// Tree with every span filled: a table's own or the hull of its entries, a key's own or its value's
-fn resolve(value: LooseValue) -> Spanned<Node> {
-    let (node, held) = match value.loose {
-        Loose::Str(s) => (Node::Str(s), None),
-        Loose::Int(n) => (Node::Int(n), None),
-        Loose::Float(x) => (Node::Float(x), None),
-        Loose::Bool => (Node::Bool, None),
-        Loose::Array(items) => {
-            let items: Vec<Spanned<Node>> = items.into_iter().map(resolve).collect();
-            let hull = hull(items.iter().map(|i| i.span()));
-            (Node::Array(items), hull)
+fn item_node(cx: &Cx, item: &Item) -> Result<Spanned<Node>, SpecError> {
+    match item {
+        Item::Value(value) => value_node(cx, value),
+        Item::Table(table) => Ok(spanned_table(table.span(), table_entries(cx, table)?)),
+        Item::ArrayOfTables(tables) => {
+            let items = tables.iter().map(|table| Ok(spanned_table(table.span(), table_entries(cx, table)?)));
+            let items: Vec<Spanned<Node>> = items.collect::<Result<_, SpecError>>()?;
+            let span = tables.span().or_else(|| hull(items.iter().map(Spanned::span)));
+            Ok(Spanned::new(span.unwrap_or(0..0), Node::Array(items)))
         }
-        Loose::Table(entries) => {
-            let mut resolved = Vec::new();
-            for (key, value) in entries {
-                let value = resolve(value);
-                let key_span = key.span.unwrap_or_else(|| value.span());
-                resolved.push((Spanned::new(key_span, key.name), value));
-            }
-            let hull = hull(resolved.iter().flat_map(|(k, v)| [k.span(), v.span()]));
-            (Node::Table(resolved), hull)
-        }
+        Item::None => Err(cx.at(1, "not TOML: a key without a value")),
+    }
+}
+
+fn value_node(cx: &Cx, value: &Value) -> Result<Spanned<Node>, SpecError> {
+    let span = value.span().unwrap_or(0..0);
+    let node = match value {
+        Value::String(s) => Node::Str(s.value().clone()),
+        Value::Integer(n) => Node::Int(*n.value()),
+        Value::Float(x) => Node::Float(*x.value()),
+        Value::Boolean(_) => Node::Bool,
+        Value::Datetime(_) => return Err(cx.at(cx.line(span.start), "a date-time value; no key of the spec takes one")),
+        Value::Array(items) => Node::Array(items.iter().map(|item| value_node(cx, item)).collect::<Result<_, _>>()?),
+        Value::InlineTable(table) => Node::Table(inline_entries(cx, table)?),
     };
-    Spanned::new(value.span.or(held).unwrap_or(0..0), node)
+    Ok(Spanned::new(span, node))
+}
+
+// A table opened only by a dotted header or key has no span of its own and takes the hull of its entries
+fn spanned_table(span: Option<Range<usize>>, entries: Vec<Entry>) -> Spanned<Node> {
+    let hull = hull(entries.iter().flat_map(|(k, v)| [k.span(), v.span()]));
+    Spanned::new(span.or(hull).unwrap_or(0..0), Node::Table(entries))
 }
 
 fn hull(spans: impl Iterator<Item = Range<usize>>) -> Option<Range<usize>> {
     spans.reduce(|a, b| a.start.min(b.start)..a.end.max(b.end))
-}
-
-/// Reads the three fields of a spanned value, whose start key is already taken
-fn spanned_fields<'de, A: MapAccess<'de>, T: Deserialize<'de>>(map: &mut A) -> Result<(Range<usize>, T), A::Error> {
-    let start: usize = map.next_value()?;
-    expect_field(map, END_FIELD)?;
-    let end: usize = map.next_value()?;
-    expect_field(map, VALUE_FIELD)?;
-    let value: T = map.next_value()?;
-    Ok((start..end, value))
-}
-
-fn expect_field<'de, A: MapAccess<'de>>(map: &mut A, field: &str) -> Result<(), A::Error> {
-    match map.next_key::<String>()? {
-        Some(k) if k == field => Ok(()),
-        _ => Err(de::Error::custom(format!("a spanned value without {field}"))),
-    }
-}
-
-/// Entries of a table after its first key
-fn table_rest<'de, A: MapAccess<'de>>(map: &mut A, mut entries: Vec<(LooseKey, LooseValue)>) -> Result<Loose, A::Error> {
-    while let Some(k) = map.next_key::<LooseKey>()? {
-        let v = map.next_value::<LooseValue>()?;
-        entries.push((k, v));
-    }
-    Ok(Loose::Table(entries))
-}
-
-impl<'de> Deserialize<'de> for Loose {
-    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<Loose, D::Error> {
-        d.deserialize_any(LooseVisitor)
-    }
-}
-
-impl<'de> Deserialize<'de> for LooseValue {
-    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<LooseValue, D::Error> {
-        d.deserialize_struct(SPAN_NAME, &SPAN_FIELDS, LooseValueVisitor)
-    }
-}
-
-impl<'de> Deserialize<'de> for LooseKey {
-    fn deserialize<D: Deserializer<'de>>(d: D) -> Result<LooseKey, D::Error> {
-        d.deserialize_struct(SPAN_NAME, &SPAN_FIELDS, LooseKeyVisitor)
-    }
-}
-
-struct LooseVisitor;
-
-impl<'de> Visitor<'de> for LooseVisitor {
-    type Value = Loose;
-    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str("a TOML value")
-    }
-    fn visit_bool<E: de::Error>(self, _: bool) -> Result<Loose, E> {
-        Ok(Loose::Bool)
-    }
-    fn visit_i64<E: de::Error>(self, v: i64) -> Result<Loose, E> {
-        Ok(Loose::Int(v))
-    }
-    fn visit_u64<E: de::Error>(self, v: u64) -> Result<Loose, E> {
-        i64::try_from(v).map(Loose::Int).map_err(|_| E::custom("integer out of range"))
-    }
-    fn visit_f64<E: de::Error>(self, v: f64) -> Result<Loose, E> {
-        Ok(Loose::Float(v))
-    }
-    fn visit_str<E: de::Error>(self, v: &str) -> Result<Loose, E> {
-        Ok(Loose::Str(v.to_string()))
-    }
-    fn visit_string<E: de::Error>(self, v: String) -> Result<Loose, E> {
-        Ok(Loose::Str(v))
-    }
-    fn visit_seq<A: SeqAccess<'de>>(self, mut seq: A) -> Result<Loose, A::Error> {
-        let mut items = Vec::new();
-        while let Some(item) = seq.next_element::<LooseValue>()? {
-            items.push(item);
-        }
-        Ok(Loose::Array(items))
-    }
-    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<Loose, A::Error> {
-        table_rest(&mut map, Vec::new())
-    }
-}
-
-struct LooseValueVisitor;
-
-impl<'de> Visitor<'de> for LooseValueVisitor {
-    type Value = LooseValue;
-    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str("a TOML value")
-    }
-    fn visit_bool<E: de::Error>(self, v: bool) -> Result<LooseValue, E> {
-        LooseVisitor.visit_bool(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_i64<E: de::Error>(self, v: i64) -> Result<LooseValue, E> {
-        LooseVisitor.visit_i64(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_u64<E: de::Error>(self, v: u64) -> Result<LooseValue, E> {
-        LooseVisitor.visit_u64(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_f64<E: de::Error>(self, v: f64) -> Result<LooseValue, E> {
-        LooseVisitor.visit_f64(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_str<E: de::Error>(self, v: &str) -> Result<LooseValue, E> {
-        LooseVisitor.visit_str(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_string<E: de::Error>(self, v: String) -> Result<LooseValue, E> {
-        LooseVisitor.visit_string(v).map(|loose| LooseValue { loose, span: None })
-    }
-    fn visit_seq<A: SeqAccess<'de>>(self, seq: A) -> Result<LooseValue, A::Error> {
-        LooseVisitor.visit_seq(seq).map(|loose| LooseValue { loose, span: None })
-    }
-    // A spanned value opens with its start field; any other first key opens a table that has no span
-    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<LooseValue, A::Error> {
-        let Some(first) = map.next_key::<String>()? else {
-            return Ok(LooseValue { loose: Loose::Table(Vec::new()), span: None });
-        };
-        if first == START_FIELD {
-            let (span, loose) = spanned_fields::<A, Loose>(&mut map)?;
-            return Ok(LooseValue { loose, span: Some(span) });
-        }
-        let value = map.next_value::<LooseValue>()?;
-        let entries = vec![(LooseKey { name: first, span: None }, value)];
-        Ok(LooseValue { loose: table_rest(&mut map, entries)?, span: None })
-    }
-}
-
-struct LooseKeyVisitor;
-
-impl<'de> Visitor<'de> for LooseKeyVisitor {
-    type Value = LooseKey;
-    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str("a TOML key")
-    }
-    fn visit_str<E: de::Error>(self, v: &str) -> Result<LooseKey, E> {
-        Ok(LooseKey { name: v.to_string(), span: None })
-    }
-    fn visit_string<E: de::Error>(self, v: String) -> Result<LooseKey, E> {
-        Ok(LooseKey { name: v, span: None })
-    }
-    fn visit_map<A: MapAccess<'de>>(self, mut map: A) -> Result<LooseKey, A::Error> {
-        match map.next_key::<String>()? {
-            Some(k) if k == START_FIELD => {
-                let (span, name) = spanned_fields::<A, String>(&mut map)?;
-                Ok(LooseKey { name, span: Some(span) })
-            }
-            _ => Err(de::Error::custom("a key that is neither a string nor spanned")),
-        }
-    }
 }
 
 // -- Checks with line numbers ---------------------------------------------------------------------

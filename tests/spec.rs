@@ -146,6 +146,14 @@ fn wrong_shaped_tables_name_the_keys_they_take() {
     refused(&text, 14, "nets is not a table; it takes a key for each device: MA, MB, MC, MD");
 }
 
+// A TOML date-time reaches no key, inline or in an array
+#[test]
+fn a_date_time_is_refused_as_one() {
+    refused(&with(9, "counts = 1979-05-27T07:32:00Z"), 9, "a date-time value; no key of the spec takes one");
+    refused(&with(7, "unit = { w = 2.5, l = 07:32:00 }"), 7, "a date-time value");
+    refused(&with(8, "devices = [1979-05-27]"), 8, "a date-time value");
+}
+
 #[test]
 fn no_refusal_says_field() {
     let cases = [
