@@ -974,9 +974,10 @@ printed the same 125 lines on the views built.
 For R11, the same 27 specs were built and placed again with the binary of the commit "Own-array tests read figures
 with the mirror test's readers; README section reader shared; review runs: the CI run, the designer's pfet mirror
 and the byte-identical views" and with the binary read through toml_edit. Everything was the same byte for byte,
-refusals included. Thirteen bad specs made from pair3 (an array of tables, dotted keys, a duplicate key, a
-garbled line, an empty file and the like) gave the same ``spotmatch place`` output with both, but for the
-date-time, which the newer binary names as one.
+refusals included. Thirteen specs made from pair3 gave the same ``spotmatch place`` output with both, but for
+the date-time, which the newer binary names as one. Eleven of them were bad (an array of tables, a duplicate key,
+a garbled line, an empty file and the like) and two were good (pair3 itself and pair3 with its unit in dotted
+keys).
 
 The CI run took 1 min 37 s more than the run below. Its Python tests grew by 65, among them the own-array bench
 tests, which run ngspice, and the difference was not traced further.
