@@ -56,7 +56,8 @@ def settling_table(kit, design, cascode, extracted=None):
     nodes = []
 
     # wiring, well and coupling from the arrays' extraction where given, else gates and load alone
-    def add(name, gate, swing, slope, what, load=0.0):
+    # vp and vc start at vdd and fall by their swing; every other node rises from vss
+    def add(name, gate, swing, slope, what, load=0.0, falls=False):
         i = float(current[k])
         found = extracted(name) if extracted else {"wiring": 0.0, "well": 0.0, "coupling": 0.0}
         capacitance = gate + load + found["wiring"] + found["well"] + found["coupling"]
@@ -66,7 +67,7 @@ def settling_table(kit, design, cascode, extracted=None):
         nodes.append({"node": name, "what": what, "gate": gate, "load": load, "wiring": found["wiring"],
                       "well": found["well"], "coupling": found["coupling"],
                       "neighbours": found.get("neighbours", {}), "c": capacitance, "i": i,
-                      "dv": swing, "n": slope, "slew": slew, "tau": tau, "total": slew + 4.6 * tau,
+                      "dv": swing, "falls": falls, "n": slope, "slew": slew, "tau": tau, "total": slew + 4.6 * tau,
                       "needed": capacitance * swing / room if room > 0 else float("inf"),
                       "left": TAU_LIMIT * i / slope - capacitance})
 
@@ -74,12 +75,12 @@ def settling_table(kit, design, cascode, extracted=None):
     per_unit = mirror.per_unit("M11", current)
     add("vp", cox * (mirror.w * mirror.l * mirror_units + startup.gate_on_vp()),
         float(kit.diode(mirror.key, per_unit)[k]), float(local_slope(kit, mirror.key, per_unit)[k]),
-        f"gates of M11 to M16 ({mirror_units} units) and of the sensor MS1")
+        f"gates of M11 to M16 ({mirror_units} units) and of the sensor MS1", falls=True)
     found = branches(kit, design, cascode, TC_SUPPLY, solution)
     cascode_units = len(CASCODE_NAMES)
     area = cascode.unit[1] * cascode.unit[2] * cascode_units + cascode.bias_unit[1] * cascode.bias_unit[2] * cascode.bias_stack
     add("vc", cox * area, float(found.bias[k]), float(local_slope(kit, bias_key, current)[k]),
-        f"gates of MC11 to MC16 and MCB ({cascode_units} and {cascode.bias_stack} units)")
+        f"gates of MC11 to MC16 and MCB ({cascode_units} and {cascode.bias_stack} units)", falls=True)
     units_a = loop.counts["M8"] + loop.counts["M10"] + loop.counts.get("MCS", loop.counts["M10"])
     add("a", cox * loop.w * loop.l * units_a, float(solution.nodes["a"][k]),
         float(local_slope(kit, loop.key, loop.per_unit("M10", current))[k]),

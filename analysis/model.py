@@ -194,6 +194,7 @@ class Group:
     l:      float
     counts: dict
     stack:  int = 1
+    fold:   int = 1
 
     @property
     def key(self):

@@ -3,7 +3,9 @@
 # --------------------------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,6 +46,12 @@ NETS = {
 NFET_TOP = ("vref", "vref", "n3")
 
 
+# longer side of a folded array's outline at most this many times its shorter
+MOST_ASPECT = 3.0
+
+OUTLINE = re.compile(r", outline (\d+\.\d+) x (\d+\.\d+) um$")
+
+
 class PlacementError(Exception):
     pass
 
@@ -80,6 +88,7 @@ def spec_text(name, group):
         "devices = [" + ", ".join(f'"{device}"' for device in devices) + "]",
         f'counts  = "{counts}"',
         f"stack   = {group.stack}",
+        *([f"fold    = {group.fold}"] if getattr(group, "fold", 1) > 1 else []),
         'dummy   = "ring"',
         f'guard   = "{guard}"',
         f'bulk    = "{bulk(group)}"',
@@ -115,3 +124,36 @@ class Placer:
             raise PlacementError(f"{path}: spotmatch place exited with {run.returncode}: {run.stderr.strip()}")
         self.found[text] = result
         return result
+
+    # (fold, width, height) of each fold that divides the stack and draws, outlines in um
+    def outlines(self, name, group):
+        found = []
+        for fold in (f for f in range(1, group.stack + 1) if group.stack % f == 0):
+            text = spec_text(name, replace(group, fold=fold))
+            self.folder.mkdir(parents=True, exist_ok=True)
+            path = self.folder / f"{name}_fold{fold}.toml"
+            path.write_text(text)
+            run = subprocess.run([str(binary()), "place", str(path)], capture_output=True, text=True)
+            if run.returncode == 1 and "each strip's gates span" in run.stderr:
+                continue
+            first = run.stdout.splitlines()[0] if run.stdout else ""
+            match = OUTLINE.search(first)
+            if run.returncode != 0 or not first.startswith(f"{name}: ") or not match:
+                raise PlacementError(f"{path}: spotmatch place exited with {run.returncode}: "
+                                     f"{run.stderr.strip() or first!r}")
+            found.append((fold, float(match[1]), float(match[2])))
+        if not found:
+            raise PlacementError(f"{name}: no fold of its stack of {group.stack} draws")
+        return found
+
+
+# Least outline area among the folds within MOST_ASPECT, fewer strips on a tie; where none is, the squarest
+def choose_fold(outlines):
+    def aspect(item):
+        _, width, height = item
+        return max(width, height) / min(width, height)
+
+    within = [item for item in outlines if aspect(item) <= MOST_ASPECT]
+    if within:
+        return min(within, key=lambda item: (item[1] * item[2], item[0]))
+    return min(outlines, key=lambda item: (aspect(item), item[0]))

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from analysis.__main__ import si
+from analysis.report import si
 from analysis.sizing import IQ_SUPPLY, TC_SUPPLY
 from analysis.sweep import SweepError, library
 

@@ -57,7 +57,8 @@ class SettlingError(Exception):
 def capacitors(stored, side):
     lines = []
     for array in sorted(stored):
-        for net, row in sorted((name, row) for name, row in stored[array].items() if isinstance(row, dict)):
+        nets_of = stored[array].items()
+        for net, row in sorted((name, row) for name, row in nets_of if isinstance(row, dict) and name != "pins"):
             pieces = [(side, row["ground"]), ("vss", row["well"])]
             for other, value in sorted(row["coupling"].items()):
                 if other == capacitance.INNER:

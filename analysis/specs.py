@@ -32,6 +32,7 @@ def groups(path=SIZING):
             found[key] = SimpleNamespace(
                 array=group["array"], what=group["what"], device=group["device"],
                 w=float(group["unit"]["w"]), l=float(group["unit"]["l"]), stack=int(group["stack"]),
+                fold=int(group.get("fold", 1)),
                 counts={name: int(count) for name, count in group["counts"].items()})
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"{path}: group {key}: {error!r}") from error

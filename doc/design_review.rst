@@ -45,7 +45,7 @@ mode changes, one of budgets. Their findings follow.
        ``the_committed_stack_array_writes_a_chain_per_unit``. ``tests/build.rs``:
        ``a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l``. ``tests/test_layout_checks.py``:
        ``test_every_built_array_passes_every_check[nstack12]`` (gates equal lines times stack). Run: LVS of
-       nstack12 matched 30 devices, 15 chains of two (section 15).
+       nstack12 matched 30 devices, 15 chains of two (section 16).
    * - R2
      - The ring check merged tap with metal. A correct nmirror1234 failed, since straps and dummy ties join the
        ring's metal and leave several holes, and a 0.5 um gap in the tap under unbroken li1 and met1 passed.
@@ -60,7 +60,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_a_ring_in_the_wrong_implant_fails``, and on copies of the built nmirror1234 with a 5 nm gap cut
        in the ring's tap, the top cell's licon removed or the vss labels removed,
        ``test_an_edit_of_the_built_array_fails_its_check``. Run: ``make check-layout`` passes the ring of
-       nmirror1234 (section 15).
+       nmirror1234 (section 16).
    * - R3
      - ``guard = "double"`` named one net. The outer n-tap ring could only be tied to vss, and a one-region,
        one-hole check failed every correct double ring.
@@ -75,7 +75,7 @@ mode changes, one of budgets. Their findings follow.
        ``test_an_outer_ring_without_its_well_fails``, ``test_three_rings_fail``; on copies of the built
        native_pair_double, ``test_an_edit_of_a_built_ring_fails_the_ring_check``. ``tests/build.rs``:
        ``a_double_guard_draws_an_n_tap_ring_in_an_n_well_ring_around_the_p_tap_ring``. Run: native_pair_double
-       DRC-clean and LVS-clean (section 15).
+       DRC-clean and LVS-clean (section 16).
    * - R4
      - All four planted faults sat in the reference's configuration, where no check can fail for the two
        compiler faults. A fault built with ``make`` ran a sign-off inside signoff's copy, nesting until a
@@ -85,7 +85,7 @@ mode changes, one of budgets. Their findings follow.
        signs nothing off.
      - ``make views`` runs no sign-off (Makefile). Run: ``signoff run signoff/arrays.toml --only faults``
        caught tiler_off_centroid through ``make check-layout`` ("off centroid") and netlister_three_units
-       through ``lvs`` (section 15).
+       through ``lvs`` (section 16).
    * - R5
      - A fault without a build of its own ran on the old views, so no item went from pass to fail. A widened
        M9 that no longer places is an error, not a catch.
@@ -94,7 +94,7 @@ mode changes, one of budgets. Their findings follow.
      - Makefile: the compiler depends on ``src/*.rs``, ``Cargo.toml`` and ``Cargo.lock``, and ``arrays``
        rebuilds every spec. Run: in ``signoff run signoff/arrays.toml --only faults`` each fault's copy was
        rebuilt by ``make views`` and then judged, and a patch that did not compile was called a failed build,
-       not a catch (V1, section 15).
+       not a catch (V1, section 16).
    * - R6
      - ``xschem -n`` from the root writes the top ``.subckt`` only as a comment, reads the root's xschemrc, needs a
        display and writes into its own netlist folder.
@@ -118,7 +118,7 @@ mode changes, one of budgets. Their findings follow.
      - serious
      - ``.ci/run`` sets ``RUSTUP_HOME`` to the machine's rustup folder and a ``CARGO_HOME`` of its own.
        ``rust-toolchain.toml`` pins 1.95.0.
-     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 15).
+     - Run: ``.ci/run`` on a clean clone with an empty HOME on 2 cores (section 16).
    * - R9
      - An alive guard that asks for more than 50 pA of supply current rejects a live reference at ss, -20 °C,
        where it draws about 39 pA, so every row there has no value.
@@ -141,10 +141,9 @@ mode changes, one of budgets. Their findings follow.
      - ``analysis/report.md``, table of section 7.2: tau of every high-impedance node at ss, -20 °C. The sizing
        keeps only designs whose every tau meets 3.8 ms, and the mirror takes 2.5/8 units for it. Run: ``signoff
        run signoff/vref.toml``, startup met at every corner, temperature and load, worst 0.146 % at ss, -20 °C,
-       100 fF. ``make settling`` with the arrays' extracted capacitance: the loop's tails settle with 5.0 to
-       7.0 ms, past 3.8 ms, and the start-up lets go by 0.53 ms after the ramp with eight of the nine nodes
-       still outside 10 % of their swings. Every node but x still settles by 14.7 ms (vref schematic
-       datasheet, section 7). The slow mode stays open (``spotmatch:vref:settling:tail``).
+       100 fF. ``make settling`` with the arrays' extracted capacitance, as the stacks are folded now: the loop's
+       tails settle with 6.0 to 7.3 ms, past 3.8 ms, and the start-up lets go by 0.32 ms after the ramp. Every
+       node but x still settles by 14.6 ms (vref schematic datasheet, section 7). The slow mode stays open (``spotmatch:vref:settling:tail``).
    * - R11
      - An nfet M1 at a native-set bias current, sized for zero TC at tt alone, leaves at least 15.6 mV of box at
        ss, about 250 ppm/°C at 0.63 V.
@@ -199,7 +198,7 @@ One case was filed after the first array landed.
      - The locked limits copy holds the startup row at ``cload`` 0 and 1e-13 F (``signoff lock`` passes).
        ``tests/test_vref_benches.py``: ``test_deck_expects_the_cell`` (``.param cload=0`` and ``Cload`` in all
        six decks). Run: ``signoff run signoff/vref.toml``, startup met at both loads, every corner and
-       temperature, worst 0.146 % at 100 fF (ss, -20 °C). ``make settling``: 0.33 % at 100 fF with the arrays'
+       temperature, worst 0.146 % at 100 fF (ss, -20 °C). ``make settling``: 0.32 % at 100 fF with the arrays'
        extracted capacitance.
 
 4. Review of the plan's changes
@@ -228,7 +227,7 @@ while the schematic's work was written up.
        and settling of each node on the startup ramp at ss, -20 °C, both loads, with and without the arrays'
        extracted capacitance. ``tests/test_settling.py``: ``test_settling_just_past_and_just_under_the_budget``
        and the tests beside it, and ``test_doc_tables_are_the_run``. Run: every node but x within 1 % of its
-       swing by 14.7 ms after the ramp. x takes 28.7 ms (``spotmatch:vref:settling:x``).
+       swing by 14.6 ms after the ramp. x takes 28.7 ms (``spotmatch:vref:settling:x``).
    * - T2
      - A native M9 near 1/20 passes 5.8 nA at ff, 80 °C at 50 mV of VGS, about 70 nA over 12 branch units
        against the 20 nA of the iq row.
@@ -257,7 +256,7 @@ while the schematic's work was written up.
      - serious
      - 60 minutes, 40 planned on 2 cores. The project's arithmetic tests run stand-ins without the kit's
        models, and ``.ci/run`` is timed on 2 cores at every step.
-     - Run: ``.ci/run`` on 2 cores (section 15). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
+     - Run: ``.ci/run`` on 2 cores (section 16). ``tests/test_mirror_bench.py`` runs the deck on a stand-in cell
        without the kit's models.
    * - T5
      - The 5 pA alive bound. Dead, an off pfet over an off nfet leaks 0.22 pA at ff, 80 °C and 5.5 V, 3.3 pA
@@ -355,7 +354,7 @@ These came up while the layout checks, the LEF, the report and the compiler faul
        copy did not compile, and signoff reported the fault as a failed build, not a catch.
      - serious
      - The moving slot is cloned before the swap.
-     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 15).
+     - Run: ``signoff run signoff/arrays.toml --only faults`` (section 16).
    * - V2
      - lef21 3.0.0-pre.2 writes ``MACRO NAME ;``, a line that LEF has not and that lef21's own reader refuses.
      - serious
@@ -474,7 +473,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
        net, a device's or a dummy's, is refused in a stacked spec.
      - ``tests/netlist.rs``: ``stacked_dummies_are_chains_with_floating_inner_nets``. ``tests/spec.rs``:
        ``net_named_like_a_stack_inner_net_refused``, ``net_named_like_an_inner_net_accepted_without_a_stack``.
-       Run: LVS of nstack12 (section 15).
+       Run: LVS of nstack12 (section 16).
    * - X2
      - A ring check that counts tap rings cannot tell a double guard whose outer ring is broken from a single
        guard, since the broken ring is no ring at all and one closed ring is left.
@@ -506,7 +505,7 @@ These came up while the pfet, the native nfet, the stack and the double guard we
      - minor
      - None. They stand for structures, whose DRC, LVS with sizes, LEF and layout checks are their sign-off.
        Their matching is the mirrors' rows by the same Pelgrom law.
-     - Run: ``signoff run signoff/arrays.toml`` (section 15).
+     - Run: ``signoff run signoff/arrays.toml`` (section 16).
 
 9. Findings of the layout step's review
 ======================================
@@ -738,7 +737,7 @@ bench and the analysis's fits gave the findings below.
      - Every Python step runs the venv's interpreter, which ``make`` and ``make test`` create from
        ``requirements.txt``. The README's Use section begins with ``make`` and ``make test`` and gives the
        other targets in a table.
-     - ``tests/test_readme.py``. Run: ``make`` and ``make test`` on a fresh clone with an empty HOME (section 15).
+     - ``tests/test_readme.py``. Run: ``make`` and ``make test`` on a fresh clone with an empty HOME (section 16).
    * - E2
      - Three of the 30 faults survived, all one fault: the ring's met1 strap to the vss trunk removed. The
        ring kept its own vss label, so the ring check called it tied, and DRC and LVS passed. Such a ring is
@@ -841,7 +840,7 @@ up while R1 to R8 were mended.
        bench and a configuration with ``benches/own_array.py`` and requires ``SIGNOFF PASS``. signoff needs a
        row that a bench measures, so the configuration holds ``unit_match``: each device's current per unit
        within 0.5 % of one kit unit at the same bias. ``make test`` runs it on ``pair3``.
-     - ``tests/test_own_array.py``. Run: ``make test-array`` in ``.ci/run`` (section 15), ``SIGNOFF PASS
+     - ``tests/test_own_array.py``. Run: ``make test-array`` in ``.ci/run`` (section 16), ``SIGNOFF PASS
        array-pair3``.
    * - R3
      - ``make`` emptied ``build/arrays``, where the README built a single array, so a designer's views there
@@ -889,7 +888,7 @@ up while R1 to R8 were mended.
      - minor
      - Written out in whole words. The bench's printed figure is now ``m_vt_mv``, which no row binds.
      - Run: every spec of ``arrays/`` and ``tests/cases/specs/`` built alone before and after, with the same
-       ``spice``, ``gds``, ``lef``, report and ``spotmatch place`` output byte for byte (section 15). The layout
+       ``spice``, ``gds``, ``lef``, report and ``spotmatch place`` output byte for byte (section 16). The layout
        checks printed the same output byte for byte.
    * - R9
      - A spec with a header table under a dotted name, such as ``[nets.MA]``, was refused with "not TOML:
@@ -913,10 +912,121 @@ up while R1 to R8 were mended.
      - minor
      - The tree is read from toml_edit's parsed document, the one toml itself reads, and a date-time is refused
        at its line wherever it stands. The views and refusals of every spec of ``arrays/`` and
-       ``tests/cases/specs/`` stayed the same byte for byte (section 15).
+       ``tests/cases/specs/`` stayed the same byte for byte (section 16).
      - ``tests/spec.rs``: ``a_date_time_is_refused_as_one``, which fails on the first mend.
 
-14. Listed misses
+14. Findings of the top level's review
+======================================
+
+One review read the plan's sections on the top level and tried them on the built arrays: signoff's LVS of the
+reference's arrays against their active devices alone, a scan of every LEF pin's met2 access, Magic's
+extraction of 100 um test wires, and DRC of arrays placed side by side. P1 to P4 are its findings. F1 to F5
+came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 come with the top level, on
+``signoff/pending`` as ``spotmatch:vref:layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - P1
+     - A stacked dummy was a chain whose inner nets floated, and the top's schematic draws no dummies, so LVS
+       could not drop it. signoff's LVS of vref_bias against its active devices found 10 native nfets in the
+       layout and 2 in the schematic, and vref_cascode_bias 90 against 10.
+     - serious
+     - The tiler contacts every inner diffusion of a dummy and straps it to the bulk with the dummy's source
+       and drain, and the netlister writes each dummy gate with all four terminals on the bulk. signoff then
+       drops every dummy on both sides. A new compiler fault, ``dummy_inner_floating``, leaves the inner
+       diffusions bare.
+     - ``tests/test_active_lvs.py``: ``test_every_built_array_matches_its_active_devices_alone`` (vref_bias 2
+       devices, vref_cascode_bias 10, vref_leak 12, nstack12 6). ``tests/netlist.rs``:
+       ``every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk``,
+       ``stacked_dummies_have_every_terminal_of_every_gate_on_bulk``. Run: ``signoff run
+       signoff/arrays.toml``, ``dummy_inner_floating`` caught by lvs on nstack12 (section 16).
+   * - P2
+     - Every pin was a met1 trunk just inside the array's left edge, crossed above and below by the bulk's met2
+       tracks. None of the 34 signal pins of the eight arrays could be reached on met2 from the top or bottom
+       edge, and a met2 drop to vp in vref_mirror would short it to vdd.
+     - serious
+     - Each port leaves on a met2 stub at its trunk's middle track row, out to the outline's left edge, and the
+       outer net's stub leaves from the outer ring's lower left corner. The LEF names trunk and stub as the
+       pin, and the placement report gives each stub's height. Routing to the stubs comes with the top level.
+     - ``tests/views.rs``: ``every_pin_of_every_committed_array_touches_the_outline_on_met2``,
+       ``the_lef_gives_the_outline_and_each_port_on_its_met1_trunk_and_met2_stub``,
+       ``the_lef_covers_every_other_piece_of_metal_with_obs``. ``tests/test_capacitance.py``:
+       ``test_the_pin_table_gives_each_stub_height``. Run: signoff's lef, drc and lvs of every array (section
+       16).
+   * - P3
+     - vp had 29 fF of room before tau passes 3.8 ms, and a straightforward route took about 32 fF. The
+       settling table did not count the route.
+     - serious
+     - The analysis estimates the route per settling node on the floorplan that ``layout/vref_map.toml`` now
+       holds, from the plan's per-length figures, and sets it beside the room (vref hand analysis, section
+       7.2). The column orders are the ones that give vp the least route, its track has two spaces on each
+       side, and no two settling nodes are neighbours. vp is still short, 12.6 fF against 11 fF, and stands on
+       the open list with its figure. The remedy, the mirror's gate area trimmed, waits for the block's
+       extraction.
+     - ``tests/test_route.py``: ``test_met3_alone_is_the_tech_files_area_and_perimeter`` and
+       ``test_met2_at_minimum_pitch_is_the_tech_files_area_and_sidewall`` (hand calculations from Magic's
+       sky130A.tech, 0.0857 against 0.086 fF/um and 0.2297 against 0.232 fF/um, a doubled figure failing),
+       ``test_the_committed_column_orders_give_vp_its_shortest_route`` and the estimate's own tests.
+       ``signoff/pending``: ``spotmatch:vref:route:vp``.
+   * - P4
+     - Two p-tap arrays abutted failed KLayout's psdm.1, and at a 0.1 um gap hvi.2a.
+     - minor
+     - Arrays without wells stand 0.7 um apart in the top level.
+     - Comes with the top level: ``signoff/pending``, ``spotmatch:vref:layout``.
+   * - F1
+     - vref_cascode_bias was 620.9 x 11.4 um and vref_leak 374.2 x 13.5 um, and a block around them would have
+       been about 620 um wide.
+     - serious
+     - ``fold = F`` draws each stack unit as F strips of stack / F gates joined at alternate ends by met1, with
+       the source in a lane left of the strips. The analysis folds each stacked group to the least outline
+       area within 3:1 that ``spotmatch place`` gives. vref_cascode_bias takes 10 strips (68.7 x 47.1 um) and
+       vref_leak 6 (68.1 x 39.9 um), and the ten arrays fall from 29 262 to 22 693 um².
+     - ``tests/spec.rs``: ``a_fold_that_does_not_divide_the_stack_is_refused_at_its_line``,
+       ``a_fold_of_zero_or_of_no_integer_is_refused_at_its_line``. ``tests/netlist.rs``:
+       ``a_folded_stack_writes_the_unfolded_netlist_line_for_line``,
+       ``every_fold_of_a_six_gate_stack_writes_the_same_unit_lines``. ``tests/build.rs``:
+       ``a_folded_unit_is_its_fold_of_diffusions_each_with_its_share_of_the_gates``. ``tests/cli.rs``:
+       ``place_gives_the_folded_outline_that_the_lef_and_the_report_give``.
+       ``tests/test_layout_checks.py``: ``test_a_folded_array_from_spotmatch_passes_every_check``.
+       ``tests/test_analysis.py``: the fold tests. Run: ``make test-array`` on pair3, folded in three.
+   * - F2
+     - No fold of vref_bias keeps within 3:1. Unfolded it is 128.2 x 12.5 um (10.2:1), and in two strips
+       68.1 x 18.2 um (3.74:1).
+     - minor
+     - Where no fold is within 3:1 the analysis takes the squarest, two strips here, and its table says so.
+     - ``tests/test_analysis.py``: ``test_fold_ties_go_to_fewer_strips_and_none_within_takes_the_squarest``.
+   * - F3
+     - A fold may change the slot grid, since the placer sizes its block for the folded slot, and with it the
+       number of dummy lines. Only the unit lines then stay the same line for line.
+     - minor
+     - None needed: the dummies are dropped by LVS, and a grid that suits the folded slot is the better
+       layout. The README says so. The reference's three folded arrays keep their grids.
+     - ``tests/netlist.rs``: ``a_folded_stack_writes_the_unfolded_netlist_line_for_line`` holds the whole text
+       where the grid stays.
+   * - F4
+     - The settling study's capacitor writer took every table of an array in ``analysis/capacitance.toml`` for
+       a net, and the new ``pins`` table would have stopped it.
+     - serious
+     - The writer skips ``pins``.
+     - ``tests/test_settling.py``: ``test_each_coupling_is_written_once_and_the_supply_share_goes_to_its_side``,
+       whose stand-in now holds a pin table.
+   * - F5
+     - The faults ``ibias_widened`` and ``startup_removed`` no longer applied once the sizing and the specs
+       gained their fold lines, and the start-up's removal left its arrays in the new floorplan.
+     - serious
+     - Both patches were made again on the new files. ``startup_removed`` also drops the start-up's arrays and
+       sense's track from the floorplan, and ``tiler_off_centroid`` was made again on the new tiler.
+     - Run: ``signoff run signoff/vref.toml`` and ``signoff run signoff/arrays.toml``, every fault caught
+       (section 16).
+
+15. Listed misses
 =================
 
 A listed miss is a case written as a test that fails. It stays in, does not fail CI, and has its row on
@@ -944,7 +1054,7 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
      - Mended by E4. The leak reads -66.6 % and 599 % in the pfet bench.
      - ``tests/test_pmirror_bench.py``: ``test_g_to_output_leak_is_flagged``.
 
-15. Runs
+16. Runs
 ========
 
 ``.ci/run`` ran on a clean clone of the commit "Own arrays: make array SPEC=FILE signs off a designer's spec in

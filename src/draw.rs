@@ -114,6 +114,8 @@ const PLICON_Y0:          i64 = 250;                             // poly licon a
 const TRACK_Y0:           i64 = 900;                             // first met2 track above the diffusion
 const TRACK_W:            i64 = VIA_W + 2 * M2_ENC_VIA;          // met2 track, via.1a and m2.4
 const TRACK_PITCH:        i64 = 500;                             // track width and 0.24 um, m2.2 asks 0.14 um
+const STRIP_GAP:          i64 = 900;                             // folded strips, poly.2 from bar to end cap and 60 nm
+const FOLD_LANE:          i64 = STUB_W + M1_SPACE + 20;          // source stub of a folded unit beside the joins
 const TAP_END:            i64 = 150;                             // body tap pieces 0.3 um apart, difftap.3 asks 0.27 um
 const BULK_STUB_GAP:      i64 = 300;                             // source stub to body stub, m1.2 asks 0.14 um
 const TRACK_TOP:          i64 = 100;                             // room above the last track
@@ -146,8 +148,10 @@ const MIN_GATE_SPAN: i64 = 1760;
 struct UnitGeometry {
     w: i64,
     l: i64,
-    stack: i64,
-    /// diffusion length along x
+    /// gates in each strip, stack / fold
+    gates: i64,
+    fold: i64,
+    /// diffusion length of one strip along x
     diffusion_length: i64,
     pitch_x: i64,
     pitch_y: i64,
@@ -157,17 +161,37 @@ fn um_to_nm(v: f64) -> i64 {
     (v * 1000.0).round() as i64
 }
 
-/// Diffusion length along x, nm
+/// Gates in each strip of a unit
+fn strip_gates(spec: &Spec) -> i64 {
+    (spec.stack / spec.fold) as i64
+}
+
+/// Diffusion length of one strip along x, nm
 fn diffusion_length(spec: &Spec) -> i64 {
-    let stack = spec.stack as i64;
-    2 * SOURCE_DRAIN + stack * um_to_nm(spec.l) + (stack - 1) * STACK_INNER
+    let gates = strip_gates(spec);
+    2 * SOURCE_DRAIN + gates * um_to_nm(spec.l) + (gates - 1) * STACK_INNER
+}
+
+/// Room left of the strips for a folded unit's source stub, nm
+fn lane(spec: &Spec) -> i64 {
+    if spec.fold > 1 {
+        FOLD_LANE
+    } else {
+        0
+    }
+}
+
+/// Height of the strips from the lowest diffusion edge to the highest, nm
+fn strips_height(spec: &Spec) -> i64 {
+    let fold = spec.fold as i64;
+    fold * um_to_nm(spec.w) + (fold - 1) * STRIP_GAP
 }
 
 /// Slot pitch in x and y, nm
 pub fn pitches(spec: &Spec) -> (i64, i64) {
     let tracks = track_nets(spec).len() as i64;
-    let pitch_x = diffusion_length(spec) + UNIT_GAP;
-    let pitch_y = DIFF_Y0 + um_to_nm(spec.w) + TRACK_Y0 + tracks * TRACK_PITCH + TRACK_TOP;
+    let pitch_x = lane(spec) + diffusion_length(spec) + UNIT_GAP;
+    let pitch_y = DIFF_Y0 + strips_height(spec) + TRACK_Y0 + tracks * TRACK_PITCH + TRACK_TOP;
     (pitch_x, pitch_y)
 }
 
@@ -180,8 +204,9 @@ pub fn tracks(spec: &Spec) -> (usize, i64) {
 pub fn drawable(spec: &Spec) -> Result<(), String> {
     let span = diffusion_length(spec) - 2 * SOURCE_DRAIN;
     if span < MIN_GATE_SPAN {
+        let what = if spec.fold > 1 { "each strip's gates span" } else { "the unit's gates span" };
         return Err(format!(
-            "the unit's gates span {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
+            "{what} {:.3} um; this tiler draws 1.760 um or more (source, body and gate stubs side by side)",
             span as f64 / 1000.0
         ));
     }
@@ -194,20 +219,29 @@ impl UnitGeometry {
         UnitGeometry {
             w: um_to_nm(spec.w),
             l: um_to_nm(spec.l),
-            stack: spec.stack as i64,
+            gates: strip_gates(spec),
+            fold: spec.fold as i64,
             diffusion_length: diffusion_length(spec),
             pitch_x,
             pitch_y,
         }
     }
-    fn diff_x0(&self) -> i64 {
+    fn lane_x0(&self) -> i64 {
         UNIT_GAP / 2
+    }
+    fn diff_x0(&self) -> i64 {
+        UNIT_GAP / 2 + if self.fold > 1 { FOLD_LANE } else { 0 }
     }
     fn diff_x1(&self) -> i64 {
         self.diff_x0() + self.diffusion_length
     }
+    /// Lower diffusion edge of strip j, the lowest strip 0
+    fn strip_y0(&self, j: i64) -> i64 {
+        DIFF_Y0 + j * (self.w + STRIP_GAP)
+    }
+    /// Upper diffusion edge of the highest strip
     fn diff_y1(&self) -> i64 {
-        DIFF_Y0 + self.w
+        self.strip_y0(self.fold - 1) + self.w
     }
     /// Centre y of track t
     fn track_cy(&self, t: usize) -> i64 {
@@ -226,58 +260,122 @@ impl UnitGeometry {
 
 // -- Unit cell ------------------------------------------------------------------------------------
 
-/// One unit cell; `tracks` holds the track of the source, gate, drain and body tap nets
-fn unit_cell(name: &str, g: &UnitGeometry, device: Device, tracks: [usize; 4]) -> Cell {
+/// One column of diffusion contacts: licon, li1 and mcon cuts with lower-left x `x`, between y0 and y1;
+/// gives the li1 rectangle and the mcon rows
+fn contacts(c: &mut Cell, x: i64, y0: i64, y1: i64) -> (Rect, Vec<i64>) {
+    let ys = UnitGeometry::column(y0, y1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
+    for &y in &ys {
+        c.add(LICON, Rect::square(x, y, LICON_W));
+    }
+    let li = Rect::new(x, ys[0] - LI_ENC_LICON_DIR, x + LICON_W, ys[ys.len() - 1] + LICON_W + LI_ENC_LICON_DIR);
+    c.add(LI, li);
+    let mcons = UnitGeometry::column(li.y0, li.y1, MCON_W, MCON_SPACE, 0);
+    for &y in &mcons {
+        c.add(MCON, Rect::square(x, y, MCON_W));
+    }
+    (li, mcons)
+}
+
+/// met1 over a column of mcon cuts at lower-left x `x`, from the lowest row of `low` to the highest of `high`
+fn over_mcons(x: i64, low: &[i64], high: &[i64]) -> Rect {
+    let top = high[high.len() - 1] + MCON_W + M1_ENC_MCON_DIR;
+    Rect::new(x - M1_ENC_MCON_DIR, low[0] - M1_ENC_MCON_DIR, x - M1_ENC_MCON_DIR + STUB_W, top)
+}
+
+/// One unit cell; `tracks` holds the track of the source, gate, drain and body tap nets. A dummy also
+/// contacts every inner diffusion and straps it to the bulk, so that no gate of it is left with a floating
+/// terminal.
+fn unit_cell(name: &str, g: &UnitGeometry, device: Device, tracks: [usize; 4], dummy: bool) -> Cell {
     let mut c = Cell::new(name);
     let (diffusion_x0, diffusion_x1) = (g.diff_x0(), g.diff_x1());
-    let (diffusion_y0, diffusion_y1) = (DIFF_Y0, g.diff_y1());
+    let left_x = diffusion_x0 + DIFF_ENC_LICON_DIR;
+    let right_x = diffusion_x1 - DIFF_ENC_LICON_DIR - LICON_W;
 
-    // Diffusion
-    c.add(DIFF, Rect::new(diffusion_x0, diffusion_y0, diffusion_x1, diffusion_y1));
+    // Strips, the lowest first: diffusion, gates, gate contact, end contacts
+    let mut ends: Vec<(Vec<i64>, Vec<i64>)> = Vec::new();
+    let mut gate_stub = (0, 0);
+    for j in 0..g.fold {
+        let diffusion_y0 = g.strip_y0(j);
+        let diffusion_y1 = diffusion_y0 + g.w;
+        c.add(DIFF, Rect::new(diffusion_x0, diffusion_y0, diffusion_x1, diffusion_y1));
 
-    // Gate fingers and the poly bar joining them
-    let mut gx = diffusion_x0 + SOURCE_DRAIN;
-    let g_first = gx;
-    for _ in 0..g.stack {
-        c.add(POLY, Rect::new(gx, diffusion_y0 - POLY_ENDCAP, gx + g.l, diffusion_y1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR));
-        gx += g.l + STACK_INNER;
-    }
-    let g_last = gx - STACK_INNER;
-    let bar = Rect::new(g_first, diffusion_y1 + BAR_Y0, g_last, diffusion_y1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR);
-    c.add(POLY, bar);
-
-    // Gate contact at the bar's centre
-    let cx = snap_down((g_first + g_last) / 2 - LICON_W / 2);
-    let pl = Rect::square(cx, diffusion_y1 + PLICON_Y0, LICON_W);
-    c.add(LICON, pl);
-    c.add(NPC, pl.grow(NPC_ENC_LICON));
-    c.add(LI, pl.grow(LI_ENC_LICON_DIR));
-    c.add(MCON, pl);
-    let gate_stub_x0 = pl.x0 - M1_ENC_MCON_DIR;
-    stub(&mut c, g, gate_stub_x0, pl.y0 - M1_ENC_MCON_DIR, tracks[1]);
-
-    // Source and drain contacts
-    for (side, col_x0) in [(0usize, diffusion_x0 + DIFF_ENC_LICON_DIR), (2usize, diffusion_x1 - DIFF_ENC_LICON_DIR - LICON_W)] {
-        let ys = UnitGeometry::column(diffusion_y0, diffusion_y1, LICON_W, LICON_SPACE, DIFF_ENC_LICON_DIR);
-        for &y in &ys {
-            c.add(LICON, Rect::square(col_x0, y, LICON_W));
+        // Gate fingers and the poly bar joining them
+        let bar_top = diffusion_y1 + PLICON_Y0 + LICON_W + POLY_ENC_LICON_DIR;
+        let finger = |k: i64| diffusion_x0 + SOURCE_DRAIN + k * (g.l + STACK_INNER);
+        for k in 0..g.gates {
+            c.add(POLY, Rect::new(finger(k), diffusion_y0 - POLY_ENDCAP, finger(k) + g.l, bar_top));
         }
-        let li = Rect::new(
-            col_x0,
-            ys[0] - LI_ENC_LICON_DIR,
-            col_x0 + LICON_W,
-            ys[ys.len() - 1] + LICON_W + LI_ENC_LICON_DIR,
-        );
-        c.add(LI, li);
-        let ms = UnitGeometry::column(li.y0, li.y1, MCON_W, MCON_SPACE, 0);
-        for &y in &ms {
-            c.add(MCON, Rect::square(col_x0, y, MCON_W));
+        let (g_first, g_last) = (finger(0), finger(g.gates - 1) + g.l);
+        c.add(POLY, Rect::new(g_first, diffusion_y1 + BAR_Y0, g_last, bar_top));
+
+        // Gate contact at the bar's centre
+        let cx = snap_down((g_first + g_last) / 2 - LICON_W / 2);
+        let pl = Rect::square(cx, diffusion_y1 + PLICON_Y0, LICON_W);
+        let gate_li = pl.grow(LI_ENC_LICON_DIR);
+        c.add(LICON, pl);
+        c.add(NPC, pl.grow(NPC_ENC_LICON));
+        c.add(LI, gate_li);
+        c.add(MCON, pl);
+        if j == 0 {
+            gate_stub = (pl.x0 - M1_ENC_MCON_DIR, pl.y0 - M1_ENC_MCON_DIR);
         }
-        stub(&mut c, g, col_x0 - M1_ENC_MCON_DIR, ms[0] - M1_ENC_MCON_DIR, tracks[side]);
+
+        // Source and drain ends
+        let (_, left) = contacts(&mut c, left_x, diffusion_y0, diffusion_y1);
+        let (_, right) = contacts(&mut c, right_x, diffusion_y0, diffusion_y1);
+
+        // Dummy: inner diffusions contacted, every contact of the strip under one met1 strap. An inner column
+        // under the gate contact is joined to its li1, which would otherwise stand under li.3 from it.
+        if dummy {
+            for k in 1..g.gates {
+                let x = finger(k - 1) + g.l + STACK_INNER / 2 - LICON_W / 2;
+                let (li, _) = contacts(&mut c, x, diffusion_y0, diffusion_y1);
+                if li.x1 + LI_SPACE > gate_li.x0 && li.x0 - LI_SPACE < gate_li.x1 {
+                    c.add(LI, Rect::new(li.x0.min(gate_li.x0), li.y1 - LI_WIDTH, li.x1.max(gate_li.x1), gate_li.y0 + LI_WIDTH));
+                }
+            }
+            let strap = over_mcons(left_x, &left, &left);
+            c.add(MET1, Rect::new(strap.x0, strap.y0, right_x - M1_ENC_MCON_DIR + STUB_W, strap.y1));
+            if j == 0 {
+                gate_stub.1 = strap.y0;
+            }
+        }
+        ends.push((left, right));
     }
 
-    // Body tap: a tap piece in each slot keeps every diffusion within about 1 um of a tap (LU.2 asks under
-    // 15 um). It stays apart from the guard ring, whose tap must stay one region with one hole.
+    // Gate stub from the lowest strip's contact through every strip's
+    stub(&mut c, g, gate_stub.0, gate_stub.1, tracks[1]);
+
+    // Chain: the lowest strip's left end is the source, strips joined at alternate ends, the free end of the
+    // highest strip the drain. A folded unit's source climbs in the lane left of the strips, clear of the joins.
+    let fold = g.fold as usize;
+    if fold == 1 {
+        stub(&mut c, g, left_x - M1_ENC_MCON_DIR, ends[0].0[0] - M1_ENC_MCON_DIR, tracks[0]);
+    } else {
+        let first = over_mcons(left_x, &ends[0].0, &ends[0].0);
+        c.add(MET1, Rect::new(g.lane_x0(), first.y0, first.x1, first.y1));
+        stub(&mut c, g, g.lane_x0(), first.y0, tracks[0]);
+    }
+    for j in 0..fold - 1 {
+        let (x, low, high) = if j % 2 == 0 {
+            (right_x, &ends[j].1, &ends[j + 1].1)
+        } else {
+            (left_x, &ends[j].0, &ends[j + 1].0)
+        };
+        c.add(MET1, over_mcons(x, low, high));
+    }
+    let (drain_x, drain_mcons) = if (fold - 1) % 2 == 0 {
+        (right_x, &ends[fold - 1].1)
+    } else {
+        (left_x, &ends[fold - 1].0)
+    };
+    stub(&mut c, g, drain_x - M1_ENC_MCON_DIR, drain_mcons[0] - M1_ENC_MCON_DIR, tracks[2]);
+
+    // Body tap: a tap piece in each slot keeps an unfolded unit's diffusion within about 1 um of a tap, and a
+    // folded unit's strips, which lie between it and the tap or ring below, within half their height, 6.5 um
+    // for ten strips of 0.42 um (LU.2 asks under 15 um). It stays apart from the guard ring, whose tap must
+    // stay one region with one hole.
+    let diffusion_y1 = g.diff_y1();
     let tap = Rect::new(TAP_END, diffusion_y1 + TAP_Y0, g.pitch_x - TAP_END, diffusion_y1 + TAP_Y0 + RING_W);
     c.add(TAP, tap);
     c.add(LI, tap);
@@ -358,10 +456,10 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     for dev in &spec.devices {
         let t = &spec.nets[dev];
         let tracks = [track_of(&t.s), track_of(&t.g), track_of(&t.d), track_of(&spec.bulk)];
-        cells.push(unit_cell(&format!("{}__{}", spec.name, dev), &g, spec.device, tracks));
+        cells.push(unit_cell(&format!("{}__{}", spec.name, dev), &g, spec.device, tracks, false));
     }
     let b = track_of(&spec.bulk);
-    cells.push(unit_cell(&format!("{}__dummy", spec.name), &g, spec.device, [b, b, b, b]));
+    cells.push(unit_cell(&format!("{}__dummy", spec.name), &g, spec.device, [b, b, b, b], true));
 
     // Instances
     let mut top = Cell::new(&spec.name);
@@ -381,11 +479,13 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     // track stays out of rows where no unit reaches it, since each idle track adds capacitance to the net.
     let order = trunk_order(spec);
     let mut bulk_trunk = Rect::new(0, 0, 0, 0);
+    let mut stubs: Vec<(String, i64, i64)> = Vec::new();
     for (i, net) in order.iter().enumerate() {
         let t = track_of(net);
         let xc = -(TRUNK_X0 + i as i64 * TRUNK_PITCH);
         let mut ylo = i64::MAX;
         let mut yhi = i64::MIN;
+        let mut rows = Vec::new();
         for (r, last) in track_reach(spec, grid, net).into_iter().enumerate() {
             let Some(last) = last else { continue };
             let cy = r as i64 * g.pitch_y + g.track_cy(t);
@@ -395,6 +495,7 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
             top.add(MET2, Rect::new(via.x0 - 2 * M2_ENC_VIA_DIR, cy - TRACK_W / 2, end, cy + TRACK_W / 2));
             ylo = ylo.min(via.y0);
             yhi = yhi.max(via.y1);
+            rows.push(cy);
         }
         if ylo > yhi {
             return Err(format!("no unit reaches net {net}, so it has no track"));
@@ -406,6 +507,9 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
         if *net == spec.bulk {
             bulk_trunk = trunk;
         }
+
+        // Pin stub on the middle row's track, the lower of two, carried out to the outline once it is known
+        stubs.push((net.clone(), rows[(rows.len() - 1) / 2], xc + VIA_W / 2));
     }
 
     // Body ring, a p-tap for the nfets and the n-well's n-tap for the pfet, strapped to the bulk trunk
@@ -448,6 +552,11 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
             x: (pin.x0 + pin.x1) / 2,
             y: (pin.y0 + pin.y1) / 2,
         });
+
+        // The outer net's stub leaves from the ring's lower left corner, below every track
+        let via = Rect::square(outer.x0 + (RING_W - VIA_W) / 2, outer.y0 + (RING_W - VIA_W) / 2, VIA_W);
+        top.add(VIA1, via);
+        stubs.push((outer_net.clone(), (via.y0 + via.y1) / 2, via.x1 + M2_ENC_VIA_DIR));
         edge = well_out;
         well = Some(well_out);
     }
@@ -455,6 +564,14 @@ pub fn draw(spec: &Spec, grid: &Grid) -> Result<Layout, String> {
     // Thick-oxide marker
     let hvi = edge.grow(HVI_MARGIN);
     top.add(HVI, hvi);
+
+    // Pin stubs on met2, from each pin's track or via to the outline's left edge
+    for (net, cy, x1) in stubs {
+        let stub = Rect::new(hvi.x0, cy - TRACK_W / 2, x1, cy + TRACK_W / 2);
+        top.add(MET2, stub);
+        top.add(MET2_PIN, stub);
+        top.labels.push(Label { layer: MET2_LABEL, text: net, x: hvi.x0 + TRACK_W / 2, y: cy });
+    }
 
     // Outline's lower-left corner to the origin, so that the LEF needs no ORIGIN offset
     top.shift(-hvi.x0, -hvi.y0);

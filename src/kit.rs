@@ -30,6 +30,8 @@ pub const HVNTM:      Layer = Layer { name: "hvntm",      gds: 125, datatype: 20
 pub const LVTN:       Layer = Layer { name: "lvtn",       gds: 125, datatype: 44 }; // low-VT implant; the native nfet's marker
 pub const MET1_LABEL: Layer = Layer { name: "met1.label", gds: 68,  datatype:  5 }; // met1 text
 pub const MET1_PIN:   Layer = Layer { name: "met1.pin",   gds: 68,  datatype: 16 }; // met1 pin
+pub const MET2_LABEL: Layer = Layer { name: "met2.label", gds: 69,  datatype:  5 }; // met2 text
+pub const MET2_PIN:   Layer = Layer { name: "met2.pin",   gds: 69,  datatype: 16 }; // met2 pin
 
 // -- Rules ----------------------------------------------------------------------------------------
 

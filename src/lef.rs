@@ -10,11 +10,18 @@ use lef21::{
 };
 
 use crate::draw::{Layout, Rect};
-use crate::kit::{Layer, LI, MET1, MET1_LABEL, MET1_PIN, MET2};
+use crate::kit::{Layer, LI, MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN};
 use crate::spec::{Device, Spec};
 
 // LEF names of the routing layers the tiler draws, bottom up
 const METALS: [(Layer, &str); 3] = [(LI, "li1"), (MET1, "met1"), (MET2, "met2")];
+
+// Pin shapes: the pin layer, its label layer and the metal it stands for
+const PIN_LAYERS: [(Layer, Layer, Layer); 2] = [(MET1_PIN, MET1_LABEL, MET1), (MET2_PIN, MET2_LABEL, MET2)];
+
+fn metal_name(layer: Layer) -> &'static str {
+    METALS.iter().find(|(l, _)| *l == layer).map(|(_, n)| *n).expect("pins stand on a routing metal")
+}
 
 fn um(v: i64) -> LefDecimal {
     LefDecimal::new(v, 3)
@@ -34,22 +41,30 @@ fn geometries(layer_name: &str, rects: &[Rect]) -> LefLayerGeometries {
 
 // -- Pins -----------------------------------------------------------------------------------------
 
-/// Each port's met1 pin rectangles in the top cell, found by the met1 label that lies on them
-fn pins(layout: &Layout, spec: &Spec) -> Result<BTreeMap<String, Vec<Rect>>, String> {
+/// Each port's pin rectangles in the top cell, found by the label of the same metal that lies on them: the
+/// met1 trunk and the met2 stub to the outline
+fn pins(layout: &Layout, spec: &Spec) -> Result<BTreeMap<String, Vec<(Layer, Rect)>>, String> {
     let top = layout.top();
-    let mut found: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-    for (layer, r) in top.rects.iter().filter(|(l, _)| *l == MET1_PIN) {
-        let on = |x: i64, y: i64| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1;
-        let names: Vec<&String> = top.labels.iter().filter(|l| l.layer == MET1_LABEL && on(l.x, l.y)).map(|l| &l.text).collect();
-        match names.as_slice() {
-            [name] => found.entry((*name).clone()).or_default().push(*r),
-            [] => return Err(format!("{} rectangle at ({}, {}) nm carries no label", layer.name, r.x0, r.y0)),
-            _ => return Err(format!("{} rectangle at ({}, {}) nm carries labels {names:?}", layer.name, r.x0, r.y0)),
+    let mut found: BTreeMap<String, Vec<(Layer, Rect)>> = BTreeMap::new();
+    for (pin_layer, label_layer, metal) in PIN_LAYERS {
+        for (layer, r) in top.rects.iter().filter(|(l, _)| *l == pin_layer) {
+            let on = |x: i64, y: i64| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1;
+            let names: Vec<&String> =
+                top.labels.iter().filter(|l| l.layer == label_layer && on(l.x, l.y)).map(|l| &l.text).collect();
+            match names.as_slice() {
+                [name] => found.entry((*name).clone()).or_default().push((metal, *r)),
+                [] => return Err(format!("{} rectangle at ({}, {}) nm carries no label", layer.name, r.x0, r.y0)),
+                _ => return Err(format!("{} rectangle at ({}, {}) nm carries labels {names:?}", layer.name, r.x0, r.y0)),
+            }
         }
     }
     for port in spec.ports() {
-        if !found.contains_key(&port) {
+        let layers: Vec<Layer> = found.get(&port).map(|v| v.iter().map(|(l, _)| *l).collect()).unwrap_or_default();
+        if !layers.contains(&MET1) {
             return Err(format!("port {port} has no labelled met1 pin"));
+        }
+        if !layers.contains(&MET2) {
+            return Err(format!("port {port} has no labelled met2 stub to the outline"));
         }
     }
     if let Some(extra) = found.keys().find(|k| !spec.ports().contains(k)) {
@@ -73,8 +88,8 @@ fn flat(layout: &Layout, layer: Layer) -> Vec<Rect> {
 
 // -- Abstract -------------------------------------------------------------------------------------
 
-/// The array as one LEF macro: its outline, a pin per port on the met1 trunks, every other piece of metal
-/// under OBS. The outline's lower-left corner is the origin.
+/// The array as one LEF macro: its outline, a pin per port on its met1 trunk and met2 stub, every other piece
+/// of metal under OBS. The outline's lower-left corner is the origin.
 pub fn lef(layout: &Layout, spec: &Spec) -> Result<String, String> {
     let bbox = layout.bbox;
     if (bbox.x0, bbox.y0) != (0, 0) {
@@ -96,9 +111,16 @@ pub fn lef(layout: &Layout, spec: &Spec) -> Result<String, String> {
         } else {
             LefPinUse::Signal
         };
+        let mut layers = Vec::new();
+        for (metal, _) in METALS {
+            let on: Vec<Rect> = rects.iter().filter(|(l, _)| *l == metal).map(|(_, r)| *r).collect();
+            if !on.is_empty() {
+                layers.push(geometries(metal_name(metal), &on));
+            }
+        }
         macro_.pins.push(LefPin {
             name: name.clone(),
-            ports: vec![LefPort { class: None, layers: vec![geometries("met1", rects)] }],
+            ports: vec![LefPort { class: None, layers }],
             direction: Some(LefPinDirection::Inout),
             use_: Some(use_),
             ..Default::default()
@@ -106,9 +128,9 @@ pub fn lef(layout: &Layout, spec: &Spec) -> Result<String, String> {
     }
 
     // Obstructions: the pins' own rectangles are left out, all else stays
-    let pinned: Vec<Rect> = pin_rects.values().flatten().copied().collect();
+    let pinned: Vec<(Layer, Rect)> = pin_rects.values().flatten().copied().collect();
     for (layer, name) in METALS {
-        let rects: Vec<Rect> = flat(layout, layer).into_iter().filter(|r| layer != MET1 || !pinned.contains(r)).collect();
+        let rects: Vec<Rect> = flat(layout, layer).into_iter().filter(|r| !pinned.contains(&(layer, *r))).collect();
         if !rects.is_empty() {
             macro_.obs.push(geometries(name, &rects));
         }

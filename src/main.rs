@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use spotmatch::draw::Layout;
 use spotmatch::place::Grid;
 use spotmatch::spec::Spec;
 use spotmatch::{draw, gds, lef, netlist, place, report, spec};
@@ -30,7 +31,7 @@ enum Command {
         out: PathBuf,
     },
 
-    /// Place each spec and print its slot grid and centroids; draws and writes nothing
+    /// Place each spec and print its outline, slot grid and centroids; writes nothing
     Place {
         /// Array specs
         #[arg(value_name = "SPEC.toml", required = true)]
@@ -66,26 +67,36 @@ fn hold_centroids(path: &Path, spec: &Spec, grid: &Grid, (pitch_x, pitch_y): (i6
     Ok(())
 }
 
-/// Refuses a unit too short for the tiler, at the line of the unit
+/// Refuses a unit too short for the tiler, at the line of the unit, or of the fold that shortened its strips
 fn drawable(path: &Path, spec: &Spec) -> Result<(), String> {
-    draw::drawable(spec).map_err(|e| format!("{}:{}: {e}", path.display(), spec.lines.unit))
+    let line = if spec.fold > 1 { spec.lines.fold } else { spec.lines.unit };
+    draw::drawable(spec).map_err(|e| format!("{}:{line}: {e}", path.display()))
 }
 
-/// Slots and pitches, e.g. "7 x 4 slots, pitch 20.880 x 6.300 um"; pitches in nm
-fn summary(grid: &Grid, (pitch_x, pitch_y): (i64, i64)) -> String {
-    let (pitch_x, pitch_y) = (pitch_x as f64 / 1000.0, pitch_y as f64 / 1000.0);
-    format!("{} x {} slots, pitch {pitch_x:.3} x {pitch_y:.3} um", grid.rows, grid.cols)
+/// Slots, pitches and outline, e.g. "7 x 4 slots, pitch 20.880 x 6.300 um, outline 151.185 x 29.900 um"
+fn summary(grid: &Grid, layout: &Layout) -> String {
+    let um = |v: i64| v as f64 / 1000.0;
+    format!(
+        "{} x {} slots, pitch {:.3} x {:.3} um, outline {:.3} x {:.3} um",
+        grid.rows,
+        grid.cols,
+        um(layout.pitch_x),
+        um(layout.pitch_y),
+        um(layout.bbox.width()),
+        um(layout.bbox.height())
+    )
 }
 
-/// Summary line, slot grid and centroids of one spec, placed and not drawn
+/// Summary line, slot grid and centroids of one spec, drawn in memory and written nowhere
 fn placement(path: &Path) -> Result<String, String> {
     let spec = load(path)?;
     drawable(path, &spec)?;
     let grid = place::place(&spec);
-    let pitches = draw::pitches(&spec);
+    let layout = draw::draw(&spec, &grid).map_err(|e| format!("{}:{}: {e}", path.display(), spec.lines.nets))?;
+    let pitches = (layout.pitch_x, layout.pitch_y);
     hold_centroids(path, &spec, &grid, pitches)?;
     let sections = report::grid_and_centroids(&spec, &grid, pitches);
-    Ok(format!("{}: {}\n\n{sections}", spec.name, summary(&grid, pitches)))
+    Ok(format!("{}: {}\n\n{sections}", spec.name, summary(&grid, &layout)))
 }
 
 /// One refusal a line, each under the program's name
@@ -145,7 +156,7 @@ fn make(path: &Path) -> Result<Array, String> {
     let lef = lef::lef(&layout, &spec).map_err(|e| format!("{file}: {e}"))?;
     let report = report::report(&spec, &grid, &layout, &file.to_string());
     let spice = netlist::netlist(&spec);
-    let summary = summary(&grid, pitches);
+    let summary = summary(&grid, &layout);
     let mut cells = vec![layout.top().name.clone()];
     cells.extend(layout.cells.iter().rev().skip(1).map(|c| c.name.clone()));
     Ok(Array { file: path.to_path_buf(), spec, spice, gds, lef, report, summary, cells })

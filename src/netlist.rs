@@ -28,11 +28,10 @@ pub fn netlist(spec: &Spec) -> String {
         }
     }
 
-    // Dummies, every terminal on bulk. A stacked dummy keeps its inner nets, as the drawn one's inner
-    // diffusions touch no contact and float.
+    // Dummies, every terminal of every gate on bulk, as the drawn dummy straps its inner diffusions
     let b = &spec.bulk;
     for u in 0..dummy_count(spec) as u32 {
-        chain(&mut out, "dummy", u, spec.stack, [b, b, b, b], &model, &size, |k| inner_net("dummy", u, k));
+        chain(&mut out, "dummy", u, spec.stack, [b, b, b, b], &model, &size, |_| b.clone());
     }
 
     out.push_str(".ends\n");

@@ -58,15 +58,17 @@ impl Grid {
 
 // Slot size estimates, um, that choose the block's shape only; the drawing sets the pitches. A 2.5/20 unit
 // gives 21 x 7 um, against the drawn 20.88 x 6.30 um of nmirror1234.
-const SLOT_X_OVER_L_UM: f64 = 1.0; // width: stack x (L + 1.0)
+const SLOT_X_OVER_L_UM: f64 = 1.0; // width: gates of a strip x (L + 1.0)
 const SLOT_Y_OVER_W_UM: f64 = 4.5; // height: W + 4.5, room for the tracks
+const STRIP_GAP_UM:     f64 = 0.9; // between the strips of a folded unit
 
 /// Units to slots: common centroid about the array centre, inside a dummy ring of `spec.dummy.depth()`
 pub fn place(spec: &Spec) -> Grid {
     let n: usize = spec.counts.iter().map(|c| *c as usize).sum();
     let depth = spec.dummy.depth();
-    let slot_x = spec.stack as f64 * (spec.l + SLOT_X_OVER_L_UM);
-    let slot_y = spec.w + SLOT_Y_OVER_W_UM;
+    let fold = spec.fold as f64;
+    let slot_x = (spec.stack / spec.fold) as f64 * (spec.l + SLOT_X_OVER_L_UM);
+    let slot_y = fold * spec.w + (fold - 1.0) * STRIP_GAP_UM + SLOT_Y_OVER_W_UM;
 
     // Block shapes, best key first
     let mut best: Option<(Key, Vec<Vec<Option<usize>>>)> = None;

@@ -4,7 +4,8 @@
 
 use std::fmt::Write;
 
-use crate::draw::{self, Layout};
+use crate::draw::{self, Layout, Rect};
+use crate::kit::{MET2_LABEL, MET2_PIN};
 use crate::place::{centroid_offsets, letter, Grid, Slot};
 use crate::spec::Spec;
 
@@ -39,12 +40,44 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
     writeln!(out, "|---|---|").unwrap();
     writeln!(out, "| slots | {} rows x {} columns |", grid.rows, grid.cols).unwrap();
     writeln!(out, "| units | {units} of {} um / {} um, {} gate(s) each |", spec.w, spec.l, spec.stack).unwrap();
+    if spec.fold > 1 {
+        writeln!(out, "| fold | {} strips of {} gate(s) a unit |", spec.fold, spec.stack / spec.fold).unwrap();
+    }
     writeln!(out, "| dummies | {dummies} |").unwrap();
     writeln!(out, "| guard ring | {ring} |").unwrap();
     writeln!(out, "| outline | {width:.3} um x {height:.3} um |").unwrap();
     writeln!(out, "| n-well to outline | {} |", well_clearance(layout)).unwrap();
     writeln!(out, "| area | {:.1} um² |", width * height).unwrap();
+
+    // Pins
+    writeln!(out, "\n## 4. Pins\n").unwrap();
+    writeln!(
+        out,
+        "Each port leaves the array on a met2 stub that starts at the outline's left edge. The table gives each \
+         stub's centre line above the outline's lower edge and where the stub ends, on the port's trunk or ring.\n"
+    )
+    .unwrap();
+    writeln!(out, "| pin | y (um) | x from (um) | x to (um) |").unwrap();
+    writeln!(out, "|---|---:|---:|---:|").unwrap();
+    for (net, stub) in stubs(layout) {
+        let um = |v: i64| v as f64 / 1000.0;
+        writeln!(out, "| {net} | {:.3} | {:.3} | {:.3} |", um((stub.y0 + stub.y1) / 2), um(stub.x0), um(stub.x1)).unwrap();
+    }
     out
+}
+
+/// Each port's met2 stub, found by the met2 label on it, sorted by net
+fn stubs(layout: &Layout) -> Vec<(String, Rect)> {
+    let top = layout.top();
+    let mut found: Vec<(String, Rect)> = Vec::new();
+    for (_, r) in top.rects.iter().filter(|(l, _)| *l == MET2_PIN) {
+        let label = top.labels.iter().find(|l| l.layer == MET2_LABEL && r.x0 <= l.x && l.x <= r.x1 && r.y0 <= l.y && l.y <= r.y1);
+        if let Some(label) = label {
+            found.push((label.text.clone(), *r));
+        }
+    }
+    found.sort_by(|a, b| a.0.cmp(&b.0));
+    found
 }
 
 /// Distance from the n-well to the outline: one figure where all sides agree, else each side's

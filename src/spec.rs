@@ -160,6 +160,8 @@ pub struct Spec {
     pub counts: Vec<u32>,
     /// gates in series in each unit
     pub stack: u32,
+    /// strips each stack unit is drawn in, side by side; divides `stack`
+    pub fold: u32,
     pub dummy: Dummy,
     pub guard: Guard,
     pub bulk: String,
@@ -174,6 +176,8 @@ pub struct Lines {
     pub unit: usize,
     pub counts: usize,
     pub nets: usize,
+    /// line of `fold`, or of `stack` where the spec takes the default
+    pub fold: usize,
 }
 
 impl Spec {
@@ -333,6 +337,24 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
     }
     let stack = stack as u32;
 
+    // Fold
+    let (fold, fold_line) = match top.get("fold") {
+        None => (1, cx.line_of(stack_v)),
+        Some((_, v)) => {
+            let fold = match v.get_ref() {
+                Node::Int(n) => *n,
+                _ => return Err(cx.err(v, "fold is not an integer")),
+            };
+            if fold < 1 {
+                return Err(cx.err(v, format!("fold = {fold}; at least 1")));
+            }
+            if fold > stack as i64 || stack as i64 % fold != 0 {
+                return Err(cx.err(v, format!("fold = {fold} does not divide stack = {stack}; each strip takes stack / fold gates")));
+            }
+            (fold as u32, cx.line_of(v))
+        }
+    };
+
     // Dummy ring
     let dummy_v = top.need(&cx, "dummy")?;
     let dummy = match cx.string(dummy_v, "dummy")?.as_str() {
@@ -453,12 +475,13 @@ pub fn parse(text: &str, file: &str) -> Result<Spec, SpecError> {
         }
     }
 
-    let lines = Lines { unit: cx.line_of(unit_v), counts: cx.line_of(counts_v), nets: cx.line_of(nets_v) };
-    Ok(Spec { name, device, w, l, devices, counts, stack, dummy, guard, bulk, outer, nets, lines })
+    let lines =
+        Lines { unit: cx.line_of(unit_v), counts: cx.line_of(counts_v), nets: cx.line_of(nets_v), fold: fold_line };
+    Ok(Spec { name, device, w, l, devices, counts, stack, fold, dummy, guard, bulk, outer, nets, lines })
 }
 
-const TOP_KEYS: [&str; 11] =
-    ["name", "device", "unit", "devices", "counts", "stack", "dummy", "guard", "bulk", "outer", "nets"];
+const TOP_KEYS: [&str; 12] =
+    ["name", "device", "unit", "devices", "counts", "stack", "fold", "dummy", "guard", "bulk", "outer", "nets"];
 const UNIT_KEYS: [&str; 2] = ["w", "l"];
 const TERMINAL_KEYS: [&str; 3] = ["d", "g", "s"];
 
@@ -491,7 +514,7 @@ fn missing_keys(cx: &Cx, entries: &Entries) -> Result<(), SpecError> {
 
     // Top-level table; outer only with the double guard
     let double = matches!(entry(entries, "guard").map(|v| v.get_ref()), Some(Node::Str(g)) if g == "double");
-    let wanted: Vec<&str> = TOP_KEYS.iter().copied().filter(|k| *k != "outer" || double).collect();
+    let wanted: Vec<&str> = TOP_KEYS.iter().copied().filter(|k| *k != "fold" && (*k != "outer" || double)).collect();
     let top = absent(entries, &wanted);
     if !top.is_empty() {
         let outer = top.iter().any(|k| k == "outer");

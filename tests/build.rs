@@ -264,6 +264,26 @@ fn a_unit_is_one_diffusion_with_gates_of_the_spec_w_and_l() {
 }
 
 #[test]
+fn a_folded_unit_is_its_fold_of_diffusions_each_with_its_share_of_the_gates() {
+    let stack = |fold: u32| {
+        base().replace("m1234", "s4").replace("stack = 1", &format!("stack = 4\nfold = {fold}"))
+    };
+    for fold in [1u32, 2, 4] {
+        let (r, _) = built(&format!("fold{fold}"), &stack(fold));
+        for cell in ["s4__MD", "s4__dummy"] {
+            assert_eq!(gate_area(&r, cell), 4 * 2500 * 20000, "{cell}, fold {fold}");
+            let rects = r.rects(cell);
+            let diffs: Vec<_> = rects.iter().filter(|x| (x.0, x.1) == (65, 20)).collect();
+            assert_eq!(diffs.len(), fold as usize, "{cell}, fold {fold}");
+            for d in &diffs {
+                let gates = rects.iter().filter(|p| (p.0, p.1) == (66, 20) && p.2 > d.2 && p.4 < d.4 && p.3 < d.3 && p.5 > d.5).count();
+                assert_eq!(gates as u32, 4 / fold, "{cell}, fold {fold}: gates across a strip");
+            }
+        }
+    }
+}
+
+#[test]
 fn two_builds_of_one_spec_give_equal_files() {
     let (_, _, a) = build("eq_a", &base());
     let (_, _, b) = build("eq_b", &base());

@@ -143,7 +143,7 @@ fn place_prints_the_summary_and_sections_of_the_built_report() {
     assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
     assert!(stderr(&o).is_empty(), "{}", stderr(&o));
     let text = stdout(&o);
-    assert!(text.starts_with("m1234: 7 x 4 slots, pitch 20.880 x 6.300 um\n\n## 1. Slot grid\n"), "{text}");
+    assert!(text.starts_with("m1234: 7 x 4 slots, pitch 20.880 x 6.300 um, outline 89.385 x 46.720 um\n\n## 1. Slot grid\n"), "{text}");
     assert!(text.contains("```\n....\n.DC.\n.BD.\n.AC.\n.DB.\n.CD.\n....\n```\n"), "{text}");
     assert!(text.contains("| MC | C | 3 | 3.480 | 0.000 | 0.1667 | 0.0000 |\n"), "{text}");
 
@@ -225,7 +225,7 @@ fn place_writes_nothing() {
 #[test]
 fn help_lists_place() {
     let o = spotmatch(&["--help"], None);
-    let line = "place  Place each spec and print its slot grid and centroids; draws and writes nothing";
+    let line = "place  Place each spec and print its outline, slot grid and centroids; writes nothing";
     assert!(stdout(&o).contains(line), "{}", stdout(&o));
 }
 
@@ -261,4 +261,63 @@ fn every_missing_key_is_printed_on_a_line_of_its_own() {
             "spotmatch: missing.toml:15: missing keys 'g' and 's' in [nets] MB",
         ]
     );
+}
+
+// -- Folded stacks --------------------------------------------------------------------------------
+
+/// st2 at L = 20 um, stacked four deep and drawn in `fold` strips
+fn four_deep(fold: u32) -> String {
+    common::case("specs/st2.toml")
+        .replace("l = 10.0", "l = 20.0")
+        .replacen("stack = 2\n", &format!("stack = 4\nfold = {fold}\n"), 1)
+}
+
+/// The outline of `spotmatch place`'s summary line, um
+fn placed_outline(o: &Output) -> (f64, f64) {
+    let text = stdout(o);
+    let first = text.lines().next().unwrap_or("");
+    let (_, outline) = first.split_once(", outline ").unwrap_or_else(|| panic!("no outline in '{first}'"));
+    let (w, h) = outline.trim_end_matches(" um").split_once(" x ").unwrap();
+    (w.parse().unwrap(), h.parse().unwrap())
+}
+
+#[test]
+fn place_gives_the_folded_outline_that_the_lef_and_the_report_give() {
+    let dir = scratch("place-folded");
+    for fold in [1, 2, 4] {
+        std::fs::write(dir.join(format!("st4_{fold}.toml")), four_deep(fold)).unwrap();
+    }
+    let mut outlines = Vec::new();
+    for fold in [1, 2, 4] {
+        let spec = format!("st4_{fold}.toml");
+        let o = spotmatch(&["place", &spec], Some(&dir));
+        assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+        let (w, h) = placed_outline(&o);
+        let b = spotmatch(&["build", &spec, "-o", &format!("out{fold}")], Some(&dir));
+        assert_eq!(b.status.code(), Some(0), "{}", stderr(&b));
+        let lef = std::fs::read_to_string(dir.join(format!("out{fold}/st2.lef"))).unwrap();
+        assert!(lef.contains(&format!("SIZE {w:.3} BY {h:.3} ;")), "fold {fold}: {w} x {h} against\n{lef}");
+        let report = std::fs::read_to_string(dir.join(format!("out{fold}/st2.report.md"))).unwrap();
+        assert!(report.contains(&format!("| outline | {w:.3} um x {h:.3} um |")), "fold {fold}:\n{report}");
+        outlines.push((w, h));
+    }
+
+    // Each fold halves the strips' length and doubles their number
+    assert!(outlines[0].0 > 1.8 * outlines[1].0 && outlines[1].0 > 1.8 * outlines[2].0, "{outlines:?}");
+    assert!(outlines[0].1 < outlines[1].1 && outlines[1].1 < outlines[2].1, "{outlines:?}");
+}
+
+#[test]
+fn place_refuses_a_fold_whose_strips_are_too_short_at_the_fold_line() {
+    let dir = scratch("place-fold-short");
+    let text = common::case("specs/st2.toml").replace("l = 10.0", "l = 1.0").replacen("stack = 2\n", "stack = 2\nfold = 2\n", 1);
+    std::fs::write(dir.join("short.toml"), &text).unwrap();
+    let o = spotmatch(&["place", "short.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(1));
+    assert!(stderr(&o).contains("spotmatch: short.toml:11: each strip's gates span 1.000 um"), "{}", stderr(&o));
+
+    // Unfolded, the two gates span 2.5 um and place
+    std::fs::write(dir.join("whole.toml"), text.replace("fold = 2\n", "")).unwrap();
+    let o = spotmatch(&["place", "whole.toml"], Some(&dir));
+    assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
 }

@@ -3,7 +3,7 @@
 // -------------------------------------------------------------------------------------------------
 
 use spotmatch::netlist::netlist;
-use spotmatch::place::dummy_count;
+use spotmatch::place::{self, dummy_count};
 use spotmatch::spec::{self, Spec};
 use std::path::Path;
 
@@ -82,14 +82,44 @@ fn dummies_have_every_outer_terminal_on_bulk() {
 }
 
 #[test]
-fn stacked_dummies_are_chains_with_floating_inner_nets() {
+fn stacked_dummies_have_every_terminal_of_every_gate_on_bulk() {
     let s = stack2();
     let n = netlist(&s);
     let d = lines_of(&n, "Xdummy_");
     assert_eq!(d.len(), dummy_count(&s) * 2);
     let m = "sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=10 mult=1 m=1";
-    assert_eq!(d[0], format!("Xdummy_0_0 vss vss dummy_0_1 vss {m}"));
-    assert_eq!(d[1], format!("Xdummy_0_1 dummy_0_1 vss vss vss {m}"));
+    assert_eq!(d[0], format!("Xdummy_0_0 vss vss vss vss {m}"));
+    assert_eq!(d[1], format!("Xdummy_0_1 vss vss vss vss {m}"));
+    assert!(!n.contains(" dummy_"), "a dummy's inner net is left in:\n{n}");
+}
+
+/// st2 with a fold line after its stack
+fn folded(text: &str, fold: u32) -> Spec {
+    let text = text.replacen("stack = 2\n", &format!("stack = 2\nfold = {fold}\n"), 1);
+    spec::parse(&text, "st2.toml").unwrap()
+}
+
+#[test]
+fn a_folded_stack_writes_the_unfolded_netlist_line_for_line() {
+    let text = common::case("specs/st2.toml");
+    let (plain, halves) = (stack2(), folded(&text, 2));
+    assert_eq!(halves.fold, 2);
+    assert_eq!(place::place(&plain), place::place(&halves), "the fold moved the slot grid");
+    assert_eq!(netlist(&halves), netlist(&plain));
+}
+
+#[test]
+fn every_fold_of_a_six_gate_stack_writes_the_same_unit_lines() {
+    let text = common::case("specs/st2.toml").replace("unit = { w = 2.5, l = 10.0 }", "unit = { w = 2.5, l = 4.0 }");
+    let six = |fold: u32| {
+        let text = text.replacen("stack = 2\n", &format!("stack = 6\nfold = {fold}\n"), 1);
+        netlist(&spec::parse(&text, "st6.toml").unwrap())
+    };
+    let plain = six(1);
+    assert_eq!(lines_of(&plain, "XM").len(), 18);
+    for fold in [2, 3, 6] {
+        assert_eq!(lines_of(&six(fold), "XM"), lines_of(&plain, "XM"), "fold {fold}");
+    }
 }
 
 #[test]
@@ -110,4 +140,26 @@ fn the_committed_stack_array_writes_a_chain_per_unit() {
     assert_eq!(lines_of(&n, "XM"), lines_of(&t, "XM"));
     assert_eq!(lines_of(&n, "Xdummy_"), lines_of(&t, "Xdummy_"));
     assert_eq!(lines_of(&n, ".subckt"), [".subckt nstack12 g out vss"]);
+}
+
+#[test]
+fn every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk() {
+    let folder = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays"));
+    let mut specs = 0;
+    for entry in std::fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().and_then(|e| e.to_str()) != Some("toml") {
+            continue;
+        }
+        let s = spec::load(&path).unwrap();
+        let n = netlist(&s);
+        let d = lines_of(&n, "Xdummy_");
+        assert_eq!(d.len(), dummy_count(&s) * s.stack as usize, "{}", path.display());
+        for l in d {
+            let f: Vec<&str> = l.split(' ').collect();
+            assert_eq!(f[1..5], [s.bulk.as_str(); 4], "{}: {l}", path.display());
+        }
+        specs += 1;
+    }
+    assert!(specs >= 15, "{specs} specs in arrays/");
 }

@@ -134,7 +134,7 @@ fn an_empty_spec_names_every_key() {
 fn header_tables_read_as_inline_ones() {
     let inline = spec::parse(&base(), FILE).unwrap();
     let headers = spec::parse(&common::case("specs/m1234_headers.toml"), FILE).unwrap();
-    assert_eq!(headers.lines, spec::Lines { unit: 14, counts: 8, nets: 18 });
+    assert_eq!(headers.lines, spec::Lines { unit: 14, counts: 8, nets: 18, fold: 9 });
     assert_eq!(spec::Spec { lines: inline.lines, ..headers }, inline);
 }
 
@@ -469,4 +469,43 @@ fn load_writes_nothing() {
     assert_eq!(list(), before);
     assert_eq!(std::fs::read_to_string(&good).unwrap(), base());
     std::fs::remove_dir_all(&dir).unwrap();
+}
+
+// -- Fold -----------------------------------------------------------------------------------------
+
+/// Base spec stacked `stack` deep, with `fold` inserted as line 11 when given
+fn stacked(stack: u32, fold: Option<&str>) -> String {
+    let text = with(10, &format!("stack = {stack}"));
+    match fold {
+        Some(line) => {
+            let mut lines: Vec<&str> = text.lines().collect();
+            lines.insert(10, line);
+            lines.join("\n") + "\n"
+        }
+        None => text,
+    }
+}
+
+#[test]
+fn fold_defaults_to_one_and_reads_a_divisor_of_the_stack() {
+    assert_eq!(spec::parse(&stacked(4, None), FILE).unwrap().fold, 1);
+    for fold in [1, 2, 4] {
+        let s = spec::parse(&stacked(4, Some(&format!("fold = {fold}"))), FILE).unwrap();
+        assert_eq!((s.stack, s.fold, s.lines.fold), (4, fold, 11));
+    }
+}
+
+#[test]
+fn a_fold_that_does_not_divide_the_stack_is_refused_at_its_line() {
+    refused(&stacked(1, Some("fold = 2")), 11, "fold = 2 does not divide stack = 1");
+    refused(&stacked(4, Some("fold = 3")), 11, "fold = 3 does not divide stack = 4");
+    refused(&stacked(4, Some("fold = 8")), 11, "fold = 8 does not divide stack = 4");
+}
+
+#[test]
+fn a_fold_of_zero_or_of_no_integer_is_refused_at_its_line() {
+    refused(&stacked(4, Some("fold = 0")), 11, "fold = 0; at least 1");
+    refused(&stacked(4, Some("fold = -2")), 11, "fold = -2; at least 1");
+    refused(&stacked(4, Some("fold = 2.0")), 11, "fold is not an integer");
+    refused(&stacked(4, Some("fold = \"2\"")), 11, "fold is not an integer");
 }

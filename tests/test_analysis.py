@@ -552,7 +552,7 @@ def test_loop_current_against_the_loop_alone_in_ngspice(tt_sweep, tmp_path):
 def committed_groups():
     data = tomllib.loads(SIZING.read_text())["group"]
     return {name: (entry["array"], model.Group(entry["device"], float(entry["unit"]["w"]), float(entry["unit"]["l"]),
-                                               entry["counts"], entry["stack"]))
+                                               entry["counts"], entry["stack"], entry.get("fold", 1)))
             for name, entry in data.items()}
 
 
@@ -600,6 +600,60 @@ def test_placer_fails_without_spotmatch_or_on_a_spec_it_refuses(tmp_path, monkey
     monkeypatch.setenv("SPOTMATCH", str(tmp_path / "no_such_spotmatch"))
     with pytest.raises(placement.PlacementError, match="no spotmatch"):
         placement.Placer(tmp_path / "b").places("vref_mirror", sizing.mirror_group(MIRROR_UNIT, 2))
+
+
+# -- Folds ------------------------------------------------------------------------------------------
+
+def test_fold_takes_the_least_area_within_three_to_one_in_either_order():
+    wide, square, squarer = (1, 300.0, 10.0), (2, 60.0, 21.0), (5, 40.0, 40.0)
+    for outlines in ([wide, square, squarer], [squarer, square, wide]):
+        assert placement.choose_fold(outlines) == square
+    assert placement.choose_fold([(2, 30.0, 10.0), (4, 20.0, 20.0)]) == (2, 30.0, 10.0)
+    assert placement.choose_fold([(2, 30.01, 10.0), (4, 20.0, 20.0)]) == (4, 20.0, 20.0)
+
+
+def test_fold_ties_go_to_fewer_strips_and_none_within_takes_the_squarest():
+    assert placement.choose_fold([(4, 20.0, 10.0), (2, 10.0, 20.0)]) == (2, 10.0, 20.0)
+    assert placement.choose_fold([(1, 100.0, 10.0), (2, 70.0, 20.0)]) == (2, 70.0, 20.0)
+    assert placement.choose_fold([(2, 70.0, 20.0), (1, 100.0, 10.0)]) == (2, 70.0, 20.0)
+
+
+def test_placer_gives_an_outline_for_each_fold_that_divides_and_draws(tmp_path):
+    placer = placement.Placer(tmp_path)
+    stack = model.Group("pfet_g5v0d10v5", 0.42, 20.0, {"MCB": 1}, 10)
+    outlines = placer.outlines("vref_cascode_bias", stack)
+    assert [fold for fold, _, _ in outlines] == [1, 2, 5, 10]
+    widths = [width for _, width, _ in outlines]
+    assert widths == sorted(widths, reverse=True)
+
+    # A fold whose strips are shorter than the tiler draws is no candidate
+    short = model.Group("nfet_g5v0d10v5", 2.5, 1.0, {"M10": 1}, 2)
+    assert [fold for fold, _, _ in placer.outlines("vref_short", short)] == [1]
+
+
+def test_placer_outlines_fail_on_a_refused_or_garbled_placement(tmp_path, monkeypatch):
+    with pytest.raises(placement.PlacementError, match="unknown device"):
+        placement.Placer(tmp_path / "a").outlines("vref_odd", model.Group("nokit_nfet", 2.5, 20.0, {"M9": 1}, 2))
+    fake = tmp_path / "spotmatch"
+    fake.write_text("#!/bin/sh\necho 'vref_bias: 3 x 3 slots, pitch 1.000 x 1.000 um'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("SPOTMATCH", str(fake))
+    with pytest.raises(placement.PlacementError, match="exited with 0"):
+        placement.Placer(tmp_path / "b").outlines("vref_bias", model.Group("nfet_05v0_nvt", 1.0, 20.0, {"M9": 1}, 2))
+
+
+def test_every_stacked_group_of_the_sizing_takes_the_fold_the_placer_chooses(tmp_path):
+    placer = placement.Placer(tmp_path)
+    stacked = 0
+    for name, (array, group) in committed_groups().items():
+        if group.stack == 1:
+            assert group.fold == 1, name
+            continue
+        fold, _, _ = placement.choose_fold(placer.outlines(array, model.Group(group.device, group.w, group.l,
+                                                                              group.counts, group.stack)))
+        assert group.fold == fold, name
+        stacked += 1
+    assert stacked == 3
 
 
 def test_sizing_file_alive_bound_lies_between_dead_and_live():

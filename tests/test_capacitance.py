@@ -123,6 +123,40 @@ def test_an_outline_row_missing_from_a_report_fails(tmp_path):
         capacitance.outline(path)
 
 
+PIN_TABLE = """## 4. Pins
+
+The table gives each stub.
+
+| pin | y (um) | x from (um) | x to (um) |
+|---|---:|---:|---:|
+| vc | 29.870 | 0.000 | 2.460 |
+| vdd | 30.370 | 0.000 | 1.860 |
+"""
+
+
+def test_the_pin_table_gives_each_stub_height(tmp_path):
+    path = tmp_path / "vref_cascode_bias.report.md"
+    path.write_text("# report\n\n" + PIN_TABLE)
+    assert capacitance.pins(path) == {"vc": 29.870, "vdd": 30.370}
+
+
+@pytest.mark.parametrize("text, said", [
+    ("# report\n", "no pin section"),
+    ("# report\n\n" + PIN_TABLE.replace("| vdd | 30.370 |", "| vdd | high |"), "pin row not read"),
+    ("# report\n\n" + PIN_TABLE.split("| vc |")[0], "the pin table has no rows"),
+])
+def test_a_missing_or_garbled_pin_table_fails(tmp_path, text, said):
+    path = tmp_path / "vref_cascode_bias.report.md"
+    path.write_text(text)
+    with pytest.raises(ExtractionError, match=said):
+        capacitance.pins(path)
+
+
+def test_a_missing_report_fails_for_its_pins(tmp_path):
+    with pytest.raises(ExtractionError, match="vref_top.report.md"):
+        capacitance.pins(tmp_path / "vref_top.report.md")
+
+
 # -- The reference's arrays ------------------------------------------------------------------------
 
 def test_the_committed_table_is_the_fresh_extraction():

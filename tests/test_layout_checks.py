@@ -855,3 +855,23 @@ def relabel(old, new):
 def test_an_edit_of_a_built_ring_fails_the_ring_check(tmp_path, name, edit, said):
     passed, detail = edited(tmp_path, name, edit)["ring"]
     assert not passed and said in detail, detail
+
+
+# -- Folded stacks ---------------------------------------------------------------------------------
+
+# st2 at L = 20 um stacked four deep, unfolded and in two and four strips, as spotmatch draws it
+@pytest.mark.parametrize("fold", [1, 2, 4])
+def test_a_folded_array_from_spotmatch_passes_every_check(tmp_path, fold):
+    binary = ROOT / "target" / "release" / "spotmatch"
+    assert binary.is_file(), f"{binary}: not built"
+    text = (ROOT / "tests" / "cases" / "specs" / "st2.toml").read_text()
+    text = text.replace("l = 10.0", "l = 20.0").replace("stack = 2\n", f"stack = 4\nfold = {fold}\n", 1)
+    (tmp_path / "st4.toml").write_text(text)
+    run = subprocess.run([str(binary), "build", "st4.toml", "-o", "out"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    found = {check: (passed, detail) for _, check, passed, detail in checks.judge(tmp_path / "out", "st2")}
+    assert set(found) == {"centroid", "ends", "ring", "counts"}
+    for check, (passed, detail) in found.items():
+        assert passed, f"{check}: {detail}"
+    assert "MA 4, MB 8, dummy" in found["counts"][1]

@@ -142,7 +142,7 @@ def test_a_missing_node_or_section_or_garbled_row_fails(tmp_path):
 
 STORED = {
     "one": {
-        "spec": "0", "outline": [1.0, 1.0], "area_um2": 1.0,
+        "spec": "0", "outline": [1.0, 1.0], "area_um2": 1.0, "pins": {"a": 0.5, "b": 0.7},
         "a": {"ground": 2.0, "well": 0.0, "coupling": {"b": 0.5, "inner": 0.25}},
         "b": {"ground": 1.0, "well": 3.0, "coupling": {"a": 0.5}},
     },

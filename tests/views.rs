@@ -4,7 +4,7 @@
 
 use lef21::{LefDecimal, LefGeometry, LefLibrary, LefMacro, LefPinUse, LefShape};
 use spotmatch::draw::{self, Layout, Rect};
-use spotmatch::kit::{MET1_LABEL, MET1_PIN};
+use spotmatch::kit::{MET1_LABEL, MET1_PIN, MET2_LABEL, MET2_PIN};
 use spotmatch::place::{self, Grid};
 use spotmatch::spec::{self, Spec};
 use spotmatch::{lef, report};
@@ -47,7 +47,7 @@ fn rects(geometries: &[LefGeometry]) -> Vec<Rect> {
 // -- LEF ------------------------------------------------------------------------------------------
 
 #[test]
-fn the_lef_gives_the_outline_and_one_met1_pin_per_port_on_its_trunk() {
+fn the_lef_gives_the_outline_and_each_port_on_its_met1_trunk_and_met2_stub() {
     let (spec, _, layout) = drawn(&base());
     let m = macro_of("pins", &lef::lef(&layout, &spec).unwrap());
     assert_eq!(m.name, "m1234");
@@ -56,20 +56,29 @@ fn the_lef_gives_the_outline_and_one_met1_pin_per_port_on_its_trunk() {
     let origin = m.origin.unwrap();
     assert_eq!((nm(origin.x), nm(origin.y)), (0, 0));
 
-    // Each pin on the met1 pin rectangle that carries its label
+    // Each pin on the pin rectangles that carry its label, one of met1 and one of met2
     let names: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["g", "o2", "o3", "o4", "vss"]);
     let top = layout.top();
     for pin in &m.pins {
         assert_eq!(pin.ports.len(), 1);
         let layers = &pin.ports[0].layers;
-        assert_eq!(layers.len(), 1);
-        assert_eq!(layers[0].layer_name, "met1");
-        let label = top.labels.iter().find(|l| l.layer == MET1_LABEL && l.text == pin.name).unwrap();
-        for r in rects(&layers[0].geometries) {
-            assert!(top.rects.contains(&(MET1_PIN, r)), "{}: {r:?} is no drawn pin", pin.name);
+        let names: Vec<&str> = layers.iter().map(|l| l.layer_name.as_str()).collect();
+        assert_eq!(names, ["met1", "met2"], "{}", pin.name);
+        for (geometries, pin_layer, label_layer) in [(&layers[0], MET1_PIN, MET1_LABEL), (&layers[1], MET2_PIN, MET2_LABEL)] {
+            let label = top.labels.iter().find(|l| l.layer == label_layer && l.text == pin.name).unwrap();
+            let drawn = rects(&geometries.geometries);
+            assert_eq!(drawn.len(), 1, "{}", pin.name);
+            let r = drawn[0];
+            assert!(top.rects.contains(&(pin_layer, r)), "{}: {r:?} is no drawn pin", pin.name);
             assert!(r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1, "{}: label off its pin", pin.name);
         }
+
+        // The stub runs from the outline's left edge onto the trunk
+        let trunk = rects(&layers[0].geometries)[0];
+        let stub = rects(&layers[1].geometries)[0];
+        assert_eq!(stub.x0, 0, "{}", pin.name);
+        assert!(stub.x1 > trunk.x0 && trunk.y0 <= stub.y0 && stub.y1 <= trunk.y1, "{}: stub off its trunk", pin.name);
         let expected = if pin.name == "vss" { LefPinUse::Ground } else { LefPinUse::Signal };
         assert_eq!(pin.use_, Some(expected), "{}", pin.name);
     }
@@ -81,14 +90,17 @@ fn the_lef_covers_every_other_piece_of_metal_with_obs() {
     let m = macro_of("obs", &lef::lef(&layout, &spec).unwrap());
     let layers: Vec<&str> = m.obs.iter().map(|o| o.layer_name.as_str()).collect();
     assert_eq!(layers, ["li1", "met1", "met2"]);
+    let pins: Vec<Rect> =
+        m.pins.iter().flat_map(|p| p.ports[0].layers.iter().flat_map(|l| rects(&l.geometries))).collect();
 
-    // met2: the top cell's tracks, nothing else
-    let tracks = layout.top().rects.iter().filter(|(l, _)| l.name == "met2").count();
+    // met2: the top cell's tracks, the stubs left out
+    let top = layout.top();
+    let tracks: Vec<Rect> = top.rects.iter().filter(|(l, r)| l.name == "met2" && !top.rects.contains(&(MET2_PIN, *r))).map(|(_, r)| *r).collect();
     let obs_met2 = rects(&m.obs[2].geometries);
-    assert_eq!(obs_met2.len(), tracks);
+    assert_eq!(obs_met2, tracks);
+    assert!(obs_met2.iter().all(|r| !pins.contains(r)));
 
     // met1: no pin rectangle twice, and a unit's stubs where its instance lies
-    let pins: Vec<Rect> = m.pins.iter().flat_map(|p| rects(&p.ports[0].layers[0].geometries)).collect();
     let obs_met1 = rects(&m.obs[1].geometries);
     assert!(obs_met1.iter().all(|r| !pins.contains(r)));
     let instance = &layout.top().instances[0];
@@ -183,4 +195,29 @@ fn the_layout_starts_at_the_origin() {
     assert_eq!((layout.bbox.x0, layout.bbox.y0), (0, 0));
     let hvi = layout.top().rects.iter().find(|(l, _)| l.name == "hvi").unwrap().1;
     assert_eq!(hvi, layout.bbox);
+}
+
+#[test]
+fn every_pin_of_every_committed_array_touches_the_outline_on_met2() {
+    let folder = std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays"));
+    let mut specs = 0;
+    for entry in std::fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().and_then(|e| e.to_str()) != Some("toml") {
+            continue;
+        }
+        let spec = spec::load(&path).unwrap();
+        let grid = place::place(&spec);
+        let layout = draw::draw(&spec, &grid).unwrap();
+        let m = macro_of(&format!("all-{specs}"), &lef::lef(&layout, &spec).unwrap());
+        let names: Vec<String> = m.pins.iter().map(|p| p.name.clone()).collect();
+        assert_eq!(names, spec.ports(), "{}", path.display());
+        for pin in &m.pins {
+            let met2 = pin.ports[0].layers.iter().find(|l| l.layer_name == "met2");
+            let stubs = rects(&met2.unwrap_or_else(|| panic!("{}: {} has no met2", path.display(), pin.name)).geometries);
+            assert!(stubs.iter().any(|r| r.x0 == 0 && r.y0 >= 0 && r.y1 <= layout.bbox.y1), "{}: {}", path.display(), pin.name);
+        }
+        specs += 1;
+    }
+    assert!(specs >= 15, "{specs} specs in arrays/");
 }

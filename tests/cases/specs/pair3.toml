@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------
-# pair3.toml: native pair of three-gate stacks in a double guard
+# pair3.toml: native pair of folded three-gate stacks, double guard
 # --------------------------------------------------------------------------------------------------
 
 name = "pair3"
@@ -8,6 +8,7 @@ unit = { w = 1.0, l = 8.0 }
 devices = ["MA", "MB"]
 counts = "2:2"
 stack = 3
+fold = 3
 dummy = "ring"
 guard = "double"
 bulk = "vss"

@@ -1,0 +1,253 @@
+# --------------------------------------------------------------------------------------------------
+# test_route.py: the floorplan reader and the channel's capacitance
+# --------------------------------------------------------------------------------------------------
+
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis import route  # noqa: E402
+from analysis.route import Floorplan, RouteError  # noqa: E402
+
+PLAN     = ROOT / "tests" / "cases" / "route" / "floorplan.toml"
+SETTLING = ("vp", "vc", "a", "x", "g2", "g4", "g6", "vref", "n3")
+NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# PDK_ROOT unset fails by KeyError, never a skip
+TECH = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+
+
+def plan(left, right, tracks, wide=()):
+    return Floorplan(tuple(left), tuple(right), tuple(tracks), frozenset(wide))
+
+
+def array(width, height, **pins):
+    return {"outline": (width, height), "pins": pins}
+
+
+# -- Figures against the kit's tech file -----------------------------------------------------------
+
+# values of the first line of the tech file that starts with `head`, which is the first extract style's
+def first(text, head, count):
+    found = re.search(rf"^\s*{head}((?:\s+{NUMBER}){{{count}}})\s*$", text, re.M)
+    assert found, f"no '{head}' line in the tech file"
+    return [float(value) for value in found.group(1).split()]
+
+
+def agrees(figure, hand):
+    return abs(figure - hand) <= 0.05 * hand
+
+
+def test_a_missing_tech_line_fails():
+    with pytest.raises(AssertionError, match="defaultareacap"):
+        first("defaultperimeter allm3 metal3 40.99\n", r"defaultareacap\s+allm3\s+metal3", 1)
+
+
+# A 0.3 um met3 wire alone: its area and both edges
+def test_met3_alone_is_the_tech_files_area_and_perimeter():
+    text = TECH.read_text()
+    area, = first(text, r"defaultareacap\s+allm3\s+metal3", 1)
+    perimeter, = first(text, r"defaultperimeter\s+allm3\s+metal3", 1)
+    hand = (area * 0.3 + 2 * perimeter) * 1e-3
+    assert agrees(route.MET3_ALONE_FF_UM, hand), (route.MET3_ALONE_FF_UM, hand)
+    assert not agrees(2 * route.MET3_ALONE_FF_UM, hand)
+
+
+# A 0.14 um met2 wire between two others 0.14 um away: its area and the sidewall to each
+def test_met2_at_minimum_pitch_is_the_tech_files_area_and_sidewall():
+    text = TECH.read_text()
+    area, = first(text, r"defaultareacap\s+allm2\s+metal2", 1)
+    sidewall, offset = first(text, r"defaultsidewall\s+allm2\s+metal2", 2)
+    hand = (area * 0.14 + 2 * sidewall / (0.14 + offset)) * 1e-3
+    assert agrees(route.MET2_PITCH_FF_UM, hand), (route.MET2_PITCH_FF_UM, hand)
+    assert not agrees(2 * route.MET2_PITCH_FF_UM, hand)
+
+
+# -- Hand-worked plans -----------------------------------------------------------------------------
+
+# Worked by hand: gamma stands 20 + 2 um up the left column, so n runs from beta's pin at 17 um to gamma's at
+# 23 um; the one track's centre is 0.45 um into a 0.9 um channel, so each stub is 0.45 um; ground is
+# 0.086 x 6 + 0.232 x 0.9 = 0.7248 fF and no neighbour couples
+def test_one_net_between_facing_arrays_is_the_hand_figure():
+    found = route.estimate(plan(["alpha", "gamma"], ["beta"], ["n"]),
+                           {"alpha": array(10, 20), "gamma": array(6, 4, n=1.0), "beta": array(8, 30, n=17.0)},
+                           {"n": 0.5})
+    n = found.nodes["n"]
+    assert found.channel_width_um == pytest.approx(0.9)
+    assert n.channel_um == pytest.approx(6.0) and n.stub_um == pytest.approx(0.9)
+    assert n.ground_ff == pytest.approx(0.7248) and n.coupling_ff == 0.0
+    assert n.total_ff == pytest.approx(0.7248) and n.neighbour is None
+
+
+# Worked by hand: n wide keeps 0.9 um each side, so n's centre is at 1.05 um, m's at 2.25 um in a 2.7 um
+# channel; m's stubs are 2.25 um on the left and 0.45 um on the right
+def test_stubs_reach_each_tracks_centre_from_its_own_side():
+    found = route.estimate(plan(["alpha"], ["beta"], ["n", "m"], wide=["n"]),
+                           {"alpha": array(10, 20, n=2.0, m=2.0), "beta": array(10, 20, n=12.0, m=12.0)},
+                           {"n": 0.5, "m": 0.5})
+    assert found.channel_width_um == pytest.approx(2.7)
+    assert found.nodes["n"].stub_um == pytest.approx(1.05 + 1.65)
+    assert found.nodes["m"].stub_um == pytest.approx(2.25 + 0.45)
+
+
+def test_only_tracked_nodes_with_a_swing_get_an_estimate():
+    found = route.estimate(plan(["alpha"], ["beta"], ["n", "m"]),
+                           {"alpha": array(10, 20, n=2.0, m=2.0, own=5.0), "beta": array(10, 20, n=12.0, m=12.0)},
+                           {"n": 0.5, "own": 0.2, "elsewhere": 1.0})
+    assert set(found.nodes) == {"n"}
+
+
+# -- Coupling --------------------------------------------------------------------------------------
+
+# n and m side by side over 10 um
+def pair(swings, wide=()):
+    arrays = {"alpha": array(10, 20, n=2.0, m=2.0), "beta": array(10, 20, n=12.0, m=12.0)}
+    return route.estimate(plan(["alpha"], ["beta"], ["n", "m"], wide), arrays, swings).nodes
+
+
+def test_a_still_neighbour_couples_at_minimum_space_over_the_overlap():
+    n = pair({"n": 0.5})["n"]
+    assert n.coupling_ff == pytest.approx((0.219 - 0.086) / 2 * 10)
+    assert n.neighbour == "m" and n.neighbours == {"m": n.coupling_ff}
+
+
+@pytest.mark.parametrize("n_swing, m_swing", [(0.5, -1.0), (-0.5, 1.0)])
+def test_a_neighbour_moving_the_other_way_counts_with_both_swings(n_swing, m_swing):
+    still = pair({"n": n_swing})["n"].coupling_ff
+    found = pair({"n": n_swing, "m": m_swing})
+    assert found["n"].coupling_ff == pytest.approx(still * (1 + 1.0 / 0.5))
+    assert found["m"].coupling_ff == pytest.approx(still * (1 + 0.5 / 1.0))
+
+
+@pytest.mark.parametrize("n_swing, m_swing", [(0.5, 1.0), (-0.5, -1.0)])
+def test_a_neighbour_moving_the_same_way_counts_once(n_swing, m_swing):
+    still = pair({"n": n_swing})["n"].coupling_ff
+    assert pair({"n": n_swing, "m": m_swing})["n"].coupling_ff == pytest.approx(still)
+
+
+def test_a_wide_net_couples_less_by_the_sidewall_scaling():
+    narrow = pair({"n": 0.5})["n"].coupling_ff
+    wide = pair({"n": 0.5}, wide=["n"])["n"].coupling_ff
+    assert wide == pytest.approx(narrow * (0.3 + 0.40) / (0.9 + 0.40))
+
+
+# n in the middle overlaps one neighbour over 10 um and the other over 4 um
+@pytest.mark.parametrize("long_side, short_side", [("l", "r"), ("r", "l")])
+def test_the_largest_neighbour_is_picked(long_side, short_side):
+    pins = {"n": (2.0, 12.0), long_side: (2.0, 12.0), short_side: (8.0, 12.0)}
+    arrays = {"alpha": array(10, 20, **{net: low for net, (low, _) in pins.items()}),
+              "beta": array(10, 20, **{net: high for net, (_, high) in pins.items()})}
+    n = route.estimate(plan(["alpha"], ["beta"], ["l", "n", "r"]), arrays, {"n": 0.5}).nodes["n"]
+    side = (0.219 - 0.086) / 2
+    assert n.neighbour == long_side
+    assert n.neighbours[long_side] == pytest.approx(side * 10) and n.neighbours[short_side] == pytest.approx(side * 4)
+    assert n.coupling_ff == pytest.approx(side * 14)
+
+
+# -- Refusals of the estimate ----------------------------------------------------------------------
+
+def pair_arrays():
+    return {"alpha": array(10, 20, n=2.0, m=2.0), "beta": array(10, 20, n=12.0, m=12.0)}
+
+
+@pytest.mark.parametrize("edit, said", [
+    (lambda arrays: arrays.pop("beta"),                                  "array beta"),
+    (lambda arrays: arrays.update(delta=array(5, 5, n=1.0)),            "array delta"),
+    (lambda arrays: arrays["beta"]["pins"].update(q=3.0),                "net q"),
+    (lambda arrays: arrays["beta"]["pins"].pop("m"),                     "track m"),
+    (lambda arrays: arrays["beta"].update(outline=(10, -20)),            "array beta"),
+    (lambda arrays: arrays["beta"].update(outline=(10,)),                "array beta"),
+    (lambda arrays: arrays["beta"]["pins"].update(n=20.5),               "pin n"),
+    (lambda arrays: arrays["beta"]["pins"].update(n=-0.5),               "pin n"),
+    (lambda arrays: arrays["beta"]["pins"].update(n="12"),               "pin n"),
+    (lambda arrays: arrays["beta"].pop("pins"),                          "array beta"),
+])
+def test_a_missing_or_garbled_array_fails(edit, said):
+    arrays = pair_arrays()
+    arrays["alpha"]["pins"]["q"] = 4.0
+    edit(arrays)
+    with pytest.raises(RouteError, match=said):
+        route.estimate(plan(["alpha"], ["beta"], ["n", "m"]), arrays, {"n": 0.5})
+
+
+def test_a_pin_at_the_outlines_top_edge_is_within():
+    arrays = pair_arrays()
+    arrays["beta"]["pins"]["n"] = 20.0
+    assert route.estimate(plan(["alpha"], ["beta"], ["n", "m"]), arrays, {"n": 0.5}).nodes["n"].channel_um == 18.0
+
+
+@pytest.mark.parametrize("swing", [0.0, "0.5", float("nan"), True])
+def test_a_garbled_swing_fails(swing):
+    with pytest.raises(RouteError, match="swing of n"):
+        route.estimate(plan(["alpha"], ["beta"], ["n", "m"]), pair_arrays(), {"n": swing})
+
+
+# -- Floorplan -------------------------------------------------------------------------------------
+
+def test_the_stand_in_floorplan_reads():
+    assert route.read_floorplan(PLAN) == plan(["alpha", "gamma"], ["beta"], ["n", "m"], wide=["m"])
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ("[floorplan]",                  "[plan]",                                "no \\[floorplan\\] table"),
+    ("[floorplan]\n",                "floorplan = 3\n[other]\n",              "floorplan is not a table"),
+    ('wide   = ["m"]\n',             "",                                      "no key 'wide'"),
+    ('right  = ["beta"]',            'right  = "beta"',                       "key 'right'"),
+    ('tracks = ["n", "m"]',          'tracks = ["n", 3]',                     "key 'tracks'"),
+    ('tracks = ["n", "m"]',          'tracks = ["n", ""]',                    "key 'tracks'"),
+    ('wide   = ["m"]',               'wide   = ["m"]\nwidth  = 3',            "unknown key 'width'"),
+    ('right  = ["beta"]',            'right  = ["beta", "alpha"]',            "array alpha"),
+    ('left   = ["alpha", "gamma"]',  'left   = ["alpha", "gamma", "alpha"]',  "array alpha"),
+    ('tracks = ["n", "m"]',          'tracks = ["n", "m", "n"]',              "track n"),
+    ('wide   = ["m"]',               'wide   = ["q"]',                        "wide net q"),
+    ('left   = ["alpha", "gamma"]',  'left   = ["alpha", "gamma"',            "Unclosed array"),
+])
+def test_a_garbled_floorplan_fails_naming_the_file_and_the_offender(tmp_path, old, new, said):
+    text = PLAN.read_text()
+    assert old in text, old
+    path = tmp_path / "floorplan.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(RouteError, match=rf"floorplan\.toml: .*{said}"):
+        route.read_floorplan(path)
+
+
+def test_a_missing_floorplan_file_fails(tmp_path):
+    with pytest.raises(RouteError, match="floorplan.toml"):
+        route.read_floorplan(tmp_path / "floorplan.toml")
+
+
+# -- The reference's floorplan ---------------------------------------------------------------------
+
+def test_the_committed_floorplan_places_every_array_once_and_parts_the_settling_nodes():
+    floorplan = route.read_floorplan()
+    devices = {row["array"] for row in tomllib.loads(route.MAP.read_text())["devices"]}
+    for name in devices:
+        assert (name in floorplan.left) + (name in floorplan.right) == 1, name
+    assert set(floorplan.left + floorplan.right) == devices
+    for one, other in zip(floorplan.tracks, floorplan.tracks[1:]):
+        assert not (one in SETTLING and other in SETTLING), (one, other)
+
+
+# The map's comment says its column orders give vp the shortest route of all; the swings' signs alone
+# matter for the coupling, so unit swings stand in for the analysis's
+def test_the_committed_column_orders_give_vp_its_shortest_route():
+    from itertools import permutations
+
+    from analysis import capacitance
+
+    stored = capacitance.load()
+    placed = {array: {"outline": tuple(table["outline"]), "pins": table["pins"]} for array, table in stored.items()}
+    swings = {node: (-1.0 if node in ("vp", "vc") else 1.0) for node in SETTLING}
+    plan = route.read_floorplan()
+    committed = route.estimate(plan, placed, swings).nodes["vp"].total_ff
+    for left in permutations(plan.left):
+        for right in permutations(plan.right):
+            other = Floorplan(left, right, plan.tracks, plan.wide)
+            assert route.estimate(other, placed, swings).nodes["vp"].total_ff >= committed - 1e-9, (left, right)

@@ -31,7 +31,7 @@ of its sizing (section 2.6).
 ### 2.1 The array spec
 
 An array is written as one TOML file, and the table below gives every key it takes. Every key is required but
-`outer`, which the double guard requires and every other guard refuses.
+`fold`, which defaults to 1, and `outer`, which the double guard requires and every other guard refuses.
 
 | key | type | values | default | meaning |
 |---|---|---|---|---|
@@ -41,6 +41,7 @@ An array is written as one TOML file, and the table below gives every key it tak
 | `devices` | array of strings | names as for `name`, not `dummy` | required | the matched devices in order, lettered A, B, C in the placement report |
 | `counts` | string | positive integers joined by `:`, one a device | required | units of each device, 4096 at most in all |
 | `stack` | integer | 1 to 64 | required | gates in series in each unit |
+| `fold` | integer | a divisor of `stack` | 1 | strips each unit is drawn in, side by side, `stack / fold` gates each |
 | `dummy` | string | `ring`, `ring2` | required | the dummy ring around the block, one or two slots deep |
 | `guard` | string | `ptap`, `ntap`, `double` | required | a p-tap ring (nfets), an n-tap ring in the pfet's n-well, or a p-tap ring inside an n-tap ring (nfets) |
 | `bulk` | string | a net name | required | the body net: the body, every dummy and the inner ring |
@@ -49,8 +50,8 @@ An array is written as one TOML file, and the table below gives every key it tak
 | `nets.DEVICE` | table | `{ d = NET, g = NET, s = NET }` | required | drain, gate and source nets of every unit of that device |
 
 The model ranges are these. The 5 V nfet and pfet take W from 0.42 to 1010 um and L from 0.5 to 20.2 um, and
-the native nfet W from 0.42 to 101 um and L from 0.9 to 24.95 um. The tiler draws a unit only if its gates span
-1.76 um or more, stack times L plus 0.5 um between stacked gates. Net names follow the pattern of `name`, no two
+the native nfet W from 0.42 to 101 um and L from 0.9 to 24.95 um. The tiler draws a unit only if the gates of
+each strip span 1.76 um or more, stack / fold times L plus 0.5 um between neighbouring gates. Net names follow the pattern of `name`, no two
 may differ only in case, and with a stack above 1 no net may take the form `DEVICE_UNIT_K` of the inner nets.
 Every net named becomes a port, in sorted order. A table may be written inline, as below, or under a header
 such as `[unit]` or `[nets.MA]`.
@@ -60,7 +61,7 @@ The spec below uses every key. It is `tests/cases/specs/pair3.toml`, which `make
 
 ```toml
 # --------------------------------------------------------------------------------------------------
-# pair3.toml: native pair of three-gate stacks in a double guard
+# pair3.toml: native pair of folded three-gate stacks, double guard
 # --------------------------------------------------------------------------------------------------
 
 name = "pair3"
@@ -69,6 +70,7 @@ unit = { w = 1.0, l = 8.0 }
 devices = ["MA", "MB"]
 counts = "2:2"
 stack = 3
+fold = 3
 dummy = "ring"
 guard = "double"
 bulk = "vss"
@@ -81,17 +83,35 @@ MB = { d = "db", g = "gb", s = "tail" }
 
 A refused spec names its file, the line and the reason. A missing key is named at the line of the table it
 belongs in, the end of the top-level table for a top-level key, and every missing key of the spec is named at
-once. A unit too short for the tiler is refused at the line of `unit`, and a spec whose centroids no block
-shape holds within half a pitch at the line of `counts`.
+once. A unit too short for the tiler is refused at the line of `unit`, or of `fold` where the fold shortened its
+strips. A fold of 0 or one that does not divide the stack is refused at its line, and a spec whose centroids no
+block shape holds within half a pitch at the line of `counts`.
 
 ### 2.2 Drawing
 
 Each unit is one diffusion strip with its gates across it, a body tap above it and met1 stubs up to a met2 track
 per net. A net's track runs only in the rows where a unit reaches it, from its trunk to the last slot that does,
-since an idle track adds capacitance to the net. The bulk net, which every dummy reaches, runs every row. A stack unit of K gates keeps K gates on one strip, with bare diffusion between them, so that a 40 um
-channel needs no model past the 20.2 um bins. The subcircuit writes each unit as a chain of K lines joined by the
-inner nets `DEVICE_UNIT_K`, which are no ports. A stacked dummy is a chain too, since its inner diffusions touch
-no contact and float in the layout as well.
+since an idle track adds capacitance to the net. The bulk net, which every dummy reaches, runs every row. A stack
+unit of K gates keeps K gates on one strip, with bare diffusion between them, so that a 40 um channel needs no
+model past the 20.2 um bins. The subcircuit writes each unit as a chain of K lines joined by the inner nets
+`DEVICE_UNIT_K`, which are no ports.
+
+A fold F draws each stack unit as F strips of K / F gates, one above the other, joined at alternate ends by met1.
+The lowest strip's left end is the source, whose stub climbs in a lane left of the strips, and the highest
+strip's free end is the drain. The chain keeps its order and its inner nets, so the subcircuit's unit lines are
+the same for every fold. The placer sizes its block for the folded slot, so a fold may change the slot grid and
+with it the number of dummies. A unit's centroid is its strips' mean, and the placement report, the LEF and
+`spotmatch place` give the folded outline.
+
+A dummy has every terminal of every gate on the bulk net. A stacked dummy's inner diffusions are contacted and
+strapped to the bulk with its source and drain, and the subcircuit writes each of its gates with all four
+terminals on the bulk. signoff's LVS shorts and drops such dummies on both sides, so an array's LVS, and a top
+level's that draws no dummies, compares the active devices alone.
+
+Each port leaves the array on a met2 stub at its track row, from its met1 trunk to the outline's left edge. The
+stub lies on the track of the trunk's middle row, the lower of two, and the outer net's stub leaves from the
+outer ring's lower left corner, below every track. The LEF names the trunk and the stub as the pin, and the
+placement report gives each stub's height above the outline's lower edge.
 
 The devices differ in their implants. The 5 V nfet's channel lies under nsdm and hvntm, and its body tap under
 psdm. The native nfet adds lvtn over the channel, which is how Magic tells nfet_05v0_nvt from nfet_g5v0d10v5. The
@@ -101,8 +121,8 @@ outermost ring or well, and that box is the array's outline and the LEF's size. 
 distance from the n-well to the outline, so that a top level can keep 2.0 um between any two n-wells.
 
 A double guard adds an n-tap ring 0.8 um outside the body's p-tap ring, on an n-well ring of its own. The gap is
-the 0.76 um that the rules ask from a 5 V n-tap to a p-tap. The outer ring's left side is the `outer` net's pin,
-and no unit reaches that net.
+the 0.76 um that the rules ask from a 5 V n-tap to a p-tap. The outer ring's left side and its stub are the
+`outer` net's pin, and no unit reaches that net.
 
 ### 2.3 Ports
 
@@ -184,19 +204,19 @@ its units (count times stack). A test holds the map to the sizing and to the spe
 | array | device | unit W/L (um) | devices and units | guard |
 |---|---|---|---|---|
 | vref_loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 | p-tap ring on vss |
-| vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 | p-tap ring on vss |
+| vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 in 2 strips | M9 1 | p-tap ring on vss |
 | vref_pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 | p-tap ring on vss |
 | vref_top | pfet_g5v0d10v5 | 2.5 / 20 | M1 1 | n-tap ring on vref, M1's own n-well |
 | vref_mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 2 each | n-tap ring on vdd |
 | vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each | n-tap ring on vdd |
 | vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each | n-tap ring on vdd |
-| vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 | n-tap ring on vdd |
+| vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 in 10 strips | MCB 1 | n-tap ring on vdd |
 | vref_startup | pfet_g5v0d10v5 | 0.42 / 8 | MS1 1, MS3 1 | n-tap ring on vdd |
-| vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 | MS2 1, MS4 1 | p-tap ring on vss |
+| vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 in 6 strips | MS2 1, MS4 1 | p-tap ring on vss |
 
 `make capacitance` extracts the ten arrays with `signoff extract` (Magic, capacitance only) and writes each
 net's capacitance to the supplies, to its n-well and to every other net into `analysis/capacitance.toml`, with
-each array's outline and area. The file is generated and committed, and a test holds it to a fresh extraction.
+each array's outline, area and pin stubs. The file is generated and committed, and a test holds it to a fresh extraction.
 The hand analysis reads it into its settling table (section 4).
 
 ## 3. Sign-off figures
@@ -208,28 +228,30 @@ specification row was judged on the netlist extracted by Magic, capacitance only
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
 |---|---|---|---|---|---|
-| nmirror1234 | clean | 28 devices, 5 ports | 89.385 x 46.72 | 4176.1 | 154.6 |
-| pmirror1234 | clean | 28 devices, 5 ports | 90.045 x 47.38 | 4266.3 | 635.5 |
-| native_quad | clean | 16 devices, 6 ports | 25.985 x 29.82 | 774.9 | 35.9 |
-| nstack12 | clean | 30 devices, 3 ports | 128.805 x 29.12 | 3750.8 | 85.5 |
-| native_pair_double | clean | 40 devices, 7 ports | 113.945 x 60.1 | 6848.1 | 220.5 |
-| vref_loop | clean | 24 devices, 5 ports | 68.505 x 53.02 | 3632.1 | 101.8 |
-| vref_bias | clean | 18 devices, 2 ports | 128.205 x 12.52 | 1605.1 | 23.5 |
-| vref_pairs | clean | 32 devices, 7 ports | 90.585 x 61.02 | 5527.5 | 226.3 |
-| vref_top | clean | 9 devices, 2 ports | 67.365 x 17.68 | 1191.0 | 144.0 |
-| vref_mirror | clean | 30 devices, 8 ports | 52.725 x 50.08 | 2640.5 | 421.0 |
-| vref_cascode1 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
-| vref_cascode2 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 137.3 |
-| vref_cascode_bias | clean | 90 devices, 2 ports | 620.865 x 11.44 | 7102.7 | 935.1 |
-| vref_startup | clean | 12 devices, 4 ports | 32.565 x 18.16 | 591.4 | 85.6 |
-| vref_leak | clean | 72 devices, 2 ports | 374.205 x 13.5 | 5051.8 | 101.7 |
+| nmirror1234 | clean | 28 devices, 5 ports | 89.385 x 46.72 | 4176.1 | 156.7 |
+| pmirror1234 | clean | 28 devices, 5 ports | 90.045 x 47.38 | 4266.3 | 627.9 |
+| native_quad | clean | 16 devices, 6 ports | 25.985 x 29.82 | 774.9 | 38.1 |
+| nstack12 | clean | 30 devices, 3 ports | 128.805 x 29.12 | 3750.8 | 86.3 |
+| native_pair_double | clean | 40 devices, 7 ports | 113.945 x 60.1 | 6848.1 | 223.8 |
+| vref_loop | clean | 24 devices, 5 ports | 68.505 x 53.02 | 3632.1 | 103.9 |
+| vref_bias | clean | 18 devices, 2 ports | 68.055 x 18.22 | 1240.0 | 16.4 |
+| vref_pairs | clean | 32 devices, 7 ports | 90.585 x 61.02 | 5527.5 | 229.6 |
+| vref_top | clean | 9 devices, 2 ports | 67.365 x 17.68 | 1191.0 | 139.7 |
+| vref_mirror | clean | 30 devices, 8 ports | 52.725 x 50.08 | 2640.5 | 424.4 |
+| vref_cascode1 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 141.5 |
+| vref_cascode2 | clean | 16 devices, 8 ports | 27.845 x 34.48 | 960.1 | 141.0 |
+| vref_cascode_bias | clean | 90 devices, 2 ports | 68.715 x 47.08 | 3235.1 | 379.6 |
+| vref_startup | clean | 12 devices, 4 ports | 32.565 x 18.16 | 591.4 | 85.3 |
+| vref_leak | clean | 72 devices, 2 ports | 68.055 x 39.9 | 2715.4 | 35.2 |
 
 DRC ran the KLayout deck and Magic's full rules. LVS compared device kinds and sizes, so a native unit that Magic
 read as a 5 V nfet would fail. nstack12's 30 devices are 15 units of two gates each, and vref_cascode_bias's 90
-are nine units of ten. vref_leak's 72 are twelve units of six. Every LEF covered all its metal under a pin or an obstruction. The wiring column is
-signoff's sum over every net, supplies and wells included: most of vref_cascode_bias's 935 fF is its vdd well.
-The first five arrays' wiring fell by 25 to 67 % when the tiler stopped drawing tracks in rows that do not use
-them.
+are nine units of ten. vref_leak's 72 are twelve units of six. signoff counts every unit, dummies included, and
+drops the shorted dummies before it matches, so each array also matches a schematic of its active devices
+alone. Every LEF covered all its metal under a pin or an obstruction, and every pin reached the outline on its
+met2 stub. The wiring column is signoff's sum over every net, supplies and wells included: most of
+vref_cascode_bias's 380 fF is its vdd well. Folding took vref_cascode_bias from 620.865 x 11.44 um and 935 fF,
+vref_leak from 374.205 x 13.5 um and vref_bias from 128.205 x 12.52 um to the outlines above.
 
 The mirror benches gave the rows below.
 
@@ -241,7 +263,7 @@ The mirror benches gave the rows below.
 | pmirror_ratio_err | at most 0.5 % | 6.0e-04 % worst (ff, -20 °C) | pmirror1234, as ratio_err with the outputs at the diode's VSD |
 | pmirror_ratio_vsd | at most 46.8 % | 37.73 % worst (ff, -20 °C) | pmirror1234, as ratio_vds with VSD 0.5 V and then 4.5 V |
 | pmirror_ratio_d_mismatch | at most 0.0456 | 0.0445 | pmirror1234, as ratio_d_mismatch |
-| faults | each caught | 2 of 2 caught | tiler_off_centroid by `make check-layout` ("off centroid"), netlister_three_units by lvs |
+| faults | each caught | 3 of 3 caught | tiler_off_centroid by `make check-layout` ("off centroid"), netlister_three_units and dummy_inner_floating by lvs |
 
 Each mismatch limit is 1.25 times Pelgrom's prediction, 0.02307 for the nfet and 0.03651 for the pfet, which
 `benches/README.md` derives. Forty samples give the sigma to about 11 % (one standard error). The pfet's figure
@@ -282,18 +304,20 @@ The chosen sizing is summarised below. Each group is one spotmatch array, named 
 | group | array | device | unit W/L (um) | devices and units |
 |---|---|---|---|---|
 | loop | vref_loop | nfet_g5v0d10v5 | 2.5 / 20 | M8 3, M10 1, MCS 1 |
-| bias | vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 | M9 1 |
+| bias | vref_bias | nfet_05v0_nvt | 1 / 20, stack 2 in 2 strips | M9 1 |
 | pairs | vref_pairs | nfet_g5v0d10v5 | 2.5 / 20 | M2 1, M3 2, M4 1, M5 3, M6 1, M7 3 |
 | top | vref_top | pfet_g5v0d10v5, own n-well on vref | 2.5 / 20 | M1 1 |
 | mirror | vref_mirror | pfet_g5v0d10v5 | 2.5 / 8 | M11 to M16, 2 each |
 | cascode1 | vref_cascode1 | pfet_g5v0d10v5 | 2.5 / 4 | MC11, MC12, MC13, 1 each |
 | cascode2 | vref_cascode2 | pfet_g5v0d10v5 | 2.5 / 4 | MC14, MC15, MC16, 1 each |
-| cascode bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 | MCB 1 |
+| cascode bias | vref_cascode_bias | pfet_g5v0d10v5 | 0.42 / 20, stack 10 in 10 strips | MCB 1 |
 | startup | vref_startup | pfet_g5v0d10v5 | 0.42 / 8 | MS1 1, MS3 1 |
-| leak | vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 | MS2 1, MS4 1 |
+| leak | vref_leak | nfet_05v0_nvt | 0.42 / 20, stack 6 in 6 strips | MS2 1, MS4 1 |
 
 Six single-unit mirror devices do not place, so the mirror has two units a device (6 x 5 slots). The cascodes set
-no ratio and are split into two arrays of three. The start-up's two groups are chosen, not searched.
+no ratio and are split into two arrays of three. The start-up's two groups are chosen, not searched. Each
+stacked group is then folded to the least outline area within 3:1 that `spotmatch place` gives, or the squarest
+where none is (vref_bias, 3.74:1 in two strips).
 
 The predictions below come from `make analysis` on the commit "Analysis: every group placed by spotmatch, the
 mirror doubled, cascodes and their bias sized for 4 VT". Section 5 sets them beside the schematic.
@@ -308,13 +332,15 @@ mirror doubled, cascodes and their bias sized for 4 VT". Section 5 sets them bes
 | line, numerical end-point and ngspice core whole range, worst | 0.201 and 0.292 %/V | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
-The settling and area figures below come from `make analysis` on the commit "The reference's schematic with
-cascodes and a loop-sensing start-up, its DC benches iq, tc, line and mc, and the analysis set beside it", with
-the start-up's two arrays extracted. The settling table counts the arrays' extracted capacitance as well as the
-gates. Every node meets the tau limit of 3.8 ms, vp with the least room (3.74 ms, 14 fF left for its route). Seven nodes cannot slew within the
-startup row's 19 ms on I_BIAS alone at ss, -20 °C, vref among them with M1's 132 fF well. The start-up has to
-pull them, and section 7.2 of the report gives the current each needs. The arrays take 29 262 um² of the area
-row's 50 000 um² (section 7.7 of the report). The numerical line reads 26 to 40 % under the
+The settling, route and area figures below come from `make analysis` on the commit that folded the stacks and
+gave every pin a met2 stub, with every array extracted as that commit draws it. The settling table counts the
+arrays' extracted capacitance as well as the gates. Every node meets the tau limit of 3.8 ms, vp with the least
+room (11 fF left for its route). Seven nodes cannot slew within the startup row's 19 ms on I_BIAS alone at ss,
+-20 °C, vref among them with M1's 127 fF well. The start-up has to pull them, and section 7.2 of the report
+gives the current each needs. The same section estimates the route on the floorplan of `layout/vref_map.toml`:
+12.6 fF on vp, past its room, which stays on `signoff/pending` (`spotmatch:vref:route:vp`), and 4.6 to 14.5 fF
+on the other eight nodes, each well inside its room. The arrays take 22 693 um² of the area row's 50 000 um²,
+and the planned floorplan about 172 x 206 um (section 7.7 of the report). The numerical line reads 26 to 40 % under the
 ngspice core, for the reason in section 7.4 of the report. The paper's own sizes (its Table I) miss on SKY130:
 with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
 
@@ -389,11 +415,11 @@ The other targets are these:
 
 A designer's array is written as in section 2.1, placed, then built and signed off:
 
-    target/release/spotmatch place my_pair.toml    # slot grid and centroids, nothing written
+    target/release/spotmatch place my_pair.toml    # outline, slot grid and centroids, nothing written
     make array SPEC=my_pair.toml                   # build, layout checks and sign-off into build/own/my_pair
 
-`spotmatch place` prints the grid and centroids as the placement report gives them, and refuses what build
-refuses, spec and placement alike. `make array` builds the spec into `build/own/STEM`, where STEM is the spec's
+`spotmatch place` prints the outline, the grid and the centroids as the placement report gives them, and refuses
+what build refuses, spec and placement alike. Trying each fold of a stack with it shows the outline each gives. `make array` builds the spec into `build/own/STEM`, where STEM is the spec's
 file name without `.toml`, and runs the layout checks of section 2.5 on that folder. `benches/own_array.py` then
 writes a bench and a sign-off configuration into the same folder, and `signoff run` judges the array by DRC,
 LVS, its LEF, its extraction and one row. The row `unit_match` holds each device's current per unit within 0.5 %

@@ -296,19 +296,35 @@ The chosen sizing's table below adds what signoff's extraction of each array (Ma
 
 | node | holds | gate (fF) | wiring (fF) | well (fF) | coupling (fF) | largest neighbour (fF) | load (fF) | C (fF) | dV (V) | n (mV) | slew (ms) | tau (ms) | slew + 4.6 tau (ms) | slew met, or the start-up current it needs | left for the route (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vp | gates of M11 to M16 (12 units) and of the sensor MS1 | 724 | 77 | 0 | 24 | a 9 | 0 | 825 | 0.767 | 39.0 | 73.42 | 3.74 | 90.61 | 350 pA | 14 |
-| vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 | 129 | 0 | 14 | a 5 | 0 | 572 | 0.891 | 45.2 | 59.11 | 3.00 | 72.89 | 97.7 pA | 153 |
-| a | gates of M8, M10 and MCS (5 units) | 744 | 41 | 0 | 19 | vp 9 | 0 | 805 | 0.527 | 36.1 | 49.22 | 3.37 | 64.72 | 121 pA | 103 |
-| x | gates of M9 (2 units) | 119 | 46 | 0 | 6 | a 3 | 0 | 171 | 0.026 | 19.0 | 0.51 | 0.38 | 2.25 | yes | 1549 |
-| g2 | gates of M2 and M3 (3 units) | 447 | 25 | 0 | 13 | g6 6 | 0 | 484 | 0.615 | 36.3 | 34.58 | 2.04 | 43.94 | 30.9 pA | 419 |
-| g4 | gates of M4 and M5 (4 units) | 595 | 32 | 0 | 20 | g6 12 | 0 | 648 | 0.588 | 36.3 | 44.20 | 2.73 | 56.74 | 59 pA | 255 |
-| g6 | gates of M6 and M7 (4 units) | 595 | 29 | 0 | 37 | g4 12 | 0 | 662 | 0.561 | 36.2 | 43.05 | 2.78 | 55.83 | 59.7 pA | 243 |
-| vref | the 100 fF load and M1's n-well; M1's gate is on n3 | 0 | 2 | 132 | 14 | n3 12 | 100 | 248 | 0.890 | 39.5 | 25.60 | 1.14 | 30.83 | 16 pA | 581 |
-| n3 | gate of M1 | 149 | 6 | 0 | 40 | vref 12 | 0 | 195 | 0.060 | 39.5 | 1.35 | 0.89 | 5.46 | yes | 634 |
+| vp | gates of M11 to M16 (12 units) and of the sensor MS1 | 724 | 79 | 0 | 25 | a 9 | 0 | 828 | 0.767 | 39.0 | 73.64 | 3.75 | 90.89 | 361 pA | 11 |
+| vc | gates of MC11 to MC16 and MCB (6 and 10 units) | 429 | 57 | 0 | 16 | a 5 | 0 | 501 | 0.891 | 45.2 | 51.80 | 2.63 | 63.88 | 64.5 pA | 224 |
+| a | gates of M8, M10 and MCS (5 units) | 744 | 42 | 0 | 20 | vp 9 | 0 | 807 | 0.527 | 36.1 | 49.34 | 3.38 | 64.87 | 123 pA | 101 |
+| x | gates of M9 (2 units) | 119 | 39 | 0 | 6 | a 3 | 0 | 164 | 0.026 | 19.0 | 0.49 | 0.36 | 2.16 | yes | 1555 |
+| g2 | gates of M2 and M3 (3 units) | 447 | 25 | 0 | 14 | g6 6 | 0 | 485 | 0.615 | 36.3 | 34.67 | 2.04 | 44.06 | 31.1 pA | 418 |
+| g4 | gates of M4 and M5 (4 units) | 595 | 33 | 0 | 21 | g6 12 | 0 | 649 | 0.588 | 36.3 | 44.28 | 2.73 | 56.84 | 59.3 pA | 254 |
+| g6 | gates of M6 and M7 (4 units) | 595 | 30 | 0 | 38 | g4 12 | 0 | 663 | 0.561 | 36.2 | 43.16 | 2.79 | 55.97 | 60.1 pA | 242 |
+| vref | the 100 fF load and M1's n-well; M1's gate is on n3 | 0 | 2 | 127 | 15 | n3 13 | 100 | 244 | 0.890 | 39.5 | 25.20 | 1.12 | 30.34 | 15.7 pA | 585 |
+| n3 | gate of M1 | 149 | 6 | 0 | 41 | vref 13 | 0 | 196 | 0.060 | 39.5 | 1.36 | 0.90 | 5.50 | yes | 633 |
 
 A node that I_BIAS alone cannot slew in time must be pulled by the start-up while it injects. The start-up current column gives the current that slews it in the time left after 4.6 tau. Those currents are the start-up's sizing target; they are not counted in Iq, since the start-up turns off after lock. A node whose route column is negative misses tau, which no start-up current shortens.
 
-The start-up's target, with the arrays counted: vp 350 pA, vc 97.7 pA, a 121 pA, g2 30.9 pA, g4 59 pA, g6 59.7 pA, vref 16 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 14 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
+The start-up's target, with the arrays counted: vp 361 pA, vc 64.5 pA, a 123 pA, g2 31.1 pA, g4 59.3 pA, g6 60.1 pA, vref 15.7 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 11 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
+
+The route is estimated on the floorplan of `layout/vref_map.toml`, before the top level is drawn. Two columns of arrays face one vertical channel, the left column mirrored in x, with 2.0 um between outlines. Each net that joins two arrays or more has one met3 track in the channel, 0.3 um wide with 0.3 um spaces, and vp keeps 0.9 um on each side. A track runs from its lowest pin stub to its highest, and a met2 stub crosses the channel from each array's edge to the track. The figures per length are those of Magic's extraction of 100 um test wires: met3 alone 0.086 fF/um, met3 at minimum pitch 0.219 fF/um and met2 at minimum pitch 0.232 fF/um, which the stubs take whole. A neighbour track couples over the length the two share, (0.219 - 0.086) / 2 fF/um at minimum space, less in proportion to 0.7 / (space + 0.4) um. A neighbour that moves the other way during start-up counts with both swings. Nets outside the table, the supplies, the cascode sources and sense, are taken as still. The channel is 12.3 um wide.
+
+| node | channel (um) | stubs (um) | to ground (fF) | coupling (fF) | largest neighbour (fF) | route (fF) | room (fF) | room after the route (fF) |
+|---|---|---|---|---|---|---|---|---|
+| g2 | 50.2 | 0.9 | 4.5 | 0.1 | p14 0.1 | 4.6 | 418 | 413 |
+| g4 | 49.8 | 3.3 | 5.0 | 0.1 | p15 0.1 | 5.1 | 254 | 249 |
+| g6 | 43.0 | 5.7 | 5.0 | 0.7 | p15 0.6 | 5.7 | 242 | 236 |
+| n3 | 74.4 | 8.1 | 8.3 | 1.7 | p16 1.7 | 10.0 | 633 | 623 |
+| vref | 30.5 | 10.5 | 5.1 | 0.4 | p12 0.4 | 5.4 | 585 | 580 |
+| vp | 43.8 | 24.6 | 9.5 | 3.1 | vdd 1.6 | 12.6 | 11 | -1 |
+| a | 42.1 | 15.8 | 7.3 | 5.1 | vdd 2.8 | 12.4 | 101 | 88 |
+| vc | 57.9 | 24.6 | 10.7 | 3.9 | vss 3.9 | 14.5 | 224 | 210 |
+| x | 48.9 | 2.1 | 4.7 | 5.4 | vss 3.3 | 10.1 | 1555 | 1545 |
+
+The route leaves too little room on vp (12.6 fF against 11 fF). It stands on the open list with its figure until the top level's extraction gives the route's own capacitance. The remedy for vp is the mirror's gate area trimmed and the mismatch table rerun.
 
 ### 7.3 Headroom
 
@@ -394,22 +410,37 @@ The bound is 25.3 pA, 2.4 times the most dead current and 2.4 times under the le
 
 ### 7.7 Area
 
+Each stacked group is drawn in the fold that `spotmatch place` gives the least outline area whose longer side is at most three times its shorter, or the squarest where no fold is. The folds tried:
+
+| array | fold | outline (um) | area (um²) | longer / shorter | chosen |
+|---|---|---|---|---|---|
+| vref_bias | 1 | 128.205 x 12.520 | 1605 | 10.24 |  |
+| vref_bias | 2 | 68.055 x 18.220 | 1240 | 3.74 | yes |
+| vref_cascode_bias | 1 | 620.865 x 11.440 | 7103 | 54.27 |  |
+| vref_cascode_bias | 2 | 314.715 x 15.400 | 4847 | 20.44 |  |
+| vref_cascode_bias | 5 | 130.215 x 27.280 | 3552 | 4.77 |  |
+| vref_cascode_bias | 10 | 68.715 x 47.080 | 3235 | 1.46 | yes |
+| vref_leak | 1 | 374.205 x 13.500 | 5052 | 27.72 |  |
+| vref_leak | 2 | 191.055 x 18.780 | 3588 | 10.17 |  |
+| vref_leak | 3 | 129.555 x 24.060 | 3117 | 5.38 |  |
+| vref_leak | 6 | 68.055 x 39.900 | 2715 | 1.71 | yes |
+
 Each array's outline and area come from its placement report, as `make capacitance` stored them:
 
-| array | area (um²) |
-|---|---|
-| vref_bias | 1605.1 |
-| vref_cascode1 | 960.1 |
-| vref_cascode2 | 960.1 |
-| vref_cascode_bias | 7102.7 |
-| vref_leak | 5051.8 |
-| vref_loop | 3632.1 |
-| vref_mirror | 2640.5 |
-| vref_pairs | 5527.5 |
-| vref_startup | 591.4 |
-| vref_top | 1191.0 |
+| array | outline (um) | area (um²) |
+|---|---|---|
+| vref_bias | 68.055 x 18.220 | 1240.0 |
+| vref_cascode1 | 27.845 x 34.480 | 960.1 |
+| vref_cascode2 | 27.845 x 34.480 | 960.1 |
+| vref_cascode_bias | 68.715 x 47.080 | 3235.1 |
+| vref_leak | 68.055 x 39.900 | 2715.4 |
+| vref_loop | 68.505 x 53.020 | 3632.1 |
+| vref_mirror | 52.725 x 50.080 | 2640.5 |
+| vref_pairs | 90.585 x 61.020 | 5527.5 |
+| vref_startup | 32.565 x 18.160 | 591.4 |
+| vref_top | 67.365 x 17.680 | 1191.0 |
 
-The arrays take 29262 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 20738 um² for the 2.0 um between n-wells and the route.
+The arrays take 22693 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 27307 um² for the 2.0 um between n-wells and the route. The planned floorplan's two columns and channel come to about 172 x 206 um, 35305 um², counting the 2.0 um gaps and no room for the supply pins.
 
 ## 8. The paper's sizes
 

@@ -180,43 +180,44 @@ share goes once to vss and once to vdd, and the worse of the two counts. For eve
 times three things from the ramp's end: the slew, until the node is within 10 % of the swing the analysis gives
 it (dV, from dead to live), the settling, until it stays within 1 % of dV, and the final time constant, taken
 from the tail of its own swing between 10 % and 1 %. Each cell gives the later of the two loads. `make settling`
-on the working tree of the commit of section 4 gave this table, and `tests/test_settling.py` made it again in the
-same CI run:
+on the working tree of the commit that folded the stacks and gave every pin a met2 stub gave this table, with the
+arrays extracted as that commit draws them, and `tests/test_settling.py` makes it again in every CI run:
 
 | node | analysis: dV (V) | analysis: slew + 4.6 tau (ms) | pull named | tail tau (ms) | settled, schematic (ms) | settled, arrays, supply share on vss (ms) | settled, arrays, supply share on vdd (ms) | within 19 ms |
 |---|---|---|---|---|---|---|---|---|
-| vp | 0.767 | 90.61 | 350 pA | 6.91 | 8.31 | 10.66 | 10.68 | yes |
-| vc | 0.891 | 72.89 | 97.7 pA | 5.04 | 10.36 | 13.76 | 13.78 | yes |
-| a | 0.527 | 64.72 | 121 pA | 6.12 | 11.51 | 14.64 | 14.68 | yes |
-| x | 0.026 | 2.25 | yes | 5.82 | 22.51 | 28.61 | 28.67 | no |
-| g2 | 0.615 | 43.94 | 30.9 pA | 6.69 | 9.56 | 12.81 | 12.82 | yes |
-| g4 | 0.588 | 56.74 | 59 pA | 6.75 | 10.36 | 13.46 | 13.52 | yes |
-| g6 | 0.561 | 55.83 | 59.7 pA | 6.80 | 10.96 | 14.01 | 14.07 | yes |
-| vref | 0.890 | 30.83 | 16 pA | 7.01 | 7.71 | 10.81 | 10.82 | yes |
-| n3 | 0.060 | 5.46 | yes | 6.21 | 10.26 | 7.79 | 7.83 | yes |
+| vp | 0.767 | 90.89 | 361 pA | 7.04 | 8.31 | 10.62 | 10.64 | yes |
+| vc | 0.891 | 63.88 | 64.5 pA | 5.95 | 10.36 | 13.32 | 13.34 | yes |
+| a | 0.527 | 64.87 | 123 pA | 6.36 | 11.51 | 14.57 | 14.59 | yes |
+| x | 0.026 | 2.16 | yes | 6.10 | 22.51 | 28.67 | 28.69 | no |
+| g2 | 0.615 | 44.06 | 31.1 pA | 6.95 | 9.56 | 12.72 | 12.74 | yes |
+| g4 | 0.588 | 56.84 | 59.3 pA | 6.95 | 10.36 | 13.42 | 13.44 | yes |
+| g6 | 0.561 | 55.97 | 60.1 pA | 6.95 | 10.96 | 13.97 | 13.99 | yes |
+| vref | 0.890 | 30.34 | 15.7 pA | 7.34 | 7.71 | 10.72 | 10.74 | yes |
+| n3 | 0.060 | 5.50 | yes | 6.80 | 10.26 | 7.77 | 7.82 | yes |
 
-The start-up lets go within 0.53 ms of the ramp's end, as the next table gives. Its last column is the startup
+The start-up lets go within 0.32 ms of the ramp's end, as the next table gives. Its last column is the startup
 row's figure under each case.
 
 | case | cload (fF) | start-up lets go (ms after the ramp) | last node settled | at (ms) | vref's error from 20 ms on (%) |
 |---|---|---|---|---|---|
 | schematic | 0 | 0.21 | x | 22.51 | 0.131 |
 | schematic | 100 | 0.21 | x | 22.51 | 0.146 |
-| arrays, supply share on vss | 0 | 0.49 | x | 28.59 | 0.297 |
-| arrays, supply share on vss | 100 | 0.46 | x | 28.61 | 0.327 |
-| arrays, supply share on vdd | 0 | 0.53 | x | 28.63 | 0.299 |
-| arrays, supply share on vdd | 100 | 0.52 | x | 28.67 | 0.328 |
+| arrays, supply share on vss | 0 | 0.27 | x | 28.67 | 0.296 |
+| arrays, supply share on vss | 100 | 0.27 | x | 28.67 | 0.324 |
+| arrays, supply share on vdd | 0 | 0.32 | x | 28.67 | 0.297 |
+| arrays, supply share on vdd | 100 | 0.29 | x | 28.69 | 0.324 |
 
-With the arrays' capacitance the startup row reads 0.33 % at 100 fF against 0.146 % on the schematic, with a
-margin of three to one. Every node but x is within 1 % of its swing by 14.7 ms after the ramp, inside the 19 ms
-that the row leaves. The start-up's pull is what does it. The analysis's column, on I_BIAS alone, gives 31 to
+With the arrays' capacitance the startup row reads 0.32 % at 100 fF against 0.146 % on the schematic, with a
+margin of three to one. Every node but x is within 1 % of its swing by 14.6 ms after the ramp, inside the 19 ms
+that the row leaves. The start-up's pull is what does it. The analysis's column, on I_BIAS alone, gives 30 to
 91 ms for the seven slow nodes.
 
-Node x misses. The start-up overshoots it to 0.147 V from its final value, and it returns within 1 % of its
-26 mV swing only 28.7 ms after the ramp. Its band is the strictest of all, since 0.26 mV on x is about 1.4 % of
+Node x misses. After the ramp the start-up takes it up to 0.11 to 0.12 V from its final value with the arrays'
+capacitance (the largest of |v(x) - final| after the ramp, read from the same run's waveforms), and it returns
+within 1 % of its 26 mV swing only 28.7 ms after the ramp. Its band is the strictest of all, since 0.26 mV on x is about 1.4 % of
 I_BIAS at n = 19 mV. It stays on `signoff/pending` (`spotmatch:vref:settling:x`).
 
-The tails settle with time constants of 5.0 to 7.0 ms, close together as one slow mode of the loop would make
+The tails settle with time constants of 6.0 to 7.3 ms, close together as one slow mode of the loop would make
 them, where the analysis gives each node 0.4 to 3.7 ms on its own capacitance and current. The nodes settle in
 time regardless, since the start-up leaves them close. The slow mode stays on `signoff/pending`
 (`spotmatch:vref:settling:tail`), since the top level's route adds to it.
