@@ -16,6 +16,10 @@ SUBSTRATE = ("untied_substrate", "0")
 INNER     = "inner"
 RULE      = "# " + "-" * 98
 
+# the placement report's pin table
+PIN_HEADER = "| pin | y (um) | x from (um) | x to (um) |"
+PIN_RULE   = "|---|---:|---:|---:|"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -107,13 +111,16 @@ def figure(value):
     return f"{value:.3f}"
 
 
-# outline and area of one array from its placement report
-def outline(path):
-    path = Path(path)
+def report_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise ExtractionError(f"{path}: {error.strerror or error}") from error
+
+
+# outline and area of one array from its placement report
+def outline(path):
+    text = report_text(path)
     size = re.search(rf"^\| outline \| ({NUMBER}) um x ({NUMBER}) um \|$", text, re.M)
     area = re.search(rf"^\| area \| ({NUMBER}) um² \|$", text, re.M)
     if not size or not area:
@@ -123,24 +130,21 @@ def outline(path):
 
 # y of each pin's stub above the outline's lower edge, from the report's pin table
 def pins(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ExtractionError(f"{path}: {error.strerror or error}") from error
-    _, found, section = text.partition("\n## 4. Pins\n")
-    if not found:
+    _, heading, section = report_text(path).partition("\n## 4. Pins\n")
+    if not heading:
         raise ExtractionError(f"{path}: no pin section")
-    rows = [line for line in section.splitlines() if line.startswith("|")][2:]
-    found = {}
-    for line in rows:
+    rows = [line for line in section.split("\n## ")[0].splitlines() if line.startswith("|")]
+    if rows[:2] != [PIN_HEADER, PIN_RULE]:
+        raise ExtractionError(f"{path}: the pin section has no pin table")
+    stubs = {}
+    for line in rows[2:]:
         match = re.fullmatch(rf"\| (\w+) \| ({NUMBER}) \| ({NUMBER}) \| ({NUMBER}) \|", line)
         if not match:
             raise ExtractionError(f"{path}: pin row not read: {line}")
-        found[match.group(1)] = float(match.group(2))
-    if not found:
+        stubs[match.group(1)] = float(match.group(2))
+    if not stubs:
         raise ExtractionError(f"{path}: the pin table has no rows")
-    return found
+    return stubs
 
 
 def write(folder, specs_folder, reports_folder, target):

@@ -942,7 +942,7 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
        and drain, and the netlister writes each dummy gate with all four terminals on the bulk. signoff then
        drops every dummy on both sides. A new compiler fault, ``dummy_inner_floating``, leaves the inner
        diffusions bare.
-     - ``tests/test_active_lvs.py``: ``test_every_built_array_matches_its_active_devices_alone`` (vref_bias 2
+     - ``tests/test_array_signoff.py``: ``test_every_built_array_matches_its_active_devices_alone`` (vref_bias 2
        devices, vref_cascode_bias 10, vref_leak 12, nstack12 6). ``tests/netlist.rs``:
        ``every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk``,
        ``stacked_dummies_have_every_terminal_of_every_gate_on_bulk``. Run: ``signoff run
@@ -995,7 +995,10 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
        ``a_folded_unit_is_its_fold_of_diffusions_each_with_its_share_of_the_gates``. ``tests/cli.rs``:
        ``place_gives_the_folded_outline_that_the_lef_and_the_report_give``.
        ``tests/test_layout_checks.py``: ``test_a_folded_array_from_spotmatch_passes_every_check``.
-       ``tests/test_analysis.py``: the fold tests. Run: ``make test-array`` on pair3, folded in three.
+       ``tests/test_analysis.py``: the fold tests. ``tests/test_array_signoff.py``:
+       ``test_every_stacked_corner_case_is_clean_in_drc_lvs_and_lef``, six stacked and folded specs of
+       ``tests/cases/specs/folds/`` (gates of 0.5 to 4 um, one to four strips, all three devices) through
+       signoff's DRC, LVS and LEF checks. Run: ``make test-array`` on pair3, folded in three.
    * - F2
      - No fold of vref_bias keeps within 3:1. Unfolded it is 128.2 x 12.5 um (10.2:1), and in two strips
        68.1 x 18.2 um (3.74:1).

@@ -357,14 +357,14 @@ fn unit_cell(name: &str, g: &UnitGeometry, device: Device, tracks: [usize; 4], d
         stub(&mut c, g, g.lane_x0(), first.y0, tracks[0]);
     }
     for j in 0..fold - 1 {
-        let (x, low, high) = if j % 2 == 0 {
+        let (x, low, high) = if j.is_multiple_of(2) {
             (right_x, &ends[j].1, &ends[j + 1].1)
         } else {
             (left_x, &ends[j].0, &ends[j + 1].0)
         };
         c.add(MET1, over_mcons(x, low, high));
     }
-    let (drain_x, drain_mcons) = if (fold - 1) % 2 == 0 {
+    let (drain_x, drain_mcons) = if (fold - 1).is_multiple_of(2) {
         (right_x, &ends[fold - 1].1)
     } else {
         (left_x, &ends[fold - 1].0)

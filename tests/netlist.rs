@@ -144,14 +144,9 @@ fn the_committed_stack_array_writes_a_chain_per_unit() {
 
 #[test]
 fn every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk() {
-    let folder = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays"));
-    let mut specs = 0;
-    for entry in std::fs::read_dir(folder).unwrap() {
-        let path = entry.unwrap().path();
-        if path.extension().and_then(|e| e.to_str()) != Some("toml") {
-            continue;
-        }
-        let s = spec::load(&path).unwrap();
+    let specs = common::committed_specs();
+    assert!(specs.len() >= 15, "{} specs in arrays/", specs.len());
+    for (path, s) in specs {
         let n = netlist(&s);
         let d = lines_of(&n, "Xdummy_");
         assert_eq!(d.len(), dummy_count(&s) * s.stack as usize, "{}", path.display());
@@ -159,7 +154,5 @@ fn every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk() {
             let f: Vec<&str> = l.split(' ').collect();
             assert_eq!(f[1..5], [s.bulk.as_str(); 4], "{}: {l}", path.display());
         }
-        specs += 1;
     }
-    assert!(specs >= 15, "{specs} specs in arrays/");
 }

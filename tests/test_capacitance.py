@@ -144,6 +144,8 @@ def test_the_pin_table_gives_each_stub_height(tmp_path):
     ("# report\n", "no pin section"),
     ("# report\n\n" + PIN_TABLE.replace("| vdd | 30.370 |", "| vdd | high |"), "pin row not read"),
     ("# report\n\n" + PIN_TABLE.split("| vc |")[0], "the pin table has no rows"),
+    ("# report\n\n" + PIN_TABLE.replace("|---|---:|---:|---:|\n", ""), "no pin table"),
+    ("# report\n\n" + PIN_TABLE.replace("| pin | y (um) |", "| pin | x (um) |"), "no pin table"),
 ])
 def test_a_missing_or_garbled_pin_table_fails(tmp_path, text, said):
     path = tmp_path / "vref_cascode_bias.report.md"

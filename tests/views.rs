@@ -199,17 +199,12 @@ fn the_layout_starts_at_the_origin() {
 
 #[test]
 fn every_pin_of_every_committed_array_touches_the_outline_on_met2() {
-    let folder = std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays"));
-    let mut specs = 0;
-    for entry in std::fs::read_dir(folder).unwrap() {
-        let path = entry.unwrap().path();
-        if path.extension().and_then(|e| e.to_str()) != Some("toml") {
-            continue;
-        }
-        let spec = spec::load(&path).unwrap();
+    let specs = common::committed_specs();
+    assert!(specs.len() >= 15, "{} specs in arrays/", specs.len());
+    for (k, (path, spec)) in specs.into_iter().enumerate() {
         let grid = place::place(&spec);
         let layout = draw::draw(&spec, &grid).unwrap();
-        let m = macro_of(&format!("all-{specs}"), &lef::lef(&layout, &spec).unwrap());
+        let m = macro_of(&format!("all-{k}"), &lef::lef(&layout, &spec).unwrap());
         let names: Vec<String> = m.pins.iter().map(|p| p.name.clone()).collect();
         assert_eq!(names, spec.ports(), "{}", path.display());
         for pin in &m.pins {
@@ -217,7 +212,5 @@ fn every_pin_of_every_committed_array_touches_the_outline_on_met2() {
             let stubs = rects(&met2.unwrap_or_else(|| panic!("{}: {} has no met2", path.display(), pin.name)).geometries);
             assert!(stubs.iter().any(|r| r.x0 == 0 && r.y0 >= 0 && r.y1 <= layout.bbox.y1), "{}: {}", path.display(), pin.name);
         }
-        specs += 1;
     }
-    assert!(specs >= 15, "{specs} specs in arrays/");
 }

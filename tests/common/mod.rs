@@ -4,6 +4,8 @@
 
 use std::path::PathBuf;
 
+use spotmatch::spec::{self, Spec};
+
 pub const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/");
 
 /// Full path of case `name`, e.g. "specs/m1234.toml"
@@ -22,4 +24,23 @@ pub fn case(name: &str) -> String {
 #[allow(dead_code)]
 pub fn base() -> String {
     case("specs/m1234.toml")
+}
+
+/// Every spec of arrays/, read, in file name order; panics on a spec that does not read
+#[allow(dead_code)]
+pub fn committed_specs() -> Vec<(PathBuf, Spec)> {
+    let folder = PathBuf::from(concat!(env!("CARGO_MANIFEST_DIR"), "/arrays"));
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|e| panic!("cannot read {}: {e}", folder.display()))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().and_then(|e| e.to_str()) == Some("toml"))
+        .collect();
+    paths.sort();
+    paths
+        .into_iter()
+        .map(|path| {
+            let read = spec::load(&path).unwrap_or_else(|e| panic!("{e}"));
+            (path, read)
+        })
+        .collect()
 }
