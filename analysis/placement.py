@@ -88,7 +88,7 @@ def spec_text(name, group):
         "devices = [" + ", ".join(f'"{device}"' for device in devices) + "]",
         f'counts  = "{counts}"',
         f"stack   = {group.stack}",
-        *([f"fold    = {group.fold}"] if getattr(group, "fold", 1) > 1 else []),
+        *([f"fold    = {group.fold}"] if group.fold > 1 else []),
         'dummy   = "ring"',
         f'guard   = "{guard}"',
         f'bulk    = "{bulk(group)}"',
@@ -149,6 +149,9 @@ class Placer:
 
 # Least outline area among the folds within MOST_ASPECT, fewer strips on a tie; where none is, the squarest
 def choose_fold(outlines):
+    if not outlines:
+        raise PlacementError("no outline to choose a fold from")
+
     def aspect(item):
         _, width, height = item
         return max(width, height) / min(width, height)

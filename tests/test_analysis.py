@@ -612,6 +612,11 @@ def test_fold_takes_the_least_area_within_three_to_one_in_either_order():
     assert placement.choose_fold([(2, 30.01, 10.0), (4, 20.0, 20.0)]) == (4, 20.0, 20.0)
 
 
+def test_fold_of_no_outlines_fails():
+    with pytest.raises(placement.PlacementError, match="no outline"):
+        placement.choose_fold([])
+
+
 def test_fold_ties_go_to_fewer_strips_and_none_within_takes_the_squarest():
     assert placement.choose_fold([(4, 20.0, 10.0), (2, 10.0, 20.0)]) == (2, 10.0, 20.0)
     assert placement.choose_fold([(1, 100.0, 10.0), (2, 70.0, 20.0)]) == (2, 70.0, 20.0)

@@ -253,5 +253,7 @@ The items below stay on `signoff/pending`:
 - the start-up's share after extraction, since the iq bench finds MS1 and MS3 by their schematic names
   (`spotmatch:vref:share_extracted`);
 - the settling of node x and the loop's slow mode (section 7);
+- the route's capacitance on vp, estimated at 12.6 fF against the 11 fF that vp has left before tau passes 3.8 ms
+  (vref hand analysis, section 7.2; `spotmatch:vref:route:vp`);
 - iq at sf, 80 °C, startup at fs, -20 °C with the arrays' capacitance, and the alive bound's margin at fs,
   -20 °C (section 9).
