@@ -1060,7 +1060,37 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 16. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Own arrays: make array SPEC=FILE signs off a designer's spec in
+``.ci/run`` ran on a clean clone of the commit "Top-level compiler: fold = F draws stack units in F strips,
+stacked dummies strapped to the bulk, every pin carried to the outline on met2; the analysis folds each stack and
+estimates the route per settling node on the map's floorplan; report writer in analysis/report.py; review rows P1
+to P4 and F1 to F5", on 2026-12-25, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``,
+``taskset -c 0,1`` and a copy of the shared folder beside the clone. It was green in 13 min 2 s. Its results were
+as follows:
+
+- ``make check-layout`` passed all 60 checks of the fifteen arrays, three of them folded;
+- 138 Rust tests passed and 1 was ignored;
+- 567 Python tests passed;
+- ``make test-array`` ended ``SIGNOFF PASS array-pair3``, pair3 now folded in three;
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, and its faults check caught all three faults,
+  ``dummy_inner_floating`` by lvs on nstack12;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``, and its faults check caught both faults on the
+  patches made again (F5).
+
+Beside it, ``make`` and then ``make test`` ran on another fresh clone of the commit "Shared readers: report text in
+capacitance.py, the committed specs in the Rust tests' common module, one partial sign-off helper for the
+dummy-free LVS and the folded corner cases; pin table read strictly", on cores 2 and 3 with an empty HOME, as
+the README gives them. Both passed, in 17 min 53 s together, with 569 Python tests.
+
+The report writer's move was checked on its own before the fold and the route were added. ``make analysis`` ran
+twice with one copy of the spotmatch binary, on the committed tree and on the tree with the writer moved, and both
+``report.md`` and ``sizing.toml`` were the same byte for byte, and the same as the committed files.
+
+Before the folds were chosen, four stacked and folded stand-ins of the reference's three stacked arrays (vref_bias
+in two strips, vref_cascode_bias in ten, vref_leak in six and nstack12 in two) passed signoff's DRC, LVS and LEF
+checks on the first build. The LVS of vref_cascode_bias in ten strips matched 10 devices and 2 ports after the 80
+dummy gates were dropped.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "Own arrays: make array SPEC=FILE signs off a designer's spec in
 build/own with a unit_match bench; the README's spec table and complete spec; outer ring refusals; review rows R1
 to R10", on 2026-12-25, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1``
 and a copy of the shared folder beside the clone. It was green in 12 min 58 s. Its results were as follows:
