@@ -105,7 +105,7 @@ with it the number of dummies. A unit's centroid is its strips' mean, and the pl
 
 A dummy has every terminal of every gate on the bulk net. A stacked dummy's inner diffusions are contacted and
 strapped to the bulk with its source and drain, and the subcircuit writes each of its gates with all four
-terminals on the bulk. signoff's LVS shorts and drops such dummies on both sides, so an array's LVS, and a top
+terminals on the bulk. signoff's LVS drops such shorted dummies on both sides, so an array's LVS, and a top
 level's that draws no dummies, compares the active devices alone.
 
 Each port leaves the array on a met2 stub at its track row, from its met1 trunk to the outline's left edge. The
