@@ -279,7 +279,7 @@ def main(argv):
     areas = {array: stored[array]["area_um2"] for array in sorted(stored) if not stale}
 
     # the route's estimate on the planned channel, from the stored outlines and pin stubs
-    planned = floorplan = None
+    planned = None
     if settle_extracted is not None:
         floorplan = route.read_floorplan()
         placed = {array: {"outline": tuple(table["outline"]), "pins": table["pins"]} for array, table in stored.items()}

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from analysis import budgets, relations, route, sizing, sweep
+from analysis import budgets, relations, sizing, sweep
 from analysis.benches import CORE_TEMPERATURES, run_loop
 from analysis.fit import RESIDUAL_LIMITS
 from analysis.model import Design, Group, Solver
@@ -450,11 +450,7 @@ def build_report(v):
         text = (f"The arrays take {total:.0f} um² in all. The stretch row asks under 50 000 um² for the block, "
                 f"which leaves {50000 - total:.0f} um² for the 2.0 um between n-wells and the route.")
         if v["planned"] is not None:
-            floorplan = v["floorplan"]
-            width = (max(stored[array]["outline"][0] for array in floorplan.left) + v["planned"].channel_width_um
-                     + max(stored[array]["outline"][0] for array in floorplan.right))
-            height = max(sum(stored[array]["outline"][1] for array in column) + route.GAP_UM * (len(column) - 1)
-                         for column in (floorplan.left, floorplan.right))
+            width, height = v["planned"].block_um
             text += (f" The planned floorplan's two columns and channel come to about {width:.0f} x {height:.0f} um, "
                      f"{width * height:.0f} um², counting the 2.0 um gaps and no room for the supply pins.")
         r.add(text, "")

@@ -105,6 +105,8 @@ class NodeLoad:
 class Route:
     channel_width_um: float
     nodes: dict
+    # the two columns and the channel, width and height, gaps counted
+    block_um: tuple = (0.0, 0.0)
 
 
 def number(value):
@@ -159,8 +161,9 @@ def estimate(floorplan, arrays, swings):
 
     # absolute y of every pin
     reached = {}
+    widths, heights = [], []
     for column in COLUMNS:
-        offset = 0.0
+        offset, widest = 0.0, 0.0
         for array in getattr(floorplan, column):
             if array not in arrays:
                 raise RouteError(f"array {array} of the floorplan has no outline or pins")
@@ -168,6 +171,9 @@ def estimate(floorplan, arrays, swings):
             for net, y in pins.items():
                 reached.setdefault(net, []).append((array, column, offset + y))
             offset += height + GAP_UM
+            widest = max(widest, arrays[array]["outline"][0])
+        widths.append(widest)
+        heights.append(max(0.0, offset - GAP_UM))
 
     # nets joining arrays against the tracks
     for net, pins in sorted(reached.items()):
@@ -206,4 +212,4 @@ def estimate(floorplan, arrays, swings):
         coupling = sum(neighbours.values())
         largest = max(neighbours, key=neighbours.get) if coupling > 0 else None
         nodes[node] = NodeLoad(length, stub, ground, coupling, ground + coupling, largest, neighbours)
-    return Route(width, nodes)
+    return Route(width, nodes, (widths[0] + width + widths[1], max(heights)))

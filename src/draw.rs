@@ -100,6 +100,24 @@ impl Layout {
     pub fn top(&self) -> &Cell {
         self.cells.last().expect("a layout has a top cell")
     }
+
+    /// Each rectangle of `pin_layer` in the top cell with the one `label_layer` label that lies on it; a
+    /// rectangle with no label or with two is refused
+    pub fn labelled(&self, pin_layer: Layer, label_layer: Layer) -> Result<Vec<(String, Rect)>, String> {
+        let top = self.top();
+        let mut found = Vec::new();
+        for (layer, r) in top.rects.iter().filter(|(l, _)| *l == pin_layer) {
+            let on = |x: i64, y: i64| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1;
+            let names: Vec<&String> =
+                top.labels.iter().filter(|l| l.layer == label_layer && on(l.x, l.y)).map(|l| &l.text).collect();
+            match names.as_slice() {
+                [name] => found.push(((*name).clone(), *r)),
+                [] => return Err(format!("{} rectangle at ({}, {}) nm carries no label", layer.name, r.x0, r.y0)),
+                _ => return Err(format!("{} rectangle at ({}, {}) nm carries labels {names:?}", layer.name, r.x0, r.y0)),
+            }
+        }
+        Ok(found)
+    }
 }
 
 // -- Tiler spacings -------------------------------------------------------------------------------

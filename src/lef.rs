@@ -44,18 +44,10 @@ fn geometries(layer_name: &str, rects: &[Rect]) -> LefLayerGeometries {
 /// Each port's pin rectangles in the top cell, found by the label of the same metal that lies on them: the
 /// met1 trunk and the met2 stub to the outline
 fn pins(layout: &Layout, spec: &Spec) -> Result<BTreeMap<String, Vec<(Layer, Rect)>>, String> {
-    let top = layout.top();
     let mut found: BTreeMap<String, Vec<(Layer, Rect)>> = BTreeMap::new();
     for (pin_layer, label_layer, metal) in PIN_LAYERS {
-        for (layer, r) in top.rects.iter().filter(|(l, _)| *l == pin_layer) {
-            let on = |x: i64, y: i64| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1;
-            let names: Vec<&String> =
-                top.labels.iter().filter(|l| l.layer == label_layer && on(l.x, l.y)).map(|l| &l.text).collect();
-            match names.as_slice() {
-                [name] => found.entry((*name).clone()).or_default().push((metal, *r)),
-                [] => return Err(format!("{} rectangle at ({}, {}) nm carries no label", layer.name, r.x0, r.y0)),
-                _ => return Err(format!("{} rectangle at ({}, {}) nm carries labels {names:?}", layer.name, r.x0, r.y0)),
-            }
+        for (name, r) in layout.labelled(pin_layer, label_layer)? {
+            found.entry(name).or_default().push((metal, r));
         }
     }
     for port in spec.ports() {

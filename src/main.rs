@@ -154,7 +154,7 @@ fn make(path: &Path) -> Result<Array, String> {
     // Views
     let gds = gds::bytes(&layout).map_err(|e| format!("{file}: {e}"))?;
     let lef = lef::lef(&layout, &spec).map_err(|e| format!("{file}: {e}"))?;
-    let report = report::report(&spec, &grid, &layout, &file.to_string());
+    let report = report::report(&spec, &grid, &layout, &file.to_string()).map_err(|e| format!("{file}: {e}"))?;
     let spice = netlist::netlist(&spec);
     let summary = summary(&grid, &layout);
     let mut cells = vec![layout.top().name.clone()];

@@ -4,13 +4,14 @@
 
 use std::fmt::Write;
 
-use crate::draw::{self, Layout, Rect};
+use crate::draw::{self, Layout};
 use crate::kit::{MET2_LABEL, MET2_PIN};
 use crate::place::{centroid_offsets, letter, Grid, Slot};
 use crate::spec::Spec;
 
-/// The report of `spec`, placed as `grid` and drawn as `layout`; `source` names the spec file
-pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String {
+/// The report of `spec`, placed as `grid` and drawn as `layout`; `source` names the spec file. A pin stub
+/// without its one label is refused.
+pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> Result<String, String> {
     let mut out = String::new();
     let width = layout.bbox.width() as f64 / 1000.0;
     let height = layout.bbox.height() as f64 / 1000.0;
@@ -59,25 +60,13 @@ pub fn report(spec: &Spec, grid: &Grid, layout: &Layout, source: &str) -> String
     .unwrap();
     writeln!(out, "| pin | y (um) | x from (um) | x to (um) |").unwrap();
     writeln!(out, "|---|---:|---:|---:|").unwrap();
-    for (net, stub) in stubs(layout) {
+    let mut stubs = layout.labelled(MET2_PIN, MET2_LABEL)?;
+    stubs.sort_by(|a, b| a.0.cmp(&b.0));
+    for (net, stub) in stubs {
         let um = |v: i64| v as f64 / 1000.0;
         writeln!(out, "| {net} | {:.3} | {:.3} | {:.3} |", um((stub.y0 + stub.y1) / 2), um(stub.x0), um(stub.x1)).unwrap();
     }
-    out
-}
-
-/// Each port's met2 stub, found by the met2 label on it, sorted by net
-fn stubs(layout: &Layout) -> Vec<(String, Rect)> {
-    let top = layout.top();
-    let mut found: Vec<(String, Rect)> = Vec::new();
-    for (_, r) in top.rects.iter().filter(|(l, _)| *l == MET2_PIN) {
-        let label = top.labels.iter().find(|l| l.layer == MET2_LABEL && r.x0 <= l.x && l.x <= r.x1 && r.y0 <= l.y && l.y <= r.y1);
-        if let Some(label) = label {
-            found.push((label.text.clone(), *r));
-        }
-    }
-    found.sort_by(|a, b| a.0.cmp(&b.0));
-    found
+    Ok(out)
 }
 
 /// Distance from the n-well to the outline: one figure where all sides agree, else each side's

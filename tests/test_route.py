@@ -85,6 +85,9 @@ def test_one_net_between_facing_arrays_is_the_hand_figure():
     assert n.ground_ff == pytest.approx(0.7248) and n.coupling_ff == 0.0
     assert n.total_ff == pytest.approx(0.7248) and n.neighbour is None
 
+    # block: alpha 10 wide over gamma, 20 + 2 + 4 um tall, beside the channel and beta, 8 x 30 um
+    assert found.block_um == pytest.approx((10 + 0.9 + 8, 30))
+
 
 # Worked by hand: n wide keeps 0.9 um each side, so n's centre is at 1.05 um, m's at 2.25 um in a 2.7 um
 # channel; m's stubs are 2.25 um on the left and 0.45 um on the right

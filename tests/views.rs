@@ -119,6 +119,17 @@ fn a_port_without_a_labelled_pin_is_refused() {
 }
 
 #[test]
+fn a_stub_without_its_met2_label_is_refused_by_the_lef_and_the_report() {
+    let (spec, grid, mut layout) = drawn(&base());
+    let top = layout.cells.last_mut().unwrap();
+    top.labels.retain(|l| !(l.layer == MET2_LABEL && l.text == "o3"));
+    let e = lef::lef(&layout, &spec).unwrap_err();
+    assert!(e.starts_with("met2.pin rectangle at ") && e.contains("carries no label"), "{e}");
+    let e = report::report(&spec, &grid, &layout, "arrays/m1234.toml").unwrap_err();
+    assert!(e.starts_with("met2.pin rectangle at ") && e.contains("carries no label"), "{e}");
+}
+
+#[test]
 fn a_pin_carrying_two_labels_is_refused() {
     let (spec, _, mut layout) = drawn(&base());
     let top = layout.cells.last_mut().unwrap();
@@ -142,7 +153,7 @@ fn an_outline_off_the_origin_is_refused() {
 #[test]
 fn the_report_holds_the_grid_offsets_counts_and_area() {
     let (spec, grid, layout) = drawn(&base());
-    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml").unwrap();
     assert!(text.starts_with("# m1234: placement report\n"));
     assert!(text.contains(&format!("```\n{}```", grid.letters(&spec.devices))), "{text}");
 
@@ -161,14 +172,14 @@ fn the_report_holds_the_grid_offsets_counts_and_area() {
 #[test]
 fn the_report_says_why_the_y_pitch_follows_the_nets() {
     let (spec, grid, layout) = drawn(&base());
-    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml").unwrap();
     assert!(text.contains("The slot pitch is 20.880 um in x and 6.300 um in y. The y pitch holds the unit's \
                            2.500 um width and one met2 track for each of the array's 5 nets that reach a unit, \
                            0.500 um apart"), "{text}");
 
     let more = base().replace(r#"MD = { d = "o4", g = "g", s = "vss" }"#, r#"MD = { d = "o4", g = "g", s = "o5" }"#);
     let (spec, grid, wider) = drawn(&more);
-    let text = report::report(&spec, &grid, &wider, "arrays/m1234.toml");
+    let text = report::report(&spec, &grid, &wider, "arrays/m1234.toml").unwrap();
     assert_eq!(wider.pitch_y - layout.pitch_y, 500);
     assert!(text.contains("6.800 um in y") && text.contains("the array's 6 nets"), "{text}");
 }
@@ -176,13 +187,13 @@ fn the_report_says_why_the_y_pitch_follows_the_nets() {
 #[test]
 fn the_report_gives_the_n_well_to_outline_distance() {
     let (spec, grid, layout) = drawn(&base());
-    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml").unwrap();
     assert!(text.contains("| n-well to outline | no n-well |"), "{text}");
 
     // The well is drawn as one rectangle, and the outline lies 0.3 um outside it
     let pfet = base().replace("nfet_g5v0d10v5", "pfet_g5v0d10v5").replace("ptap", "ntap");
     let (spec, grid, layout) = drawn(&pfet);
-    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml");
+    let text = report::report(&spec, &grid, &layout, "arrays/m1234.toml").unwrap();
     let well = layout.top().rects.iter().find(|(l, _)| l.name == "nwell").unwrap().1;
     assert_eq!(Some(well), layout.well);
     assert_eq!((well.x0, well.y0, layout.bbox.x1 - well.x1, layout.bbox.y1 - well.y1), (300, 300, 300, 300));
