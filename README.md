@@ -222,8 +222,10 @@ The hand analysis reads it into its settling table (section 4).
 ## 3. Sign-off figures
 
 The figures below come from `signoff run signoff/arrays.toml` with signoff 1.6c on 2026-12-25, in the CI run on
-a clean clone of the commit "README: make and make test first, targets in a table; review rows E1 to E9; listed
-misses closed". Its verdict was `SIGNOFF PASS arrays`. Every
+a clean clone of the commit "Top-level compiler: fold = F draws stack units in F strips, stacked dummies strapped
+to the bulk, every pin carried to the outline on met2; the analysis folds each stack and estimates the route per
+settling node on the map's floorplan; report writer in analysis/report.py; review rows P1 to P4 and F1 to F5".
+Its verdict was `SIGNOFF PASS arrays`, and the mirror rows read as in the run before the folds. Every
 specification row was judged on the netlist extracted by Magic, capacitance only. The cells gave these figures:
 
 | array | drc | lvs | lef size (um) | area (um²) | wiring (fF) |
