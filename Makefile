@@ -15,8 +15,8 @@ VENV        := $(CURDIR)/build/venv
 PYTHON      ?= $(VENV)/bin/python
 export PYTHON
 
-.PHONY: all views arrays netlist schematic venv check-layout analysis analysis-check analysis-schematic specs
-.PHONY: capacitance capacitance-check settling signoff-arrays signoff-vref crossings array
+.PHONY: all views arrays netlist top picture schematic venv check-layout analysis analysis-check analysis-schematic specs
+.PHONY: capacitance capacitance-check block-capacitance block-capacitance-check settling signoff-arrays signoff-vref crossings array
 .PHONY: test test-rust test-python test-array pending clean
 
 all: views signoff-arrays signoff-vref
@@ -28,7 +28,7 @@ $(SPOTMATCH): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
 
 # every view, no sign-off
-views: arrays netlist
+views: arrays netlist top
 
 # build/arrays is emptied first, so that no view of a removed or renamed spec stays behind
 arrays: $(SPOTMATCH)
@@ -41,6 +41,15 @@ netlist: xschem/vref.sch xschem/vref.sym xschem/xschemrc
 	mkdir -p build/netlist
 	xschem -q -x -n -s --rcfile xschem/xschemrc -o build/netlist --tcl 'set top_is_subckt 1' xschem/vref.sch
 	test -s build/netlist/vref.spice
+
+# the block: the arrays of the map placed and routed; after arrays, which empties build/arrays
+top: arrays venv
+	rm -f build/gds/vref.gds
+	$(PYTHON) layout/vref_top.py layout/vref_map.toml build/arrays build/gds/vref.gds
+
+# the floorplan's picture in the docs
+picture: top
+	$(PYTHON) layout/vref_picture.py build/gds/vref.gds doc/vref_floorplan.png
 
 # the schematic, typed out of analysis/sizing.toml
 schematic: venv
@@ -96,6 +105,17 @@ capacitance-check: views venv
 capacitance: capacitance-check
 	cp build/extract/capacitance.toml analysis/capacitance.toml
 
+# per-node capacitance of the whole block, from signoff's extraction of build/gds/vref.gds, into build for
+# the test that holds the committed table to it
+block-capacitance-check: views venv
+	signoff extract signoff/vref.toml vref --out build/extract-block/log --to build/extract-block
+	$(PYTHON) -m analysis.block build/extract-block/vref.spice analysis/capacitance.toml layout/vref_map.toml \
+	    build/extract-block/block.toml
+
+# the same table for the route's section of the analysis
+block-capacitance: block-capacitance-check
+	cp build/extract-block/block.toml analysis/block.toml
+
 # -- Sign-off --------------------------------------------------------------------------------------
 
 # SIGNOFF OPEN passes only while every failing item is on signoff/pending
@@ -133,7 +153,7 @@ crossings: views
 test-rust:
 	$(CARGO) test --locked
 
-test-python: views venv analysis-check capacitance-check
+test-python: views venv analysis-check capacitance-check block-capacitance-check
 	$(PYTHON) -m pytest -q tests
 
 # the README's spec, which no file of arrays/ holds

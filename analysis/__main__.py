@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import budgets, capacitance, route, sizing, specs, startup, sweep
+from analysis import block, budgets, capacitance, route, sizing, specs, startup, sweep
 from analysis.benches import run_core, run_real_core
 from analysis.fit import read
 from analysis.kit import has_bin
@@ -285,6 +285,13 @@ def main(argv):
         placed = {array: {"outline": tuple(table["outline"]), "pins": table["pins"]} for array, table in stored.items()}
         swings = {row["node"]: -row["dv"] if row["falls"] else row["dv"] for row in settle_extracted}
         planned = route.estimate(floorplan, placed, swings)
+
+    # the route as the block's extraction gives it, where the block is of these arrays and this floorplan
+    drawn = None
+    if planned is not None:
+        table = block.load()
+        if not block.stale(table, stored):
+            drawn = route.extracted(table, stored, swings)
 
     report = build_report(locals())
     (out / "report.md").write_text(report.text())

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from analysis import budgets, relations, sizing, sweep
+from analysis import budgets, relations, route, sizing, sweep
 from analysis.benches import CORE_TEMPERATURES, run_loop
 from analysis.fit import RESIDUAL_LIMITS
 from analysis.model import Design, Group, Solver
@@ -333,8 +333,9 @@ def build_report(v):
     if planned is not None:
         r.add("The route is estimated on the floorplan of `layout/vref_map.toml`, before the top level is drawn. "
               "Two columns of arrays face one vertical channel, the left column mirrored in x, with 2.0 um between "
-              "outlines. Each net that joins two arrays or more has one met3 track in the channel, 0.3 um wide "
-              "with 0.3 um spaces, and vp keeps 0.9 um on each side. A track runs from its lowest pin stub to its "
+              "outlines. Each net that joins two arrays or more has one met3 track in the channel, "
+              f"{route.TRACK_WIDTH_UM:.2f} um wide with {route.TRACK_SPACE_UM:.1f} um spaces, and vp keeps "
+              f"{route.WIDE_SPACE_UM:.2f} um on each side. A track runs from its lowest pin stub to its "
               "highest, and a met2 stub crosses the channel from each array's edge to the track. The figures per "
               "length are those of Magic's extraction of 100 um test wires: met3 alone 0.086 fF/um, met3 at "
               "minimum pitch 0.219 fF/um and met2 at minimum pitch 0.232 fF/um, which the stubs take whole. A "
@@ -354,7 +355,11 @@ def build_report(v):
                  "route (fF)", "room (fF)", "room after the route (fF)"], rows)
         short = [(node, load.total_ff, settle_by_node[node]["left"] * 1e15) for node, load in planned.nodes.items()
                  if load.total_ff > settle_by_node[node]["left"] * 1e15]
-        if short:
+        if short and v["drawn"] is not None:
+            r.add("The estimate leaves too little room on " + ", ".join(
+                f"{node} ({total:.1f} fF against {left:.1f} fF)" for node, total, left in short)
+                + ". The drawn route below is the figure that counts.", "")
+        elif short:
             which = "It stands" if len(short) == 1 else "Each stands"
             r.add("The route leaves too little room on " + ", ".join(
                 f"{node} ({total:.1f} fF against {left:.0f} fF)" for node, total, left in short)
@@ -363,6 +368,35 @@ def build_report(v):
                 "table rerun.", "")
         else:
             r.add("Every node keeps room after the route.", "")
+
+    drawn = v["drawn"]
+    if drawn is not None:
+        r.add("The block as drawn (`make top`, layout/vref_top.py) and extracted by signoff (`make block-capacitance`) "
+              "gives the route's own figures below: each node's capacitance in the block less the same node's in "
+              "its arrays alone. The still column counts every coupling once, as the table above does; the next "
+              "counts a neighbour that moves the other way with both swings, as the estimate does, and is the "
+              "one set against the room. The gaps between arrays are those of the reports, 1.4 um between n-wells "
+              "at 0.3 um from their outlines and 0.7 um elsewhere, not the estimate's 2.0 um.", "")
+        settle_by_node = {row["node"]: row for row in settle_table}
+        rows = []
+        for node, figure in drawn.items():
+            left = settle_by_node[node]["left"] * 1e15
+            estimate = planned.nodes[node].total_ff if node in planned.nodes else float("nan")
+            neighbour = f"{figure.neighbour} {figure.neighbours[figure.neighbour]:.1f}" if figure.neighbour else "none"
+            rows.append((node, f"{estimate:.1f}", f"{figure.still_ff:.1f}", f"{figure.total_ff:.1f}", neighbour,
+                         f"{figure.total_ff / estimate:.2f}", f"{left:.1f}", f"{left - figure.total_ff:.1f}"))
+        r.table(["node", "estimate (fF)", "extracted, still (fF)", "extracted, swings counted (fF)",
+                 "largest neighbour (fF)", "extracted / estimate", "room (fF)", "room after the route (fF)"], rows)
+        past = [(node, figure.total_ff, settle_by_node[node]["left"] * 1e15) for node, figure in drawn.items()
+                if figure.total_ff > settle_by_node[node]["left"] * 1e15]
+        if past:
+            r.add("The drawn route passes the room on " + ", ".join(
+                f"{node} ({total:.2f} fF against {left:.2f} fF)" for node, total, left in past)
+                + ", a risk to the startup row that stands on the open list with its figure.", "")
+        else:
+            r.add("Every node keeps room after the drawn route.", "")
+    elif planned is not None:
+        r.add("No drawn route is given while the block's extraction is of other arrays or another floorplan.", "")
 
     head, cascode, real = v["head"], v["cascode"], v["real"][("ss", -20)]
     r.add("### 7.3 Headroom", "",

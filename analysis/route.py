@@ -9,15 +9,19 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
 MAP     = ROOT / "layout" / "vref_map.toml"
-KEYS    = ("left", "right", "tracks", "wide")
+KEYS    = ("left", "right", "mirrored", "tracks", "wide")
 COLUMNS = ("left", "right")
+
+# the supplies and substrate as one net, as the block's table writes them
+SUPPLY = "supplies"
 
 # The n-well rule's 2.0 um is the largest spacing any two arrays need, so every length is an upper bound
 GAP_UM = 2.0
 
 # -- Channel geometry ------------------------------------------------------------------------------
 
-TRACK_WIDTH_UM = 0.3
+# met3.1 allows 0.3 um, but a via2 wants 0.065 um of met3 on every side (m3.4)
+TRACK_WIDTH_UM = 0.33
 TRACK_SPACE_UM = 0.3
 WIDE_SPACE_UM  = 2 * TRACK_SPACE_UM + TRACK_WIDTH_UM
 
@@ -45,6 +49,7 @@ class Floorplan:
     right: tuple
     tracks: tuple
     wide: frozenset
+    mirrored: frozenset = frozenset()
 
 
 def read_floorplan(path=MAP):
@@ -85,7 +90,16 @@ def read_floorplan(path=MAP):
         if net not in plan["tracks"]:
             raise RouteError(f"{path}: wide net {net} has no track")
 
-    return Floorplan(tuple(plan["left"]), tuple(plan["right"]), tuple(plan["tracks"]), frozenset(plan["wide"]))
+    # Pins leave an array on its left edge, so the left column alone is mirrored to face the channel
+    for array in plan["mirrored"]:
+        if array not in plan["left"]:
+            raise RouteError(f"{path}: mirrored array {array} is not in the left column, whose pins face the channel")
+    for array in plan["left"]:
+        if array not in plan["mirrored"]:
+            raise RouteError(f"{path}: array {array} of the left column is not mirrored, so its pins face away")
+
+    return Floorplan(tuple(plan["left"]), tuple(plan["right"]), tuple(plan["tracks"]), frozenset(plan["wide"]),
+                     frozenset(plan["mirrored"]))
 
 
 # -- Estimate --------------------------------------------------------------------------------------
@@ -213,3 +227,55 @@ def estimate(floorplan, arrays, swings):
         largest = max(neighbours, key=neighbours.get) if coupling > 0 else None
         nodes[node] = NodeLoad(length, stub, ground, coupling, ground + coupling, largest, neighbours)
     return Route(width, nodes, (widths[0] + width + widths[1], max(heights)))
+
+
+# -- Extracted route -------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class RouteFigure:
+    still_ff: float
+    total_ff: float
+    neighbour: str
+    neighbours: dict
+
+
+# fF from a node to each other net, summed over every array that has the node as a port
+def arrays_table(stored, node):
+    table, found = {}, False
+    for nets in stored.values():
+        row = nets.get(node) if isinstance(nets, dict) else None
+        if not isinstance(row, dict):
+            continue
+        found = True
+        table[SUPPLY] = table.get(SUPPLY, 0.0) + row["ground"] + row["well"]
+        for other, value in row["coupling"].items():
+            table[other] = table.get(other, 0.0) + value
+    if not found:
+        raise RouteError(f"node {node} is in no extracted array")
+    return table
+
+
+# What the block's extraction puts on each node beyond its arrays alone. still counts every coupling once,
+# as the settling table does; total counts a neighbour that moves the other way with both swings, as the
+# estimate does.
+def extracted(block_table, stored, swings):
+    for node, swing in swings.items():
+        if not number(swing) or swing == 0:
+            raise RouteError(f"swing of {node} is not a signed non-zero voltage")
+    nodes = {}
+    for node, swing in swings.items():
+        row = block_table.get(node)
+        if not isinstance(row, dict) or not isinstance(row.get("to"), dict):
+            raise RouteError(f"node {node} is not in the block's table")
+        arrays = arrays_table(stored, node)
+        added = {other: row["to"].get(other, 0.0) - arrays.get(other, 0.0) for other in set(row["to"]) | set(arrays)}
+        neighbours = {}
+        for other, value in added.items():
+            factor = 1.0
+            if other in swings and (swings[other] > 0) != (swing > 0):
+                factor += abs(swings[other]) / abs(swing)
+            neighbours[other] = value * factor
+        coupled = {other: value for other, value in neighbours.items() if other != SUPPLY and value > 0}
+        largest = max(sorted(coupled), key=coupled.get) if coupled else None
+        nodes[node] = RouteFigure(sum(added.values()), sum(neighbours.values()), largest, neighbours)
+    return nodes

@@ -110,8 +110,10 @@ mode changes, one of budgets. Their findings follow.
      - The top level places exactly the arrays of ``layout/vref_map.toml``. ``make views`` empties
        ``build/arrays`` before spotmatch runs.
      - Makefile target ``arrays`` removes ``build/arrays`` first. The startup_removed patch deletes the
-       start-up's two array specs and their map rows, and its copy builds with ``make views``. The top level
-       that places from the map is not built (``spotmatch:vref:layout``).
+       start-up's two array specs, their map rows and their places in the floorplan, and its copy builds with
+       ``make views``. ``layout/floorplan.py`` reads only the arrays that the map's floorplan names and refuses
+       one that no device row maps. ``tests/test_floorplan.py``: the map refusals. Run: ``startup_removed``
+       built with 8 arrays and caught (section 16).
    * - R8
      - ``.ci/run`` with an empty HOME. ``cargo`` is rustup's proxy and found no toolchain, so CI failed at its
        first step.
@@ -572,10 +574,12 @@ the tiler, and L1 and L4 are held by the settling table and the placement report
      - minor
      - The LEF's SIZE is the thick-oxide marker, which holds everything an array draws, its n-well too. The
        placement report gives the distance from the n-well to the outline, 0.300 um on every side of each
-       pfet array, so two pfet arrays stand at least 1.4 um apart. The top's DRC is not run yet.
+       pfet array. The top level's floorplanner takes each gap from the two reports, 2.0 um less both
+       distances and never under 0.7 um, so two pfet arrays stand 1.4 um apart.
      - ``tests/views.rs``: ``the_report_gives_the_n_well_to_outline_distance``.
        ``tests/test_layout_checks.py``: ``test_the_report_well_clearance_matches_the_gds``.
-       ``spotmatch:vref:layout`` on ``signoff/pending``.
+       ``tests/test_floorplan.py``: the well-gap tests, both orders. Run: drc of the block ``vref`` in
+       ``signoff run signoff/vref.toml``, KLayout's deck and Magic's full rules (section 16).
    * - L5
      - A second simulation of the committed sizing with real cascoded mirrors read each mirror's VSD at 47 to
        50 mV (2.2 VT) at 2.5 V, ss, -20 °C, where the analysis gave 71 mV (3.3 VT), and the line at 0.29 to
@@ -921,8 +925,8 @@ up while R1 to R8 were mended.
 One review read the plan's sections on the top level and tried them on the built arrays: signoff's LVS of the
 reference's arrays against their active devices alone, a scan of every LEF pin's met2 access, Magic's
 extraction of 100 um test wires, and DRC of arrays placed side by side. P1 to P4 are its findings. F1 to F5
-came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 come with the top level, on
-``signoff/pending`` as ``spotmatch:vref:layout``.
+came up while P1 to P3 were mended, and B1 to B6 while the block was drawn and signed off. The block's own runs
+for P1 to P4 are those of section 16.
 
 .. list-table::
    :header-rows: 1
@@ -946,7 +950,8 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
        devices, vref_cascode_bias 10, vref_leak 12, nstack12 6). ``tests/netlist.rs``:
        ``every_dummy_of_every_committed_array_has_all_four_terminals_on_the_bulk``,
        ``stacked_dummies_have_every_terminal_of_every_gate_on_bulk``. Run: ``signoff run
-       signoff/arrays.toml``, ``dummy_inner_floating`` caught by lvs on nstack12 (section 16).
+       signoff/arrays.toml``, ``dummy_inner_floating`` caught by lvs on nstack12, and lvs of the block ``vref``
+       in ``signoff run signoff/vref.toml``, 48 devices and 3 ports with the dummies dropped (section 16).
    * - P2
      - Every pin was a met1 trunk just inside the array's left edge, crossed above and below by the bulk's met2
        tracks. None of the 34 signal pins of the eight arrays could be reached on met2 from the top or bottom
@@ -954,11 +959,13 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
      - serious
      - Each port leaves on a met2 stub at its trunk's middle track row, out to the outline's left edge, and the
        outer net's stub leaves from the outer ring's lower left corner. The LEF names trunk and stub as the
-       pin, and the placement report gives each stub's height. Routing to the stubs comes with the top level.
+       pin, and the placement report gives each stub's height. The top level carries each stub on met2 to its
+       net's met3 track in one channel between two columns, the left one mirrored.
      - ``tests/views.rs``: ``every_pin_of_every_committed_array_touches_the_outline_on_met2``,
        ``the_lef_gives_the_outline_and_each_port_on_its_met1_trunk_and_met2_stub``,
        ``the_lef_covers_every_other_piece_of_metal_with_obs``. ``tests/test_capacitance.py``:
-       ``test_the_pin_table_gives_each_stub_height``. Run: signoff's lef, drc and lvs of every array (section
+       ``test_the_pin_table_gives_each_stub_height``. ``tests/test_floorplan.py``: the channel, stub and climb
+       tests. Run: signoff's lef, drc and lvs of every array, and drc and lvs of the block ``vref`` (section
        16).
    * - P3
      - vp had 29 fF of room before tau passes 3.8 ms, and a straightforward route took about 32 fF. The
@@ -967,19 +974,23 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
      - The analysis estimates the route per settling node on the floorplan that ``layout/vref_map.toml`` now
        holds, from the plan's per-length figures, and sets it beside the room (vref hand analysis, section
        7.2). The column orders are the ones that give vp the least route, its track has two spaces on each
-       side, and no two settling nodes are neighbours. vp is still short, 12.6 fF against 11 fF, and stands on
-       the open list with its figure. The remedy, the mirror's gate area trimmed, waits for the block's
-       extraction.
+       side, and no two settling nodes are neighbours. The estimate put vp at 12.6 fF against 11 fF. The block's
+       extraction gives the drawn route's own figure beside it: 11.0 fF on vp against 11.4 fF of room, so vp
+       keeps 0.3 fF and the mirror is not trimmed. Signoff's startup row on the extracted block reads 0.347 %
+       at ss, -20 °C, 100 fF.
      - ``tests/test_route.py``: ``test_met3_alone_is_the_tech_files_area_and_perimeter`` and
        ``test_met2_at_minimum_pitch_is_the_tech_files_area_and_sidewall`` (hand calculations from Magic's
        sky130A.tech, 0.0857 against 0.086 fF/um and 0.2297 against 0.232 fF/um, a doubled figure failing),
-       ``test_the_committed_column_orders_give_vp_its_shortest_route`` and the estimate's own tests.
-       ``signoff/pending``: ``spotmatch:vref:route:vp``.
+       ``test_the_committed_column_orders_give_vp_its_shortest_route``,
+       ``test_the_extracted_route_on_vp_is_the_estimate_within_a_third`` (a factor of 2 either way fails) and
+       the estimate's and the extracted route's own tests. ``analysis/report.md``, section 7.2. Run: the
+       startup row of ``signoff run signoff/vref.toml`` after extraction (section 16).
    * - P4
      - Two p-tap arrays abutted failed KLayout's psdm.1, and at a 0.1 um gap hvi.2a.
      - minor
-     - Arrays without wells stand 0.7 um apart in the top level.
-     - Comes with the top level: ``signoff/pending``, ``spotmatch:vref:layout``.
+     - Arrays without wells stand 0.7 um apart in the top level, and so does a pfet array beside an nfet one.
+     - ``tests/test_floorplan.py``: the gaps without wells and of one well against none. Run: drc of the block
+       ``vref``, both decks, with vref_bias, vref_loop and vref_leak 0.7 um from their neighbours (section 16).
    * - F1
      - vref_cascode_bias was 620.9 x 11.4 um and vref_leak 374.2 x 13.5 um, and a block around them would have
        been about 620 um wide.
@@ -1028,6 +1039,60 @@ came up while P1 to P3 were mended. P4 and the block's own runs for P1 to P3 com
        sense's track from the floorplan, and ``tiler_off_centroid`` was made again on the new tiler.
      - Run: ``signoff run signoff/vref.toml`` and ``signoff run signoff/arrays.toml``, every fault caught
        (section 16).
+   * - B1
+     - A met3 track of 0.3 um, the estimate's width, cannot hold a via2, which wants 0.065 um of met3 on every
+       side (m3.4), 0.33 um in all.
+     - minor
+     - Tracks are 0.33 um wide with 0.3 um spaces, and the estimate takes the same width, which widens the
+       channel from 12.3 to 12.9 um. The met2 under each via2 is a 0.37 x 0.28 um pad (via2.4, via2.5).
+     - ``tests/test_route.py``: the hand-worked channel tests at 0.33 um. ``tests/test_floorplan.py``:
+       ``test_the_via_pad_is_0_37_by_0_28_um``. Run: drc of the block (section 16).
+   * - B2
+     - Once the block had a layout, signoff ran the iq bench on the extracted netlist, whose devices are
+       renumbered. The probes of MS1 and MS3 by name failed, the iq row lost its figure at every corner, and
+       ``ibias_widened`` could no longer be judged.
+     - serious
+     - The deck holds a replica of MS1 and of MS3, biased by E sources from the block's own nets (``xdut.vp``,
+       ``xdut.sense``, ``xdut.a``) and fed from supplies of their own. On the schematic they agree with the
+       probes by name within 0.04 %.
+     - ``tests/test_vref_benches.py``: ``test_iq_replicas_against_the_devices`` (a factor of 2, a swapped
+       device and a swapped gate and drain each fail), and the share tests on the stand-in, both orders. Run:
+       ``ibias_widened`` caught on the extracted iq row (section 16).
+   * - B3
+     - After extraction the psrr row misses at -20 °C: -26.08 dB at ss, 3.3 V and -32.85 dB at tt, 3.3 V,
+       against -40 dB, where the schematic gave -44.7 dB at ss. The same netlist with its capacitors taken out
+       gives -44.72 dB.
+     - serious
+     - None here. The miss is the wiring's capacitance working into the loop's high-impedance nodes at
+       picoamp currents, spread over vp, a and the rest (vref layout datasheet, section 6). The loop's current
+       and the capacitance on vp and a belong to the five-corner sizing.
+     - ``signoff/pending``: ``vref:spec:psrr`` with its figures. Run: psrr after extraction (section 16).
+   * - B4
+     - With the start-up removed, the startup bench on the extracted block never ended at some corners:
+       ngspice cut its step below 1e-16 s at the ramp's corner, where the dead block's supply current is
+       femtoamps on picofarads of wiring, against the sign-off's 0.1 fA tolerance. Others stopped with no
+       figure. signoff would wait 30 minutes a run.
+     - serious
+     - The startup deck holds currents to 100 fA, 50 times under the least branch current; at 10 fA some
+       dead runs still stalled under signoff's ngspice settings. At all 18 points of the row the live block's
+       figure moves by at most 0.00003 % from its value at 0.1 fA (0.34721 against 0.34720 % at ss, -20 °C,
+       100 fF), and every dead run ends within 2 s.
+     - Run: ``startup_removed`` caught on the extracted startup row, and the startup row itself (section 16).
+   * - B5
+     - The ``mirrored`` key that the map gained stopped ``startup_removed`` from applying, and the patch's text
+       still said the iq bench read MS1 and MS3 by name.
+     - minor
+     - The patch was made again on the new map, and its text says what the replicas do without sense.
+     - Run: both faults built, placed, routed and caught (section 16).
+   * - B6
+     - The floorplanner let the map reader's own error through untranslated, so ``make top`` ended in a
+       traceback on a map that names an array twice, and a track lengthened to m3.6's least length could end
+       off the 5 nm grid.
+     - minor
+     - The map's refusals come out as the floorplanner's, by name, and a lengthened track is placed on the
+       grid.
+     - ``tests/test_floorplan.py``: ``test_an_array_the_map_names_twice_fails_by_name``,
+       ``test_a_stretched_track_stays_on_the_grid``.
 
 15. Listed misses
 =================

@@ -150,7 +150,8 @@ def test_make_empties_only_what_it_builds():
     assert removals["arrays"] == ["rm -rf build/arrays"]
     assert removals["netlist"] == ["rm -rf build/netlist"]
     assert removals["array"] == ["rm -rf $(OWN)"]
-    others = {t: lines for t, lines in removals.items() if lines and t not in ("arrays", "netlist", "array")}
+    assert removals["top"] == ["rm -f build/gds/vref.gds"]
+    others = {t: lines for t, lines in removals.items() if lines and t not in ("arrays", "netlist", "array", "top")}
     assert not others, others
 
 

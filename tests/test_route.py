@@ -73,31 +73,31 @@ def test_met2_at_minimum_pitch_is_the_tech_files_area_and_sidewall():
 # -- Hand-worked plans -----------------------------------------------------------------------------
 
 # Worked by hand: gamma stands 20 + 2 um up the left column, so n runs from beta's pin at 17 um to gamma's at
-# 23 um; the one track's centre is 0.45 um into a 0.9 um channel, so each stub is 0.45 um; ground is
-# 0.086 x 6 + 0.232 x 0.9 = 0.7248 fF and no neighbour couples
+# 23 um; the one 0.33 um track's centre is 0.465 um into a 0.93 um channel, so each stub is 0.465 um; ground is
+# 0.086 x 6 + 0.232 x 0.93 = 0.73176 fF and no neighbour couples
 def test_one_net_between_facing_arrays_is_the_hand_figure():
     found = route.estimate(plan(["alpha", "gamma"], ["beta"], ["n"]),
                            {"alpha": array(10, 20), "gamma": array(6, 4, n=1.0), "beta": array(8, 30, n=17.0)},
                            {"n": 0.5})
     n = found.nodes["n"]
-    assert found.channel_width_um == pytest.approx(0.9)
-    assert n.channel_um == pytest.approx(6.0) and n.stub_um == pytest.approx(0.9)
-    assert n.ground_ff == pytest.approx(0.7248) and n.coupling_ff == 0.0
-    assert n.total_ff == pytest.approx(0.7248) and n.neighbour is None
+    assert found.channel_width_um == pytest.approx(0.93)
+    assert n.channel_um == pytest.approx(6.0) and n.stub_um == pytest.approx(0.93)
+    assert n.ground_ff == pytest.approx(0.73176) and n.coupling_ff == 0.0
+    assert n.total_ff == pytest.approx(0.73176) and n.neighbour is None
 
     # block: alpha 10 wide over gamma, 20 + 2 + 4 um tall, beside the channel and beta, 8 x 30 um
-    assert found.block_um == pytest.approx((10 + 0.9 + 8, 30))
+    assert found.block_um == pytest.approx((10 + 0.93 + 8, 30))
 
 
-# Worked by hand: n wide keeps 0.9 um each side, so n's centre is at 1.05 um, m's at 2.25 um in a 2.7 um
-# channel; m's stubs are 2.25 um on the left and 0.45 um on the right
+# Worked by hand: n wide keeps 0.93 um each side, so n's centre is at 1.095 um, m's at 2.355 um in a 2.82 um
+# channel; m's stubs are 2.355 um on the left and 0.465 um on the right
 def test_stubs_reach_each_tracks_centre_from_its_own_side():
     found = route.estimate(plan(["alpha"], ["beta"], ["n", "m"], wide=["n"]),
                            {"alpha": array(10, 20, n=2.0, m=2.0), "beta": array(10, 20, n=12.0, m=12.0)},
                            {"n": 0.5, "m": 0.5})
-    assert found.channel_width_um == pytest.approx(2.7)
-    assert found.nodes["n"].stub_um == pytest.approx(1.05 + 1.65)
-    assert found.nodes["m"].stub_um == pytest.approx(2.25 + 0.45)
+    assert found.channel_width_um == pytest.approx(2.82)
+    assert found.nodes["n"].stub_um == pytest.approx(1.095 + 1.725)
+    assert found.nodes["m"].stub_um == pytest.approx(2.355 + 0.465)
 
 
 def test_only_tracked_nodes_with_a_swing_get_an_estimate():
@@ -138,7 +138,7 @@ def test_a_neighbour_moving_the_same_way_counts_once(n_swing, m_swing):
 def test_a_wide_net_couples_less_by_the_sidewall_scaling():
     narrow = pair({"n": 0.5})["n"].coupling_ff
     wide = pair({"n": 0.5}, wide=["n"])["n"].coupling_ff
-    assert wide == pytest.approx(narrow * (0.3 + 0.40) / (0.9 + 0.40))
+    assert wide == pytest.approx(narrow * (0.3 + 0.40) / (0.93 + 0.40))
 
 
 # n in the middle overlaps one neighbour over 10 um and the other over 4 um
@@ -195,22 +195,26 @@ def test_a_garbled_swing_fails(swing):
 # -- Floorplan -------------------------------------------------------------------------------------
 
 def test_the_stand_in_floorplan_reads():
-    assert route.read_floorplan(PLAN) == plan(["alpha", "gamma"], ["beta"], ["n", "m"], wide=["m"])
+    assert route.read_floorplan(PLAN) == Floorplan(("alpha", "gamma"), ("beta",), ("n", "m"), frozenset(["m"]),
+                                                   frozenset(["alpha", "gamma"]))
 
 
 @pytest.mark.parametrize("old, new, said", [
     ("[floorplan]",                  "[plan]",                                "no \\[floorplan\\] table"),
     ("[floorplan]\n",                "floorplan = 3\n[other]\n",              "floorplan is not a table"),
-    ('wide   = ["m"]\n',             "",                                      "no key 'wide'"),
-    ('right  = ["beta"]',            'right  = "beta"',                       "key 'right'"),
-    ('tracks = ["n", "m"]',          'tracks = ["n", 3]',                     "key 'tracks'"),
-    ('tracks = ["n", "m"]',          'tracks = ["n", ""]',                    "key 'tracks'"),
-    ('wide   = ["m"]',               'wide   = ["m"]\nwidth  = 3',            "unknown key 'width'"),
-    ('right  = ["beta"]',            'right  = ["beta", "alpha"]',            "array alpha"),
-    ('left   = ["alpha", "gamma"]',  'left   = ["alpha", "gamma", "alpha"]',  "array alpha"),
-    ('tracks = ["n", "m"]',          'tracks = ["n", "m", "n"]',              "track n"),
-    ('wide   = ["m"]',               'wide   = ["q"]',                        "wide net q"),
-    ('left   = ["alpha", "gamma"]',  'left   = ["alpha", "gamma"',            "Unclosed array"),
+    ('wide     = ["m"]\n',             "",                                       "no key 'wide'"),
+    ('right    = ["beta"]',            'right    = "beta"',                      "key 'right'"),
+    ('tracks   = ["n", "m"]',          'tracks   = ["n", 3]',                    "key 'tracks'"),
+    ('tracks   = ["n", "m"]',          'tracks   = ["n", ""]',                   "key 'tracks'"),
+    ('wide     = ["m"]',               'wide     = ["m"]\nwidth    = 3',         "unknown key 'width'"),
+    ('right    = ["beta"]',            'right    = ["beta", "alpha"]',           "array alpha"),
+    ('left     = ["alpha", "gamma"]',  'left     = ["alpha", "gamma", "alpha"]', "array alpha"),
+    ('tracks   = ["n", "m"]',          'tracks   = ["n", "m", "n"]',             "track n"),
+    ('wide     = ["m"]',               'wide     = ["q"]',                       "wide net q"),
+    ('left     = ["alpha", "gamma"]',  'left     = ["alpha", "gamma"',           "Unclosed array"),
+    ('mirrored = ["alpha", "gamma"]\n', "",                                      "no key 'mirrored'"),
+    ('mirrored = ["alpha", "gamma"]',  'mirrored = ["alpha"]',                   "array gamma of the left column"),
+    ('mirrored = ["alpha", "gamma"]',  'mirrored = ["alpha", "gamma", "beta"]',  "mirrored array beta"),
 ])
 def test_a_garbled_floorplan_fails_naming_the_file_and_the_offender(tmp_path, old, new, said):
     text = PLAN.read_text()
@@ -254,3 +258,75 @@ def test_the_committed_column_orders_give_vp_its_shortest_route():
         for right in permutations(plan.right):
             other = Floorplan(left, right, plan.tracks, plan.wide)
             assert route.estimate(other, placed, swings).nodes["vp"].total_ff >= committed - 1e-9, (left, right)
+
+
+# -- Extracted route -------------------------------------------------------------------------------
+
+def stored_arrays():
+    return {"alpha": {"n": {"ground": 3.0, "well": 1.0, "coupling": {"m": 2.0, "inner": 0.5}}},
+            "beta":  {"n": {"ground": 1.0, "well": 0.0, "coupling": {"m": 1.0}},
+                      "m": {"ground": 4.0, "well": 0.0, "coupling": {"n": 3.0}}}}
+
+
+def block_table(n_to_m=4.0):
+    return {"n": {"to": {"supplies": 6.0, "m": n_to_m, "inner": 0.5}},
+            "m": {"to": {"supplies": 5.0, "n": n_to_m}}}
+
+
+# Worked by hand: n has 5 fF to the supplies in its arrays and 6 in the block, 3 fF to m in its arrays and
+# 4 in the block, so the route adds 1 + 1 = 2 fF; m falls 1.0 V while n rises 0.5 V, so the coupling counts
+# 1 + 1.0 / 0.5 = 3 times and the total is 1 + 3 = 4 fF
+def test_the_extracted_route_is_the_block_less_its_arrays():
+    found = route.extracted(block_table(), stored_arrays(), {"n": 0.5, "m": -1.0})["n"]
+    assert found.still_ff == pytest.approx(2.0)
+    assert found.total_ff == pytest.approx(4.0)
+    assert found.neighbour == "m" and found.neighbours["m"] == pytest.approx(3.0)
+
+
+def test_a_neighbour_moving_the_same_way_counts_once_in_the_block():
+    found = route.extracted(block_table(), stored_arrays(), {"n": 0.5, "m": 1.0})["n"]
+    assert found.total_ff == pytest.approx(found.still_ff)
+
+
+# The arrays hold 3 fF of n to m and none to p, so the block adds 3 and 2 fF in one case, 0.5 and 5 fF in the
+# other
+@pytest.mark.parametrize("to_m, to_p, largest", [(6.0, 2.0, "m"), (3.5, 5.0, "p")])
+def test_the_largest_added_neighbour_is_picked(to_m, to_p, largest):
+    table = {"n": {"to": {"supplies": 5.0, "m": to_m, "p": to_p, "inner": 0.5}}}
+    found = route.extracted(table, stored_arrays(), {"n": 0.5})["n"]
+    assert found.neighbour == largest
+
+
+@pytest.mark.parametrize("edit, said", [
+    (lambda table, stored: table.pop("n"),                  "node n is not in the block"),
+    (lambda table, stored: table["n"].pop("to"),            "node n is not in the block"),
+    (lambda table, stored: [nets.pop("n") for nets in stored.values()], "node n is in no extracted array"),
+])
+def test_a_node_missing_from_either_side_fails(edit, said):
+    table, stored = block_table(), stored_arrays()
+    edit(table, stored)
+    with pytest.raises(RouteError, match=said):
+        route.extracted(table, stored, {"n": 0.5})
+
+
+@pytest.mark.parametrize("swing", [0.0, "0.5", float("nan")])
+def test_a_garbled_swing_of_the_extracted_route_fails(swing):
+    with pytest.raises(RouteError, match="swing of n"):
+        route.extracted(block_table(), stored_arrays(), {"n": swing})
+
+
+# The estimate and the block's extraction are two ways to the route on vp; within 35 % of each other, a
+# factor of 2 either way fails
+def test_the_extracted_route_on_vp_is_the_estimate_within_a_third():
+    from analysis import block, capacitance
+
+    stored = capacitance.load()
+    table = block.load()
+    assert not block.stale(table, stored)
+    placed = {array: {"outline": tuple(entry["outline"]), "pins": entry["pins"]} for array, entry in stored.items()}
+    swings = {node: (-1.0 if node in ("vp", "vc") else 1.0) for node in SETTLING}
+    estimate = route.estimate(route.read_floorplan(), placed, swings).nodes["vp"].total_ff
+    drawn = route.extracted(table, stored, swings)["vp"].total_ff
+    assert 0.65 < drawn / estimate < 1.35, (drawn, estimate)
+    assert not 0.65 < 2 * drawn / estimate < 1.35
+    assert not 0.65 < drawn / (2 * estimate) < 1.35

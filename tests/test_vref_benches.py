@@ -2,6 +2,7 @@
 # test_vref_benches.py: the reference's decks on stand-in cells
 # --------------------------------------------------------------------------------------------------
 
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -14,6 +15,7 @@ from test_mirror_bench import MissingFigure, figure, figures, run_deck
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES   = Path(__file__).resolve().parent / "cases" / "vref"
+NETLIST = ROOT / "build" / "netlist" / "vref.spice"
 DECKS   = ("iq", "tc", "line", "mc", "psrr", "startup")
 
 # Guard bounds of every deck
@@ -29,7 +31,8 @@ SUPPLIES = np.linspace(2.5, 5.5, 61)
 # -- Stand-in cell ---------------------------------------------------------------------------------
 
 # vref(T, vdd) = v0 + slope (T - 27) + curve (T - t_turn)^2 + line (vdd - 3.3), iq from vdd to vss,
-# and the two start-up pfets each carrying its own current
+# and the two start-up pfets each carrying its own current, set by the voltages of vp and sense.
+# Without the start-up, the pfets and the sources of vp, sense and a go: those nets are gone.
 def stand_in(v0=0.9, slope=0.0, curve=0.0, t_turn=30.0, line=0.0, iq=10e-9, sense=40e-12, inject=10e-12,
              ports="vdd vss vref", startup=True, vdd=True):
     params = {
@@ -41,7 +44,7 @@ def stand_in(v0=0.9, slope=0.0, curve=0.0, t_turn=30.0, line=0.0, iq=10e-9, sens
     text = text.replace(".subckt vref vdd vss vref", f".subckt vref {ports}")
     if not startup:
         text = "\n".join(line for line in text.splitlines()
-                         if not re.match(r"(?i)^(xms\d|isense|iinject)\b", line)) + "\n"
+                         if not re.match(r"(?i)^(xms\d|bvp|bsense|va)\b", line)) + "\n"
     if not vdd:
         text = text.replace(".param vdd=3.3\n", "")
     return text
@@ -107,10 +110,96 @@ def test_iq_share_both_pfets(tmp_path, sense, inject):
     assert figure(out, "startup_pct") == pytest.approx(65e-12 / total * 100, rel=1e-3)
 
 
+# Without the start-up, the replicas read nets that nothing drives: ngspice stops on the singular
+# matrix, and prints no share of 0 nor any other figure
 def test_iq_without_startup_gives_no_share(tmp_path):
-    out = run(tmp_path, "iq", stand_in(startup=False))
+    cell = stand_in(startup=False)
+    elements = [line.split() for line in cell.lower().splitlines() if line.strip() and line[0] not in "*.+"]
+    assert not [tokens for tokens in elements if {"vp", "sense", "a"} & set(tokens)]
+    out = run(tmp_path, "iq", cell)
     with pytest.raises(MissingFigure):
         figure(out, "startup_pct")
+    assert out.returncode != 0, out.stdout
+    assert re.search(r"singular matrix:\s+check node xdut\.(vp|sense|a)\b", out.stderr), out.stderr
+    assert figures(out.stdout) == {}, figures(out.stdout)
+
+
+# -- iq on the schematic: the replicas against the devices' own probes ----------------------------
+
+# The kit's files and parameters as signoff's run.sp has them, at one corner
+KIT_PARAMS = (
+    "MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1",
+)
+KIT_FILES = (
+    "continuous/parameters_fet_{corner}.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/{corner}.spice",
+    "corners/{corner}/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+)
+
+# MS1's and MS3's own probes by the schematic's names, the replicas' channels by theirs, and the
+# currents that the deck reads from the replicas' supplies
+PROBES = """
+let ms1_id = abs(@m.xdut.xms1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ms1_ibd = abs(@m.xdut.xms1.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+let ms3_id = abs(@m.xdut.xms3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ms3_ibd = abs(@m.xdut.xms3.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+let rep1_id = abs(@m.xrep1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let rep3_id = abs(@m.xrep3.msky130_fd_pr__pfet_g5v0d10v5[id])
+print ms1_id
+print ms1_ibd
+print ms3_id
+print ms3_ibd
+print rep1_id
+print rep3_id
+print sense_a
+print inject_a
+"""
+
+
+# The deck as signoff runs it: header, kit, the netlist, then iq.sp after its title line
+def schematic_iq_deck(corner="tt", temp=27, vdd=3.3):
+    assert NETLIST.is_file(), f"{NETLIST}: no netlist (make netlist)"
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"  # KeyError, never a skip
+    lines = [f"* run at {corner}, {vdd} V, {temp} C"]
+    lines += [f".param {param}" for param in KIT_PARAMS]
+    lines += [f".include {combined / name.format(corner=corner)}" for name in KIT_FILES]
+    lines += [".option seed=1 gmin=1e-15 abstol=1e-16", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".include {NETLIST}"]
+    body = (BENCHES / "iq.sp").read_text().split("\n", 1)[1]
+    assert body.count("\n.endc\n") == 1
+    return "\n".join(lines) + "\n" + body.replace("\n.endc\n", PROBES + ".endc\n")
+
+
+# Within 1 %: each replica's channel carries its device's, each replica's supply what its device
+# draws (channel and drain junction), and the share is the old probes'. MS1 and MS3 carry unlike
+# currents, so a swap shows. MS3's channel has its own check: at tt, gmin's current across its drain
+# junction is over 100 times the channel's and would hide a doubled width. abs=0, as approx's default
+# floor of 1 pA is 15 % of MS1's current and all of MS3's.
+def test_iq_replicas_against_the_devices(tmp_path):
+    deck = tmp_path / "iq_schematic.sp"
+    deck.write_text(schematic_iq_deck())
+    out = run_deck(tmp_path, "", deck)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    assert figure(out, "ms1_id") != pytest.approx(figure(out, "ms3_id"), rel=0.1, abs=0)
+    assert figure(out, "rep1_id") == pytest.approx(figure(out, "ms1_id"), rel=0.01, abs=0)
+    assert figure(out, "rep3_id") == pytest.approx(figure(out, "ms3_id"), rel=0.01, abs=0)
+    ms1 = figure(out, "ms1_id") + figure(out, "ms1_ibd")
+    ms3 = figure(out, "ms3_id") + figure(out, "ms3_ibd")
+    assert ms1 != pytest.approx(ms3, rel=0.1, abs=0)
+    assert figure(out, "sense_a") == pytest.approx(ms1, rel=0.01, abs=0)
+    assert figure(out, "inject_a") == pytest.approx(ms3, rel=0.01, abs=0)
+    direct_pct = (figure(out, "ms1_id") + figure(out, "ms3_id")) / (figure(out, "iq_na") * 1e-9) * 100
+    assert figure(out, "startup_pct") == pytest.approx(direct_pct, rel=0.01, abs=0)
 
 
 # -- Alive guard -----------------------------------------------------------------------------------

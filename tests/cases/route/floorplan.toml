@@ -3,7 +3,8 @@
 # --------------------------------------------------------------------------------------------------
 
 [floorplan]
-left   = ["alpha", "gamma"]
-right  = ["beta"]
-tracks = ["n", "m"]
-wide   = ["m"]
+left     = ["alpha", "gamma"]
+right    = ["beta"]
+mirrored = ["alpha", "gamma"]
+tracks   = ["n", "m"]
+wide     = ["m"]

@@ -7,8 +7,9 @@ mirrors, long-channel stacks, common-centroid pairs with dummies and guard rings
 writes a SPICE subcircuit, a GDS layout, a LEF abstract and a placement report. Its first proof is a MOSFET-only subthreshold voltage reference with
 start-up, ported from the first circuit of "Nano-Watt Voltage References for High Supply Voltages" to the 5 V
 devices. The reference is sized by the hand analysis, its ten arrays are built and signed off, and its schematic
-with cascodes and start-up meets the DC rows of its specification at every corner (section 5). Its top level is
-not drawn yet, and `signoff/pending` lists what is open.
+with cascodes and start-up meets the DC rows of its specification at every corner (section 5). The block is laid
+out from those arrays, clean in DRC and LVS with sizes, and after extraction it meets every binding row but supply
+rejection at -20 °C (section 6). `signoff/pending` lists what is open.
 
 Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item is on `signoff/pending`, and the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and
@@ -57,7 +58,7 @@ Every net named becomes a port, in sorted order. A table may be written inline, 
 such as `[unit]` or `[nets.MA]`.
 
 The spec below uses every key. It is `tests/cases/specs/pair3.toml`, which `make test` builds and signs off
-(section 6), and a test holds this text to that file.
+(section 7), and a test holds this text to that file.
 
 ```toml
 # --------------------------------------------------------------------------------------------------
@@ -334,15 +335,15 @@ mirror doubled, cascodes and their bias sized for 4 VT". Section 5 sets them bes
 | line, numerical end-point and ngspice core whole range, worst | 0.201 and 0.292 %/V | at most 0.5 %/V |
 | alive bound on the supply current | 25.2 pA, 2.4 times over dead and under live | between the two |
 
-The settling, route and area figures below come from `make analysis` on the commit that folded the stacks and
-gave every pin a met2 stub, with every array extracted as that commit draws it. The settling table counts the
+The settling, route and area figures below come from `make analysis` on the commit that drew the block, with
+every array and the block extracted as that commit draws them. The settling table counts the
 arrays' extracted capacitance as well as the gates. Every node meets the tau limit of 3.8 ms, vp with the least
 room (11 fF left for its route). Seven nodes cannot slew within the startup row's 19 ms on I_BIAS alone at ss,
 -20 °C, vref among them with M1's 127 fF well. The start-up has to pull them, and section 7.2 of the report
-gives the current each needs. The same section estimates the route on the floorplan of `layout/vref_map.toml`:
-12.6 fF on vp, past its room, which stays on `signoff/pending` (`spotmatch:vref:route:vp`), and 4.6 to 14.5 fF
-on the other eight nodes, each well inside its room. The arrays take 22 693 um² of the area row's 50 000 um²,
-and the planned floorplan about 172 x 206 um (section 7.7 of the report). The numerical line reads 26 to 40 % under the
+gives the current each needs. The same section estimates the route on the floorplan of `layout/vref_map.toml`,
+12.8 fF on vp against its 11.4 fF of room and 4.6 to 14.8 fF on the other eight nodes, and sets the drawn
+block's route beside it: 11.0 fF on vp, inside its room by 0.3 fF, and 6.0 to 14.2 fF elsewhere. The arrays take
+22 693 um² of the area row's 50 000 um² (section 7.7 of the report). The numerical line reads 26 to 40 % under the
 ngspice core, for the reason in section 7.4 of the report. The paper's own sizes (its Table I) miss on SKY130:
 with a 5 V nfet as M9 the bias current is femtoamps, and with a native M9 it is microamps.
 
@@ -359,10 +360,9 @@ The start-up senses the loop. While no current flows MS3 injects into the loop, 
 MS1 turns it off, so every bench's operating point is the live one without `.ic` or `.nodeset`. Once locked it
 takes under 0.7 % of Iq at every corner.
 
-`signoff run signoff/vref.toml` runs the benches iq, tc, line, mc, psrr and startup (`benches/README.md`) on the
-schematic at tt, ss and ff, and the two planted circuit faults, ibias_widened and startup_removed, both caught. It
-ends `SIGNOFF OPEN`, since the layout is not built. In the CI run of section 3 the rows gave these figures on the
-schematic:
+The benches iq, tc, line, mc, psrr and startup (`benches/README.md`) judge the rows at tt, ss and ff. In the CI
+run of section 3, before the block was drawn, `signoff run signoff/vref.toml` ran them on the schematic and gave
+these figures. Section 6 gives them after extraction.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
@@ -380,7 +380,39 @@ node, and `make crossings` runs iq, line and startup once at the crossings of pr
 crossings in `doc/vref_crossings.md`. Node x settles late, and iq misses at sf, 80 °C; both stay on
 `signoff/pending`.
 
-## 6. Use
+## 6. The reference's layout
+
+`make top` places the ten arrays of `layout/vref_map.toml` in two columns about one vertical channel and routes
+them, and writes `build/gds/vref.gds` (`layout/vref_top.py`, KLayout's Python module). The map gives each column's
+order and which arrays are mirrored, and no coordinate. Every gap comes from the arrays' placement reports: 2.0 um
+between any two HV n-wells, so 1.4 um between two pfet arrays, and 0.7 um elsewhere. Each net that joins two arrays
+has one met3 track in the channel, 0.33 um wide on a 0.63 um pitch, and each array's met2 stubs reach their
+tracks through a via2. The ports vdd, vss and vref are labelled on their tracks. The block is 172.2 x 202.6 um,
+34 895 um², and `doc/vref_layout.md` is its datasheet, with the floorplan's picture (`make picture`).
+
+`signoff run signoff/vref.toml` takes the block as the cell vref. Its drc passes KLayout's deck and Magic's full
+rules, and its lvs matches 48 devices and 3 ports against `build/netlist/vref.spice` with sizes. Every row then
+runs on the extracted netlist, and both circuit faults build, place, route and are caught there. The run ends
+`SIGNOFF OPEN`: supply rejection misses at -20 °C, and the row stays on `signoff/pending`. On the working tree of
+the commit that drew the block the rows gave these figures after extraction:
+
+| row | limit | worst after extraction | where |
+|---|---|---|---|
+| iq | at most 20 nA | 15.46 nA | ff, 80 °C, 5 V |
+| tc | at most 200 ppm/°C | 115.9 ppm/°C | ff, 3.3 V |
+| line | at most 0.5 %/V | 0.293 %/V | ss, 80 °C |
+| psrr | at most -40 dB | -26.08 dB, missed | ss, -20 °C, 3.3 V |
+| startup | at most 1 % | 0.347 % | ss, -20 °C, 100 fF |
+| mismatch | sigma/mean at most 0.015 | 0.0084 | tt, -20 °C |
+| area (stretch) | at most 50 000 um² | 34 895 um² | the block |
+| tc_100 (stretch) | at most 100 ppm/°C | 115.9 ppm/°C, missed | ff, 3.3 V |
+
+The same netlist with its capacitors taken out reads -44.72 dB at ss, -20 °C, the schematic's figure, so the
+wiring's capacitance on the loop's picoamp nodes sets the psrr miss (`doc/vref_layout.md`, section 6).
+`make block-capacitance` stores the block's per-node capacitance in `analysis/block.toml`, from which the analysis
+takes the drawn route (section 4).
+
+## 7. Use
 
 A fresh clone needs two commands, run from the repository's root:
 
@@ -401,19 +433,22 @@ The other targets are these:
 
 | target | what it does |
 |---|---|
-| `make views` | every view (`build/arrays/*.spice`, `*.gds`, `*.lef`, `*.report.md`) and the reference's netlist, no sign-off (the faults' build) |
+| `make views` | every view (`build/arrays/*.spice`, `*.gds`, `*.lef`, `*.report.md`), the reference's netlist and its block `build/gds/vref.gds`, no sign-off (the faults' build) |
+| `make top` | the block `build/gds/vref.gds` from the arrays and the map |
+| `make picture` | the floorplan's picture `doc/vref_floorplan.png` from the block |
 | `make check-layout` | the layout checks on `build/arrays` as it stands |
 | `make analysis` | the hand analysis, into `analysis/sizing.toml` and `analysis/report.md` |
 | `make specs` | the reference's array specs from `analysis/sizing.toml` |
 | `make capacitance` | the reference's arrays extracted into `analysis/capacitance.toml` |
+| `make block-capacitance` | the block extracted into `analysis/block.toml` |
 | `make schematic` | the reference's xschem sheet from `analysis/sizing.toml` |
 | `make netlist` | `build/netlist/vref.spice` from the sheet, with xschem |
 | `make analysis-schematic` | the analysis's figures against the schematic, in `build/schematic` |
 | `make settling` | each slow node after the supply ramp at ss, -20 °C, in `build/settling` |
 | `make crossings` | iq, line and startup at the crossings, outside CI (`signoff/crossings.toml`) |
-| `make array SPEC=FILE` | one's own array, built into `build/own/STEM`, checked and signed off (section 6.1) |
+| `make array SPEC=FILE` | one's own array, built into `build/own/STEM`, checked and signed off (section 7.1) |
 
-### 6.1 One's own array
+### 7.1 One's own array
 
 A designer's array is written as in section 2.1, placed, then built and signed off:
 
@@ -429,14 +464,14 @@ of one unit drawn from the kit's model at the same bias (`benches/README.md`, se
 the last line is `SIGNOFF PASS array-NAME`, where NAME is the spec's `name`. The verdict and every item stand in
 `build/own/STEM/signoff.txt`, and signoff's logs in `build/signoff/array-NAME`.
 
-`make` empties `build/arrays` and `build/netlist` only, which hold what it builds from the repository's specs
+`make` empties `build/arrays`, `build/netlist` and the block's GDS only, which hold what it builds from the repository's specs
 and sheet, so `build/own` survives it. `make clean` removes all of `build`.
 
 `target/release/spotmatch build SPEC.toml... -o FOLDER` writes the four views of each spec into FOLDER. A spec
 that is refused names its file, line and reason, and then nothing is written for any of them. Two specs whose
 cell names are equal, or equal but for case, are refused together. `spotmatch --help` lists the commands.
 
-## 7. Tools the project needs
+## 8. Tools the project needs
 
 The project runs on the tools below.
 
@@ -451,7 +486,7 @@ The project runs on the tools below.
 
 Every package named here is served by its registry, so nothing stands in for one.
 
-## 8. Repository
+## 9. Repository
 
 The repository is laid out as follows.
 
@@ -459,11 +494,12 @@ The repository is laid out as follows.
 |---|---|
 | `src/` | spotmatch: `spec.rs` reads and refuses specs, `place.rs` places units about a common centroid inside a dummy ring, `kit.rs` holds layers and rules, `draw.rs` draws units, straps, trunks, rings and wells, `netlist.rs` writes one line a unit, `gds.rs` writes the layout, `lef.rs` the LEF abstract, `report.rs` the placement report, `main.rs` the command line |
 | `checks/` | the layout checks (`python -m checks.layout FOLDER`) |
-| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, `specs.py` (the array specs and the map's check), `capacitance.py` (the extraction's reader), `startup.py` (the start-up's groups), `schematic.py` (the analysis against the schematic), and the generated `sizing.toml`, `capacitance.toml` and `report.md` |
+| `analysis/` | the hand analysis (`python -m analysis BUILD OUT`): `sweep.py`, `fit.py`, `model.py`, `relations.py`, `sizing.py`, `budgets.py`, `benches.py`, `kit.py`, `placement.py`, `specs.py` (the array specs and the map's check), `capacitance.py` (the extraction's reader), `route.py` (the route's estimate and its extracted figure), `block.py` (the block's per-node capacitance), `startup.py` (the start-up's groups), `schematic.py` (the analysis against the schematic), and the generated `sizing.toml`, `capacitance.toml`, `block.toml` and `report.md` |
 | `arrays/` | array specs, the reference's `vref_*.toml` generated |
-| `layout/` | `vref_map.toml`, every device of the reference in its array |
+| `layout/` | `vref_map.toml`, every device of the reference in its array and the floorplan; `floorplan.py`, which places the arrays and plans the channel; `vref_top.py`, which draws the block; `vref_picture.py`, which draws its picture |
 | `xschem/` | `vref.sch` (generated by `vref_sch.py`), `vref.sym` and `xschemrc`, which finds the kit's symbols under `$PDK_ROOT` |
 | `benches/` | ngspice decks, and `benches/README.md` with each bench's parts, figures and runs |
 | `signoff/` | `arrays.toml`, `vref.toml`, `vref.limits.toml` (a locked copy of the reference's specification) and `pending` (what is open) |
 | `tests/` | Rust and Python tests, with their inputs in `tests/cases/` and the fault patches in `tests/cases/faults/` |
+| `doc/` | the datasheets of the schematic and the block (`vref_schematic.md`, `vref_layout.md` with `vref_floorplan.png`) and the crossings (`vref_crossings.md`) |
 | `doc/design_review.rst` | each review finding and the test or run that holds it |

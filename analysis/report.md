@@ -310,21 +310,37 @@ A node that I_BIAS alone cannot slew in time must be pulled by the start-up whil
 
 The start-up's target, with the arrays counted: vp 361 pA, vc 64.5 pA, a 123 pA, g2 31.1 pA, g4 59.3 pA, g6 60.1 pA, vref 15.7 pA while it injects, each the whole current that the node needs, I_BIAS included. No node misses tau. The remedy chosen for each slow node is the pull, not smaller units, since every tau is met. M1's body stays on vref, where the TC fit puts it, so vref, with M1's well and the load, is pulled too. vp has the least room for the top-level route, 11 fF before tau passes 3.8 ms, so its route is the shortest of the floorplan.
 
-The route is estimated on the floorplan of `layout/vref_map.toml`, before the top level is drawn. Two columns of arrays face one vertical channel, the left column mirrored in x, with 2.0 um between outlines. Each net that joins two arrays or more has one met3 track in the channel, 0.3 um wide with 0.3 um spaces, and vp keeps 0.9 um on each side. A track runs from its lowest pin stub to its highest, and a met2 stub crosses the channel from each array's edge to the track. The figures per length are those of Magic's extraction of 100 um test wires: met3 alone 0.086 fF/um, met3 at minimum pitch 0.219 fF/um and met2 at minimum pitch 0.232 fF/um, which the stubs take whole. A neighbour track couples over the length the two share, (0.219 - 0.086) / 2 fF/um at minimum space, less in proportion to 0.7 / (space + 0.4) um. A neighbour that moves the other way during start-up counts with both swings. Nets outside the table, the supplies, the cascode sources and sense, are taken as still. The channel is 12.3 um wide.
+The route is estimated on the floorplan of `layout/vref_map.toml`, before the top level is drawn. Two columns of arrays face one vertical channel, the left column mirrored in x, with 2.0 um between outlines. Each net that joins two arrays or more has one met3 track in the channel, 0.33 um wide with 0.3 um spaces, and vp keeps 0.93 um on each side. A track runs from its lowest pin stub to its highest, and a met2 stub crosses the channel from each array's edge to the track. The figures per length are those of Magic's extraction of 100 um test wires: met3 alone 0.086 fF/um, met3 at minimum pitch 0.219 fF/um and met2 at minimum pitch 0.232 fF/um, which the stubs take whole. A neighbour track couples over the length the two share, (0.219 - 0.086) / 2 fF/um at minimum space, less in proportion to 0.7 / (space + 0.4) um. A neighbour that moves the other way during start-up counts with both swings. Nets outside the table, the supplies, the cascode sources and sense, are taken as still. The channel is 12.9 um wide.
 
 | node | channel (um) | stubs (um) | to ground (fF) | coupling (fF) | largest neighbour (fF) | route (fF) | room (fF) | room after the route (fF) |
 |---|---|---|---|---|---|---|---|---|
 | g2 | 50.2 | 0.9 | 4.5 | 0.1 | p14 0.1 | 4.6 | 418 | 413 |
-| g4 | 49.8 | 3.3 | 5.0 | 0.1 | p15 0.1 | 5.1 | 254 | 249 |
-| g6 | 43.0 | 5.7 | 5.0 | 0.7 | p15 0.6 | 5.7 | 242 | 236 |
-| n3 | 74.4 | 8.1 | 8.3 | 1.7 | p16 1.7 | 10.0 | 633 | 623 |
-| vref | 30.5 | 10.5 | 5.1 | 0.4 | p12 0.4 | 5.4 | 585 | 580 |
-| vp | 43.8 | 24.6 | 9.5 | 3.1 | vdd 1.6 | 12.6 | 11 | -1 |
-| a | 42.1 | 15.8 | 7.3 | 5.1 | vdd 2.8 | 12.4 | 101 | 88 |
-| vc | 57.9 | 24.6 | 10.7 | 3.9 | vss 3.9 | 14.5 | 224 | 210 |
-| x | 48.9 | 2.1 | 4.7 | 5.4 | vss 3.3 | 10.1 | 1555 | 1545 |
+| g4 | 49.8 | 3.5 | 5.1 | 0.1 | p15 0.1 | 5.2 | 254 | 249 |
+| g6 | 43.0 | 6.0 | 5.1 | 0.7 | p15 0.6 | 5.8 | 242 | 236 |
+| n3 | 74.4 | 8.5 | 8.4 | 1.7 | p16 1.7 | 10.0 | 633 | 623 |
+| vref | 30.5 | 11.0 | 5.2 | 0.4 | p12 0.4 | 5.5 | 585 | 580 |
+| vp | 43.8 | 25.8 | 9.8 | 3.0 | vdd 1.5 | 12.8 | 11 | -1 |
+| a | 42.1 | 16.5 | 7.5 | 5.1 | vdd 2.8 | 12.6 | 101 | 88 |
+| vc | 57.9 | 25.8 | 11.0 | 3.9 | vss 3.9 | 14.8 | 224 | 209 |
+| x | 48.9 | 2.2 | 4.7 | 5.4 | vss 3.3 | 10.1 | 1555 | 1545 |
 
-The route leaves too little room on vp (12.6 fF against 11 fF). It stands on the open list with its figure until the top level's extraction gives the route's own capacitance. The remedy for vp is the mirror's gate area trimmed and the mismatch table rerun.
+The estimate leaves too little room on vp (12.8 fF against 11.4 fF). The drawn route below is the figure that counts.
+
+The block as drawn (`make top`, layout/vref_top.py) and extracted by signoff (`make block-capacitance`) gives the route's own figures below: each node's capacitance in the block less the same node's in its arrays alone. The still column counts every coupling once, as the table above does; the next counts a neighbour that moves the other way with both swings, as the estimate does, and is the one set against the room. The gaps between arrays are those of the reports, 1.4 um between n-wells at 0.3 um from their outlines and 0.7 um elsewhere, not the estimate's 2.0 um.
+
+| node | estimate (fF) | extracted, still (fF) | extracted, swings counted (fF) | largest neighbour (fF) | extracted / estimate | room (fF) | room after the route (fF) |
+|---|---|---|---|---|---|---|---|
+| vp | 12.8 | 10.3 | 11.0 | p13 2.4 | 0.86 | 11.4 | 0.3 |
+| vc | 14.8 | 13.9 | 14.2 | a 0.6 | 0.96 | 224.1 | 209.9 |
+| a | 12.6 | 11.5 | 12.4 | p11 3.9 | 0.99 | 100.7 | 88.3 |
+| x | 10.1 | 10.0 | 14.0 | vp 4.2 | 1.39 | 1555.4 | 1541.3 |
+| g2 | 4.6 | 6.1 | 6.2 | g4 2.4 | 1.34 | 418.1 | 411.8 |
+| g4 | 5.2 | 6.5 | 6.5 | g2 2.4 | 1.26 | 254.1 | 247.5 |
+| g6 | 5.8 | 6.9 | 6.9 | n3 2.3 | 1.21 | 241.6 | 234.6 |
+| vref | 5.5 | 5.5 | 6.0 | p16 1.0 | 1.08 | 585.0 | 579.1 |
+| n3 | 10.0 | 9.9 | 10.7 | p16 2.7 | 1.07 | 632.8 | 622.1 |
+
+Every node keeps room after the drawn route.
 
 ### 7.3 Headroom
 
@@ -440,7 +456,7 @@ Each array's outline and area come from its placement report, as `make capacitan
 | vref_startup | 32.565 x 18.160 | 591.4 |
 | vref_top | 67.365 x 17.680 | 1191.0 |
 
-The arrays take 22693 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 27307 um² for the 2.0 um between n-wells and the route. The planned floorplan's two columns and channel come to about 172 x 206 um, 35305 um², counting the 2.0 um gaps and no room for the supply pins.
+The arrays take 22693 um² in all. The stretch row asks under 50 000 um² for the block, which leaves 27307 um² for the 2.0 um between n-wells and the route. The planned floorplan's two columns and channel come to about 172 x 206 um, 35428 um², counting the 2.0 um gaps and no room for the supply pins.
 
 ## 8. The paper's sizes
 

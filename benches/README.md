@@ -315,11 +315,12 @@ value or a ramp beside its DC one.
 | `Vsup` | vdd | puts `{vdd}` on vdd, and -i(Vsup) is the supply current Iq |
 | `Cload` | vref to 0 | `{cload}`, which the deck's `.param cload=0` sets to 0 |
 
-The cell is the schematic netlist `build/netlist/vref.spice`. The output drives only gates, at most 100 fF and no
-DC current, so the DC decks leave `cload` at 0. No deck sets `.ic` or `.nodeset`, and the start-up alone brings
-the operating point to the live state.
+The cell is the netlist that signoff extracts from the block's layout `build/gds/vref.gds`, and a test or a run
+without a layout gives it the schematic netlist `build/netlist/vref.spice`. The output drives only gates, at most
+100 fF and no DC current, so the DC decks leave `cload` at 0. No deck sets `.ic` or `.nodeset`, and the start-up
+alone brings the operating point to the live state.
 
-The deck reads two start-up devices of the cell by their schematic names, as the following table gives.
+The deck measures the share of two start-up devices of the cell, which the following table gives.
 
 | device | drain | gate | source and body | what it does |
 |---|---|---|---|---|
@@ -328,6 +329,12 @@ The deck reads two start-up devices of the cell by their schematic names, as the
 
 Each is one `sky130_fd_pr__pfet_g5v0d10v5` of W = 0.42 um and L = 8 um. MS2 is a stack of six
 `sky130_fd_pr__nfet_05v0_nvt` of W = 0.42 um and L = 20 um, with its gates on vss.
+
+signoff renumbers the devices of an extracted netlist and keeps the schematic's net names, so the deck does not
+probe MS1 and MS3 by name. It holds a replica of each, the same device with the schematic's instance parameters,
+whose gate and drain E sources set to the block's own nets (`xdut.vp`, `xdut.sense` and `xdut.a`). Each replica
+is fed from a supply of its own at `{vdd}`, `Vrep1` and `Vrep3`, so that Vsup carries none of its current. A cell
+without one of those nets leaves an E source's input open, and ngspice stops on a singular matrix with no figure.
 
 ### 3.2 Inputs
 
@@ -353,18 +360,20 @@ and the row of `signoff/vref.limits.toml` that judges it.
 |---|---|---|---|
 | `iq_na` | -i(Vsup), the supply current Iq | nA | `iq`, at most 20 |
 | `vref_v` | v(vref) | V | none |
-| `startup_pct` | (\|id(MS1)\| + \|id(MS3)\|) / Iq x 100 | % | none |
+| `startup_pct` | (\|i(Vrep1)\| + \|i(Vrep3)\|) / Iq x 100 | % | none |
 
 `startup_pct` is the start-up's share of Iq once locked. No row judges it, and the hand analysis counts it under
-1 % of Iq (vref hand analysis, section 7.1). signoff renumbers the devices of an extracted netlist, so the probes
-on MS1 and MS3 find them on the schematic alone. Row `spotmatch:vref:share_extracted` of `signoff/pending` keeps
-that open until the share has a probe that survives extraction.
+1 % of Iq (vref hand analysis, section 7.1). A replica's supply current is its device's whole draw from vdd, the
+drain junction's included, where a probe of `id` reads the channel alone. On the schematic at tt, 27 C and 3.3 V
+the two agree within 0.04 %. On the extracted netlist at ss, -20 C, where MS3's channel carries almost nothing,
+the junction adds 1.6 % of the share.
 
 `tests/test_vref_benches.py` runs the four decks with ngspice on a behavioural stand-in of the cell,
 `tests/cases/vref/vref_standin.sp`. It holds a B source that sets VREF from temperature and supply, a current
-source for Iq, and two diode-connected pfets in place of MS1 and MS3, each fed its own set current. On it the iq
-deck gives the known Iq and share. The share adds both pfets, whichever carries more, and a stand-in without them
-gives no `startup_pct`.
+source for Iq, and MS1 and MS3 wired as in the block, whose gate voltages B sources set so that each carries a
+set current. On it the iq deck gives the known Iq and share. The share adds both pfets, whichever carries more,
+and a stand-in without them stops ngspice with no figure. The same file runs the deck on the schematic netlist at
+tt, 27 C and 3.3 V with the old probes by name beside the replicas, and holds each replica to its device.
 
 `tests/test_vref_schematic.py` also runs the deck on the schematic netlist at tt, 27 C and 5 V, and compares
 `startup_pct` with a second ngspice run, in which the share is the current of a copy of MS2's stack alone, drain

@@ -105,4 +105,5 @@ over the crossings, about 900 to 1.
   a live block from a dead one. The guard's bound lies between the 59.5 pA that a live block draws at ss, -20 °C
   and 2.5 V and the 10.7 pA of a dead one, both taken at tt, ss and ff, and no skewed corner was part of it
   (`spotmatch:vref:alive_skewed`).
-- Every row stands on the schematic alone until the block has a layout.
+- Every row stands on the schematic alone. The block now has a layout, but `signoff/crossings.toml` still runs
+  the schematic, so no crossing has an extracted figure yet.

@@ -57,8 +57,9 @@ ss, -20 °C it drove vref up to vdd. The transient from a 0 V supply is judged b
 
 `signoff run signoff/vref.toml` (signoff 1.6c) ran the six benches on the schematic netlist and ended `SIGNOFF
 OPEN`, in the CI run on a clean clone of the commit "The reference's dynamic benches psrr and startup, the
-settling study, both circuit faults and the crossings". The cell has no layout yet, so each row was judged
-through its schematic item, and its extracted item stays on `signoff/pending`. The rows gave these figures:
+settling study, both circuit faults and the crossings". The cell had no layout then, so each row was judged
+through its schematic item. The rows gave these figures, and the vref layout datasheet, section 6, gives them
+after extraction:
 
 | row | limit | worst on the schematic | where | least | status |
 |---|---|---|---|---|---|
@@ -69,7 +70,7 @@ through its schematic item, and its extracted item stays on `signoff/pending`. T
 | startup | at most 1 % | 0.146 % | ss, -20 °C, 100 fF | 0.000001 % | met on the schematic |
 | mismatch | sigma/mean at most 0.015 | 0.0106 | tt, -20 °C, 3.3 V | 0.0094 | met on the schematic |
 | tc_100 (stretch) | at most 100 ppm/°C | 115.9 ppm/°C | ff, 3.3 V | 63.5 ppm/°C | missed on the schematic |
-| area (stretch) | under 50 000 um² | none | | | no layout |
+| area (stretch) | under 50 000 um² | none | | | no layout then |
 
 The TC was 63.5, 95.7 and 115.9 ppm/°C at tt, ss and ff at 3.3 V, and 65.0, 99.1 and 112.9 ppm/°C at 5 V. The
 mismatch row's sigma/mean lay between 0.0094 and 0.0106 over the nine corners and temperatures.
@@ -248,12 +249,9 @@ startup row at 1.67 % once the arrays' capacitance is added (vref crossings, sec
 ## 10. Open items
 
 The items below stay on `signoff/pending`:
-- every row on the extracted netlist, since the top level is not drawn (`spotmatch:vref:layout`);
+- the psrr row after extraction at -20 °C, -26.08 dB at ss, 3.3 V against -40 dB, which the schematic meets
+  (vref layout datasheet, section 6);
 - the stretch row tc_100, missed at ff by 15.9 ppm/°C;
-- the start-up's share after extraction, since the iq bench finds MS1 and MS3 by their schematic names
-  (`spotmatch:vref:share_extracted`);
 - the settling of node x and the loop's slow mode (section 7);
-- the route's capacitance on vp, estimated at 12.6 fF against the 11 fF that vp has left before tau passes 3.8 ms
-  (vref hand analysis, section 7.2; `spotmatch:vref:route:vp`);
 - iq at sf, 80 °C, startup at fs, -20 °C with the arrays' capacitance, and the alive bound's margin at fs,
   -20 °C (section 9).
