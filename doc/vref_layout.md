@@ -49,9 +49,9 @@ merged with another.
 ## 4. Channel
 
 Each net that joins two arrays or more has one met3 track in the channel, in the map's order from left to right,
-and vp, the node with the least room, keeps two spaces on each side. A track runs from its lowest via to its
-highest. Each stub leaves its array on met2 at its own height and ends on its track's via2, and no net runs over
-an array.
+and vp, the node with the least room, keeps 0.93 um on each side, room for one more track. A track runs from its
+lowest via to its highest. Each stub leaves its array on met2 at its own height and ends on its track's via2, and
+no net runs over an array.
 
 | item | value | why |
 |---|---|---|
@@ -110,7 +110,7 @@ Supply rejection is the row that extraction breaks. Four of its 18 points miss, 
 At ss, -20 °C and 3.3 V the extracted netlist with every capacitor taken out gives -44.72 dB, the schematic's
 figure, so the wiring's capacitance sets the miss, not a device or a connection. No one node carries it. Taking
 out every capacitor on vp alone gives -33.45 dB, on a alone -30.91 dB, and on vc, vref or p11 alone under 1.5 dB
-of change. The figure rises 20 dB a decade from below 1 Hz (-44.97 dB at 1 Hz, -20.38 dB at 30 Hz), which is the
+of change. The figure rises about 20 dB a decade from 1 Hz on (-44.97 dB at 1 Hz, -20.38 dB at 30 Hz), which is the
 wiring's capacitance working into the loop's high-impedance nodes at picoamp currents. The loop's current and the
 capacitance on vp and a are the next sizing's to set, and the row stays on `signoff/pending` with these figures.
 
