@@ -160,6 +160,14 @@ def track_centres(floorplan):
     return centres, width
 
 
+# A net that joins two arrays needs a track, and a track that joins fewer has no net to carry
+def track_errors(joined, tracks):
+    errors = [f"net {net} joins {', '.join(names)} but has no track" for net, names in sorted(joined.items())
+              if len(names) > 1 and net not in tracks]
+    errors += [f"track {net} joins fewer than two arrays" for net in tracks if len(joined.get(net, ())) < 2]
+    return errors
+
+
 def scaling(space):
     return (TRACK_SPACE_UM + MET3_SIDEWALL_OFFSET_UM) / (space + MET3_SIDEWALL_OFFSET_UM)
 
@@ -190,12 +198,10 @@ def estimate(floorplan, arrays, swings):
         heights.append(max(0.0, offset - GAP_UM))
 
     # nets joining arrays against the tracks
-    for net, pins in sorted(reached.items()):
-        if len(pins) > 1 and net not in centres:
-            raise RouteError(f"net {net} joins {', '.join(array for array, _, _ in pins)} but has no track")
-    for net in floorplan.tracks:
-        if len(reached.get(net, ())) < 2:
-            raise RouteError(f"track {net} joins fewer than two arrays")
+    unrouted = track_errors({net: [array for array, _, _ in pins] for net, pins in reached.items()},
+                            floorplan.tracks)
+    if unrouted:
+        raise RouteError(unrouted[0])
 
     runs = {}
     for net, centre in centres.items():

@@ -57,11 +57,15 @@ def nm(text):
     return round(float(text) * 1000)
 
 
-def read_report(path, name):
+def text_of(path, name, what):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise FloorplanError(f"array {name}: no placement report: {error}") from error
+        raise FloorplanError(f"array {name}: no {what}: {error}") from error
+
+
+def read_report(path, name):
+    text = text_of(path, name, "placement report")
     outline = re.search(r"^\| outline \| (\d+\.\d+) um x (\d+\.\d+) um \|$", text, re.M)
     well = re.search(r"^\| n-well to outline \| (.+) \|$", text, re.M)
     if not outline or not well:
@@ -78,10 +82,7 @@ def read_report(path, name):
 
 # SIZE and the met2 rectangle of each pin that starts on the outline's left edge
 def read_lef(path, name):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FloorplanError(f"array {name}: no LEF: {error}") from error
+    text = text_of(path, name, "LEF")
     size = re.search(r"^\s*SIZE (\d+\.\d+) BY (\d+\.\d+) ;", text, re.M)
     if not size:
         raise FloorplanError(f"array {name}: {path} has no SIZE")
@@ -222,12 +223,9 @@ def place(plan, arrays):
     for array in left + right:
         for net in array.pins:
             joined.setdefault(net, []).append(array.name)
-    for net, names in sorted(joined.items()):
-        if len(names) > 1 and net not in tracks_x:
-            raise FloorplanError(f"net {net} joins {', '.join(names)} but has no track")
-    for net in plan.tracks:
-        if len(joined.get(net, ())) < 2:
-            raise FloorplanError(f"track {net} joins fewer than two arrays")
+    unrouted = route.track_errors(joined, plan.tracks)
+    if unrouted:
+        raise FloorplanError(unrouted[0])
     for port in PORTS:
         if port not in tracks_x:
             raise FloorplanError(f"port {port} has no track to be labelled on")

@@ -107,23 +107,31 @@ def test_a_missing_gds_is_refused_by_name(tmp_path, plan):
         vref_top.draw(plan, folder, tmp_path / "vref.gds")
 
 
-def test_a_gds_whose_cell_is_already_in_the_top_is_refused(tmp_path, plan):
+# vref_bias's GDS in a copy, changed
+def edited_bias(tmp_path, change):
     folder = copies(tmp_path)
     layout = db.Layout()
     layout.read(str(folder / "vref_bias.gds"))
+    change(layout)
+    layout.write(str(folder / "vref_bias.gds"))
+    return folder
+
+
+def rename_dummy(layout):
     layout.cell("vref_bias__dummy").name = "vref_mirror__dummy"
-    layout.write(str(folder / "vref_bias.gds"))
-    with pytest.raises(FloorplanError, match="cell vref_mirror__dummy"):
-        vref_top.draw(plan, folder, tmp_path / "vref.gds")
 
 
-def test_a_gds_of_another_size_than_its_lef_is_refused(tmp_path, plan):
-    folder = copies(tmp_path)
-    layout = db.Layout()
-    layout.read(str(folder / "vref_bias.gds"))
+def widen_marker(layout):
     layout.cell("vref_bias").shapes(layout.layer(75, 20)).insert(db.Box(0, 0, 70000, 1000))
-    layout.write(str(folder / "vref_bias.gds"))
-    with pytest.raises(FloorplanError, match="array vref_bias: GDS extent"):
+
+
+@pytest.mark.parametrize("change, said", [
+    (rename_dummy, "cell vref_mirror__dummy"),
+    (widen_marker, "array vref_bias: GDS extent"),
+], ids=["cell already in the top", "larger than its LEF"])
+def test_a_gds_unlike_its_array_is_refused(tmp_path, plan, change, said):
+    folder = edited_bias(tmp_path, change)
+    with pytest.raises(FloorplanError, match=said):
         vref_top.draw(plan, folder, tmp_path / "vref.gds")
 
 
