@@ -151,3 +151,30 @@ def test_the_floorplan_picture_is_a_small_png():
     data = PICTURE.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert len(data) < 200_000
+
+
+def test_the_picture_of_a_missing_block_fails(tmp_path):
+    from layout import vref_picture
+
+    assert vref_picture.main([str(tmp_path / "vref.gds"), str(tmp_path / "vref.png")]) == 1
+    assert not (tmp_path / "vref.png").exists()
+
+
+# A bound under the picture's size refuses it and leaves no file behind
+def test_a_picture_over_its_bound_is_refused(tmp_path, monkeypatch):
+    from layout import vref_picture
+
+    monkeypatch.setattr(vref_picture, "MOST_BYTES", 1000)
+    assert vref_picture.main([str(BLOCK), str(tmp_path / "vref.png")]) == 1
+    assert not (tmp_path / "vref.png").exists()
+    monkeypatch.setattr(vref_picture, "MOST_BYTES", 200_000)
+    assert vref_picture.main([str(BLOCK), str(tmp_path / "vref.png")]) == 0
+    assert (tmp_path / "vref.png").stat().st_size > 1000
+
+
+# The committed picture is the block as built now, so a moved array shows up here first
+def test_the_committed_picture_is_the_block_as_built(tmp_path):
+    from layout import vref_picture
+
+    assert vref_picture.main([str(BLOCK), str(tmp_path / "vref.png")]) == 0
+    assert (tmp_path / "vref.png").read_bytes() == PICTURE.read_bytes(), "run make picture"
