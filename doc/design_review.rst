@@ -1125,7 +1125,25 @@ A listed miss is a case written as a test that fails. It stays in, does not fail
 16. Runs
 ========
 
-``.ci/run`` ran on a clean clone of the commit "Top-level compiler: fold = F draws stack units in F strips,
+``.ci/run`` ran on a clean clone of the commit "The reference laid out whole: layout/vref_top.py places the map's
+arrays in two columns about one met3 channel with gaps from their reports and routes every stub; DRC and LVS with
+sizes of the block; the drawn route's extracted capacitance beside the estimate; the iq share by replicas, the
+startup deck's current tolerance for a dead block; layout datasheet and floorplan picture; review rows B1 to B6",
+on 2026-12-25, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``, ``taskset -c 0,1`` and a copy
+of the shared folder beside the clone. It was green in 17 min 2 s. Its results were as follows:
+
+- ``make check-layout`` passed all 60 checks of the fifteen arrays;
+- 139 Rust tests passed and 1 was ignored;
+- 659 Python tests passed;
+- ``make test-array`` ended ``SIGNOFF PASS array-pair3``;
+- ``signoff run signoff/arrays.toml`` ended ``SIGNOFF PASS arrays``, and its faults check caught all three faults;
+- ``signoff run signoff/vref.toml`` ended ``SIGNOFF OPEN vref``. The block ``vref`` passed drc in both decks and
+  lvs with sizes (48 devices and 3 ports), every row ran on its extraction and all but psrr were met, psrr
+  missing at -20 °C on ``signoff/pending``. Its faults check caught both faults on the built block,
+  ``ibias_widened`` by iq (63.6 nA at ff, 80 °C, 5 V) and ``startup_removed`` by startup (83.3 % at ss, 27 °C,
+  100 fF). The spec check took 274 s on two cores.
+
+Before it, ``.ci/run`` ran on a clean clone of the commit "Top-level compiler: fold = F draws stack units in F strips,
 stacked dummies strapped to the bulk, every pin carried to the outline on met2; the analysis folds each stack and
 estimates the route per settling node on the map's floorplan; report writer in analysis/report.py; review rows P1
 to P4 and F1 to F5", on 2026-12-25, with an empty HOME, the machine's rustup folder as ``RUSTUP_HOME``,

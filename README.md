@@ -393,8 +393,9 @@ tracks through a via2. The ports vdd, vss and vref are labelled on their tracks.
 `signoff run signoff/vref.toml` takes the block as the cell vref. Its drc passes KLayout's deck and Magic's full
 rules, and its lvs matches 48 devices and 3 ports against `build/netlist/vref.spice` with sizes. Every row then
 runs on the extracted netlist, and both circuit faults build, place, route and are caught there. The run ends
-`SIGNOFF OPEN`: supply rejection misses at -20 °C, and the row stays on `signoff/pending`. On the working tree of
-the commit that drew the block the rows gave these figures after extraction:
+`SIGNOFF OPEN`: supply rejection misses at -20 °C, and the row stays on `signoff/pending`. In the CI run on a clean
+clone of the commit "The reference laid out whole" (`doc/design_review.rst`, section 16) the rows gave these
+figures after extraction:
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|
@@ -464,8 +465,8 @@ of one unit drawn from the kit's model at the same bias (`benches/README.md`, se
 the last line is `SIGNOFF PASS array-NAME`, where NAME is the spec's `name`. The verdict and every item stand in
 `build/own/STEM/signoff.txt`, and signoff's logs in `build/signoff/array-NAME`.
 
-`make` empties `build/arrays`, `build/netlist` and the block's GDS only, which hold what it builds from the repository's specs
-and sheet, so `build/own` survives it. `make clean` removes all of `build`.
+`make` empties `build/arrays`, `build/netlist` and the block's GDS only, which hold what it builds from the
+repository's specs and sheet, so `build/own` survives it. `make clean` removes all of `build`.
 
 `target/release/spotmatch build SPEC.toml... -o FOLDER` writes the four views of each spec into FOLDER. A spec
 that is refused names its file, line and reason, and then nothing is written for any of them. Two specs whose

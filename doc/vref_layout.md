@@ -68,8 +68,9 @@ floorplan that 1 um does not part. The reference's floorplan needs no climb.
 
 ## 5. Sign-off
 
-`signoff run signoff/vref.toml` judges the block against `build/netlist/vref.spice`, the schematic's netlist. On
-the working tree of the commit that added this datasheet it gave these results:
+`signoff run signoff/vref.toml` judges the block against `build/netlist/vref.spice`, the schematic's netlist. In
+the CI run on a clean clone of the commit that added this datasheet, "The reference laid out whole", it gave
+these results, and the same figures on the working tree before it:
 
 | check | result |
 |---|---|
