@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from analysis import capacitance
+
 ROOT    = Path(__file__).resolve().parents[1]
 MAP     = ROOT / "layout" / "vref_map.toml"
 KEYS    = ("left", "right", "mirrored", "tracks", "wide")
@@ -247,17 +249,12 @@ class RouteFigure:
 
 # fF from a node to each other net, summed over every array that has the node as a port
 def arrays_table(stored, node):
-    table, found = {}, False
-    for nets in stored.values():
-        row = nets.get(node) if isinstance(nets, dict) else None
-        if not isinstance(row, dict):
-            continue
-        found = True
-        table[SUPPLY] = table.get(SUPPLY, 0.0) + row["ground"] + row["well"]
-        for other, value in row["coupling"].items():
-            table[other] = table.get(other, 0.0) + value
-    if not found:
-        raise RouteError(f"node {node} is in no extracted array")
+    try:
+        total = capacitance.node(stored, node)
+    except capacitance.ExtractionError as error:
+        raise RouteError(str(error)) from error
+    table = {other: value * 1e15 for other, value in total["neighbours"].items()}
+    table[SUPPLY] = (total["wiring"] + total["well"]) * 1e15
     return table
 
 

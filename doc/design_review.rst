@@ -1143,6 +1143,12 @@ of the shared folder beside the clone. It was green in 17 min 2 s. Its results w
   ``ibias_widened`` by iq (63.6 nA at ff, 80 °C, 5 V) and ``startup_removed`` by startup (83.3 % at ss, 27 °C,
   100 fF). The spec check took 274 s on two cores.
 
+Beside it, ``make`` and then ``make test`` ran on another fresh clone of the same commit, on cores 2 and 3 with an
+empty HOME, as the README gives them. Both passed, in 26 min 43 s together, with 659 Python tests. After the
+commits that followed it (one track check shared by the estimate and the floorplanner, the arrays' side of the
+drawn route read through the capacitance reader, the picture's tests), ``make analysis`` wrote the same
+``report.md`` and ``sizing.toml`` byte for byte.
+
 Before it, ``.ci/run`` ran on a clean clone of the commit "Top-level compiler: fold = F draws stack units in F strips,
 stacked dummies strapped to the bulk, every pin carried to the outline on met2; the analysis folds each stack and
 estimates the route per settling node on the map's floorplan; report writer in analysis/report.py; review rows P1
