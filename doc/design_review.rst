@@ -637,8 +637,10 @@ benches and their tests were written.
      - The iq deck finds MS1 and MS3 by their schematic names. signoff renumbers devices in an extracted
        netlist, so after layout the share would have no probe.
      - minor
-     - None yet. A probe that survives extraction needs a net of the top cell in series with the start-up.
-     - ``spotmatch:vref:share_extracted``.
+     - Mended by B2: replicas of MS1 and MS3 in the deck, biased from the block's own nets, carry the share on
+       the extracted netlist too.
+     - ``tests/test_vref_benches.py``: ``test_iq_replicas_against_the_devices``. Run: the iq row after
+       extraction, share 0.287 to 0.668 % (section 16).
    * - S4
      - The stand-in's start-up pfets, level 1 with kp = 1e-5, carried 40 pA at 2.8 mV of overdrive, and the
        deck read 49.9 pA from their ``id``. At so small an overdrive the last Newton step moves the current more
