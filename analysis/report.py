@@ -375,13 +375,13 @@ def build_report(v):
               "gives the route's own figures below: each node's capacitance in the block less the same node's in "
               "its arrays alone. The still column counts every coupling once, as the table above does; the next "
               "counts a neighbour that moves the other way with both swings, as the estimate does, and is the "
-              "one set against the room. The gaps between arrays are those of the reports, 1.4 um between n-wells "
-              "at 0.3 um from their outlines and 0.7 um elsewhere, not the estimate's 2.0 um.", "")
+              "one set against the room. The gaps between arrays are those that the placement reports give, not "
+              "the estimate's 2.0 um.", "")
         settle_by_node = {row["node"]: row for row in settle_table}
         rows = []
         for node, figure in drawn.items():
             left = settle_by_node[node]["left"] * 1e15
-            estimate = planned.nodes[node].total_ff if node in planned.nodes else float("nan")
+            estimate = planned.nodes[node].total_ff
             neighbour = f"{figure.neighbour} {figure.neighbours[figure.neighbour]:.1f}" if figure.neighbour else "none"
             rows.append((node, f"{estimate:.1f}", f"{figure.still_ff:.1f}", f"{figure.total_ff:.1f}", neighbour,
                          f"{figure.total_ff / estimate:.2f}", f"{left:.1f}", f"{left - figure.total_ff:.1f}"))

@@ -326,7 +326,7 @@ The route is estimated on the floorplan of `layout/vref_map.toml`, before the to
 
 The estimate leaves too little room on vp (12.8 fF against 11.4 fF). The drawn route below is the figure that counts.
 
-The block as drawn (`make top`, layout/vref_top.py) and extracted by signoff (`make block-capacitance`) gives the route's own figures below: each node's capacitance in the block less the same node's in its arrays alone. The still column counts every coupling once, as the table above does; the next counts a neighbour that moves the other way with both swings, as the estimate does, and is the one set against the room. The gaps between arrays are those of the reports, 1.4 um between n-wells at 0.3 um from their outlines and 0.7 um elsewhere, not the estimate's 2.0 um.
+The block as drawn (`make top`, layout/vref_top.py) and extracted by signoff (`make block-capacitance`) gives the route's own figures below: each node's capacitance in the block less the same node's in its arrays alone. The still column counts every coupling once, as the table above does; the next counts a neighbour that moves the other way with both swings, as the estimate does, and is the one set against the room. The gaps between arrays are those that the placement reports give, not the estimate's 2.0 um.
 
 | node | estimate (fF) | extracted, still (fF) | extracted, swings counted (fF) | largest neighbour (fF) | extracted / estimate | room (fF) | room after the route (fF) |
 |---|---|---|---|---|---|---|---|
