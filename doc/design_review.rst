@@ -927,8 +927,8 @@ up while R1 to R8 were mended.
 One review read the plan's sections on the top level and tried them on the built arrays: signoff's LVS of the
 reference's arrays against their active devices alone, a scan of every LEF pin's met2 access, Magic's
 extraction of 100 um test wires, and DRC of arrays placed side by side. P1 to P4 are its findings. F1 to F5
-came up while P1 to P3 were mended, and B1 to B6 while the block was drawn and signed off. The block's own runs
-for P1 to P4 are those of section 16.
+came up while P1 to P3 were mended, B1 to B6 while the block was drawn and signed off, and B7 after it. The
+block's own runs for P1 to P4 are those of section 16.
 
 .. list-table::
    :header-rows: 1
@@ -1095,6 +1095,11 @@ for P1 to P4 are those of section 16.
        grid.
      - ``tests/test_floorplan.py``: ``test_an_array_the_map_names_twice_fails_by_name``,
        ``test_a_stretched_track_stays_on_the_grid``.
+   * - B7
+     - The documents gave the extracted psrr miss at -20 °C alone. It spans ss to 10 °C and tt to -10 °C.
+     - minor
+     - README, datasheets and pending row give the band.
+     - Run: ``signoff sim`` psrr, -10 to 20 °C.
 
 15. Listed misses
 =================

@@ -9,7 +9,8 @@ start-up, ported from the first circuit of "Nano-Watt Voltage References for Hig
 devices. The reference is sized by the hand analysis, its ten arrays are built and signed off, and its schematic
 with cascodes and start-up meets the DC rows of its specification at every corner (section 5). The block is laid
 out from those arrays, clean in DRC and LVS with sizes, and after extraction it meets every binding row but supply
-rejection at -20 °C (section 6). `signoff/pending` lists what is open.
+rejection, which misses at cold temperatures, at ss up to 10 °C and at tt at -20 and -10 °C (section 6).
+`signoff/pending` lists what is open.
 
 Only the last line `SIGNOFF PASS NAME` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item is on `signoff/pending`, and the work is not signed off. `make` and `make test` fail on `SIGNOFF FAIL` and
@@ -393,9 +394,9 @@ tracks through a via2. The ports vdd, vss and vref are labelled on their tracks.
 `signoff run signoff/vref.toml` takes the block as the cell vref. Its drc passes KLayout's deck and Magic's full
 rules, and its lvs matches 48 devices and 3 ports against `build/netlist/vref.spice` with sizes. Every row then
 runs on the extracted netlist, and both circuit faults build, place, route and are caught there. The run ends
-`SIGNOFF OPEN`: supply rejection misses at -20 °C, and the row stays on `signoff/pending`. In the CI run on a clean
-clone of the commit "The reference laid out whole" (`doc/design_review.rst`, section 16) the rows gave these
-figures after extraction:
+`SIGNOFF OPEN` on supply rejection, which misses at ss from -20 °C to 10 °C and at tt at -20 °C and -10 °C, and the
+row stays on `signoff/pending`. In the CI run on a clean clone of the commit "The reference laid out whole"
+(`doc/design_review.rst`, section 16) the rows gave these figures after extraction:
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|

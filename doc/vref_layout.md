@@ -101,12 +101,18 @@ The start-up's share of Iq after lock, which no row judges, reads 0.287 to 0.668
 row. The mismatch row reads lower after extraction, where every unit is a device of its own; the cause was not
 traced further.
 
-Supply rejection is the row that extraction breaks. Four of its 18 points miss, all at -20 °C:
+Supply rejection is the row that extraction breaks. Four of its 18 points miss, all at -20 °C, and the table
+below gives them.
 
 | corner | 3.3 V (dB) | 5 V (dB) |
 |---|---|---|
 | tt | -32.85 | -33.48 |
 | ss | -26.08 | -26.74 |
+
+Between the sign-off's temperatures the row misses as well, at ss from -20 °C to 10 °C and at tt at -10 °C. It is
+met at ss from 20 °C, at tt from 0 °C and at ff at every temperature. The figure improves by about 4 dB for every
+10 °C at ss and tt. The sign-off samples -20, 27 and 80 °C alone, so the band comes from `signoff sim`, which ran
+the psrr deck on the extracted block at tt, ss and ff, 3.3 and 5 V, and -10, 0, 10 and 20 °C.
 
 At ss, -20 °C and 3.3 V the extracted netlist with every capacitor taken out gives -44.72 dB, the schematic's
 figure, so the wiring's capacitance sets the miss, not a device or a connection. No one node carries it. Taking
@@ -152,7 +158,7 @@ at most 0.00003 % with it.
 ## 9. Open items
 
 The items below stay on `signoff/pending`:
-- the psrr row after extraction at -20 °C (section 6);
+- the psrr row after extraction at cold temperatures, ss up to 10 °C and tt at -20 and -10 °C (section 6);
 - the stretch row tc_100, missed at ff by 15.9 ppm/°C;
 - no LEF of the block.
 

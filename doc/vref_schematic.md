@@ -249,8 +249,8 @@ startup row at 1.67 % once the arrays' capacitance is added (vref crossings, sec
 ## 10. Open items
 
 The items below stay on `signoff/pending`:
-- the psrr row after extraction at -20 °C, -26.08 dB at ss, 3.3 V against -40 dB, which the schematic meets
-  (vref layout datasheet, section 6);
+- the psrr row after extraction at cold temperatures, ss up to 10 °C and tt at -20 and -10 °C, worst -26.08 dB
+  at ss, -20 °C, 3.3 V against -40 dB, which the schematic meets (vref layout datasheet, section 6);
 - the stretch row tc_100, missed at ff by 15.9 ppm/°C;
 - the settling of node x and the loop's slow mode (section 7);
 - iq at sf, 80 °C, startup at fs, -20 °C with the arrays' capacitance, and the alive bound's margin at fs,
