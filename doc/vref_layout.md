@@ -112,7 +112,9 @@ below gives them.
 Between the sign-off's temperatures the row misses as well, at ss from -20 °C to 10 °C and at tt at -10 °C. It is
 met at ss from 20 °C, at tt from 0 °C and at ff at every temperature. The figure improves by about 4 dB for every
 10 °C at ss and tt. The sign-off samples -20, 27 and 80 °C alone, so the band comes from `signoff sim`, which ran
-the psrr deck on the extracted block at tt, ss and ff, 3.3 and 5 V, and -10, 0, 10 and 20 °C.
+the psrr deck on the extracted block of a clean clone of the commit "Report: the drawn route's gaps named as the
+reports give them" at tt, ss and ff, 3.3 and 5 V, and -10, 0, 10 and 20 °C. Its -20 °C points agree with the table
+above to the digit.
 
 At ss, -20 °C and 3.3 V the extracted netlist with every capacitor taken out gives -44.72 dB, the schematic's
 figure, so the wiring's capacitance sets the miss, not a device or a connection. No one node carries it. Taking
